@@ -1,0 +1,83 @@
+# =============================================================================
+# deck.py : deck assembly by port name
+# =============================================================================
+
+import re
+from pathlib import Path
+
+from .spice import ROOT, SpiceError
+
+HIER = ROOT / "hier"
+
+
+def subckt_ports(text):
+    """Port lists of every .subckt in a netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def hier_text(*names):
+    parts = []
+    for name in names:
+        path = HIER / f"{name}.spice"
+        if not path.exists():
+            raise SpiceError(f"missing hierarchy file {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def instance(name, subckt, ports, nets):
+    """An X line with every port of `subckt` named in `nets`, in port order."""
+    if subckt not in ports:
+        raise SpiceError(f"no subcircuit {subckt} in the netlists")
+    order = ports[subckt]
+    missing = [port for port in order if port not in nets]
+    extra = [port for port in nets if port not in order]
+    if missing or extra:
+        raise SpiceError(f"{name} ({subckt}): unconnected {missing}, unknown {extra}")
+    return f"X{name} " + " ".join(str(nets[port]) for port in order) + f" {subckt}"
+
+
+def bus(name, width, value, high="vdd", low="vss"):
+    """Static bus bits name[width-1] .. name[0] tied to rails by a code."""
+    return {f"{name}[{bit}]": (high if (value >> bit) & 1 else low) for bit in range(width)}
+
+
+def bus_nets(name, width, prefix):
+    return {f"{name}[{bit}]": f"{prefix}{bit}" for bit in range(width)}
+
+
+def pwl(name, node, bits, ui, start, low, high, edge, ref="0", tail=None):
+    """NRZ voltage source; bit k changes at start + k ui with a linear edge."""
+    points = [(0.0, low if not bits[0] else low)]
+    level = low
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            when = start + index * ui
+            points.append((when, level))
+            points.append((when + edge, target))
+            level = target
+    points.append((tail if tail is not None else start + len(bits) * ui + 1e-9, level))
+    text = [f"V{name} {node} {ref} PWL("]
+    chunk = []
+    for time, volts in points:
+        chunk.append(f"{time:.5e} {volts:.5g}")
+        if len(chunk) == 6:
+            text.append("+ " + " ".join(chunk))
+            chunk = []
+    if chunk:
+        text.append("+ " + " ".join(chunk))
+    text.append("+ )")
+    return "\n".join(text)
+
+
+def write_file(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
