@@ -186,6 +186,14 @@ def eye(time, volts, bits, ui, t0, threshold=None, skip=8, steps=128):
             "threshold": float(level)}
 
 
+def worst_magnitude(values):
+    """Largest magnitude among the values, whichever sign it has."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("worst of no values, or of values that are not finite")
+    return float(np.max(np.abs(values)))
+
+
 def wrap_offset(offset, ui):
     """Offset wrapped into -ui/2 .. ui/2."""
     return (offset + ui / 2) % ui - ui / 2

@@ -158,3 +158,14 @@ def test_wrap_offset():
     assert measure.wrap_offset(0.6 * UI, UI) == pytest.approx(-0.4 * UI)
     assert measure.wrap_offset(-0.6 * UI, UI) == pytest.approx(0.4 * UI)
     assert measure.wrap_offset(0.1 * UI, UI) == pytest.approx(0.1 * UI)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert measure.worst_magnitude([3e-12, -7e-12]) == pytest.approx(7e-12)
+    assert measure.worst_magnitude([-7e-12, 3e-12]) == pytest.approx(7e-12)
+    assert measure.worst_magnitude([2e-12, 5e-12]) == pytest.approx(5e-12)
+    assert measure.worst_magnitude([5e-12, 2e-12]) == pytest.approx(5e-12)
+    with pytest.raises(MeasureError):
+        measure.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        measure.worst_magnitude([1.0, np.nan])

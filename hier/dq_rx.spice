@@ -1,0 +1,26 @@
+* =============================================================================
+* dq_rx.spice : DQ receiver, comparator to demultiplexer
+* =============================================================================
+
+.subckt dq_rx pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] clk clkb rst
++ q[3] q[2] q[1] q[0] rclk vdd vss
+
+* comparator against Vref
+Xcomp pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] outp outn vdd vss rx_comp
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+
+* samplers on both strobe edges
+Xrise outp outn clk even even_b vdd vss sampler
+Xfall outp outn clkb odd odd_b vdd vss sampler
+Cw_even even vss {cwire}
+Cw_even_b even_b vss {cwire}
+Cw_odd odd vss {cwire}
+Cw_odd_b odd_b vss {cwire}
+
+* divider on the even sampler's clock, then 1:2 demultiplexer
+Xdiv clk rst clk2 vdd vss div2
+Cw_clk2 clk2 vss {cwire}
+Xdemux even odd clk2 q[3] q[2] q[1] q[0] rclk vdd vss demux2
+
+.ends dq_rx
