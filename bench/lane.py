@@ -53,6 +53,22 @@ SEED_AGGRESSOR_HIGH = 0x55
 CHANNEL = Path(__file__).resolve().parent.parent / "build/channel/dq_channel.spice"
 
 
+def delay_lines(code, width):
+    """Levels of the delay line's control lines for a 7-bit code.
+
+    Lines 0 to 3 switch the binary loads of the first stage and lines 4 to 10
+    are the thermometer of the upper three bits, one stage each. A load is in
+    while its line is low, so a larger code gives a longer delay.
+    """
+    if width != 11:
+        raise SpiceError(f"dqs_rx has {width} delay control lines, the lane knows 11")
+    if not 0 <= code < 128:
+        raise SpiceError(f"delay code {code} out of range")
+    levels = {bit: not code >> bit & 1 for bit in range(4)}
+    levels.update({4 + stage: not (code >> 4) > stage for stage in range(7)})
+    return levels
+
+
 def patterns(count):
     return (measure.prbs7(count, SEED_DQ), measure.prbs7(count, SEED_AGGRESSOR_LOW),
             measure.prbs7(count, SEED_AGGRESSOR_HIGH))
@@ -215,20 +231,20 @@ READ_VECTORS = ["v(pad_dq)", "v(xrx.outp)", "v(xrx.outn)", "v(vref)", "v(pad_dqs
                 "v(rclk)", "i(vvdd_rx)", "i(vvdd_dqs)"]
 
 
-def sweep_codes(width):
-    return np.unique(np.round(np.linspace(0, (1 << width) - 1, SWEEP_POINTS)).astype(int))
+def sweep_codes():
+    return np.unique(np.round(np.linspace(0, 127, SWEEP_POINTS)).astype(int))
 
 
 def training_run(lane, code, vref_code):
     """Read with the delay code stepping through the sweep, for Vref and delay."""
-    codes = sweep_codes(lane.code_width)
+    codes = sweep_codes()
     count = int(np.ceil((len(codes) * SWEEP_SEGMENT) / UI)) + 4
     bits = patterns(count)
     body = []
     for bit in range(lane.code_width):
-        levels = [lane.vdd if value >> bit & 1 else 0.0 for value in codes]
-        body.append(deck.pwl(f"dc{bit}", f"src_dc{bit}", [int(level > 0) for level in levels],
-                             SWEEP_SEGMENT, START, 0.0, lane.vdd, CLOCK_EDGE))
+        levels = [int(delay_lines(value, lane.code_width)[bit]) for value in codes]
+        body.append(deck.pwl(f"dc{bit}", f"src_dc{bit}", levels, SWEEP_SEGMENT, START, 0.0,
+                             lane.vdd, CLOCK_EDGE))
         body.append(f"Rdc{bit} src_dc{bit} dc{bit} {BENCH_OHM}")
     body += read_deck(lane, code, vref_code, bits, deck.bus_nets("code", lane.code_width, "dc"),
                       False)
@@ -278,8 +294,13 @@ def train(lane, code, table):
     diff = data[:, 1] - data[:, 2]
     comp_t0 = measure.delay_estimate(time, diff, dq, UI, START, 0.0)
     comp_eye = measure.eye(time, diff, dq, UI, comp_t0, threshold=0.0, skip=SETTLE_BITS)
+    # The strobe starts from an undriven pair at START, so its first crossings
+    # are early; the reference edges are taken once it has run for ten UI.
     pads = measure.crossings(time, data[:, 4] - data[:, 5], 0.0, "rise")
-    target = comp_t0 + comp_eye["centre"] - pads[pads > START][0]
+    pads = pads[pads > START + 10 * UI][:8]
+    if pads.size < 8:
+        raise SpiceError("too few strobe edges at the pad in the training run")
+    target = float(np.median(measure.wrap_offset(comp_t0 + comp_eye["centre"] - pads, UI)))
     delays = strobe_delays(lane, codes, time, data)
     delay_code, delay = choose_delay(codes, delays, target)
     return {"vref_code": vref_code, "delay_code": delay_code, "target": target, "delay": delay,
@@ -287,8 +308,9 @@ def train(lane, code, table):
 
 
 def read_run(lane, code, vref_code, delay_code, bits):
-    body = read_deck(lane, code, vref_code, bits,
-                     deck.bus("code", lane.code_width, delay_code, "vdd_dqs"), False)
+    lines = delay_lines(delay_code, lane.code_width)
+    nets = {f"code[{bit}]": "vdd_dqs" if high else "vss" for bit, high in lines.items()}
+    body = read_deck(lane, code, vref_code, bits, nets, False)
     end = START + (len(bits[0]) + 4) * UI
     wave = lane.folder / "read" / "read.txt"
     spice.run(lane.top("* read lane", body, lane.tran(end, wave, READ_VECTORS)),

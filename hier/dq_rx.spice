@@ -7,8 +7,6 @@
 
 * comparator against Vref
 Xcomp pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] outp outn vdd vss rx_comp
-Cw_outp outp vss {cwire}
-Cw_outn outn vss {cwire}
 
 * samplers on both strobe edges
 Xrise outp outn clk even even_b vdd vss sampler

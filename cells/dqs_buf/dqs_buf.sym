@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -70 -30 70 -30 70 30 -70 30 -70 -30 {}
+T {@symname} -65 -50 0 0 0.25 0.25 {}
+T {@name} -65 35 0 0 0.2 0.2 {}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=inp dir=in}
+L 4 -90 -10 -70 -10 {}
+T {inp} -65 -16 0 0 0.15 0.15 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=inn dir=in}
+L 4 -90 10 -70 10 {}
+T {inn} -65 4 0 0 0.15 0.15 {}
+B 5 87.5 -12.5 92.5 -7.5 {name=out dir=out}
+L 4 70 -10 90 -10 {}
+T {out} 65 -16 0 1 0.15 0.15 {}
+B 5 87.5 7.5 92.5 12.5 {name=outb dir=out}
+L 4 70 10 90 10 {}
+T {outb} 65 4 0 1 0.15 0.15 {}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+L 4 0 -50 0 -30 {}
+T {vdd} 5 -45 0 0 0.15 0.15 {}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+L 4 0 30 0 50 {}
+T {vss} 5 30 0 0 0.15 0.15 {}
