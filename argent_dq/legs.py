@@ -21,9 +21,10 @@ BASE_MIN_OHM = 264.0
 PU_SPAN_MIN = 8.0
 PD_SPAN_MIN = 3.0
 
-# Stack nodes between two off fins leak too little at -40 C for the operating
-# point to converge, so every node gets 10 Gohm to ground (under 0.1 nA).
-SHUNT = ".option rshunt=1e10"
+# Stack nodes between two off transistors leak too little at -40 C for the
+# operating point to converge, so every node gets 1 Gohm to ground (under 1 nA,
+# against milliamperes at the pad).
+SHUNT = ".option rshunt=1e9"
 
 CHECK_CODE = {PU_BITS: 0b1010101, PD_BITS: 0b101010}
 CHECK_TOLERANCE = 1e-3

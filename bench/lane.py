@@ -43,8 +43,11 @@ SAMPLER_CLK  = 0.35e-15     # F, sampler clock pin, worst corner
 DIV2_CLK     = 0.33e-15     # F, div2 clock pin, worst corner
 CLOCK_ROUTE  = 40e-15       # F, each of clk and clkb to the seven slices
 
-SWEEP_POINTS = 17
-SWEEP_SEGMENT = 8 * UI      # s, each delay code holds for four strobe periods
+# Each delay code holds long enough that the edges read late in its segment
+# passed the whole strobe path under that code (up to 15 UI of insertion).
+SWEEP_POINTS  = 9
+SWEEP_SEGMENT = 20 * UI     # s
+SWEEP_READ    = 16 * UI     # s, into the segment, where the pad edges are read
 
 SEED_DQ            = 0x7F
 SEED_AGGRESSOR_LOW  = 0x2B
@@ -262,8 +265,8 @@ def strobe_delays(lane, codes, time, data):
     clocks = measure.crossings(time, data[:, 6], lane.vdd / 2, "rise")
     delays = []
     for index in range(len(codes)):
-        late = START + (index + 0.5) * SWEEP_SEGMENT
-        stop = START + (index + 1) * SWEEP_SEGMENT - 2 * UI
+        late = START + index * SWEEP_SEGMENT + SWEEP_READ
+        stop = late + 2 * UI
         pad = pads[(pads > late) & (pads < stop)]
         if pad.size == 0:
             raise SpiceError(f"no strobe edge at the pad for delay code {codes[index]}")
@@ -471,8 +474,9 @@ def main():
                     "delay_target_ps": trained["target"] * 1e12,
                     "delay_chosen_ps": trained["delay"] * 1e12})
     print(f"lane at {args.corner}: transistor simulation of schematic netlists with wire loads")
-    print("strobe sweep (code: ps): " + ", ".join(f"{code}: {delay * 1e12:.1f}"
-                                                  for code, delay in trained["sweep"]))
+    sweep = ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in trained["sweep"])
+    print("strobe delay from the pad, modulo one strobe period, unwrapped over the codes"
+          f" (code: ps): {sweep}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,6 +1,6 @@
-==================
+===================
 argent-dq datasheet
-==================
+===================
 
 1  Description
 ==============
@@ -155,4 +155,89 @@ The codes below are set by the logic. The table gives the encoding of each one.
 5  Results
 ==========
 
-RESULTS_SECTION
+5.1  Lane
+---------
+
+The lane bench carries PRBS7 through the channel on transistors at each corner.
+On a read, a 40 ohm DRAM driver with 40 ps edges and a 250 fF pad sends the bit and
+an edge-aligned strobe. Two neighbouring bits carry PRBS7 from other start states
+through the coupled channel. The pads carry pad_esd and six ODT legs, and the
+strobe clocks the DQ slice's own samplers and divider together with the pin load
+of seven more slices and their route. On a write, ser4 runs on four 2 GHz phases
+through 100 ohm sources with 30 ps edges, and the DRAM pad is terminated in 40 ohm.
+The lane prints the codes that it used.
+
+The lane finds its own codes at each corner. The ZQ codes are the ones whose
+replica segment lies nearest 240 ohm at the pad's VDDQ/2. A training read, with
+the delay code stepping through nine values, gives the pad eye, whose middle
+sets the Vref code, and the strobe delay against code, from which the code that
+puts the clock at the centre of the comparator's eye is interpolated. The final
+read then runs with those codes. A later landing takes the codes from the logic
+running on the model.
+
+The next table gives the codes of the clean-clone run of commit fce2b38.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pu code
+     - pd code
+     - Vref code (mV)
+     - Delay code
+   * - tt
+     - 43
+     - 22
+     - 17 (154.9)
+     - 7
+   * - ss_hot
+     - 59
+     - 39
+     - 16 (145.2)
+     - 55
+   * - ss_cold
+     - 106
+     - 31
+     - 16 (145.2)
+     - 102
+   * - ff_hot
+     - 18
+     - 16
+     - 17 (162.7)
+     - 40
+   * - ff_cold
+     - 25
+     - 11
+     - 18 (164.9)
+     - 70
+
+The figures of the same run are given in the README. Every row of the lane is met
+at every corner: no read or write error, a read eye of at least 302 mV and
+0.74 UI at the comparator output, a write eye of at least 179 mV and 0.90 UI at
+the DRAM pad, and the sampling instant within 4.9 ps of the eye centre.
+
+5.2  Driver segments
+--------------------
+
+The pull-up of a segment has a base of 72 fins and seven binary fingers of 4.5
+fins a weight, and the pull-down a base of 24 fins and six binary fingers of one
+fin a weight, each finger with its series resistor on the pad side. The DC
+sweep recorded in runs/r6_pullup_span gives 204.8 ohm a segment at full code at
+ss_cold (34.1 ohm for six) and 504.0 ohm for the base alone at ff_hot (84.0 ohm
+for six), so the pull-up spans 8.9 times.
+
+5.3  Channel
+------------
+
+The channel is the project's own model of a controller package, a 40 mm board
+stripline and a DRAM package with a stub, as coupled RLGC ladders with skin and
+dielectric loss. The channel bench gives 5.154 dB of loss at 4 GHz and a pulse
+error of 2.28 % between the SPICE ladder and the FFT of its S21. Each neighbour
+gives -30.8 dB of near-end and -35.8 dB of far-end crosstalk at 4 GHz. No
+compliance with a standard is claimed.
+
+5.4  Not yet measured
+---------------------
+
+The pad, comparator, offset and strobe benches, the model, the IBIS file, the
+logic and its flow are not built yet. Their rows stand in signoff/pending.

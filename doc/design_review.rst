@@ -1,6 +1,6 @@
-==========================
+=======================
 argent-dq design review
-==========================
+=======================
 
 1  Review of the plan
 =====================
@@ -164,10 +164,12 @@ was simulated by the reviewers. Each case below was taken up as follows.
    * - S5
      - The strobe path serves eight slices but was sized for the load of one.
      - serious
-     - A clock driver, clk_buf, ends the strobe path, and the lane loads it
-       with the clock pins of seven more slices (fourteen samplers and seven
-       div2) besides its own.
-     - lane at every corner.
+     - A clock driver, clk_buf, ends the strobe path. The lane loads it with
+       its own slice's two samplers and div2 on transistors, and for the seven
+       other slices with the clock pin capacitance of their samplers and div2
+       at the worst corner, plus 40 fF of route on each of clk and clkb.
+     - lane at every corner: no read error and the sampling instant within
+       4.9 ps of the eye centre in the clean-clone run of commit fce2b38.
    * - S6
      - An open or shorted RZQ can end ZQ calibration as a success at code 0
        or full code.

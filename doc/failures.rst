@@ -126,3 +126,110 @@ Cause: the PMOS bulks of the tap switches were tied to a vdd net that the cell
 does not have, and xschem stopped with an error.
 
 Fix: the bulks are tied to vddq, the cell's own supply.
+
+4  Write path
+=============
+
+4.1  Operating point failed when cold
+-------------------------------------
+
+Cause: stack nodes between two off transistors leak too little at -40 °C, and
+the DC solution of the leg impedance deck went to NaN with a singular matrix.
+A shunt of 10 Gohm on every node still failed for six segments driving high at
+ss_cold.
+
+Fix: the impedance deck puts 1 Gohm from every node to ground, under 1 nA
+against milliamperes at the pad. The R6 record converges at every corner.
+
+4.2  First serialiser mux too slow
+----------------------------------
+
+Cause: three-high clocked tristates on one shared node loaded by their
+junctions, so the node took about 100 ps to switch and the serialiser output
+jitter was 17 to 28 ps peak to peak.
+
+Fix: a 125 ps window pulse opens one pass gate a bit. The output jitter is
+0.77 ps peak to peak at tt (scratch PRBS7 bench of dq_tx into 40 ohm).
+
+4.3  Late rising crossings at the pad
+-------------------------------------
+
+Cause: the NMOS pull-up conducts only once its gate passes the pad voltage
+plus a threshold, so rising crossings came about 6 ps late.
+
+Fix: skewed request stages in predrv and a stronger serialiser output stage.
+The offset between rising and falling crossings is at most 1.5 ps.
+
+4.4  Predriver too large
+------------------------
+
+Cause: a NAND3 a finger gave 160 devices a segment, with unequal stage counts
+on the pull-up and pull-down sides.
+
+Fix: shared request stages, 110 devices with three stages on both sides.
+
+4.5  Multiplier on the segment instances
+----------------------------------------
+
+Cause: six segments drawn as one instance with m=6 did not scale the OSDI
+transistors inside it, and the pad's high level fell to 209 mV from 355 mV.
+
+Fix: dq_drv holds six explicit segments.
+
+5  Lane bench
+=============
+
+5.1  Write run too slow
+-----------------------
+
+Cause: the first write deck printed at 1 ps, which bounds ngspice's internal
+step at 1 ps, and its operating point needed source stepping after both gmin
+methods failed on internal nodes of the driver fingers. 2.5 ns of the deck
+took 3 minutes, and the whole write run was stopped after 20 CPU minutes.
+
+Fix: the supplies ramp up from zero in 200 ps and the transient starts with
+uic, so no operating point is solved. The internal step is bounded at 4 ps and
+KLU solves the matrix. The whole write run at tt took 10.5 minutes (scratch
+lane run at tt).
+
+5.2  Sampling instant trained on an early strobe edge
+-----------------------------------------------------
+
+Cause: the strobe pair is undriven until the first bit, so its first
+crossing at the pad came early, and the delay code was trained against it. The
+lane at tt left the sampling instant 29.8 ps before the centre of the
+comparator's eye, against a limit of 10 ps (scratch lane run at tt).
+
+Fix: the training takes the median over eight strobe edges after the strobe
+has run for ten UI. On the same training waveform the target moved by 99 ps to
+the right phase.
+
+5.3  Strobe sweep read edges of the previous code
+-------------------------------------------------
+
+Cause: the training run held each delay code for 8 UI and read the strobe edges
+4 to 6 UI into each step. At the slow corners the strobe path's insertion delay
+is 5 to 9 UI, so the clock edges that were read had crossed the line partly
+under the previous code. The sweep in the clean-clone run of commit fce2b38
+went backwards in three places at ss_hot (by up to 10.6 ps) and in two at
+ss_cold, although every lane row was met there.
+
+Fix: each code holds for 20 UI and the edges are read 16 to 18 UI into it, so
+every edge that is read crossed the whole path under one code for insertion
+delays up to 15 UI. Nine codes are swept instead of seventeen, which keeps the
+training run near 23 ns. Rerun with the fix at the two slow corners (scratch
+lane runs of bench/lane.py), the sweep rises at every step of 15 or 16 codes,
+by 26.7 to 29.4 ps at ss_cold and 29.4 to 31.9 ps at ss_hot, with no read or write
+error and the sampling instant 0.7 ps (ss_cold) and 3.9 ps (ss_hot) from the
+eye centre.
+
+4.6  Legs load the pad twice their share (open)
+-----------------------------------------------
+
+Cause: the pull-up fin count is set by the R6 span at ss_cold, 644 fins a
+segment, and the fin junctions of the six legs put 348 to 384 fF on the pad in
+a scratch AC run at 1 and 4 GHz, against the 190 fF that drivers, ODT, the
+comparator and wiring share.
+
+Fix: none yet. The return_loss and pad_capacitance rows wait for the pad bench
+and stand in signoff/pending with these figures.

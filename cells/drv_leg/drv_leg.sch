@@ -202,8 +202,11 @@ T {32 fins: full code 216 ohm or less at ss_hot} 1960 350 0 0 0.15 0.15 {}
 C {capa.sym} 2040 400 0 0 {name=Cw_pdd6 value=\{cwire\} m=1}
 C {lab_pin.sym} 2040 370 0 0 {name=l119 lab=pdd6}
 C {lab_pin.sym} 2040 430 0 0 {name=l120 lab=vss}
-C {ipin.sym} -400 -350 0 0 {name=p121 lab=pug[7:0]}
-C {ipin.sym} -400 -320 0 0 {name=p122 lab=pdg[6:0]}
-C {iopin.sym} -400 -290 0 0 {name=p123 lab=pad}
-C {iopin.sym} -400 -260 0 0 {name=p124 lab=vddq}
-C {iopin.sym} -400 -230 0 0 {name=p125 lab=vss}
+C {capa.sym} 2700 100 0 0 {name=Cw_pad value=\{cwire\} m=1}
+C {lab_pin.sym} 2700 70 0 0 {name=l121 lab=pad}
+C {lab_pin.sym} 2700 130 0 0 {name=l122 lab=vss}
+C {ipin.sym} -400 -350 0 0 {name=p123 lab=pug[7:0]}
+C {ipin.sym} -400 -320 0 0 {name=p124 lab=pdg[6:0]}
+C {iopin.sym} -400 -290 0 0 {name=p125 lab=pad}
+C {iopin.sym} -400 -260 0 0 {name=p126 lab=vddq}
+C {iopin.sym} -400 -230 0 0 {name=p127 lab=vss}

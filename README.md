@@ -26,7 +26,29 @@ select and a 7-bit delay line, feed a 1:2 demultiplexer.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the lane's figures at each corner, from transistor simulation of the
+schematic netlists with wire loads. They come from `bash .ci/run` in a clean clone of
+commit fce2b38 (`signoff run signoff/argent_dq.toml`, verdict SIGNOFF OPEN with every
+failure on the pending list). The training sweep of the lane was changed after that
+run, as section 5.3 of the design failures describes.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| PRBS7 read errors, pad to demux2 outputs | 0 | 0 of 276 | 0 of 272 | 0 of 272 | 0 of 276 | 0 of 276 |
+| PRBS7 write errors at the DRAM pad | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| Read eye at the comparator output, mV differential | ≥ 120 | 403 | 302 | 354 | 405 | 430 |
+| Read eye width at the comparator output, UI | ≥ 0.55 | 0.77 | 0.77 | 0.74 | 0.81 | 0.81 |
+| Write eye at the DRAM pad, mV | ≥ 100 | 192 | 179 | 181 | 203 | 203 |
+| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.91 | 0.90 | 0.91 | 0.91 | 0.90 |
+| Sampling instant from the eye centre, ps | ≤ 10 | 3.6 | 4.9 | 1.8 | 1.9 | 0.5 |
+| Read eye width at the pad, UI | | 0.86 | 0.87 | 0.87 | 0.86 | 0.88 |
+| Read energy, pJ/bit | stretch | 0.106 | 0.086 | 0.075 | 0.161 | 0.139 |
+| Write energy, pJ/bit | stretch | 0.403 | 0.362 | 0.369 | 0.445 | 0.446 |
+| Channel loss at 4 GHz, dB | 5.0 to 5.3 | 5.154 | | | | |
+| Channel pulse error against the FFT of S21, % | ≤ 5 | 2.28 | | | | |
+
+The model, IBIS, logic and flow rows, and the pad, comparator, offset and strobe
+benches, are not built yet and stand in signoff/pending.
 
 Only a `SIGNOFF PASS` line from `signoff run` is signed off. Rows that are not met
 yet, and parts of the specification that are not built yet, are listed in
