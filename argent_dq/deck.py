@@ -54,7 +54,7 @@ def bus_nets(name, width, prefix):
 
 def pwl(name, node, bits, ui, start, low, high, edge, ref="0", tail=None):
     """NRZ voltage source; bit k changes at start + k ui with a linear edge."""
-    points = [(0.0, low if not bits[0] else low)]
+    points = [(0.0, low)]
     level = low
     for index, bit in enumerate(bits):
         target = high if bit else low

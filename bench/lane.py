@@ -459,7 +459,7 @@ def main():
     code = zq_codes(lane)
     with ThreadPoolExecutor(max_workers=2) as pool:
         write_job = pool.submit(write_run, lane, code, bits)
-        table, _ = vref_table(lane)
+        table, vcal = vref_table(lane)
         trained = train(lane, code, table)
         read_wave = read_run(lane, code, trained["vref_code"], trained["delay_code"], bits)
         write_wave = write_job.result()
@@ -469,7 +469,7 @@ def main():
     figures.update({"zq_pu_code": code["pu"], "zq_pd_code": code["pd"],
                     "zq_pu_ohm": code["pu_ohm"], "zq_pd_ohm": code["pd_ohm"],
                     "vref_code": trained["vref_code"],
-                    "vref_mv": table[trained["vref_code"]] * 1e3,
+                    "vref_mv": table[trained["vref_code"]] * 1e3, "vcal_mv": vcal * 1e3,
                     "delay_code": trained["delay_code"], "delay_invert": 0,
                     "delay_target_ps": trained["target"] * 1e12,
                     "delay_chosen_ps": trained["delay"] * 1e12})
