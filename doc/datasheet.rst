@@ -215,7 +215,9 @@ That run swept seventeen delay codes for 8 UI each. The sweep was then changed
 to nine codes held for 20 UI, as section 5.3 of the design failures describes,
 and scratch lane runs with the change at ss_cold and ss_hot chose delay codes 33
 and 119, with the other codes unchanged. The figures of the clean-clone run are
-given in the README. Every row of the lane is met
+given in the README. The read eye at the comparator output and the write eye
+at the DRAM pad of its tt corner are plotted in doc/plots/eyes_tt.png, made from
+that run's waveforms by bench/eye_plot.py. Every row of the lane is met
 at every corner: no read or write error, a read eye of at least 302 mV and
 0.74 UI at the comparator output, a write eye of at least 179 mV and 0.90 UI at
 the DRAM pad, and the sampling instant within 4.9 ps of the eye centre.
