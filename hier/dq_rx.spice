@@ -5,8 +5,13 @@
 .subckt dq_rx pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] clk clkb rst
 + q[3] q[2] q[1] q[0] rclk vdd vss
 
+* Each net between cells carries one more {cwire} for the route, beside the
+* load that the driving cell puts on its own output.
+
 * comparator against Vref
 Xcomp pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] outp outn vdd vss rx_comp
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
 
 * samplers on both strobe edges
 Xrise outp outn clk even even_b vdd vss sampler
