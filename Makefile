@@ -6,7 +6,8 @@ CELLS   := $(notdir $(wildcard cells/[a-z]*[a-z0-9]))
 CELLS   := $(filter-out devices,$(CELLS))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CONFIG  := signoff/argent_dq.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .PHONY: all deps netlist channel test lane ci clean
@@ -34,10 +35,14 @@ channel: build/channel/dq_channel.spice
 build/channel/dq_channel.spice: argent_dq/channel.py | deps
 	$(PYTHON) -m argent_dq.channel --spice build/channel
 
-deps: build/.deps
+# The packages live in a virtual environment under build/, so a system Python
+# that refuses pip installs still serves.
+deps: $(VENV)/.deps
 
-build/.deps: requirements.txt
-	@mkdir -p $(@D)
+$(VENV)/.deps: requirements.txt
+	@mkdir -p build
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
