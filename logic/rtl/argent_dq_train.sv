@@ -1,0 +1,538 @@
+// =============================================================================
+// argent_dq_train.sv : calibration and read training sequencer
+// =============================================================================
+
+module argent_dq_train (
+    input  logic         clk,
+    input  logic         rst,
+
+    // Control and limits
+    input  logic         start,
+    input  logic [3:0]   steps,
+    input  logic [1:0]   polarity,
+    input  logic [15:0]  timeout,
+    input  logic [15:0]  marker_limit,
+    input  logic [3:0]   settle_words,
+    input  logic [3:0]   check_words,
+    input  logic [7:0]   zq_settle,
+    input  logic [5:0]   vref_low,
+    input  logic [5:0]   vref_high,
+
+    // Decisions
+    input  logic         zq_decision,
+    input  logic         dqs_decision,
+    input  logic         rx_valid,
+    input  logic [127:0] rx_word,
+    input  logic         check_valid,
+    input  logic [7:0]   check_error,
+    input  logic [7:0]   found,
+    input  logic [31:0]  found_lag,
+
+    // Register writes
+    input  logic         load_zq,
+    input  logic         load_trim_low,
+    input  logic         load_trim_high,
+    input  logic         load_read,
+    input  logic         load_lag,
+    input  logic [31:0]  load_data,
+    input  logic [7:0]   clear_error,
+    input  logic [9:0]   clear_trim_error,
+
+    // Codes
+    output logic [6:0]   pu,
+    output logic [5:0]   pd,
+    output logic [5:0]   zq_trim,
+    output logic [53:0]  trim,
+    output logic [5:0]   vref,
+    output logic [6:0]   delay,
+    output logic         inv,
+    output logic [31:0]  lag,
+
+    // Mode and status
+    output logic         cal,
+    output logic         zq_sel,
+    output logic         rd_req,
+    output logic [1:0]   rd_pattern,
+    output logic         search,
+    output logic         training,
+    output logic         busy,
+    output logic         done,
+    output logic [7:0]   error,
+    output logic [9:0]   trim_error,
+    output logic [7:0]   eye_width,
+    output logic [3:0]   state_code
+);
+
+    // -------------------------------------------------------------------------
+    // Error flags
+    // -------------------------------------------------------------------------
+
+    localparam int ZQ_TRIM_END   = 0;
+    localparam int ZQ_PU_ENDS    = 1;
+    localparam int ZQ_PD_ENDS    = 2;
+    localparam int RX_TRIM_END   = 3;
+    localparam int READ_TIMEOUT  = 4;
+    localparam int NO_EYE        = 5;
+    localparam int NO_MARKER     = 6;
+
+    localparam logic [1:0] PATTERN_PRBS31 = 2'd0;
+    localparam logic [1:0] PATTERN_MARKER = 2'd1;
+    localparam int         BURST_GAP      = 64;
+
+    // -------------------------------------------------------------------------
+    // States
+    // -------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        IDLE,
+        ZQ_START, ZQ_SETTLE, ZQ_NEXT,
+        TRIM_START, TRIM_SETTLE, TRIM_NEXT,
+        EYE_START, EYE_SETTLE, EYE_CHECK, EYE_EVAL, EYE_END,
+        GAP,
+        MARK_START, MARK_SEARCH,
+        FINISH
+    } state_t;
+
+    state_t      state;
+    logic [1:0]  zq_phase;
+    logic [15:0] count;
+    logic [15:0] waiting;
+    logic [3:0]  words;
+
+    assign state_code = state;
+    assign busy       = state != IDLE;
+
+    // -------------------------------------------------------------------------
+    // Searches
+    // -------------------------------------------------------------------------
+
+    logic       zq_trim_start, pu_start, pd_start, rx_start;
+    logic       zq_trim_sample, pu_sample, pd_sample, rx_sample;
+    logic [5:0] zq_trim_code, pd_code;
+    logic [6:0] pu_code;
+    logic       zq_trim_busy, pu_busy, pd_busy;
+    logic       zq_trim_fail, pu_fail, pd_fail;
+    logic [53:0] rx_code;
+    logic [8:0]  rx_busy, rx_fail, rx_decision;
+
+    argent_dq_search #(.WIDTH(6), .SIGNED(1'b1)) zq_trim_search (
+        .clk (clk), .rst (rst), .start (zq_trim_start), .sample (zq_trim_sample),
+        .decision (zq_decision), .invert (1'b0),
+        .code (zq_trim_code), .busy (zq_trim_busy), .error (zq_trim_fail)
+    );
+
+    // The ZQ node rises with the pull-up code, so its decision is inverted.
+    argent_dq_search #(.WIDTH(7), .SIGNED(1'b0)) pu_search (
+        .clk (clk), .rst (rst), .start (pu_start), .sample (pu_sample),
+        .decision (zq_decision), .invert (1'b1),
+        .code (pu_code), .busy (pu_busy), .error (pu_fail)
+    );
+
+    argent_dq_search #(.WIDTH(6), .SIGNED(1'b0)) pd_search (
+        .clk (clk), .rst (rst), .start (pd_start), .sample (pd_sample),
+        .decision (zq_decision), .invert (1'b0),
+        .code (pd_code), .busy (pd_busy), .error (pd_fail)
+    );
+
+    // Majority of each DQ word in cal, where every bit reads the same level
+    for (genvar b = 0; b < 8; b++) begin : majority
+        assign rx_decision[b] = $countones(rx_word[b*16 +: 16]) >= 8;
+    end
+
+    assign rx_decision[8] = dqs_decision;
+
+    for (genvar k = 0; k < 9; k++) begin : rx_searches
+        argent_dq_search #(.WIDTH(6), .SIGNED(1'b1)) rx_search (
+            .clk (clk), .rst (rst), .start (rx_start), .sample (rx_sample),
+            .decision (rx_decision[k]), .invert (1'b0),
+            .code (rx_code[k*6 +: 6]), .busy (rx_busy[k]), .error (rx_fail[k])
+        );
+    end
+
+    // -------------------------------------------------------------------------
+    // Eye search
+    // -------------------------------------------------------------------------
+
+    logic [5:0] eye_vref;
+    logic [6:0] eye_delay;
+    logic       eye_inv;
+    logic [7:0] failing;
+    logic       point_pass;
+    logic       previous_pass;
+    logic       run_counts;
+    logic [7:0] run_length;
+    logic [5:0] best_vref;
+    logic [6:0] best_delay;
+    logic       best_inv;
+    logic       last_inv;
+    logic       last_point;
+
+    assign point_pass = failing == 8'd0;
+    assign last_inv   = (polarity != 2'd0) || eye_inv;
+    assign last_point = (eye_delay == 7'd127) && last_inv && (eye_vref >= vref_high);
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+
+    function automatic state_t step_after(input int finished);
+        if (finished < 1 && steps[1]) return TRIM_START;
+        if (finished < 2 && steps[2]) return EYE_START;
+        if (finished < 3 && steps[3]) return MARK_START;
+        return FINISH;
+    endfunction
+
+    always_comb begin
+        zq_trim_start  = state == ZQ_START && zq_phase == 2'd0;
+        pu_start       = state == ZQ_START && zq_phase == 2'd1;
+        pd_start       = state == ZQ_START && zq_phase == 2'd2;
+        zq_trim_sample = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd0;
+        pu_sample      = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd1;
+        pd_sample      = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd2;
+        rx_start       = state == TRIM_START;
+        rx_sample      = state == TRIM_SETTLE && rx_valid && words == settle_words;
+    end
+
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            state         <= IDLE;
+            zq_phase      <= '0;
+            count         <= '0;
+            waiting       <= '0;
+            words         <= '0;
+            pu            <= '0;
+            pd            <= '0;
+            zq_trim       <= '0;
+            trim          <= '0;
+            vref          <= '0;
+            delay         <= '0;
+            inv           <= 1'b0;
+            lag           <= '0;
+            cal           <= 1'b0;
+            zq_sel        <= 1'b0;
+            rd_req        <= 1'b0;
+            rd_pattern    <= PATTERN_PRBS31;
+            search        <= 1'b0;
+            training      <= 1'b0;
+            done          <= 1'b0;
+            error         <= '0;
+            trim_error    <= '0;
+            eye_width     <= '0;
+            eye_vref      <= '0;
+            eye_delay     <= '0;
+            eye_inv       <= 1'b0;
+            failing       <= '0;
+            previous_pass <= 1'b0;
+            run_counts    <= 1'b0;
+            run_length    <= '0;
+            best_vref     <= '0;
+            best_delay    <= '0;
+            best_inv      <= 1'b0;
+        end else begin
+            error      <= error & ~clear_error;
+            trim_error <= trim_error & ~clear_trim_error;
+
+            case (state)
+
+                // Idle: codes may be written from the bus
+                IDLE: begin
+                    if (load_zq) begin
+                        pu      <= load_data[6:0];
+                        pd      <= load_data[13:8];
+                        zq_trim <= load_data[21:16];
+                    end
+                    if (load_trim_low)
+                        trim[29:0] <= load_data[29:0];
+                    if (load_trim_high)
+                        trim[53:30] <= load_data[23:0];
+                    if (load_read) begin
+                        vref  <= load_data[5:0];
+                        delay <= load_data[14:8];
+                        inv   <= load_data[16];
+                    end
+                    if (load_lag)
+                        lag <= load_data;
+                    if (start) begin
+                        done       <= 1'b0;
+                        error      <= '0;
+                        trim_error <= '0;
+                        zq_phase   <= '0;
+                        if (steps[0])
+                            state <= ZQ_START;
+                        else
+                            state <= step_after(0);
+                    end
+                end
+
+                // ZQ: comparator trim at VDDQ/4, pull-up, then pull-down
+                ZQ_START: begin
+                    cal    <= zq_phase == 2'd0;
+                    zq_sel <= zq_phase == 2'd2;
+                    count  <= '0;
+                    state  <= ZQ_SETTLE;
+                end
+
+                ZQ_SETTLE: begin
+                    case (zq_phase)
+                        2'd0:    zq_trim <= zq_trim_code;
+                        2'd1:    pu      <= pu_code;
+                        default: pd      <= pd_code;
+                    endcase
+                    count <= count + 1'b1;
+                    if (count == {8'd0, zq_settle})
+                        state <= ZQ_NEXT;
+                end
+
+                ZQ_NEXT: begin
+                    count <= '0;
+                    case (zq_phase)
+                        2'd0: begin
+                            zq_trim <= zq_trim_code;
+                            if (zq_trim_busy)
+                                state <= ZQ_SETTLE;
+                            else if (zq_trim_fail) begin
+                                error[ZQ_TRIM_END]  <= 1'b1;
+                                trim_error[9]       <= 1'b1;
+                                state               <= FINISH;
+                            end else begin
+                                zq_phase <= 2'd1;
+                                state    <= ZQ_START;
+                            end
+                        end
+                        2'd1: begin
+                            pu <= pu_code;
+                            if (pu_busy)
+                                state <= ZQ_SETTLE;
+                            else if (pu_fail) begin
+                                pu                <= '0;
+                                error[ZQ_PU_ENDS] <= 1'b1;
+                                state             <= FINISH;
+                            end else begin
+                                zq_phase <= 2'd2;
+                                state    <= ZQ_START;
+                            end
+                        end
+                        default: begin
+                            pd <= pd_code;
+                            if (pd_busy)
+                                state <= ZQ_SETTLE;
+                            else if (pd_fail) begin
+                                pd                <= '0;
+                                error[ZQ_PD_ENDS] <= 1'b1;
+                                state             <= FINISH;
+                            end else begin
+                                zq_sel <= 1'b0;
+                                state  <= step_after(0);
+                            end
+                        end
+                    endcase
+                end
+
+                // Receiver trims, read through the samplers on ck_cal
+                TRIM_START: begin
+                    cal     <= 1'b1;
+                    words   <= '0;
+                    waiting <= '0;
+                    state   <= TRIM_SETTLE;
+                end
+
+                TRIM_SETTLE: begin
+                    trim    <= rx_code;
+                    waiting <= rx_valid ? 16'd0 : waiting + 1'b1;
+                    if (rx_valid) begin
+                        words <= words + 1'b1;
+                        if (words == settle_words)
+                            state <= TRIM_NEXT;
+                    end
+                    if (waiting == timeout) begin
+                        error[READ_TIMEOUT] <= 1'b1;
+                        state               <= FINISH;
+                    end
+                end
+
+                TRIM_NEXT: begin
+                    trim  <= rx_code;
+                    words <= '0;
+                    if (rx_busy != 9'd0)
+                        state <= TRIM_SETTLE;
+                    else if (rx_fail != 9'd0) begin
+                        trim_error[8:0]    <= rx_fail;
+                        error[RX_TRIM_END] <= 1'b1;
+                        state              <= FINISH;
+                    end else begin
+                        cal   <= 1'b0;
+                        state <= step_after(1);
+                    end
+                end
+
+                // Read eye over Vref, strobe polarity and delay, on PRBS31
+                EYE_START: begin
+                    cal        <= 1'b0;
+                    training   <= 1'b1;
+                    rd_req     <= 1'b1;
+                    rd_pattern <= PATTERN_PRBS31;
+                    eye_vref   <= vref_low;
+                    eye_inv    <= polarity == 2'd2;
+                    eye_delay  <= '0;
+                    eye_width  <= '0;
+                    vref       <= vref_low;
+                    inv        <= polarity == 2'd2;
+                    delay      <= '0;
+                    words      <= '0;
+                    waiting    <= '0;
+                    failing    <= '0;
+                    state      <= EYE_SETTLE;
+                end
+
+                EYE_SETTLE: begin
+                    waiting <= check_valid ? 16'd0 : waiting + 1'b1;
+                    if (check_valid) begin
+                        words <= words + 1'b1;
+                        if (words + 1'b1 == settle_words) begin
+                            words <= '0;
+                            state <= EYE_CHECK;
+                        end
+                    end
+                    if (waiting == timeout) begin
+                        error[READ_TIMEOUT] <= 1'b1;
+                        state               <= FINISH;
+                    end
+                end
+
+                EYE_CHECK: begin
+                    waiting <= check_valid ? 16'd0 : waiting + 1'b1;
+                    if (check_valid) begin
+                        failing <= failing | check_error;
+                        words   <= words + 1'b1;
+                        if (words + 1'b1 == check_words)
+                            state <= EYE_EVAL;
+                    end
+                    if (waiting == timeout) begin
+                        error[READ_TIMEOUT] <= 1'b1;
+                        state               <= FINISH;
+                    end
+                end
+
+                // A window counts only when both of its edges lie inside one scan
+                EYE_EVAL: begin
+                    if (point_pass) begin
+                        if (eye_delay == 7'd0) begin
+                            run_counts <= 1'b0;
+                            run_length <= 8'd1;
+                        end else if (!previous_pass) begin
+                            run_counts <= 1'b1;
+                            run_length <= 8'd1;
+                        end else begin
+                            run_length <= run_length + 1'b1;
+                        end
+                    end else begin
+                        if (previous_pass && run_counts && run_length > eye_width) begin
+                            eye_width  <= run_length;
+                            best_vref  <= eye_vref;
+                            best_inv   <= eye_inv;
+                            best_delay <= eye_delay - run_length[6:0] + ((run_length[6:0] - 1'b1) >> 1);
+                        end
+                        run_counts <= 1'b0;
+                        run_length <= '0;
+                    end
+                    previous_pass <= point_pass && eye_delay != 7'd127;
+                    failing       <= '0;
+                    words         <= '0;
+
+                    if (last_point) begin
+                        state <= EYE_END;
+                    end else begin
+                        if (eye_delay != 7'd127) begin
+                            eye_delay <= eye_delay + 1'b1;
+                            delay     <= eye_delay + 1'b1;
+                        end else begin
+                            eye_delay <= '0;
+                            delay     <= '0;
+                            if (!last_inv) begin
+                                eye_inv <= 1'b1;
+                                inv     <= 1'b1;
+                            end else begin
+                                eye_inv  <= polarity == 2'd2;
+                                inv      <= polarity == 2'd2;
+                                eye_vref <= eye_vref + 1'b1;
+                                vref     <= eye_vref + 1'b1;
+                            end
+                        end
+                        state <= EYE_SETTLE;
+                    end
+                end
+
+                EYE_END: begin
+                    rd_req   <= 1'b0;
+                    training <= 1'b0;
+                    count    <= '0;
+                    if (eye_width == 8'd0) begin
+                        error[NO_EYE] <= 1'b1;
+                        state         <= FINISH;
+                    end else begin
+                        vref  <= best_vref;
+                        delay <= best_delay;
+                        inv   <= best_inv;
+                        if (steps[3])
+                            state <= GAP;
+                        else
+                            state <= FINISH;
+                    end
+                end
+
+                // Bursts are kept apart so the DRAM side ends its postamble
+                GAP: begin
+                    count <= count + 1'b1;
+                    if (count == BURST_GAP[15:0])
+                        state <= MARK_START;
+                end
+
+                // Word boundary from the marker word
+                MARK_START: begin
+                    cal        <= 1'b0;
+                    rd_req     <= 1'b1;
+                    rd_pattern <= PATTERN_MARKER;
+                    words      <= '0;
+                    count      <= '0;
+                    waiting    <= '0;
+                    state      <= MARK_SEARCH;
+                end
+
+                MARK_SEARCH: begin
+                    search  <= 1'b1;
+                    waiting <= rx_valid ? 16'd0 : waiting + 1'b1;
+                    if (rx_valid)
+                        count <= count + 1'b1;
+                    if (search && found == 8'hff) begin
+                        lag    <= found_lag;
+                        search <= 1'b0;
+                        state  <= FINISH;
+                    end else if (count == marker_limit) begin
+                        error[NO_MARKER] <= 1'b1;
+                        search           <= 1'b0;
+                        state            <= FINISH;
+                    end
+                    if (waiting == timeout) begin
+                        error[READ_TIMEOUT] <= 1'b1;
+                        search              <= 1'b0;
+                        state               <= FINISH;
+                    end
+                end
+
+                FINISH: begin
+                    cal      <= 1'b0;
+                    zq_sel   <= 1'b0;
+                    rd_req   <= 1'b0;
+                    search   <= 1'b0;
+                    training <= 1'b0;
+                    done     <= 1'b1;
+                    state    <= IDLE;
+                end
+
+                default: state <= IDLE;
+
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,244 @@
+# =============================================================================
+# test_logic.py : Icarus runner, parsing and PRBS words of the logic
+# =============================================================================
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from argent_dq import logic  # noqa: E402
+
+TABLES = Path(__file__).resolve().parent / "cases/logic_tables"
+
+CODES = """scenario train
+code zq_trim = 61
+code pu = 37
+code pd = 17
+code trim0 = 1
+code trim1 = 2
+code trim2 = 3
+code trim3 = 4
+code trim4 = 5
+code trim5 = 6
+code trim6 = 7
+code trim7 = 8
+code trim8 = 40
+code vref = 23
+code delay = 74
+code inv = 1
+code lag0 = 6
+code lag1 = 5
+code lag2 = 6
+code lag3 = 6
+code lag4 = 6
+code lag5 = 6
+code lag6 = 6
+code lag7 = 0
+code error = 0
+code trim_error = 0
+code eye_width = 41
+check finished ok
+check pass ok
+scenario train checks = 2
+scenario train failures = 0
+scenario train end
+"""
+
+
+def needs_icarus():
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+
+
+# -----------------------------------------------------------------------------
+# Parsing
+# -----------------------------------------------------------------------------
+
+def test_codes_parsed():
+    codes = logic.training_codes(CODES)
+    assert codes["pu"] == 37 and codes["pd"] == 17 and codes["zq_trim"] == 61
+    assert codes["trim"] == [1, 2, 3, 4, 5, 6, 7, 8, 40]
+    assert codes["lag"] == [6, 5, 6, 6, 6, 6, 6, 0]
+    assert (codes["vref"], codes["delay"], codes["inv"], codes["error"]) == (23, 74, 1, 0)
+
+
+def test_missing_code_fails():
+    text = CODES.replace("code pd = 17\n", "")
+    with pytest.raises(logic.LogicError, match="pd"):
+        logic.codes_from(text)
+
+
+@pytest.mark.parametrize("line", ["code pd = 1x7", "code pd =", "code pd 17", "code pd = 17.5"])
+def test_garbled_code_fails(line):
+    with pytest.raises(logic.LogicError):
+        logic.codes_from(CODES.replace("code pd = 17", line))
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(logic.LogicError, match="delay"):
+        logic.codes_from(CODES.replace("code delay = 74", "code delay = 128"))
+
+
+@pytest.mark.parametrize("flags", [16, 64, 80])
+def test_timeout_flag_fails(flags):
+    with pytest.raises(logic.LogicError, match="timed out"):
+        logic.training_codes(CODES.replace("code error = 0", f"code error = {flags}"))
+
+
+def test_other_flags_are_returned():
+    assert logic.training_codes(CODES.replace("code error = 0", "code error = 2"))["error"] == 2
+
+
+def test_unfinished_training_fails():
+    with pytest.raises(logic.LogicError, match="finish"):
+        logic.training_codes(CODES.replace("check finished ok", "check finished MISS stuck"))
+
+
+def test_scenario_misses_listed():
+    text = ("check a ok\ncheck b MISS 3 words wrong\ncheck c MISS no flag\n"
+            "scenario x checks = 3\nscenario x failures = 2\nscenario x end\n")
+    result = logic.scenario_result("x", text)
+    assert result["failures"] == 2
+    assert result["misses"] == [("b", "3 words wrong"), ("c", "no flag")]
+
+
+@pytest.mark.parametrize("text", [
+    "check a ok\nscenario x checks = 1\nscenario x end\n",
+    "check a ok\nscenario x checks = 1\nscenario x failures = 0\n",
+    "check a ok\nscenario x checks = 2\nscenario x failures = 0\nscenario x end\n",
+    "check a MISS r\nscenario x checks = 1\nscenario x failures = 0\nscenario x end\n",
+])
+def test_scenario_totals_checked(text):
+    with pytest.raises(logic.LogicError):
+        logic.scenario_result("x", text)
+
+
+def test_reset_figures():
+    text = "reset_unknown_bits = 0\nreset_checked_bits = 292\n"
+    assert logic.reset_figures(text) == {"reset_unknown_bits": 0, "reset_checked_bits": 292}
+    with pytest.raises(logic.LogicError):
+        logic.reset_figures("reset_unknown_bits = 0\n")
+
+
+# -----------------------------------------------------------------------------
+# PRBS words against the polynomials
+# -----------------------------------------------------------------------------
+
+def reference_words(seed, taps, count):
+    """Words of s[n] = s[n-a] ^ s[n-b], seed bit k being s[k-31], bit 0 first."""
+    bits = [(seed >> k) & 1 for k in range(31)]
+    first, second = taps
+    for _ in range(16 * count):
+        bits.append(bits[-first] ^ bits[-second])
+    stream = bits[31:]
+    return [sum(stream[16 * word + i] << i for i in range(16)) for word in range(count)]
+
+
+@pytest.fixture(scope="module")
+def prbs_text(tmp_path_factory):
+    needs_icarus()
+    folder = tmp_path_factory.mktemp("prbs")
+    program = logic.compile_bench(folder, "prbs")
+    return logic.simulate(program, {}, folder, "prbs")
+
+
+def words(text, name):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(f"{name} word "):
+            index, value = line[len(name) + 6:].split(" = ")
+            values[int(index)] = int(value, 16)
+    return [values[index] for index in sorted(values)]
+
+
+def test_prbs7_words(prbs_text):
+    found = words(prbs_text, "prbs7")
+    assert len(found) == 40
+    assert found == reference_words(0x2545F491, (6, 7), 40)
+    assert found != reference_words(0x2545F491, (1, 7), 40)
+
+
+def test_prbs31_words(prbs_text):
+    found = words(prbs_text, "prbs31")
+    assert len(found) == 40
+    assert found == reference_words(0x2545F491, (28, 31), 40)
+    assert found != reference_words(0x2545F491, (3, 31), 40)
+
+
+def test_prbs_period():
+    stream = reference_words(0x2545F491, (6, 7), 128)
+    bits = [(word >> i) & 1 for word in stream for i in range(16)]
+    assert bits[:127] == bits[127:254]
+    assert bits[:64] != bits[1:65]
+
+
+def test_one_flip_counts_three(prbs_text):
+    values = logic.parse_values(prbs_text.replace("prbs7_errors", "count prbs7_errors")
+                                .replace("prbs31_errors", "count prbs31_errors"), "count")
+    assert values == {"prbs7_errors": 3, "prbs31_errors": 3}
+
+
+# -----------------------------------------------------------------------------
+# Trim loop
+# -----------------------------------------------------------------------------
+
+def decisions_crossing(signed_code):
+    """Outp high below the given signed code, as the offset bench reads it."""
+    return [int((pattern - 64 if pattern >= 32 else pattern) < signed_code)
+            for pattern in range(64)]
+
+
+@pytest.mark.parametrize("signed_code", [5, -17, 31, -31])
+def test_trim_search_both_signs(tmp_path, signed_code):
+    needs_icarus()
+    assert logic.trim_search(decisions_crossing(signed_code), tmp_path) == signed_code % 64
+
+
+def test_trim_search_end_code(tmp_path):
+    needs_icarus()
+    assert logic.trim_search([1] * 64, tmp_path) == 31
+    assert logic.trim_search([0] * 64, tmp_path) == 32
+
+
+@pytest.mark.parametrize("decisions", [[1] * 63, [1] * 63 + [2]])
+def test_trim_search_bad_input(tmp_path, decisions):
+    with pytest.raises(logic.LogicError):
+        logic.trim_search(decisions, tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Scenarios on the synthetic tables
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["offsets_negative", "rzq_open"])
+def test_short_scenarios(tmp_path, name):
+    needs_icarus()
+    text = logic.run_scenario(name, TABLES, tmp_path)
+    result = logic.scenario_result(name, text)
+    assert result["checks"] >= 4
+    assert result["failures"] == 0, result["misses"]
+
+
+def test_reset_scenario(tmp_path):
+    needs_icarus()
+    text = logic.run_scenario("reset", TABLES, tmp_path)
+    assert logic.reset_figures(text) == {"reset_unknown_bits": 0, "reset_checked_bits": 292}
+
+
+def test_missing_tables_fail(tmp_path):
+    needs_icarus()
+    with pytest.raises(logic.LogicError, match="table error"):
+        logic.run_scenario("rzq_open", tmp_path / "nowhere", tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    needs_icarus()
+    tables = tmp_path / "tables"
+    shutil.copytree(TABLES, tables)
+    (tables / "trim_shift_uv.mem").write_text("12\nabc\n" * 32)
+    with pytest.raises(logic.LogicError, match="table error"):
+        logic.run_scenario("rzq_open", tables, tmp_path / "run")
