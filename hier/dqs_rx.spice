@@ -2,7 +2,7 @@
 * dqs_rx.spice : strobe receiver, pads to sampler clocks
 * =============================================================================
 
-.subckt dqs_rx dqs_t dqs_c vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] ck_cal inv
+.subckt dqs_rx dqs_t dqs_c vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] ck_cal inv gate
 + code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
 + clk clkb stat vdd vss
 
@@ -24,10 +24,30 @@ Cw_stat   stat   vss {cwire}
 Cw_stat_b stat_b vss {cwire}
 
 * -----------------------------------------------------------------------------
+* Clock half
+* -----------------------------------------------------------------------------
+* gate low holds clk low and clkb high (inv low), or the reverse (inv high),
+* the levels of a strobe resting in its preamble. cal overrides it.
+
+Xclock stat stat_b ck_cal cal inv gate
++ code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
++ clk clkb vdd vss dqs_clock
+
+.ends dqs_rx
+
+* =============================================================================
+* Clock half: select, delay lines and driver
+* =============================================================================
+
+.subckt dqs_clock in inb ck_cal cal inv gate
++ code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
++ clk clkb vdd vss
+
+* -----------------------------------------------------------------------------
 * Clock select
 * -----------------------------------------------------------------------------
 
-Xsel   stat stat_b ck_cal cal inv sel_t sel_c vdd vss clk_sel
+Xsel   in inb ck_cal cal inv gate sel_t sel_c vdd vss clk_sel
 Cw_sel_t  sel_t  vss {cwire}
 Cw_sel_c  sel_c  vss {cwire}
 
@@ -82,4 +102,5 @@ Xdrv   dly_t dly_c clk clkb vdd vss clk_buf
 Cw_clk    clk    vss {cwire}
 Cw_clkb   clkb   vss {cwire}
 
-.ends dqs_rx
+.ends dqs_clock
+

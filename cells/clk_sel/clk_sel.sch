@@ -102,13 +102,13 @@ C {devices/nfet_lvt.sym} 1800 -300 0 0 {name=Nn9 l=20e-9 nfin=2}
 C {lab_pin.sym} 1820 -330 0 1 {name=l65 lab=x}
 C {lab_pin.sym} 1820 -300 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1820 -270 0 1 {name=l67 lab=u}
-C {lab_pin.sym} 1780 -300 0 0 {name=l68 lab=calb}
+C {lab_pin.sym} 1780 -300 0 0 {name=l68 lab=pass}
 T {2 fins} 1840 -360 0 0 0.18 0.18 {}
 C {devices/pfet_lvt.sym} 1800 -150 0 0 {name=Np9 l=20e-9 nfin=2}
 C {lab_pin.sym} 1820 -180 0 1 {name=l69 lab=u}
 C {lab_pin.sym} 1820 -150 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 1 {name=l71 lab=x}
-C {lab_pin.sym} 1780 -150 0 0 {name=l72 lab=cal}
+C {lab_pin.sym} 1780 -150 0 0 {name=l72 lab=pass_b}
 C {devices/nfet_lvt.sym} 2200 -300 0 0 {name=Nn10 l=20e-9 nfin=2}
 C {lab_pin.sym} 2220 -330 0 1 {name=l73 lab=x}
 C {lab_pin.sym} 2220 -300 0 1 {name=l74 lab=vss}
@@ -124,13 +124,13 @@ C {devices/nfet_lvt.sym} 1800 60 0 0 {name=Nn11 l=20e-9 nfin=2}
 C {lab_pin.sym} 1820 30 0 1 {name=l81 lab=y}
 C {lab_pin.sym} 1820 60 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1820 90 0 1 {name=l83 lab=ub}
-C {lab_pin.sym} 1780 60 0 0 {name=l84 lab=calb}
+C {lab_pin.sym} 1780 60 0 0 {name=l84 lab=pass}
 T {copy of Nn9/Np9} 1840 0 0 0 0.18 0.18 {}
 C {devices/pfet_lvt.sym} 1800 210 0 0 {name=Np11 l=20e-9 nfin=2}
 C {lab_pin.sym} 1820 180 0 1 {name=l85 lab=ub}
 C {lab_pin.sym} 1820 210 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 1820 240 0 1 {name=l87 lab=y}
-C {lab_pin.sym} 1780 210 0 0 {name=l88 lab=cal}
+C {lab_pin.sym} 1780 210 0 0 {name=l88 lab=pass_b}
 C {devices/nfet_lvt.sym} 2200 60 0 0 {name=Nn12 l=20e-9 nfin=2}
 C {lab_pin.sym} 2220 30 0 1 {name=l89 lab=y}
 C {lab_pin.sym} 2220 60 0 1 {name=l90 lab=vss}
@@ -225,7 +225,124 @@ C {ipin.sym} -380 -450 0 0 {name=p2 lab=inb}
 C {ipin.sym} -380 -420 0 0 {name=p3 lab=ck_cal}
 C {ipin.sym} -380 -390 0 0 {name=p4 lab=cal}
 C {ipin.sym} -380 -360 0 0 {name=p5 lab=inv}
+C {ipin.sym} -380 -210 0 0 {name=p10 lab=gate}
 C {opin.sym} -380 -330 0 0 {name=p6 lab=out}
 C {opin.sym} -380 -300 0 0 {name=p7 lab=outb}
 C {iopin.sym} -380 -270 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -380 -240 0 0 {name=p9 lab=vss}
+T {Gate: while gate is low and cal is low, x and y hold invb and inv, the levels that a strobe} -400 -600 0 0 0.2 0.2 {}
+T {resting in its preamble (dqs_t low) gives, so opening the gate on a driven preamble makes no edge.} -400 -580 0 0 0.2 0.2 {}
+C {devices/pfet_lvt.sym} 0 600 0 0 {name=Np19 l=20e-9 nfin=1}
+C {lab_pin.sym} 20 570 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l203 lab=pass_b}
+C {lab_pin.sym} -20 600 0 0 {name=l204 lab=gate}
+T {1 fin: static select} 40 540 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 0 740 0 0 {name=Np20 l=20e-9 nfin=1}
+C {lab_pin.sym} 20 710 0 1 {name=l205 lab=pass_b}
+C {lab_pin.sym} 20 740 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 20 770 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} -20 740 0 0 {name=l208 lab=calb}
+T {1 fin} 40 680 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 0 880 0 0 {name=Nn19 l=20e-9 nfin=1}
+C {lab_pin.sym} 20 850 0 1 {name=l209 lab=pass_b}
+C {lab_pin.sym} 20 880 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 20 910 0 1 {name=l211 lab=pass_mid}
+C {lab_pin.sym} -20 880 0 0 {name=l212 lab=gate}
+T {1 fin: NAND of gate and calb} 40 820 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 0 1020 0 0 {name=Nn20 l=20e-9 nfin=1}
+C {lab_pin.sym} 20 990 0 1 {name=l213 lab=pass_mid}
+C {lab_pin.sym} 20 1020 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 20 1050 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} -20 1020 0 0 {name=l216 lab=calb}
+T {1 fin} 40 960 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 400 600 0 0 {name=Np21 l=20e-9 nfin=1}
+C {lab_pin.sym} 420 570 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 420 600 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 420 630 0 1 {name=l219 lab=pass}
+C {lab_pin.sym} 380 600 0 0 {name=l220 lab=pass_b}
+T {1 fin: static} 440 540 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 400 740 0 0 {name=Nn21 l=20e-9 nfin=1}
+C {lab_pin.sym} 420 710 0 1 {name=l221 lab=pass}
+C {lab_pin.sym} 420 740 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 420 770 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 380 740 0 0 {name=l224 lab=pass_b}
+T {1 fin: static} 440 680 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 800 600 0 0 {name=Np22 l=20e-9 nfin=1}
+C {lab_pin.sym} 820 570 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 820 600 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 820 630 0 1 {name=l227 lab=hold_mid}
+C {lab_pin.sym} 780 600 0 0 {name=l228 lab=gate}
+T {1 fin: NOR of gate and cal} 840 540 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 800 740 0 0 {name=Np23 l=20e-9 nfin=1}
+C {lab_pin.sym} 820 710 0 1 {name=l229 lab=hold_mid}
+C {lab_pin.sym} 820 740 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 820 770 0 1 {name=l231 lab=hold}
+C {lab_pin.sym} 780 740 0 0 {name=l232 lab=cal}
+T {1 fin} 840 680 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 800 880 0 0 {name=Nn22 l=20e-9 nfin=1}
+C {lab_pin.sym} 820 850 0 1 {name=l233 lab=hold}
+C {lab_pin.sym} 820 880 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 820 910 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 780 880 0 0 {name=l236 lab=gate}
+T {1 fin} 840 820 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 800 1020 0 0 {name=Nn23 l=20e-9 nfin=1}
+C {lab_pin.sym} 820 990 0 1 {name=l237 lab=hold}
+C {lab_pin.sym} 820 1020 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 820 1050 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 780 1020 0 0 {name=l240 lab=cal}
+T {1 fin} 840 960 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 1200 600 0 0 {name=Np24 l=20e-9 nfin=1}
+C {lab_pin.sym} 1220 570 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1220 600 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 1220 630 0 1 {name=l243 lab=hold_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l244 lab=hold}
+T {1 fin: static} 1240 540 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 1200 740 0 0 {name=Nn24 l=20e-9 nfin=1}
+C {lab_pin.sym} 1220 710 0 1 {name=l245 lab=hold_b}
+C {lab_pin.sym} 1220 740 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1220 770 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 1180 740 0 0 {name=l248 lab=hold}
+T {1 fin: static} 1240 680 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 1800 600 0 0 {name=Nn25 l=20e-9 nfin=1}
+C {lab_pin.sym} 1820 570 0 1 {name=l249 lab=x}
+C {lab_pin.sym} 1820 600 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1820 630 0 1 {name=l251 lab=invb}
+C {lab_pin.sym} 1780 600 0 0 {name=l252 lab=hold}
+T {1 fin: holds x, the same on y} 1840 540 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 1800 740 0 0 {name=Np25 l=20e-9 nfin=1}
+C {lab_pin.sym} 1820 710 0 1 {name=l253 lab=invb}
+C {lab_pin.sym} 1820 740 0 1 {name=l254 lab=vdd}
+C {lab_pin.sym} 1820 770 0 1 {name=l255 lab=x}
+C {lab_pin.sym} 1780 740 0 0 {name=l256 lab=hold_b}
+T {1 fin} 1840 680 0 0 0.18 0.18 {}
+C {devices/nfet_lvt.sym} 2200 600 0 0 {name=Nn26 l=20e-9 nfin=1}
+C {lab_pin.sym} 2220 570 0 1 {name=l257 lab=y}
+C {lab_pin.sym} 2220 600 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2220 630 0 1 {name=l259 lab=inv}
+C {lab_pin.sym} 2180 600 0 0 {name=l260 lab=hold}
+T {copy of Nn25} 2240 540 0 0 0.18 0.18 {}
+C {devices/pfet_lvt.sym} 2200 740 0 0 {name=Np26 l=20e-9 nfin=1}
+C {lab_pin.sym} 2220 710 0 1 {name=l261 lab=inv}
+C {lab_pin.sym} 2220 740 0 1 {name=l262 lab=vdd}
+C {lab_pin.sym} 2220 770 0 1 {name=l263 lab=y}
+C {lab_pin.sym} 2180 740 0 0 {name=l264 lab=hold_b}
+T {copy of Np25} 2240 680 0 0 0.18 0.18 {}
+C {capa.sym} 3200 420 0 0 {name=Cw_pass value=\{cwire\} m=1}
+C {lab_pin.sym} 3200 390 0 0 {name=l265 lab=pass}
+C {lab_pin.sym} 3200 450 0 0 {name=l266 lab=vss}
+C {capa.sym} 3340 420 0 0 {name=Cw_pass_b value=\{cwire\} m=1}
+C {lab_pin.sym} 3340 390 0 0 {name=l267 lab=pass_b}
+C {lab_pin.sym} 3340 450 0 0 {name=l268 lab=vss}
+C {capa.sym} 3480 420 0 0 {name=Cw_pass_mid value=\{cwire\} m=1}
+C {lab_pin.sym} 3480 390 0 0 {name=l269 lab=pass_mid}
+C {lab_pin.sym} 3480 450 0 0 {name=l270 lab=vss}
+C {capa.sym} 3620 420 0 0 {name=Cw_hold value=\{cwire\} m=1}
+C {lab_pin.sym} 3620 390 0 0 {name=l271 lab=hold}
+C {lab_pin.sym} 3620 450 0 0 {name=l272 lab=vss}
+C {capa.sym} 3760 420 0 0 {name=Cw_hold_b value=\{cwire\} m=1}
+C {lab_pin.sym} 3760 390 0 0 {name=l273 lab=hold_b}
+C {lab_pin.sym} 3760 450 0 0 {name=l274 lab=vss}
+C {capa.sym} 3900 420 0 0 {name=Cw_hold_mid value=\{cwire\} m=1}
+C {lab_pin.sym} 3900 390 0 0 {name=l275 lab=hold_mid}
+C {lab_pin.sym} 3900 450 0 0 {name=l276 lab=vss}

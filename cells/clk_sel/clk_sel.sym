@@ -25,6 +25,9 @@ T {cal} -65 14 0 0 0.15 0.15 {}
 B 5 -92.5 37.5 -87.5 42.5 {name=inv dir=in}
 L 4 -90 40 -70 40 {}
 T {inv} -65 34 0 0 0.15 0.15 {}
+B 5 -92.5 47.5 -87.5 52.5 {name=gate dir=in}
+L 4 -90 50 -70 50 {}
+T {gate} -65 44 0 0 0.15 0.15 {}
 B 5 87.5 -42.5 92.5 -37.5 {name=out dir=out}
 L 4 70 -40 90 -40 {}
 T {out} 65 -46 0 1 0.15 0.15 {}

@@ -31,97 +31,99 @@ C {lab_pin.sym} 420 -120 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 420 -90 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 380 -120 0 0 {name=l16 lab=mid}
 T {same as Nn1} 440 -180 0 0 0.18 0.18 {}
-C {devices/nfet_lvt.sym} 800 -300 0 0 {name=Nvm4 l=20e-9 nfin=48}
+C {devices/nfet_lvt.sym} 800 -300 0 0 {name=Nvm4 l=20e-9 nfin=40}
 C {lab_pin.sym} 820 -330 0 1 {name=l17 lab=mid_s4}
 C {lab_pin.sym} 820 -300 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=mid_s4}
 C {lab_pin.sym} 780 -300 0 0 {name=l20 lab=mid}
-T {48 fins: 8 steps} 840 -360 0 0 0.18 0.18 {}
+T {40 fins: 8 steps} 840 -360 0 0 0.18 0.18 {}
 C {res.sym} 960 -300 0 0 {name=Rm4 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 960 -330 0 0 {name=l21 lab=mid_s4}
 C {lab_pin.sym} 960 -270 0 0 {name=l22 lab=code[4]}
-C {devices/nfet_lvt.sym} 800 -80 0 0 {name=Nvo4 l=20e-9 nfin=48}
+C {devices/nfet_lvt.sym} 800 -80 0 0 {name=Nvo4 l=20e-9 nfin=40}
 C {lab_pin.sym} 820 -110 0 1 {name=l23 lab=out_s4}
 C {lab_pin.sym} 820 -80 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 820 -50 0 1 {name=l25 lab=out_s4}
 C {lab_pin.sym} 780 -80 0 0 {name=l26 lab=out}
-T {48 fins: 8 steps} 840 -140 0 0 0.18 0.18 {}
+T {40 fins: 8 steps} 840 -140 0 0 0.18 0.18 {}
 C {res.sym} 960 -80 0 0 {name=Ro4 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 960 -110 0 0 {name=l27 lab=out_s4}
 C {lab_pin.sym} 960 -50 0 0 {name=l28 lab=code[4]}
-C {devices/nfet_lvt.sym} 1220 -300 0 0 {name=Nvm3 l=20e-9 nfin=24}
+C {devices/nfet_lvt.sym} 1220 -300 0 0 {name=Nvm3 l=20e-9 nfin=20}
 C {lab_pin.sym} 1240 -330 0 1 {name=l29 lab=mid_s3}
 C {lab_pin.sym} 1240 -300 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1240 -270 0 1 {name=l31 lab=mid_s3}
 C {lab_pin.sym} 1200 -300 0 0 {name=l32 lab=mid}
-T {24 fins: 4 steps} 1260 -360 0 0 0.18 0.18 {}
+T {20 fins: 4 steps} 1260 -360 0 0 0.18 0.18 {}
 C {res.sym} 1380 -300 0 0 {name=Rm3 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 1380 -330 0 0 {name=l33 lab=mid_s3}
 C {lab_pin.sym} 1380 -270 0 0 {name=l34 lab=code[3]}
-C {devices/nfet_lvt.sym} 1220 -80 0 0 {name=Nvo3 l=20e-9 nfin=24}
+C {devices/nfet_lvt.sym} 1220 -80 0 0 {name=Nvo3 l=20e-9 nfin=20}
 C {lab_pin.sym} 1240 -110 0 1 {name=l35 lab=out_s3}
 C {lab_pin.sym} 1240 -80 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1240 -50 0 1 {name=l37 lab=out_s3}
 C {lab_pin.sym} 1200 -80 0 0 {name=l38 lab=out}
-T {24 fins: 4 steps} 1260 -140 0 0 0.18 0.18 {}
+T {20 fins: 4 steps} 1260 -140 0 0 0.18 0.18 {}
 C {res.sym} 1380 -80 0 0 {name=Ro3 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 1380 -110 0 0 {name=l39 lab=out_s3}
 C {lab_pin.sym} 1380 -50 0 0 {name=l40 lab=code[3]}
-C {devices/nfet_lvt.sym} 1640 -300 0 0 {name=Nvm2 l=20e-9 nfin=12}
+C {devices/nfet_lvt.sym} 1640 -300 0 0 {name=Nvm2 l=20e-9 nfin=10}
 C {lab_pin.sym} 1660 -330 0 1 {name=l41 lab=mid_s2}
 C {lab_pin.sym} 1660 -300 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1660 -270 0 1 {name=l43 lab=mid_s2}
 C {lab_pin.sym} 1620 -300 0 0 {name=l44 lab=mid}
-T {12 fins: 2 steps} 1680 -360 0 0 0.18 0.18 {}
+T {10 fins: 2 steps} 1680 -360 0 0 0.18 0.18 {}
 C {res.sym} 1800 -300 0 0 {name=Rm2 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 1800 -330 0 0 {name=l45 lab=mid_s2}
 C {lab_pin.sym} 1800 -270 0 0 {name=l46 lab=code[2]}
-C {devices/nfet_lvt.sym} 1640 -80 0 0 {name=Nvo2 l=20e-9 nfin=12}
+C {devices/nfet_lvt.sym} 1640 -80 0 0 {name=Nvo2 l=20e-9 nfin=10}
 C {lab_pin.sym} 1660 -110 0 1 {name=l47 lab=out_s2}
 C {lab_pin.sym} 1660 -80 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1660 -50 0 1 {name=l49 lab=out_s2}
 C {lab_pin.sym} 1620 -80 0 0 {name=l50 lab=out}
-T {12 fins: 2 steps} 1680 -140 0 0 0.18 0.18 {}
+T {10 fins: 2 steps} 1680 -140 0 0 0.18 0.18 {}
 C {res.sym} 1800 -80 0 0 {name=Ro2 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 1800 -110 0 0 {name=l51 lab=out_s2}
 C {lab_pin.sym} 1800 -50 0 0 {name=l52 lab=code[2]}
-C {devices/nfet_lvt.sym} 2060 -300 0 0 {name=Nvm1 l=20e-9 nfin=6}
+C {devices/nfet_lvt.sym} 2060 -300 0 0 {name=Nvm1 l=20e-9 nfin=5}
 C {lab_pin.sym} 2080 -330 0 1 {name=l53 lab=mid_s1}
 C {lab_pin.sym} 2080 -300 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 2080 -270 0 1 {name=l55 lab=mid_s1}
 C {lab_pin.sym} 2040 -300 0 0 {name=l56 lab=mid}
-T {6 fins: 1 step} 2100 -360 0 0 0.18 0.18 {}
+T {5 fins: 1 step} 2100 -360 0 0 0.18 0.18 {}
 C {res.sym} 2220 -300 0 0 {name=Rm1 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 2220 -330 0 0 {name=l57 lab=mid_s1}
 C {lab_pin.sym} 2220 -270 0 0 {name=l58 lab=code[1]}
-C {devices/nfet_lvt.sym} 2060 -80 0 0 {name=Nvo1 l=20e-9 nfin=6}
+C {devices/nfet_lvt.sym} 2060 -80 0 0 {name=Nvo1 l=20e-9 nfin=5}
 C {lab_pin.sym} 2080 -110 0 1 {name=l59 lab=out_s1}
 C {lab_pin.sym} 2080 -80 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 2080 -50 0 1 {name=l61 lab=out_s1}
 C {lab_pin.sym} 2040 -80 0 0 {name=l62 lab=out}
-T {6 fins: 1 step} 2100 -140 0 0 0.18 0.18 {}
+T {5 fins: 1 step} 2100 -140 0 0 0.18 0.18 {}
 C {res.sym} 2220 -80 0 0 {name=Ro1 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 2220 -110 0 0 {name=l63 lab=out_s1}
 C {lab_pin.sym} 2220 -50 0 0 {name=l64 lab=code[1]}
-C {devices/nfet_lvt.sym} 2480 -300 0 0 {name=Nvm0 l=20e-9 nfin=6}
+C {devices/nfet_lvt.sym} 2480 -300 0 0 {name=Nvm0 l=20e-9 nfin=5}
 C {lab_pin.sym} 2500 -330 0 1 {name=l65 lab=mid_s0}
 C {lab_pin.sym} 2500 -300 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 2500 -270 0 1 {name=l67 lab=mid_s0}
 C {lab_pin.sym} 2460 -300 0 0 {name=l68 lab=mid}
-T {6 fins: 1 step} 2520 -360 0 0 0.18 0.18 {}
+T {5 fins: 1 step} 2520 -360 0 0 0.18 0.18 {}
 C {res.sym} 2640 -300 0 0 {name=Rm0 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 2640 -330 0 0 {name=l69 lab=mid_s0}
 C {lab_pin.sym} 2640 -270 0 0 {name=l70 lab=code[0]}
-C {devices/nfet_lvt.sym} 2480 -80 0 0 {name=Nvo0 l=20e-9 nfin=6}
+C {devices/nfet_lvt.sym} 2480 -80 0 0 {name=Nvo0 l=20e-9 nfin=5}
 C {lab_pin.sym} 2500 -110 0 1 {name=l71 lab=out_s0}
 C {lab_pin.sym} 2500 -80 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 2500 -50 0 1 {name=l73 lab=out_s0}
 C {lab_pin.sym} 2460 -80 0 0 {name=l74 lab=out}
-T {6 fins: 1 step} 2520 -140 0 0 0.18 0.18 {}
+T {5 fins: 1 step} 2520 -140 0 0 0.18 0.18 {}
 C {res.sym} 2640 -80 0 0 {name=Ro0 value=\{10*rscale\} m=1}
 C {lab_pin.sym} 2640 -110 0 0 {name=l75 lab=out_s0}
 C {lab_pin.sym} 2640 -50 0 0 {name=l76 lab=code[0]}
 T {NMOS varactors: with source and drain at 0 V the channel forms once the node passes Vth.} 800 -460 0 0 0.2 0.2 {}
+T {A step is 5 fins: at 6 fins the line at full code lost clock pulses at ss_hot under mismatch,} 800 -520 0 0 0.2 0.2 {}
+T {and 5 still gives 1.5 UI of range at ff_cold.} 800 -500 0 0 0.2 0.2 {}
 T {Source and drain reach the code bit through a 10 ohm strap. Tied straight to a driven net,} 800 -440 0 0 0.2 0.2 {}
 T {these devices leave ngspice with a singular matrix at the operating point.} 800 -420 0 0 0.2 0.2 {}
 C {capa.sym} 800 160 0 0 {name=Cw_mid value=\{cwire\} m=1}
