@@ -233,3 +233,63 @@ comparator and wiring share.
 
 Fix: none yet. The return_loss and pad_capacitance rows wait for the pad bench
 and stand in signoff/pending with these figures.
+
+6  Strobe path
+==============
+
+6.1  Sampler clock pulses lost at code 127
+------------------------------------------
+
+Cause: with a 6-fin varactor unit in dly_stage, the line edges at code 127 were
+so slow at ss_hot that mismatch closed the 125 ps pulses. With seed mm_birch the
+clk output stopped after 3.09 ns (8 clk rises for 16 strobe rises), and the
+strobe bench stopped on a code whose delays spread over 0.58 ps.
+
+Fix: a 5-fin unit (varactors 40, 20, 10, 5 and 5 fins in place of 48, 24, 12, 6
+and 6). The strobe bench runs at every corner, and four more scratch seeds keep
+every edge at code 127 at ss_hot. The range at ff_cold fell from 1.81 to 1.52
+UI, still above 1 UI.
+
+6.2  Strobe path delay moves with the supply (D4, partly fixed)
+---------------------------------------------------------------
+
+Cause: most of the fixed delay is the off-state capacitance of the varactor
+loads. A scratch line with no switched loads gave a 167 ps clock half at tt,
+against 384 ps at code 0, and the whole path from the pads moved 0.79 ps/mV at
+tt and 1.19 ps/mV at ss_cold.
+
+Fix so far: the smaller unit of 6.1 brought the path to 510 ps and 0.74 ps/mV at
+tt, and 587 ps and 1.09 ps/mV at ss_cold (strobe bench, code 64). Loads switched
+by transmission gates cut code 0 to 233 ps at tt in a scratch run, but the
+thermometer step then varied from 10.9 units at ff_hot to 21.8 at ss_cold, which
+breaks the step and monotonic rows, so that change was not kept. The rest is
+carried by the model as supply-noise jitter, and a load device with less
+off-state capacitance is left for the next revision of the line.
+
+6.3  Duty-cycle distortion over mismatch (D5, open)
+---------------------------------------------------
+
+Cause: threshold mismatch in the two delay lines and in clk_buf skews clk
+against clkb. At code 127 the worst of four named seeds (mm_birch) gives
+dcd_ps of 6.5 ps at tt, 15.3 ps at ss_hot, 9.0 ps at ss_cold, 5.2 ps at ff_hot
+and 4.8 ps at ff_cold (strobe bench at each corner), against 3 ps.
+
+Attempts:
+
+1. Loads split between the inner node and the output of each stage, so both
+   edges see the same load (R5). This removed the systematic part and leaves
+   the figures above.
+2. Larger line devices. Mismatch falls with the square root of the fin count,
+   so bringing 15.3 ps to 3 ps at ss_hot by size alone needs about 26 times the
+   fins in every stage of both lines and clk_buf. This was stopped at the
+   estimate, because the loads and the power of the line grow with it.
+3. A delay trim on one line. Six extra load units on line t moved the error by
+   only 1.2 ps at ss_cold, because the keepers in clk_buf average the two lines
+   (scratch strobe runs).
+
+A trim that changes the rise against the fall of line t moved the error by about
+1.6 ps a fin at ss_hot in scratch runs (mm_birch: 14.4 ps with no extra fins,
+8.1 ps with four extra pull-up fins, 3.7 ps with eight). Binary banks of 1, 2,
+4 and 8 fins up and down behind a signed code, found in read training by
+equalising the even and odd sampler window centres, is the fix that goes
+forward. strobe_duty stands in signoff/pending with these figures until then.
