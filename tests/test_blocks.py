@@ -1,0 +1,250 @@
+# =============================================================================
+# test_blocks.py : block measurements for the model
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from argent_dq import blocks, legs, spice
+from argent_dq.spice import SpiceError
+
+UI = blocks.UI
+VDD = 0.7
+
+
+# -----------------------------------------------------------------------------
+# Legs and ZQ nodes
+# -----------------------------------------------------------------------------
+
+def resistor_curves(grid, base, fingers, pull_up):
+    """Pad current of a resistor leg: base conductance and binary finger conductances."""
+    drive = (VDD - grid) if pull_up else grid
+    curves = [base * drive]
+    curves += [(base + finger) * drive for finger in fingers]
+    return np.array(curves)
+
+
+def test_finger_sum_builds_every_code():
+    grid = np.linspace(0, VDD, 8)
+    curves = resistor_curves(grid, 1e-3, [1e-4, 2e-4, 4e-4], True)
+    assert blocks.finger_sum(curves, 5) == pytest.approx(1.5e-3 * (VDD - grid))
+    every = blocks.code_curves(curves, 3)
+    assert every.shape == (8, 8)
+    assert every[6] == pytest.approx(1.6e-3 * (VDD - grid))
+
+
+def test_crossing_solves_a_divider():
+    grid = np.arange(0, VDD + 1e-9, 2e-3)
+    # 1 mA/V source from VDD into 2 mA/V to ground settles at VDD / 3.
+    excess = 1e-3 * (VDD - grid) - 2e-3 * grid
+    assert blocks.crossing(grid, excess)[0] == pytest.approx(VDD / 3, abs=1e-9)
+
+
+def test_crossing_refuses_a_node_that_never_settles():
+    grid = np.linspace(0, VDD, 50)
+    with pytest.raises(SpiceError):
+        blocks.crossing(grid, np.ones_like(grid))
+
+
+def test_zq_nodes_of_resistor_legs():
+    grid = np.arange(0, VDD + 1e-9, 1e-3)
+    # Pull-up of 1/240 S at code 0 plus 1/2400 S a code step; pull-down 1/480 S a step.
+    pull_up = resistor_curves(grid, 1 / 240, [2 ** bit / 2400 for bit in range(legs.PU_BITS)], True)
+    pull_down = resistor_curves(grid, 0.0, [2 ** bit / 480 for bit in range(legs.PD_BITS)], False)
+    curves = {"grid": grid, "pu": pull_up, "pd": pull_down,
+              "sense_current": grid / 400e3, "sense_half": grid / 2}
+    nodes = blocks.zq_nodes(curves)
+    load = 1 / 240 + 1 / 400e3
+    for code in (0, 10, 127):
+        source = 1 / 240 + code / 2400
+        assert nodes["pu_240"][code] == pytest.approx(VDD * source / (source + load) / 2, abs=2e-6)
+    assert nodes["pu_open"][0] == pytest.approx(VDD / 2 * (1 / 240) / (1 / 240 + 1 / 400e3), abs=2e-6)
+    assert nodes["pu_short"] == pytest.approx(np.zeros(128))
+    source, sink = 1 / 240 + 20 / 2400, 6 / 480 + 1 / 400e3
+    assert nodes["pd_node"][20, 6] == pytest.approx(VDD * source / (source + sink) / 2, abs=2e-6)
+    # A stronger pull-down lowers the node, a stronger pull-up raises it.
+    assert nodes["pd_node"][20, 7] < nodes["pd_node"][20, 6] < nodes["pd_node"][21, 6]
+
+
+# -----------------------------------------------------------------------------
+# Comparator and sampler
+# -----------------------------------------------------------------------------
+
+def step_input(time):
+    return np.where(time > 0.8e-9, 0.2, 0.15) + np.where(time > 1.4e-9, -0.1, 0.0)
+
+
+def static_gain(volts):
+    return 4.0 * (volts - 0.175)
+
+
+def test_fit_pole_recovers_delay_and_time_constant():
+    time = np.arange(0, 2e-9, 1e-12)
+    target = blocks.output_response(static_gain(step_input(time)), 12e-12, 9e-12, 0.0, 1.0, 1e-12)
+    delay, tau, tail_gain, _, error = blocks.fit_pole(time, step_input(time), target, static_gain)
+    assert delay == pytest.approx(12e-12, abs=0.6e-12)
+    assert tau == pytest.approx(9e-12, abs=0.6e-12)
+    assert tail_gain == 0.0
+    assert error < 2e-3
+
+
+def test_fit_pole_recovers_a_slow_tail():
+    time = np.arange(0, 2e-9, 1e-12)
+    target = blocks.output_response(static_gain(step_input(time)), 12e-12, 9e-12, 0.2, 120e-12,
+                                    1e-12)
+    delay, tau, tail_gain, tail_tau, error = blocks.fit_pole(time, step_input(time), target,
+                                                             static_gain)
+    # Gain and slow pole trade against each other a little, so both are held loosely.
+    assert tail_gain == pytest.approx(0.2, abs=0.05)
+    assert tail_tau == pytest.approx(120e-12, abs=30e-12)
+    assert error < 3e-3
+
+
+def test_tail_overshoots_then_settles():
+    static = np.where(np.arange(2000) > 100, 0.2, -0.2)
+    out = blocks.output_response(static, 0.0, 5e-12, 0.25, 200e-12, 1e-12)
+    assert out[150] > 0.24
+    assert out[-1] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_fall_skew_known_answer_and_sign():
+    time = np.arange(0, 3e-9, 1e-12)
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0])
+    volts_in = np.repeat(bits, 125)[:time.size] * 0.3
+    volts_in = np.concatenate([volts_in, np.zeros(time.size - volts_in.size)])
+    static = np.where(volts_in > 0.15, 0.2, -0.2)
+    late_fall = blocks.output_response(static, 10e-12, 5e-12, 0.0, 1.0, 1e-12, 8e-12)
+    skew, delays = blocks.fall_skew(time, volts_in, late_fall, 0.15)
+    assert skew == pytest.approx(8e-12, abs=0.3e-12)
+    assert delays["rise"] == pytest.approx(10e-12 + 5e-12 * np.log(2), abs=1.5e-12)
+    late_rise = blocks.output_response(static, 10e-12, 5e-12, 0.0, 1.0, 1e-12, -8e-12)
+    assert blocks.fall_skew(time, volts_in, late_rise, 0.15)[0] == pytest.approx(-8e-12, abs=0.3e-12)
+
+
+def test_comparator_output_interpolates_vref():
+    inputs = np.linspace(0, 0.45, 10)
+    grid = np.array([0.1, 0.2])
+    transfer = np.array([inputs - 0.1, inputs - 0.2])
+    assert blocks.comparator_output(transfer, inputs, grid, 0.3, 0.15) == pytest.approx(0.15)
+    assert blocks.comparator_output(transfer, inputs, grid, 0.3, 0.10) == pytest.approx(0.20)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_boundary_in_either_order(order):
+    rows = [(offset * 1e-12, offset < 14.5, 1) for offset in range(0, 30, 2)][::order]
+    assert blocks._boundary(rows) == pytest.approx(15e-12)
+
+
+def test_decision_boundary_refuses_a_wide_mix():
+    rows = [(0.0, True, 1), (2e-12, False, 1), (8e-12, True, 1), (12e-12, False, 1)]
+    with pytest.raises(SpiceError):
+        blocks._boundary(rows)
+    with pytest.raises(SpiceError):
+        blocks._boundary([(0.0, True, 1), (5e-12, True, 0)])
+
+
+# -----------------------------------------------------------------------------
+# Strobe path
+# -----------------------------------------------------------------------------
+
+def test_delay_line_levels():
+    assert all(blocks.delay_line_level(0, bit) for bit in range(11))
+    assert not any(blocks.delay_line_level(127, bit) for bit in range(11))
+    levels = [blocks.delay_line_level(0b0100101, bit) for bit in range(11)]
+    assert levels == [False, True, False, True, False, False, True, True, True, True, True]
+
+
+def strobe_wave(delays, segments, inv=0, edge=10e-12):
+    """clk and clkb of a strobe path whose delay follows each segment's value."""
+    end = blocks.START + blocks.STROBE_LEAD + segments * blocks.STROBE_SEGMENT + UI
+    time = np.arange(0, end, 1e-12)
+    clk = np.zeros_like(time)
+    level = 1.0 if inv else 0.0
+    clk[:] = level
+    for n in range(int((end - blocks.START) / UI) + 1):
+        launch = blocks.START + n * UI
+        into = (launch - blocks.START - blocks.STROBE_LEAD) / blocks.STROBE_SEGMENT
+        segment = int(np.clip(np.floor(into + 1e-6), 0, segments - 1))
+        when = launch + delays[segment]
+        target = 1.0 - level
+        clk = np.where(time >= when, level + (target - level) * np.clip((time - when) / edge, 0, 1),
+                       clk)
+        level = target
+    data = np.stack([VDD * clk, VDD * (1 - clk)], axis=1)
+    return time, data
+
+
+class FakeBench:
+    vdd = VDD
+
+
+def test_strobe_delays_known_answer():
+    delays = [780e-12, 812e-12, 905e-12]
+    wave = strobe_wave(delays, 3)
+    result, spread = blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 3, wave)
+    # The crossing sits half the 10 ps edge after the start of each edge.
+    for sampler in range(2):
+        assert result[:, sampler] == pytest.approx(np.array(delays) + 5e-12, abs=0.1e-12)
+    assert np.max(spread) < 0.1e-12
+
+
+def test_strobe_delays_catch_a_swapped_clock():
+    time, data = strobe_wave([780e-12] * 2, 2)
+    with pytest.raises(SpiceError):
+        blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, (time, data[:, ::-1]))
+
+
+def test_strobe_delays_refuse_a_path_longer_than_a_segment():
+    wave = strobe_wave([blocks.STROBE_SEGMENT + UI] * 2, 2)
+    with pytest.raises(SpiceError):
+        blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave)
+
+
+def test_strobe_fit_recovers_a_linear_line():
+    def truth(inv, code):
+        return 700e-12 + 1.5e-12 * (code & 15) + 26e-12 * (code >> 4) + inv * 2e-12
+
+    measured = {(inv, code): [truth(inv, code)] * 2 for inv, codes in blocks.STROBE_CODES.items()
+                for code, offset in codes if not offset}
+    table, error = blocks.strobe_fit(measured)
+    assert error < 1e-15
+    assert table[1, 0, 100] == pytest.approx(truth(1, 100))
+    assert table[0, 1, 37] == pytest.approx(truth(0, 37))
+
+
+def test_strobe_fit_reports_a_line_that_is_not_linear():
+    measured = {(inv, code): [700e-12 + 2e-12 * code] * 2 for inv, codes in blocks.STROBE_CODES.items()
+                for code, offset in codes if not offset}
+    measured[(0, blocks.CHECK_CODE)] = [700e-12 + 2e-12 * blocks.CHECK_CODE + 6e-12] * 2
+    _, error = blocks.strobe_fit(measured)
+    assert error > 4e-12
+
+
+# -----------------------------------------------------------------------------
+# Missing inputs
+# -----------------------------------------------------------------------------
+
+def test_missing_channel_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "CHANNEL", tmp_path / "nokit_channel.spice")
+    with pytest.raises(SpiceError):
+        blocks.Bench(spice.header("tt"), "", tmp_path)
+
+
+def test_missing_cells_fail(tmp_path):
+    if not blocks.CHANNEL.exists():
+        pytest.skip("channel netlist not built")
+    bench = blocks.Bench(spice.header("tt"), "", tmp_path)
+    with pytest.raises(SpiceError):
+        blocks.vref_table(bench)
+
+
+def test_vref_table_on_transistors(tmp_path):
+    """Short ngspice run: vref_dac at tt spans 17 to 36 % of VDDQ, vcal at VDDQ/4."""
+    if not blocks.CHANNEL.exists():
+        pytest.skip("channel netlist not built")
+    bench = blocks.Bench(spice.header("tt"), spice.cells_netlist(["vref_dac"]), tmp_path)
+    table = blocks.vref_table(bench)
+    assert table["vref"][0] == pytest.approx(0.17 * VDD, abs=3e-3)
+    assert table["vref"][63] == pytest.approx(0.36 * VDD, abs=3e-3)
+    assert np.all(np.diff(table["vref"]) > 1e-3)
+    assert table["vcal"] == pytest.approx(VDD / 4, abs=1e-3)
