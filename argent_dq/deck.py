@@ -54,16 +54,39 @@ def bus_nets(name, width, prefix):
 
 def pwl(name, node, bits, ui, start, low, high, edge, ref="0", tail=None):
     """NRZ voltage source; bit k changes at start + k ui with a linear edge."""
-    points = [(0.0, low)]
-    level = low
+    changes = []
+    level = 0
     for index, bit in enumerate(bits):
-        target = high if bit else low
-        if target != level:
-            when = start + index * ui
-            points.append((when, level))
-            points.append((when + edge, target))
-            level = target
-    points.append((tail if tail is not None else start + len(bits) * ui + 1e-9, level))
+        if int(bit) != level:
+            level = int(bit)
+            changes.append((start + index * ui, level))
+    end = tail if tail is not None else start + len(bits) * ui + 1e-9
+    return pwl_changes(name, node, changes, low, high, edge, end, ref)
+
+
+def pwl_changes(name, node, changes, low, high, edge, end, ref="0"):
+    """Two-level voltage source from a list of (time, level) changes, starting low.
+
+    Each change ramps linearly over `edge`, so changes closer than `edge`
+    would overlap and are refused.
+    """
+    points = [(0.0, low)]
+    level = 0
+    last = None
+    for when, target in changes:
+        if target not in (0, 1):
+            raise SpiceError(f"{name}: level {target} is not 0 or 1")
+        if target == level:
+            continue
+        if when < 0 or (last is not None and when < last + edge):
+            raise SpiceError(f"{name}: change at {when:.4e} s overlaps the one before")
+        volts = (low, high)
+        points.append((when, volts[level]))
+        points.append((when + edge, volts[target]))
+        level, last = target, when
+    if last is not None and end < last + edge:
+        raise SpiceError(f"{name}: source ends before its last edge")
+    points.append((end, (low, high)[level]))
     text = [f"V{name} {node} {ref} PWL("]
     chunk = []
     for time, volts in points:
@@ -75,6 +98,16 @@ def pwl(name, node, bits, ui, start, low, high, edge, ref="0", tail=None):
         text.append("+ " + " ".join(chunk))
     text.append("+ )")
     return "\n".join(text)
+
+
+def transient(step, end, max_step, wave, vectors):
+    """Control lines of a transient that writes its vectors to `wave`.
+
+    ngspice runs in the deck's own folder, so the waveform path is made
+    absolute to keep a relative run folder from landing it one level deeper.
+    """
+    return ["option klu", f"tran {step} {end} 0 {max_step} uic",
+            f"wrdata {Path(wave).resolve()} " + " ".join(vectors)]
 
 
 def write_file(folder, name, text):

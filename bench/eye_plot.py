@@ -20,10 +20,10 @@ import lane  # noqa: E402
 from argent_dq import measure, spice  # noqa: E402
 
 
-def folded(axis, time, volts, bits, t0, title, unit_scale, label):
+def folded(axis, time, volts, first, t0, title, unit_scale, label):
     """Two UI of the waveform around each compared bit, overlaid."""
     ui = lane.UI
-    for index in range(lane.SETTLE_BITS, lane.SETTLE_BITS + lane.COMPARED):
+    for index in range(first, first + lane.COMPARED):
         start = t0 + (index - 0.5) * ui
         window = (time >= start) & (time <= start + 2 * ui)
         axis.plot((time[window] - start) * 1e12, volts[window] * unit_scale, lw=0.3,
@@ -42,17 +42,23 @@ def main():
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    bits = lane.patterns(lane.SETTLE_BITS + lane.COMPARED + lane.SPARE_BITS)[0]
+    read = lane.read_pattern()
+    write = lane.write_pattern()
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
 
     time, data = spice.read_wrdata(Path(args.folder) / "read" / "read.txt", len(lane.READ_VECTORS))
     diff = data[:, 1] - data[:, 2]
-    t0 = measure.delay_estimate(time, diff, bits, lane.UI, lane.START, 0.0)
-    folded(axes[0], time, diff, bits, t0, "read, comparator output", 1e3, "outp - outn (mV)")
+    head = read["grid"][:read["compared_stop"]]
+    t0 = measure.delay_estimate(time, diff, head, lane.UI, lane.START, 0.0)
+    folded(axes[0], time, diff, read["compared_start"], t0, "read, comparator output", 1e3,
+           "outp - outn (mV)")
 
     time, data = spice.read_wrdata(Path(args.folder) / "write" / "write.txt", 3)
-    t0 = measure.delay_estimate(time, data[:, 0], bits, lane.UI, lane.START, 0.25 * data[:, 0].max())
-    folded(axes[1], time, data[:, 0], bits, t0, "write, DRAM pad", 1e3, "pad (mV)")
+    preamble = write["bits"][:write["compared_start"]]
+    t0 = measure.delay_estimate(time, data[:, 0], preamble, lane.UI, lane.START,
+                                0.25 * data[:, 0].max())
+    folded(axes[1], time, data[:, 0], write["compared_start"], t0, "write, DRAM pad", 1e3,
+           "pad (mV)")
 
     if args.title:
         figure.suptitle(args.title, fontsize=9)

@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 # =============================================================================
-# lane.py : DQ lane on transistors, PRBS7 read and write
+# lane.py : DQ lane on trained codes, model and transistors
 # =============================================================================
 
 import argparse
 import os
+import re
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from argent_dq import deck, legs, measure, spice  # noqa: E402
 from argent_dq.spice import SpiceError  # noqa: E402
@@ -20,21 +24,19 @@ from argent_dq.spice import SpiceError  # noqa: E402
 # Lane constants
 # -----------------------------------------------------------------------------
 
-UI           = 125e-12      # s, 8 Gb/s
-SETTLE_BITS  = 30
-COMPARED     = 254
-SPARE_BITS   = 16           # covers the demultiplexer's latency
-START        = 1.5e-9       # s, first bit at the DRAM driver
-RAMP         = 200e-12      # s, supply ramp from zero
-STEP         = 2e-12        # s, print step
-MAX_STEP     = 4e-12        # s, largest internal step
-DRAM_EDGE    = 40e-12       # s, 0-100 % edge of the DRAM driver
-CLOCK_EDGE   = 30e-12       # s, 0-100 % edge of bench clocks and data
-SOURCE_OHM   = 40.0         # DRAM driver, neighbours and write termination
-DRAM_PAD     = 250e-15      # F
+UI            = 125e-12     # s, 8 Gb/s
+COMPARED      = 254
+START         = 1.5e-9      # s, first bit at the DRAM driver
+RAMP          = 200e-12     # s, supply ramp from zero
+STEP          = 2e-12       # s, print step
+MAX_STEP      = 4e-12       # s, largest internal step
+DRAM_EDGE     = 40e-12      # s, 0-100 % edge of the DRAM driver
+CLOCK_EDGE    = 30e-12      # s, 0-100 % edge of bench clocks and data
+SOURCE_OHM    = 40.0        # DRAM driver, neighbours and write termination
+DRAM_PAD      = 250e-15     # F
 NEIGHBOUR_PAD = 200e-15     # F, controller pads of the two neighbours
-BENCH_OHM    = 100.0        # source impedance of bench clocks, data and codes
-SER_LAUNCH   = 3 * UI       # s, d0..d3 change at ck270, a half period ahead of ck90
+BENCH_OHM     = 100.0       # source impedance of bench clocks, data and codes
+SER_LAUNCH    = 3 * UI      # s, d0..d3 change at ck270, a half period ahead of ck90
 
 # The other seven slices that the strobe clocks, as the pin charge that their
 # samplers and div2 draw and the route to them.
@@ -43,17 +45,52 @@ SAMPLER_CLK  = 0.35e-15     # F, sampler clock pin, worst corner
 DIV2_CLK     = 0.33e-15     # F, div2 clock pin, worst corner
 CLOCK_ROUTE  = 40e-15       # F, each of clk and clkb to the seven slices
 
-# Each delay code holds long enough that the edges read late in its segment
-# passed the whole strobe path under that code (up to 15 UI of insertion).
-SWEEP_POINTS  = 9
-SWEEP_SEGMENT = 20 * UI     # s
-SWEEP_READ    = 16 * UI     # s, into the segment, where the pad edges are read
+# The strobe gate stays open for the whole read, with div2 released under it
+STROBE_TIES = {"gate": "vdd_dqs"}
 
-SEED_DQ            = 0x7F
+# Read layout: idle zeros, the marker word, the scored PRBS7, then the probes
+SETTLE_BITS     = 16
+MARKER          = 0xB5C3    # sent least significant bit first, as the logic's aligner
+MARKER_BITS     = 16
+GUARD_BITS      = 2
+SPARE_BITS      = 16        # covers the demultiplexer's latency
+STROBE_PREAMBLE = 2 * RAMP  # s, strobe preamble driven from here to START
+
+# Sampling probes: isolated transitions placed mid-bit and stepped in time.
+# Runs of 3 and 4 bits give every sampler both a rising and a falling probe,
+# and each sampler sees every offset on both edges.
+PROBE_RUNS    = (3, 4, 3, 4)
+PROBE_STEP    = 4e-12       # s
+PROBE_OFFSETS = 8           # per sampler and edge
+
+# Write layout: a PRBS31 preamble that trains the DRAM slicer, then PRBS7
+PREAMBLE_BITS = 32
+PREAMBLE_SKIP = 8
+WRITE_SPARE   = 6
+
+# Demux outputs are read as the logic's flip-flops would take them. Values are
+# the largest setup_rising and hold_rising entries of DFFHQNx1_ASAP7_75t_R in
+# the kit's RVT SS sequential Liberty (asap7sc7p5t, 0.63 V, 100 C), over its
+# whole slew table, which covers the logic's slow corner.
+LOGIC_FLOP  = "DFFHQNx1_ASAP7_75t_R"
+LOGIC_SETUP = 55.6536e-12   # s
+LOGIC_HOLD  = 69.2473e-12   # s
+
+SEED_DQ             = 0x7F
 SEED_AGGRESSOR_LOW  = 0x2B
 SEED_AGGRESSOR_HIGH = 0x55
+SEED_PREAMBLE       = 0x2AD3C5E1
 
-CHANNEL = Path(__file__).resolve().parent.parent / "build/channel/dq_channel.spice"
+CHANNEL = ROOT / "build/channel/dq_channel.spice"
+
+
+STAGE_LOCK = threading.Lock()
+
+
+def stage(name):
+    with STAGE_LOCK:
+        sys.stderr.write(f"lane: {name}\n")
+        sys.stderr.flush()
 
 
 def delay_lines(code, width):
@@ -72,9 +109,83 @@ def delay_lines(code, width):
     return levels
 
 
-def patterns(count):
-    return (measure.prbs7(count, SEED_DQ), measure.prbs7(count, SEED_AGGRESSOR_LOW),
-            measure.prbs7(count, SEED_AGGRESSOR_HIGH))
+# -----------------------------------------------------------------------------
+# Patterns
+# -----------------------------------------------------------------------------
+
+def prbs31(count, state=SEED_PREAMBLE):
+    """PRBS31, x^31 + x^28 + 1, first bit is the register's top bit."""
+    if not 0 < state < 1 << 31:
+        raise measure.MeasureError(f"PRBS31 state {state:#x} must be 1 to 2^31 - 1")
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 30) ^ (state >> 27)) & 1
+        bits[index] = (state >> 30) & 1
+        state = ((state << 1) | new) & 0x7FFFFFFF
+    return bits
+
+
+def marker_bits():
+    return np.array([MARKER >> bit & 1 for bit in range(MARKER_BITS)], dtype=np.int8)
+
+
+def probe_offsets():
+    """Offsets of the probe transitions from mid-bit, centred on zero."""
+    return (np.arange(PROBE_OFFSETS) - (PROBE_OFFSETS - 1) / 2) * PROBE_STEP
+
+
+def read_pattern():
+    """Bits on the DQ grid and the probe transitions of the read.
+
+    Bit k leaves the DRAM driver at START + k UI. A probe moves the
+    transition at boundary b half a UI early, to the middle of bit b - 1,
+    plus its offset, so that bit b - 1 is captured at the new level only if
+    the comparator crosses before the sampler decides.
+    """
+    settle = np.zeros(SETTLE_BITS, dtype=np.int8)
+    compared = measure.prbs7(COMPARED, SEED_DQ)
+    head = np.concatenate([settle, marker_bits(), compared, np.zeros(GUARD_BITS, np.int8)])
+
+    # Probe section, opening with zeros so that the guard bits lengthen its first run
+    offsets = probe_offsets()
+    section, probes = [], []
+    taken = {(side, edge): 0 for side in (0, 1) for edge in (0, 1)}
+    level = 0
+    while min(taken.values()) < PROBE_OFFSETS:
+        for run in PROBE_RUNS:
+            section += [level] * run
+            bit = head.size + len(section) - 1
+            slot = (bit % 2, 1 - level)
+            if taken[slot] < PROBE_OFFSETS:
+                offset = float(offsets[taken[slot]])
+                probes.append({"bit": bit, "level": 1 - level, "offset": offset})
+                taken[slot] += 1
+            level = 1 - level
+    grid = np.concatenate([head, np.array(section, np.int8), np.full(SPARE_BITS, level, np.int8)])
+
+    changes = {index: START + index * UI for index in range(1, grid.size)
+               if grid[index] != grid[index - 1]}
+    for probe in probes:
+        changes[probe["bit"] + 1] = START + (probe["bit"] + 0.5) * UI + probe["offset"]
+    compared_start = SETTLE_BITS + MARKER_BITS
+    return {"grid": grid, "probes": probes,
+            "changes": [(changes[index], int(grid[index])) for index in sorted(changes)],
+            "marker_start": SETTLE_BITS, "compared_start": compared_start,
+            "compared_stop": compared_start + COMPARED}
+
+
+def write_pattern():
+    preamble = prbs31(PREAMBLE_BITS)
+    compared = measure.prbs7(COMPARED, SEED_DQ)
+    bits = np.concatenate([preamble, compared])
+    spare = WRITE_SPARE + (-(bits.size + WRITE_SPARE)) % 4
+    bits = np.concatenate([bits, np.zeros(spare, np.int8)])
+    return {"bits": bits, "compared_start": PREAMBLE_BITS, "preamble_skip": PREAMBLE_SKIP,
+            "compared_stop": PREAMBLE_BITS + COMPARED}
+
+
+def aggressors(count):
+    return (measure.prbs7(count, SEED_AGGRESSOR_LOW), measure.prbs7(count, SEED_AGGRESSOR_HIGH))
 
 
 # -----------------------------------------------------------------------------
@@ -82,12 +193,12 @@ def patterns(count):
 # -----------------------------------------------------------------------------
 
 class Lane:
-    def __init__(self, folder, corner=None):
-        self.folder = Path(folder)
+    def __init__(self, folder, header_text, netlist_text):
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = spice.header(corner)
+        self.header = header_text
         self.vdd = spice.corner_value(self.header, "vdd")
-        self.cells = spice.cells_netlist()
+        self.cells = netlist_text
         if not CHANNEL.exists():
             raise SpiceError(f"missing channel netlist {CHANNEL}; run make channel")
         self.channel = CHANNEL.read_text()
@@ -108,15 +219,19 @@ class Lane:
         return [f"V{name} {name} 0 {ramp}" for name in names] + ["Vvss vss 0 0"]
 
     def tran(self, end, wave, vectors):
-        return ["option klu", f"tran {STEP} {end} 0 {MAX_STEP} uic",
-                f"wrdata {wave} " + " ".join(vectors)]
+        return deck.transient(STEP, end, MAX_STEP, wave, vectors)
 
-    def codes(self, code):
-        nets = deck.bus("pu", legs.PU_BITS, code["pu"], "vddq")
-        nets.update(deck.bus("pd", legs.PD_BITS, code["pd"], "vddq"))
+    def run(self, name, title, body, end, vectors):
+        wave = self.folder / name / f"{name}.txt"
+        spice.run(self.top(title, body, self.tran(end, wave, vectors)), self.folder / name, name)
+        return spice.read_wrdata(wave, len(vectors))
+
+    def codes(self, codes):
+        nets = deck.bus("pu", legs.PU_BITS, codes["pu"], "vddq")
+        nets.update(deck.bus("pd", legs.PD_BITS, codes["pd"], "vddq"))
         return nets
 
-    def odt_pad(self, name, pad, code):
+    def odt_pad(self, name, pad, codes):
         """Pad, ESD and six ODT segments.
 
         In a read the predrivers hold static levels, so one predriver in ODT
@@ -124,12 +239,12 @@ class Lane:
         driver with its six predrivers.
         """
         nets = {"din": "vss", "oe": "vss", "odt": "vddq", "vdd": "vddq", "vss": "vss"}
-        nets.update(self.codes(code))
+        nets.update(self.codes(codes))
         nets.update(deck.bus_nets("pug", 8, f"{name}_pug"))
         nets.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
         body = [self.x(f"pad_{name}", "pad_esd", {"pad": pad, "vss": "vss"}),
                 self.x(f"odt_{name}", "predrv", nets)]
-        for segment in range(6):
+        for segment in range(legs.SEGMENTS):
             leg = {"pad": pad, "vddq": "vddq", "vss": "vss"}
             leg.update(deck.bus_nets("pug", 8, f"{name}_pug"))
             leg.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
@@ -138,8 +253,9 @@ class Lane:
         body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
         return body
 
-    def dram_source(self, name, node, bits):
-        return [deck.pwl(f"dram_{name}", f"src_{name}", bits, UI, START, 0.0, self.vdd, DRAM_EDGE),
+    def dram_source(self, name, node, changes, end):
+        return [deck.pwl_changes(f"dram_{name}", f"src_{name}", changes, 0.0, self.vdd,
+                                 DRAM_EDGE, end),
                 f"Rdram_{name} src_{name} {node} {SOURCE_OHM}",
                 f"Cdram_{name} {node} 0 {DRAM_PAD}"]
 
@@ -149,51 +265,50 @@ class Lane:
         return self.x("vref", "vref_dac", nets)
 
 
-# -----------------------------------------------------------------------------
-# ZQ and Vref tables
-# -----------------------------------------------------------------------------
-
-def zq_codes(lane):
-    table = legs.leg_impedance(lane.header, lane.cells, lane.folder / "zq",
-                               range(1 << legs.PU_BITS), range(1 << legs.PD_BITS))
-    pu = legs.nearest_code(table["pu"])
-    pd = legs.nearest_code(table["pd"])
-    return {"pu": pu, "pd": pd, "pu_ohm": table["pu_six"][pu], "pd_ohm": table["pd_six"][pd]}
+def grid_changes(bits):
+    """(time, level) changes of NRZ bits on the lane's grid."""
+    return [(START + index * UI, int(bits[index])) for index in range(len(bits))
+            if int(bits[index]) != (int(bits[index - 1]) if index else 0)]
 
 
-def vref_table(lane):
-    body = [f"Vvdd_rx vdd_rx 0 {lane.vdd}", "Vvss vss 0 0"]
-    body += [f"Vc{bit} c{bit} 0 0" for bit in range(6)]
-    nets = {"vref": "vref", "vcal": "vcal", "vddq": "vdd_rx", "vss": "vss"}
-    nets.update(deck.bus_nets("code", 6, "c"))
-    body.append(lane.x("vref", "vref_dac", nets))
-    steps = []
-    for code in range(64):
-        steps += [f"alter vc{bit} dc={lane.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        steps += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
-    steps += ["let vcal_dc = v(vcal)", "print vcal_dc"]
-    log = spice.run(lane.top("* vref against code", body, steps), lane.folder / "vref", "vref")
-    values = spice.measures(log, [f"vref_{code}" for code in range(64)] + ["vcal_dc"])
-    table = np.array([values[f"vref_{code}"] for code in range(64)])
-    if np.any(np.diff(table) <= 0):
-        raise SpiceError("vref_dac is not monotonic")
-    return table, values["vcal_dc"]
+def check_codes(codes):
+    """The logic's register codes, refused when one is missing or out of range."""
+    ranges = {"pu": 1 << legs.PU_BITS, "pd": 1 << legs.PD_BITS, "vref": 64, "delay": 128,
+              "inv": 2}
+    for name, limit in ranges.items():
+        if name not in codes:
+            raise SpiceError(f"training left no code {name}")
+        if not 0 <= int(codes[name]) < limit:
+            raise SpiceError(f"code {name} = {codes[name]} out of range 0..{limit - 1}")
+    trims = codes.get("trim")
+    if trims is None or len(trims) != 9 or not all(0 <= int(value) < 64 for value in trims):
+        raise SpiceError(f"trim codes {trims} are not nine values in 0..63")
 
 
 # -----------------------------------------------------------------------------
 # Read
 # -----------------------------------------------------------------------------
 
-def read_deck(lane, code, vref_code, bits, delay_nets, invert):
+READ_VECTORS = ["v(pad_dq)", "v(xrx.outp)", "v(xrx.outn)", "v(vref)", "v(pad_dqs_t)",
+                "v(pad_dqs_c)", "v(clk)", "v(clkb)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
+                "v(rclk)", "i(vvdd_rx)", "i(vvdd_dqs)"]
+
+
+def read_deck(lane, codes, pattern):
     """DRAM drivers, channels, pads with ODT, the DQ receiver and the strobe path."""
-    dq, low, high = bits
-    strobe = (np.arange(len(dq)) % 2 == 0).astype(int)
+    grid = pattern["grid"]
+    end = START + (grid.size + 4) * UI
+    low, high = aggressors(grid.size)
+    strobe = (np.arange(grid.size) % 2 == 0).astype(int)
     body = lane.supplies(["vddq", "vdd_rx", "vdd_dqs"])
-    body += lane.dram_source("dq", "d_dq", dq)
-    body += lane.dram_source("n1", "d_n1", low)
-    body += lane.dram_source("n2", "d_n2", high)
-    body += lane.dram_source("dqs_t", "d_dqs_t", strobe)
-    body += lane.dram_source("dqs_c", "d_dqs_c", 1 - strobe)
+    body += lane.dram_source("dq", "d_dq", pattern["changes"], end)
+    body += lane.dram_source("n1", "d_n1", grid_changes(low), end)
+    body += lane.dram_source("n2", "d_n2", grid_changes(high), end)
+    body += lane.dram_source("dqs_t", "d_dqs_t", grid_changes(strobe), end)
+    # A static preamble (dqs_t low, dqs_c high) is driven once the supplies are up,
+    # so the strobe comparator never sees two equal inputs.
+    complement = [(STROBE_PREAMBLE, 1), (START, 0)] + grid_changes(1 - strobe)
+    body += lane.dram_source("dqs_c", "d_dqs_c", complement, end)
     body.append(lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
                                             "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"}))
     body.append(lane.x("ch_t", "dqs_line", {"c": "pad_dqs_t", "d": "d_dqs_t"}))
@@ -201,134 +316,55 @@ def read_deck(lane, code, vref_code, bits, delay_nets, invert):
     for neighbour in ("n1", "n2"):
         body += [f"Rodt_{neighbour} c_{neighbour} 0 {SOURCE_OHM}",
                  f"Cpad_{neighbour} c_{neighbour} 0 {NEIGHBOUR_PAD}"]
-    body += lane.odt_pad("dq", "pad_dq", code)
-    body += lane.odt_pad("dqs_t", "pad_dqs_t", code)
-    body += lane.odt_pad("dqs_c", "pad_dqs_c", code)
-    body.append(lane.vref_dac(vref_code))
+    body += lane.odt_pad("dq", "pad_dq", codes)
+    body += lane.odt_pad("dqs_t", "pad_dqs_t", codes)
+    body += lane.odt_pad("dqs_c", "pad_dqs_c", codes)
+    body.append(lane.vref_dac(int(codes["vref"])))
 
     body += [f"Vrst src_rst 0 PWL(0 {lane.vdd} {START / 2} {lane.vdd} {START / 2 + CLOCK_EDGE} 0)",
              f"Rrst src_rst rst {BENCH_OHM}"]
     rx = {"pad": "pad_dq", "vref": "vref", "vcal": "vcal", "cal": "vss", "clk": "clk",
           "clkb": "clkb", "rst": "rst", "rclk": "rclk", "vdd": "vdd_rx", "vss": "vss"}
-    rx.update(deck.bus("trim", 6, 0))
+    rx.update(deck.bus("trim", 6, int(codes["trim"][0]), "vdd_rx"))
     rx.update(deck.bus_nets("q", 4, "q"))
     body.append(lane.x("rx", "dq_rx", rx))
     body += [f"Cq{bit} q{bit} vss 1f" for bit in range(4)] + ["Crclk rclk vss 1f"]
 
     strobe_nets = {"dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "vcal": "vcal", "cal": "vss",
-                   "ck_cal": "vss", "inv": "vdd_dqs" if invert else "vss", "clk": "clk",
-                   "clkb": "clkb", "vdd": "vdd_dqs", "vss": "vss"}
-    strobe_nets.update(deck.bus("trim", 6, 0))
-    strobe_nets.update(delay_nets)
-    for port in lane.ports["dqs_rx"]:
-        if port not in strobe_nets:
-            strobe_nets[port] = f"dqs_{port}"
+                   "ck_cal": "vss", "inv": "vdd_dqs" if int(codes["inv"]) else "vss",
+                   "clk": "clk", "clkb": "clkb", "stat": "dqs_stat", "vdd": "vdd_dqs",
+                   "vss": "vss"}
+    strobe_nets.update(deck.bus("trim", 6, int(codes["trim"][8]), "vdd_dqs"))
+    lines = delay_lines(int(codes["delay"]), lane.code_width)
+    strobe_nets.update({f"code[{bit}]": "vdd_dqs" if high else "vss"
+                        for bit, high in lines.items()})
+    strobe_nets.update(STROBE_TIES)
     body.append(lane.x("dqs", "dqs_rx", strobe_nets))
-    body += [f"Cload_clk clk vss {OTHER_SLICES * (SAMPLER_CLK + DIV2_CLK) + CLOCK_ROUTE}",
+    body += ["Cstat dqs_stat vss 1f",
+             f"Cload_clk clk vss {OTHER_SLICES * (SAMPLER_CLK + DIV2_CLK) + CLOCK_ROUTE}",
              f"Cload_clkb clkb vss {OTHER_SLICES * SAMPLER_CLK + CLOCK_ROUTE}"]
-    return body
+    return body, end
 
 
-READ_VECTORS = ["v(pad_dq)", "v(xrx.outp)", "v(xrx.outn)", "v(vref)", "v(pad_dqs_t)",
-                "v(pad_dqs_c)", "v(clk)", "v(clkb)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
-                "v(rclk)", "i(vvdd_rx)", "i(vvdd_dqs)"]
-
-
-def sweep_codes():
-    return np.unique(np.round(np.linspace(0, 127, SWEEP_POINTS)).astype(int))
-
-
-def training_run(lane, code, vref_code):
-    """Read with the delay code stepping through the sweep, for Vref and delay."""
-    codes = sweep_codes()
-    count = int(np.ceil((len(codes) * SWEEP_SEGMENT) / UI)) + 4
-    bits = patterns(count)
-    body = []
-    for bit in range(lane.code_width):
-        levels = [int(delay_lines(value, lane.code_width)[bit]) for value in codes]
-        body.append(deck.pwl(f"dc{bit}", f"src_dc{bit}", levels, SWEEP_SEGMENT, START, 0.0,
-                             lane.vdd, CLOCK_EDGE))
-        body.append(f"Rdc{bit} src_dc{bit} dc{bit} {BENCH_OHM}")
-    body += read_deck(lane, code, vref_code, bits, deck.bus_nets("code", lane.code_width, "dc"),
-                      False)
-    end = START + len(codes) * SWEEP_SEGMENT
-    wave = lane.folder / "train" / "train.txt"
-    spice.run(lane.top("* read training run", body, lane.tran(end, wave, READ_VECTORS)),
-              lane.folder / "train", "train")
-    time, data = spice.read_wrdata(wave, len(READ_VECTORS))
-    return codes, bits, time, data
-
-
-def strobe_delays(lane, codes, time, data):
-    """Delay from the DQS pad's rising crossing to the next clk rise, per code."""
-    pads = measure.crossings(time, data[:, 4] - data[:, 5], 0.0, "rise")
-    clocks = measure.crossings(time, data[:, 6], lane.vdd / 2, "rise")
-    delays = []
-    for index in range(len(codes)):
-        late = START + index * SWEEP_SEGMENT + SWEEP_READ
-        stop = late + 2 * UI
-        pad = pads[(pads > late) & (pads < stop)]
-        if pad.size == 0:
-            raise SpiceError(f"no strobe edge at the pad for delay code {codes[index]}")
-        following = clocks[clocks > pad[-1]]
-        if following.size == 0:
-            raise SpiceError(f"no clk edge after the strobe for delay code {codes[index]}")
-        delays.append(following[0] - pad[-1])
-    # Each clock edge is read after a pad edge, so a delay past one strobe period wraps.
-    return np.unwrap(np.array(delays), period=2 * UI)
-
-
-def choose_delay(codes, delays, target):
-    """Code whose delay, modulo one UI, lands nearest the target."""
-    fine = np.arange(codes[0], codes[-1] + 1)
-    curve = np.interp(fine, codes, delays)
-    best = int(fine[np.argmin(np.abs(measure.wrap_offset(curve - target, UI)))])
-    return best, float(np.interp(best, codes, delays))
-
-
-def train(lane, code, table):
-    first = int(np.argmin(np.abs(table - lane.vdd / 4)))
-    codes, bits, time, data = training_run(lane, code, first)
-    dq = bits[0]
-    pad_t0 = measure.delay_estimate(time, data[:, 0], dq, UI, START, table[first])
-    pad_eye = measure.eye(time, data[:, 0], dq, UI, pad_t0, skip=SETTLE_BITS)
-    vref_code = int(np.argmin(np.abs(table - pad_eye["threshold"])))
-
-    diff = data[:, 1] - data[:, 2]
-    comp_t0 = measure.delay_estimate(time, diff, dq, UI, START, 0.0)
-    comp_eye = measure.eye(time, diff, dq, UI, comp_t0, threshold=0.0, skip=SETTLE_BITS)
-    # The strobe starts from an undriven pair at START, so its first crossings
-    # are early; the reference edges are taken once it has run for ten UI.
-    pads = measure.crossings(time, data[:, 4] - data[:, 5], 0.0, "rise")
-    pads = pads[pads > START + 10 * UI][:8]
-    if pads.size < 8:
-        raise SpiceError("too few strobe edges at the pad in the training run")
-    target = float(np.median(measure.wrap_offset(comp_t0 + comp_eye["centre"] - pads, UI)))
-    delays = strobe_delays(lane, codes, time, data)
-    delay_code, delay = choose_delay(codes, delays, target)
-    return {"vref_code": vref_code, "delay_code": delay_code, "target": target, "delay": delay,
-            "sweep": list(zip(codes.tolist(), delays.tolist()))}
-
-
-def read_run(lane, code, vref_code, delay_code, bits):
-    lines = delay_lines(delay_code, lane.code_width)
-    nets = {f"code[{bit}]": "vdd_dqs" if high else "vss" for bit, high in lines.items()}
-    body = read_deck(lane, code, vref_code, bits, nets, False)
-    end = START + (len(bits[0]) + 4) * UI
-    wave = lane.folder / "read" / "read.txt"
-    spice.run(lane.top("* read lane", body, lane.tran(end, wave, READ_VECTORS)),
-              lane.folder / "read", "read")
-    return spice.read_wrdata(wave, len(READ_VECTORS))
+def read_run(lane, codes, pattern):
+    stage("read")
+    body, end = read_deck(lane, codes, pattern)
+    wave = lane.run("read", "* read lane", body, end, READ_VECTORS)
+    stage("read done")
+    return wave
 
 
 # -----------------------------------------------------------------------------
 # Write
 # -----------------------------------------------------------------------------
 
-def write_run(lane, code, bits):
-    dq, low, high = bits
-    groups = len(dq) // 4
+def write_run(lane, codes, pattern):
+    stage("write")
+    dq = pattern["bits"]
+    low, high = aggressors(dq.size)
+    groups = dq.size // 4
     period = 4 * UI
+    end = START + (dq.size + 4) * UI
     body = lane.supplies(["vddq", "vdd_rx"])
     for phase, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         body += [f"Vsrc_{name} src_{name} 0 PULSE(0 {lane.vdd} {phase * UI} {CLOCK_EDGE}"
@@ -342,14 +378,14 @@ def write_run(lane, code, bits):
     nets = {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3", "ck0": "ck0", "ck90": "ck90",
             "ck180": "ck180", "ck270": "ck270", "oe": "vddq", "odt": "vss", "pad": "pad_dq",
             "vdd": "vddq", "vss": "vss"}
-    nets.update(lane.codes(code))
+    nets.update(lane.codes(codes))
     body.append(lane.x("tx", "dq_tx", nets))
     body.append(lane.x("pad_dq", "pad_esd", {"pad": "pad_dq", "vss": "vss"}))
 
     # The receiver stays on the pad in a write, in calibration, as its load.
     comp = {"inp": "pad_dq", "inn": "vcal", "vcal": "vcal", "cal": "vdd_rx", "outp": "outp",
             "outn": "outn", "vdd": "vdd_rx", "vss": "vss"}
-    comp.update(deck.bus("trim", 6, 0))
+    comp.update(deck.bus("trim", 6, int(codes["trim"][0]), "vdd_rx"))
     body += [lane.x("comp", "rx_comp", comp), f"Rvcal vdd_rx vcal {3000 * 3}",
              "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p"]
 
@@ -363,127 +399,373 @@ def write_run(lane, code, bits):
                  f"Rterm_{neighbour} d_{neighbour} 0 {SOURCE_OHM}",
                  f"Cdram_{neighbour} d_{neighbour} 0 {DRAM_PAD}"]
     body += [f"Rterm_dq d_dq 0 {SOURCE_OHM}", f"Cdram_dq d_dq 0 {DRAM_PAD}"]
-    end = START + (len(dq) + 4) * UI
-    wave = lane.folder / "write" / "write.txt"
-    spice.run(lane.top("* write lane", body, lane.tran(end, wave, ["v(d_dq)", "v(pad_dq)",
-                                                                  "i(vvddq)"])),
-              lane.folder / "write", "write")
-    return spice.read_wrdata(wave, 3)
+    wave = lane.run("write", "* write lane", body, end, ["v(d_dq)", "v(pad_dq)", "i(vvddq)"])
+    stage("write done")
+    return wave
 
 
 # -----------------------------------------------------------------------------
-# Figures
+# Figure functions
 # -----------------------------------------------------------------------------
 
 def energy_per_bit(time, current, vdd, start, stop, bits):
+    """Energy a bit drawn from a supply whose source current is negative when it delivers."""
     window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or bits <= 0:
+        raise measure.MeasureError("energy window holds no samples")
     return -np.trapezoid(current[window], time[window]) * vdd / bits
 
 
-def read_figures(lane, wave, bits, vref_level):
+def capture_edges(time, rclk, vdd, first, last):
+    """Rising rclk crossings whose setup and hold readings both lie inside the waveform."""
+    edges = measure.crossings(time, rclk, vdd / 2, "rise")
+    edges = edges[(edges - LOGIC_SETUP >= max(first, time[0]))
+                  & (edges + LOGIC_HOLD <= min(last, time[-1]))]
+    if edges.size == 0:
+        raise measure.MeasureError("no rclk edge to read the demultiplexer on")
+    return edges
+
+
+def read_words(time, q, edges, vdd, shift):
+    """Serial stream of q[0..3] read at every edge plus `shift`, q[0] first."""
+    words = np.stack([measure.slice_bits(time, q[:, bit], edges + shift, vdd / 2)
+                      for bit in range(q.shape[1])], axis=1)
+    return words.reshape(-1)
+
+
+def find_marker(stream, marker):
+    """Index of the earliest exact copy of the marker in the stream, or None.
+
+    Bits marked -1 (setup and hold readings that disagree) never match.
+    """
+    stream = np.asarray(stream)
+    marker = np.asarray(marker)
+    for index in range(stream.size - marker.size + 1):
+        if np.array_equal(stream[index:index + marker.size], marker):
+            return index
+    return None
+
+
+def capture_margins(time, q, edges, vdd):
+    """Smallest setup and hold margins of q against the logic's flip-flop at rclk.
+
+    Setup margin is the time from the last q change before an edge to the
+    edge less the setup time; hold margin is the time from the edge plus the
+    hold time to the next q change.
+    """
+    setup, hold = np.inf, np.inf
+    for bit in range(q.shape[1]):
+        changes = np.sort(np.concatenate([measure.crossings(time, q[:, bit], vdd / 2, edge)
+                                          for edge in ("rise", "fall")]))
+        for edge in edges:
+            before = changes[changes < edge]
+            after = changes[changes >= edge]
+            if before.size:
+                setup = min(setup, edge - LOGIC_SETUP - before[-1])
+            if after.size:
+                hold = min(hold, after[0] - edge - LOGIC_HOLD)
+    return float(setup), float(hold)
+
+
+def probe_phases(time, diff, t0, probes):
+    """Comparator-output crossing of each probe, as a phase into its bit."""
+    phases = []
+    for probe in probes:
+        expected = t0 + (probe["bit"] + 0.5) * UI + probe["offset"]
+        edge = "rise" if probe["level"] else "fall"
+        found = measure.crossings(time, diff, 0.0, edge)
+        found = found[np.abs(found - expected) < UI]
+        if found.size != 1:
+            raise measure.MeasureError(f"probe at bit {probe['bit']}: {found.size} comparator "
+                                       "crossings within a UI of where it was sent")
+        phases.append(float(found[0] - t0 - probe["bit"] * UI))
+    return np.array(phases)
+
+
+def sampling_instant(phases, flipped):
+    """Decision instant from probes that crossed before it (flipped) and after it.
+
+    The instant is the middle of the gap between the latest flipped probe and
+    the earliest probe that did not flip; a negative gap means the two sets
+    overlap. Every probe on one side means the instant lies outside the span.
+    """
+    phases = np.asarray(phases, dtype=float)
+    flipped = np.asarray(flipped, dtype=bool)
+    if phases.size != flipped.size or phases.size == 0:
+        raise measure.MeasureError("probe phases and captures differ in number")
+    if flipped.all() or not flipped.any():
+        side = "before" if flipped.all() else "after"
+        raise measure.MeasureError(f"every probe crossed {side} the decision, so the sampling"
+                                   f" instant lies outside the {phases.min() * 1e12:.1f} to"
+                                   f" {phases.max() * 1e12:.1f} ps probe span")
+    latest = phases[flipped].max()
+    earliest = phases[~flipped].min()
+    return 0.5 * (latest + earliest), earliest - latest
+
+
+def error_pct(model, transistor):
+    if not np.isfinite(model) or not np.isfinite(transistor) or transistor == 0:
+        raise measure.MeasureError(f"model {model} against transistor {transistor}")
+    return abs(model - transistor) / abs(transistor) * 100
+
+
+def read_figures(lane, wave, pattern, vref_level):
     time, data = wave
-    dq = bits[0]
+    grid = pattern["grid"]
+    head = grid[:pattern["compared_stop"]]
+    skip = pattern["compared_start"]
     figures = {}
 
+    # Pad and comparator eyes over the scored bits
     pad = data[:, 0]
-    pad_t0 = measure.delay_estimate(time, pad, dq, UI, START, vref_level)
-    pad_eye = measure.eye(time, pad, dq, UI, pad_t0, threshold=vref_level, skip=SETTLE_BITS)
+    pad_t0 = measure.delay_estimate(time, pad, head, UI, START, vref_level)
+    pad_eye = measure.eye(time, pad, head, UI, pad_t0, threshold=vref_level, skip=skip)
     figures["read_pad_eye_ui"] = pad_eye["width"]
     figures["read_pad_eye_mv"] = pad_eye["height"] * 1e3
-
     diff = data[:, 1] - data[:, 2]
-    comp_t0 = measure.delay_estimate(time, diff, dq, UI, START, 0.0)
-    comp_eye = measure.eye(time, diff, dq, UI, comp_t0, threshold=0.0, skip=SETTLE_BITS)
+    comp_t0 = measure.delay_estimate(time, diff, head, UI, START, 0.0)
+    comp_eye = measure.eye(time, diff, head, UI, comp_t0, threshold=0.0, skip=skip)
     figures["read_eye_mv"] = comp_eye["height"] * 1e3
     figures["read_eye_ui"] = comp_eye["width"]
 
-    window = (comp_t0 + SETTLE_BITS * UI, comp_t0 + (SETTLE_BITS + COMPARED) * UI)
-    offsets = []
-    for column in (6, 7):
-        edges = measure.crossings(time, data[:, column], lane.vdd / 2, "rise")
-        edges = edges[(edges > window[0]) & (edges < window[1])]
-        if edges.size < 8:
-            raise SpiceError("the strobe clock has too few edges in the compared window")
-        offsets.append(float(np.mean(measure.wrap_offset(edges - comp_t0 - comp_eye["centre"],
-                                                          UI))))
-    figures["sample_offset_ps"] = measure.worst_magnitude(offsets) * 1e12
-    figures["sample_offset_rise_ps"] = offsets[0] * 1e12
-    figures["sample_offset_fall_ps"] = offsets[1] * 1e12
-
-    # q changes half a 2 GHz period from rclk's rising edge, so q is read on it.
-    edges = measure.crossings(time, data[:, 12], lane.vdd / 2, "rise")
-    edges = edges[(edges > START + SETTLE_BITS * UI) & (edges < time[-1] - UI)]
-    words = np.stack([measure.slice_bits(time, data[:, 8 + bit], edges, lane.vdd / 2)
-                      for bit in range(4)], axis=1)
-    result = measure.compare(dq, words.reshape(-1))
-    figures["read_errors"] = result["errors"]
-    figures["read_bits"] = result["bits"]
-    figures["read_lag_bits"] = result["lag"]
-
-    start, stop = START + SETTLE_BITS * UI, START + (SETTLE_BITS + COMPARED) * UI
+    # Energy over the scored bits
+    start = START + pattern["compared_start"] * UI
+    stop = START + pattern["compared_stop"] * UI
     rx = energy_per_bit(time, data[:, 13], lane.vdd, start, stop, COMPARED)
     strobe = energy_per_bit(time, data[:, 14], lane.vdd, start, stop, COMPARED)
     figures["read_energy_pj"] = (rx + strobe / 8) * 1e12
+
+    # Demux outputs at rclk less setup and plus hold
+    q = data[:, 8:12]
+    edges = capture_edges(time, data[:, 12], lane.vdd, START, time[-1])
+    early = read_words(time, q, edges, lane.vdd, -LOGIC_SETUP)
+    late = read_words(time, q, edges, lane.vdd, LOGIC_HOLD)
+    agreed = np.where(early == late, early, -1)
+    found = find_marker(agreed, marker_bits())
+    figures["read_bits"] = COMPARED
+    if found is None:
+        print("lane: no marker word in the read data, every scored bit counts as an error",
+              file=sys.stderr, flush=True)
+        figures["read_errors"] = COMPARED
+        figures["read_marker_found"] = 0
+        return figures, None
+
+    lag = pattern["marker_start"] - found
+    figures["read_marker_found"] = 1
+    figures["read_lag_bits"] = lag
+    scored = np.arange(pattern["compared_start"], pattern["compared_stop"]) - lag
+    inside = scored[scored < agreed.size]
+    figures["read_bits"] = int(inside.size)
+    expected = grid[pattern["compared_start"]:pattern["compared_start"] + inside.size]
+    figures["read_errors"] = int(np.count_nonzero(agreed[inside] != expected))
+    figures["read_disagreements"] = int(np.count_nonzero(early[inside] != late[inside]))
+
+    last_bit = max(probe["bit"] for probe in pattern["probes"]) - lag
+    first = np.arange(edges.size) * 4
+    used = edges[(first + 3 >= found) & (first <= last_bit)]
+    setup, hold = capture_margins(time, q, used, lane.vdd)
+    figures["read_setup_margin_ps"] = setup * 1e12
+    figures["read_hold_margin_ps"] = hold * 1e12
+    figures["read_capture_margin_ps"] = min(setup, hold) * 1e12
+    context = {"diff": diff, "t0": comp_t0, "centre": comp_eye["centre"], "agreed": agreed,
+               "lag": lag}
+    return figures, context
+
+
+def sample_figures(wave, pattern, context):
+    """Sampling instant of each sampler from the probes, against the eye centre."""
+    time = wave[0]
+    lag = context["lag"]
+    agreed = context["agreed"]
+    phases = probe_phases(time, context["diff"], context["t0"], pattern["probes"])
+    figures = {}
+    offsets = []
+    for side, name in ((0, "rise"), (1, "fall")):
+        chosen = [index for index, probe in enumerate(pattern["probes"])
+                  if (probe["bit"] - lag) % 2 == side]
+        captured = []
+        for index in chosen:
+            position = pattern["probes"][index]["bit"] - lag
+            if position >= agreed.size or agreed[position] < 0:
+                raise measure.MeasureError(f"probe bit {position} was not read cleanly")
+            captured.append(agreed[position] == pattern["probes"][index]["level"])
+        instant, gap = sampling_instant(phases[chosen], captured)
+        offset = float(measure.wrap_offset(instant - context["centre"], UI))
+        offsets.append(offset)
+        figures[f"sample_offset_{name}_ps"] = offset * 1e12
+        figures[f"sample_gap_{name}_ps"] = gap * 1e12
+    figures["sample_offset_ps"] = measure.worst_magnitude(offsets) * 1e12
+    figures["sample_probe_step_ps"] = PROBE_STEP * 1e12
+    figures["sample_probes"] = len(pattern["probes"])
     return figures
 
 
-def write_figures(lane, wave, bits):
+def write_slicer(time, volts, pattern, vdd):
+    """DRAM slicer timing and threshold, trained on the preamble alone."""
+    preamble = pattern["bits"][:pattern["compared_start"]]
+    t0 = measure.delay_estimate(time, volts, preamble, UI, START, vdd / 4)
+    trained = measure.eye(time, volts, preamble, UI, t0, skip=pattern["preamble_skip"])
+    if trained["width"] <= 0:
+        raise measure.MeasureError("the write preamble shows no open eye to train the slicer on")
+    return t0, trained["centre"], trained["threshold"]
+
+
+def write_figures(lane, wave, pattern):
     time, data = wave
     dram = data[:, 0]
-    dq = bits[0]
-    t0 = measure.delay_estimate(time, dram, dq, UI, START, lane.vdd / 4)
-    eye = measure.eye(time, dram, dq, UI, t0, skip=SETTLE_BITS)
-    count = SETTLE_BITS + COMPARED
-    instants = t0 + np.arange(SETTLE_BITS, count) * UI + eye["centre"]
-    result = measure.compare(dq, measure.slice_bits(time, dram, instants, eye["threshold"]))
-    start, stop = START + SETTLE_BITS * UI, START + count * UI
+    bits = pattern["bits"]
+    t0, centre, threshold = write_slicer(time, dram, pattern, lane.vdd)
+
+    scored = np.arange(pattern["compared_start"], pattern["compared_stop"])
+    instants = t0 + scored * UI + centre
+    inside = (instants >= time[0]) & (instants <= time[-1])
+    sliced = measure.slice_bits(time, dram, instants[inside], threshold)
+    head = bits[:pattern["compared_stop"]]
+    eye = measure.eye(time, dram, head, UI, t0, threshold=threshold,
+                      skip=pattern["compared_start"])
+    start = START + pattern["compared_start"] * UI
+    stop = START + pattern["compared_stop"] * UI
     return {"write_eye_mv": eye["height"] * 1e3, "write_eye_ui": eye["width"],
-            "write_errors": result["errors"], "write_bits": result["bits"],
-            "write_lag_bits": result["lag"],
+            "write_errors": int(np.count_nonzero(sliced != bits[scored[inside]])),
+            "write_bits": int(np.count_nonzero(inside)),
+            "write_threshold_mv": threshold * 1e3,
             "write_energy_pj": energy_per_bit(time, data[:, 2], lane.vdd, start, stop,
                                               COMPARED) * 1e12}
 
 
 # -----------------------------------------------------------------------------
-# Main
+# Stages
 # -----------------------------------------------------------------------------
 
+def read_mem(path, count):
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"missing table {path}")
+    values = [int(line) for line in path.read_text().split()]
+    if len(values) != count:
+        raise SpiceError(f"{path} holds {len(values)} values, not {count}")
+    return np.array(values, dtype=float)
+
+
+def doubled_wire(header_text):
+    """The corner header with the estimated wire load cwire doubled."""
+    value = spice.corner_value(header_text, "cwire")
+    pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)[^\s]+", re.M | re.I)
+    return pattern.sub(lambda match: f"{match.group(1)}{2 * value:.6g}", header_text)
+
+
+def train_on_model(folder, header_text, netlist_text):
+    """Block tables, the model and its tables, then the logic's calibration and training."""
+    from argent_dq import blocks, logic, model, tables
+
+    stage("blocks")
+    block_tables = blocks.measure(header_text, netlist_text, folder / "blocks")
+    stage("model")
+    state = model.build(block_tables)
+    tables.write(state, folder / "tables")
+    stage("training")
+    codes = logic.train(folder / "tables", folder / "logic")
+    check_codes(codes)
+    return state, codes
+
+
+def code_figures(codes):
+    figures = {f"code_{name}": int(codes[name]) for name in ("pu", "pd", "vref", "delay", "inv")}
+    figures["code_trim_dq0"] = int(codes["trim"][0])
+    figures["code_trim_dqs"] = int(codes["trim"][8])
+    for name in ("zq_trim", "error"):
+        if name in codes:
+            figures[f"code_{name}"] = int(codes[name])
+    return figures
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="DQ lane on transistors")
+    parser = argparse.ArgumentParser(description="DQ lane on codes trained on the model")
+    parser.add_argument("--model", action="store_true", help="stop after the model's eyes")
+    parser.add_argument("--wire2x", action="store_true",
+                        help="with --model, rerun the blocks and the model at twice the wire load")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     args = parser.parse_args()
+    from argent_dq import blocks, model
 
-    lane = Lane(args.folder, args.corner)
-    bits = patterns(SETTLE_BITS + COMPARED + SPARE_BITS)
-    code = zq_codes(lane)
+    folder = Path(args.folder).resolve()
+    header_text = spice.header(args.corner)
+    netlist_text = spice.cells_netlist()
+    state, codes = train_on_model(folder, header_text, netlist_text)
+
+    read = read_pattern()
+    write = write_pattern()
+    predicted = model.eyes(state, codes, {"read": read, "write": write})
+    if codes.get("error"):
+        print(f"lane: training ended with error flags {int(codes['error']):#x}", file=sys.stderr,
+              flush=True)
+
+    if args.model:
+        print(f"model at {args.corner}: statistical eye on block tables measured at the corner")
+        show(predicted)
+        if args.wire2x:
+            stage("blocks at twice the wire load")
+            doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
+                                                 folder / "blocks_wire2x"))
+            loaded = model.eyes(doubled, codes, {"read": read, "write": write})
+            show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
+                  "write_eye_mv_wire2x": loaded["write_eye_mv"]})
+        show(code_figures(codes))
+        show({"cpu_minutes": cpu_minutes()})
+        return
+
+    lane = Lane(folder, header_text, netlist_text)
+    vref_level = read_mem(folder / "tables/vref_uv.mem", 64)[int(codes["vref"])] * 1e-6
     with ThreadPoolExecutor(max_workers=2) as pool:
-        write_job = pool.submit(write_run, lane, code, bits)
-        table, vcal = vref_table(lane)
-        trained = train(lane, code, table)
-        read_wave = read_run(lane, code, trained["vref_code"], trained["delay_code"], bits)
+        write_job = pool.submit(write_run, lane, codes, write)
+        read_wave = read_run(lane, codes, read)
         write_wave = write_job.result()
 
-    figures = read_figures(lane, read_wave, bits, table[trained["vref_code"]])
-    figures.update(write_figures(lane, write_wave, bits))
-    figures.update({"zq_pu_code": code["pu"], "zq_pd_code": code["pd"],
-                    "zq_pu_ohm": code["pu_ohm"], "zq_pd_ohm": code["pd_ohm"],
-                    "vref_code": trained["vref_code"],
-                    "vref_mv": table[trained["vref_code"]] * 1e3, "vcal_mv": vcal * 1e3,
-                    "delay_code": trained["delay_code"], "delay_invert": 0,
-                    "delay_target_ps": trained["target"] * 1e12,
-                    "delay_chosen_ps": trained["delay"] * 1e12})
-    print(f"lane at {args.corner}: transistor simulation of schematic netlists with wire loads")
-    sweep = ", ".join(f"{code}: {delay * 1e12:.1f}" for code, delay in trained["sweep"])
-    print("strobe delay from the pad, modulo one strobe period, unwrapped over the codes"
-          f" (code: ps): {sweep}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures, context = read_figures(lane, read_wave, read, vref_level)
+    failures = []
+    if context is None:
+        failures.append("no marker word in the read data, so the probes can't be placed")
+    else:
+        try:
+            figures.update(sample_figures(read_wave, read, context))
+        except measure.MeasureError as exc:
+            failures.append(f"sampling instant: {exc}")
+    figures.update(write_figures(lane, write_wave, write))
+    agreement = (("read_height", "read_eye_mv"), ("read_width", "read_eye_ui"),
+                 ("write_height", "write_eye_mv"), ("write_width", "write_eye_ui"))
+    for name, key in agreement:
+        try:
+            figures[f"model_{name}_error_pct"] = error_pct(predicted[key], figures[key])
+        except measure.MeasureError as exc:
+            failures.append(f"model agreement on {key}: {exc}")
+    figures.update({f"model_{key}": predicted[key] for _, key in agreement})
+    figures.update(code_figures(codes))
+    figures["vref_mv"] = vref_level * 1e3
+    figures["logic_setup_ps"] = LOGIC_SETUP * 1e12
+    figures["logic_hold_ps"] = LOGIC_HOLD * 1e12
+    figures["cpu_minutes"] = cpu_minutes()
+    print(f"lane at {args.corner}: transistor read and write of schematic netlists with wire"
+          f" loads, codes from the logic trained on the model; demux read against {LOGIC_FLOP}")
+    show(figures)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, measure.MeasureError, OSError, KeyError) as exc:
+    except (RuntimeError, ValueError, OSError, KeyError) as exc:
         print(f"lane failed: {exc}", file=sys.stderr)
         sys.exit(1)
