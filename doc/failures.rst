@@ -287,9 +287,90 @@ Attempts:
    only 1.2 ps at ss_cold, because the keepers in clk_buf average the two lines
    (scratch strobe runs).
 
-A trim that changes the rise against the fall of line t moved the error by about
-1.6 ps a fin at ss_hot in scratch runs (mm_birch: 14.4 ps with no extra fins,
-8.1 ps with four extra pull-up fins, 3.7 ps with eight). Binary banks of 1, 2,
-4 and 8 fins up and down behind a signed code, found in read training by
-equalising the even and odd sampler window centres, is the fix that goes
-forward. strobe_duty stands in signoff/pending with these figures until then.
+4. A signed duty trim in clk_buf, duty[6:0], with binary banks of pull-up units
+   on the second node of either chain. Set by a bench rule that cancels each
+   seed's measured distortion, it gave 2.32 ps at ss_hot (16.17 ps at duty 0)
+   and 0.88 ps at tt (6.45 ps), with steps of 1.30 and 1.03 ps. The trial is
+   kept as a patch with its figures in runs/d5_duty_trim. It is not in the
+   product, because the logic's loop that finds the code (equalising the even
+   and odd sampler window centres in read training), the model's table of the
+   falling sampler's shift against duty code and a strobe bench within its CPU
+   budget are not built yet.
+
+strobe_duty stands in signoff/pending with the figures of attempt 1 until the
+trim lands with its loop.
+
+7  Block measurements and model
+===============================
+
+7.1  rx_comp powers up latched (open)
+-------------------------------------
+
+Cause: after a 200 ps supply ramp the comparator's outputs sat at outn 0.418 V
+and outp 0.012 V, about -0.41 V differential against -0.24 V at DC for the same
+input. A +20 mV input held for 400 ps did not release it and +60 mV did, with or
+without the samplers. The bias node (9 kohm with 100 fF) settling slowly is the
+likely cause and has not been confirmed.
+
+Fix in the bench: the comparator step deck leads with 2.5 ns and fits only after
+one full swing. The fit error fell from 249 mV to 16.6 mV rms (scratch
+blocks.measure at tt). The cell itself is unchanged, so a read must not start
+within a few ns of power-up. In the lane the strobe preamble and the idle bits
+ahead of the marker cover it.
+
+7.2  rx_comp falls late after a high swing
+------------------------------------------
+
+Cause: in the lane at ss_cold the pad to comparator-output delay is 23.2 ps for
+a rising input and 32.2 ps for a falling one. A block deck reproduces 5.9 ps of
+that 9 ps at Vref 0.141 V (7.2 ps at tt), against the 3 ps skew share of the
+comparator budget. The rest is kick-back from the comparator into vref_dac,
+about 5 mV dips on vref.
+
+Fix in the model: it carries a slow tail and a fall skew that depends on Vref.
+The read-width error against the transistors fell from +14.3 % to +9.2 % at tt
+and from +23.9 % to +18.5 % at ss_cold (scratch model runs against lane decks
+with the same codes and bits). The comparator itself is unchanged.
+
+7.3  Finger-sum check at ff_cold
+--------------------------------
+
+Cause: the ZQ node tables compose the leg currents from single fingers, and
+the check against a direct solve failed for pull-down code 42 at ff_cold by
+3.48 %, which was 1.3 uA of leakage in 37 uA at a pad near 4 mV.
+
+Fix: the check is scaled to the code's current at VDDQ/2, where the same error
+is 0.045 %.
+
+7.4  Strobe edges late after start-up
+-------------------------------------
+
+Cause: at ss_cold the first ten or so strobe edges arrive up to about 100 ps
+late while the path settles, and an 8 UI lead left a 6.9 ps spread between
+edges under one code in the strobe-delay deck.
+
+Fix: a 12 UI lead before the edges are read. The delay from three codes then
+interpolates to within 0.33 to 0.84 ps of transistor runs at code 71 and at
+inv=1 over the corners.
+
+8  Lane on the logic's codes
+============================
+
+8.1  Sampling instant bracketed too coarsely
+--------------------------------------------
+
+Cause: the first probe set gave each sampler only every other offset, so the
+instant was known within gaps of 6.9 and 8.1 ps. In the first tt run the
+instant read 9.74 ps before the eye centre, and the true figure lay anywhere
+from about 6 to 13 ps against the 10 ps limit.
+
+Fix: every sampler sees every offset on both edges, which narrows the gaps to
+1.2 to 3.6 ps. The tt lane with the codes of its own run reads 2.16 ps.
+
+8.2  Clock-pin centring hid the decision delay (D2)
+---------------------------------------------------
+
+A scratch run with the old codes (ZQ from a DC solve, the delay trained at the
+clock pin) gave a true sampling instant 16.8 ps late, where the old lane's
+clock-pin figure read 3.9 ps. The in-deck probes now measure the instant that
+the samplers really use.
