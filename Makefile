@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all deps netlist channel test lane ci clean
+.PHONY: all deps netlist channel test lane crossed ci clean
 
 all: netlist channel
 
@@ -46,11 +46,30 @@ $(VENV)/.deps: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
+# pytest exits 5 when it collects nothing, and that fails too.
 test: deps netlist channel
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; exit $$status
 
 lane: deps netlist channel
 	signoff sim $(CONFIG) lane --corner tt
+
+# -----------------------------------------------------------------------------
+# Crossed corners, recorded under runs/crossed
+# -----------------------------------------------------------------------------
+
+# Benches of the sign-off configuration join once their files exist.
+CROSSED := legs vref hysteresis \
+           $(if $(wildcard bench/comparator.sp),comparator) \
+           $(if $(wildcard bench/offset.py),offset) \
+           $(if $(wildcard bench/strobe.py),strobe)
+
+# The offset bench takes over an hour a corner on its 30 seeds, so the crossed
+# run takes the first OFFSET_SEEDS seeds outside signoff.
+OFFSET_SEEDS := 5
+
+crossed: deps netlist channel
+	$(PYTHON) -m argent_dq.crossed $(CROSSED:%=--bench %) --offset-seeds $(OFFSET_SEEDS) --jobs 2
 
 ci:
 	bash .ci/run

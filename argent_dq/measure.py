@@ -135,12 +135,14 @@ def delay_estimate(time, volts, bits, ui, start, threshold, span=8):
 def eye(time, volts, bits, ui, t0, threshold=None, skip=8, steps=128):
     """Pattern eye of a waveform carrying `bits`, bit k starting at t0 + k ui.
 
-    Height is the widest vertical opening, min of the ones less max of the
-    zeros, over the sampling phase.  Width is the span of phases, around the
-    best one, where every one lies above and every zero below `threshold`
-    (default: the middle of the opening at the best phase).  The first `skip`
-    bits are left out.  Returns height in volts, width in UI, the eye centre
-    as a time offset into the bit, and the threshold used.
+    Height is the opening at the decision threshold, twice the smaller of the
+    lowest one's and the highest zero's distance from it, at the phase where
+    that is largest.  Without a threshold it is taken in the middle of the
+    widest vertical opening, where the height is that opening.  Width is the
+    span of phases, around the best one, where every one lies above and every
+    zero below the threshold.  The first `skip` bits are left out.  Returns
+    height in volts (negative when closed), width in UI, the eye centre as a
+    time offset into the bit, and the threshold used.
     """
     time, volts = _check_wave(time, volts)
     bits = _as_bits("bits", bits)
@@ -166,14 +168,22 @@ def eye(time, volts, bits, ui, t0, threshold=None, skip=8, steps=128):
     high_of_zeros = np.empty(phases.size)
     for n, phase in enumerate(phases):
         low_of_ones[n], high_of_zeros[n] = opening_at(phase)
-    opening = low_of_ones - high_of_zeros
     inner = (phases > -ui / 2) & (phases < 1.5 * ui)
+    if threshold is None:
+        opening = low_of_ones - high_of_zeros
+        best = int(np.argmax(np.where(inner, opening, -np.inf)))
+        level = 0.5 * (low_of_ones[best] + high_of_zeros[best])
+    else:
+        level = float(threshold)
+        if not np.isfinite(level):
+            raise MeasureError("threshold is not finite")
+    opening = 2 * np.minimum(low_of_ones - level, level - high_of_zeros)
     best = int(np.argmax(np.where(inner, opening, -np.inf)))
     height = float(opening[best])
-    level = threshold if threshold is not None else 0.5 * (low_of_ones[best] + high_of_zeros[best])
     open_at_level = (low_of_ones > level) & (high_of_zeros < level)
     if not open_at_level[best]:
-        return {"height": height, "width": 0.0, "centre": float(phases[best]), "threshold": level}
+        return {"height": height, "width": 0.0, "centre": float(phases[best]),
+                "threshold": float(level)}
     left = best
     while left > 0 and open_at_level[left - 1]:
         left -= 1

@@ -2,6 +2,8 @@
 # test_legs.py : leg impedance against code
 # =============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from argent_dq import legs, spice
@@ -43,3 +45,61 @@ def test_codes_out_of_range_are_refused(tmp_path):
 def test_missing_cells_fail(tmp_path):
     with pytest.raises(spice.SpiceError):
         legs.leg_impedance(spice.header("tt"), "", tmp_path, [0], [0])
+
+
+# -----------------------------------------------------------------------------
+# Known answers from resistor stand-ins
+# -----------------------------------------------------------------------------
+
+STANDIN = Path(__file__).resolve().parent / "cases/legs_standin.spice"
+
+
+def standin_header(vdd):
+    return f"* stand-in\n.temp 25\n.param vdd={vdd}\n"
+
+
+def standin_pullup(code):
+    return 4800 / (8 + code)
+
+
+def standin_pulldown(code):
+    return 4800 / (12 + code)
+
+
+@pytest.fixture(scope="module")
+def standin_table(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("legs")
+    return legs.leg_impedance(standin_header(0.7), STANDIN.read_text(), folder,
+                              [0, 1, 37, 64, 127], [0, 1, 21, 32, 63])
+
+
+@pytest.mark.parametrize("code", [0, 1, 37, 64, 127])
+def test_standin_pullup_ohms(standin_table, code):
+    assert standin_table["pu"][code] == pytest.approx(standin_pullup(code), rel=1e-3)
+    assert standin_table["pu_six"][code] == pytest.approx(standin_pullup(code) / 6, rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [0, 1, 21, 32, 63])
+def test_standin_pulldown_ohms(standin_table, code):
+    assert standin_table["pd"][code] == pytest.approx(standin_pulldown(code), rel=1e-3)
+    assert standin_table["pd_six"][code] == pytest.approx(standin_pulldown(code) / 6, rel=1e-3)
+
+
+def test_standin_codes_pick_the_known_nearest(tmp_path):
+    # 4800 / (8 + 12) and 4800 / (12 + 8) are exactly 240 ohm.
+    table = legs.leg_impedance(standin_header(0.7), STANDIN.read_text(),
+                               tmp_path, range(20), range(20))
+    assert legs.nearest_code(table["pu"]) == 12
+    assert legs.nearest_code(table["pd"]) == 8
+
+
+def test_standin_ohms_hold_at_another_supply(tmp_path):
+    table = legs.leg_impedance(standin_header(0.665), STANDIN.read_text(), tmp_path, [5], [5])
+    assert table["pu"][5] == pytest.approx(standin_pullup(5), rel=1e-3)
+    assert table["pd"][5] == pytest.approx(standin_pulldown(5), rel=1e-3)
+
+
+def test_standin_with_a_shared_resistor_is_refused(tmp_path):
+    netlist = STANDIN.read_text().replace(".param rshared=1e-3", ".param rshared=20")
+    with pytest.raises(spice.SpiceError, match="finger sum"):
+        legs.leg_impedance(standin_header(0.7), netlist, tmp_path, [5], [5])

@@ -131,6 +131,46 @@ def test_eye_height_tracks_droop():
     assert result["threshold"] == pytest.approx(0.3 * 0.75 / 2, abs=0.005)
 
 
+def test_eye_height_is_taken_at_the_threshold_used():
+    # Zeros at -0.29 V and ones at +0.01 V leave 10 mV above a 0 V threshold.
+    bits = measure.prbs7(127)
+    time, volts = nrz(bits, high=0.3, edge=20e-12)
+    low = measure.eye(time, volts - 0.29, bits, UI, 200e-12, threshold=0.0)
+    high = measure.eye(time, volts - 0.01, bits, UI, 200e-12, threshold=0.0)
+    assert low["height"] == pytest.approx(0.02, abs=0.001)
+    assert high["height"] == pytest.approx(0.02, abs=0.001)
+    assert low["threshold"] == 0.0
+    # Each edge crosses 0 V a thirtieth of its length from one end.
+    assert low["width"] == pytest.approx(1 - 2 * (29 / 30 - 0.5) * 20e-12 / UI, abs=2 / 128)
+    assert high["width"] == pytest.approx(low["width"], abs=1 / 128)
+
+
+def test_eye_without_threshold_centres_on_an_offset_eye():
+    bits = measure.prbs7(127)
+    time, volts = nrz(bits, high=0.3, edge=20e-12)
+    result = measure.eye(time, volts - 0.29, bits, UI, 200e-12)
+    assert result["height"] == pytest.approx(0.3, abs=0.005)
+    assert result["threshold"] == pytest.approx(-0.14, abs=0.005)
+
+
+def test_eye_closes_at_a_threshold_outside_it():
+    bits = measure.prbs7(127)
+    time, volts = nrz(bits, high=0.3, edge=20e-12)
+    above = measure.eye(time, volts, bits, UI, 200e-12, threshold=0.35)
+    below = measure.eye(time, volts, bits, UI, 200e-12, threshold=-0.05)
+    assert above["height"] == pytest.approx(-0.1, abs=0.005)
+    assert below["height"] == pytest.approx(-0.1, abs=0.005)
+    assert above["width"] == 0.0 and below["width"] == 0.0
+
+
+def test_eye_of_an_inverted_wave_is_closed():
+    bits = measure.prbs7(127)
+    time, volts = nrz(bits, high=0.3, edge=20e-12)
+    result = measure.eye(time, 0.3 - volts, bits, UI, 200e-12, threshold=0.15)
+    assert result["height"] == pytest.approx(-0.3, abs=0.005)
+    assert result["width"] == 0.0
+
+
 def test_eye_phase_survives_an_offset_start():
     bits = measure.prbs7(127)
     time, volts = nrz(bits, t0=200e-12)
@@ -152,6 +192,8 @@ def test_eye_rejects_garbled_waveforms():
         measure.eye(time[:300], volts[:300], bits, UI, 200e-12)
     with pytest.raises(MeasureError):
         measure.eye(time, volts, np.ones(127, dtype=int), UI, 200e-12)
+    with pytest.raises(MeasureError):
+        measure.eye(time, volts, bits, UI, 200e-12, threshold=np.nan)
 
 
 def test_wrap_offset():

@@ -3,7 +3,7 @@
 * =============================================================================
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15e-15
 .include ../../build/netlist/rx_comp.spice
@@ -27,7 +27,7 @@ Cl_n1 outn 0 2f
 Cl_n2 outn 0 2f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 tran 1p 200n 0 1p
 
