@@ -71,6 +71,18 @@ OFFSET_SEEDS := 5
 crossed: deps netlist channel
 	$(PYTHON) -m argent_dq.crossed $(CROSSED:%=--bench %) --offset-seeds $(OFFSET_SEEDS) --jobs 2
 
+# The offset bench takes about an hour of CPU a corner, far past its share of
+# CI, so it runs here and its results are recorded under runs/offset.
+OFFSET_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+offset: $(OFFSET_CORNERS:%=runs/offset/%.txt)
+
+runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps netlist
+	@mkdir -p $(@D)
+	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1 \
+		|| { echo "offset bench failed at $*, exit $$?" >> $@.part; }
+	mv $@.part $@
+
 ci:
 	bash .ci/run
 

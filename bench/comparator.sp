@@ -1,0 +1,253 @@
+* =============================================================================
+* comparator.sp : rx_comp rise, hysteresis and eye closure
+* =============================================================================
+
+.param vtrained = 0.17
+.param vbottom  = 0.13
+
+* -----------------------------------------------------------------------------
+* Supply, calibration level and input pattern
+* -----------------------------------------------------------------------------
+* Three comparators run side by side, each with its own reference, input and
+* samplers: at the trained Vref, at the bottom of the window and at vcal. The
+* pattern source carries the 40 mVpp data and, in the DC sweeps, the input
+* offset. Each input sits on its own level through 100 ohm.
+
+Vdd      vdd      0        {vdd}
+Vcal_src vcal_src 0        {vdd/4}
+Rcal_lvl vcal_src vcal     750
+Ccal_lvl vcal     0        {250f*cscale}
+Vcal_ctl cal_src  0        0
+Rcal_ctl cal_src  cal      100
+Rtrim    trim_lo  0        100
+
+* Nodes between two off transistors leak too little at -40 C for the
+* operating point, so every node gets 1 Gohm to ground (0.2 nA at 0.17 V).
+.option rshunt=1e9
+
+* Eight zeros, eight ones and eight zeros give the settled step for the rise,
+* then 40 bits of isolated ones and zeros after long runs give the worst
+* crossing spread. Edges are 30 ps at 8 Gb/s, and there are 20 transitions.
+Vpattern pattern  0        PWL(
++ 0p -20m 1500p -20m 1530p 20m 2500p 20m 2530p -20m 3500p -20m
++ 3530p 20m 3625p 20m 3655p -20m 3750p -20m 3780p 20m 4000p 20m
++ 4030p -20m 4250p -20m 4280p 20m 4625p 20m 4655p -20m 5250p -20m
++ 5280p 20m 5375p 20m 5405p -20m 6000p -20m 6030p 20m 6625p 20m
++ 6655p -20m 6750p -20m 6780p 20m 7375p 20m 7405p -20m 7500p -20m
++ 7530p 20m 7625p 20m 7655p -20m 7750p -20m 7780p 20m 7875p 20m
++ 7905p -20m 8125p -20m 8155p 20m 8375p 20m 8405p -20m 9000p -20m )
+
+* 4 GHz strobe for the samplers, as in a read
+Vclk     clk_src  0        PULSE(0 {vdd} 100p 30p 30p 95p 250p)
+Vclkb    clkb_src 0        PULSE({vdd} 0 100p 30p 30p 95p 250p)
+
+* -----------------------------------------------------------------------------
+* Comparator at the trained Vref
+* -----------------------------------------------------------------------------
+* Vref comes through the source resistance and decoupling of a vref_dac tap.
+
+Vref_a  vref_a_src 0             {vtrained}
+Rref_a  vref_a_src vref_a        8k
+Cref_a  vref_a     0             {250f*cscale}
+Vlvl_a  in_a       pattern       {vtrained}
+Rin_a   in_a       inp_a         100
+
+Xcomp_a inp_a vref_a vcal cal trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ outp_a outn_a vdd 0 rx_comp
+Cw_outp_a outp_a 0 {cwire}
+Cw_outn_a outn_a 0 {cwire}
+
+Rclk_a  clk_src  clk_a  100
+Rclkb_a clkb_src clkb_a 100
+Xrise_a outp_a outn_a clk_a  even_a even_b_a vdd 0 sampler
+Xfall_a outp_a outn_a clkb_a odd_a  odd_b_a  vdd 0 sampler
+Cq_even_a   even_a   0 1f
+Cq_even_b_a even_b_a 0 1f
+Cq_odd_a    odd_a    0 1f
+Cq_odd_b_a  odd_b_a  0 1f
+
+* -----------------------------------------------------------------------------
+* Comparator at the bottom of the window
+* -----------------------------------------------------------------------------
+* Vref comes through the source resistance and decoupling of a vref_dac tap.
+
+Vref_b  vref_b_src 0             {vbottom}
+Rref_b  vref_b_src vref_b        8k
+Cref_b  vref_b     0             {250f*cscale}
+Vlvl_b  in_b       pattern       {vbottom}
+Rin_b   in_b       inp_b         100
+
+Xcomp_b inp_b vref_b vcal cal trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ outp_b outn_b vdd 0 rx_comp
+Cw_outp_b outp_b 0 {cwire}
+Cw_outn_b outn_b 0 {cwire}
+
+Rclk_b  clk_src  clk_b  100
+Rclkb_b clkb_src clkb_b 100
+Xrise_b outp_b outn_b clk_b  even_b even_b_b vdd 0 sampler
+Xfall_b outp_b outn_b clkb_b odd_b  odd_b_b  vdd 0 sampler
+Cq_even_b   even_b   0 1f
+Cq_even_b_b even_b_b 0 1f
+Cq_odd_b    odd_b    0 1f
+Cq_odd_b_b  odd_b_b  0 1f
+
+* -----------------------------------------------------------------------------
+* Comparator at vcal
+* -----------------------------------------------------------------------------
+* Vref comes through the source resistance and decoupling of a vref_dac tap.
+
+Vref_c  vref_c_src 0             {vdd/4}
+Rref_c  vref_c_src vref_c        8k
+Cref_c  vref_c     0             {250f*cscale}
+Vlvl_c  in_c       pattern       {vdd/4}
+Rin_c   in_c       inp_c         100
+
+Xcomp_c inp_c vref_c vcal cal trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ outp_c outn_c vdd 0 rx_comp
+Cw_outp_c outp_c 0 {cwire}
+Cw_outn_c outn_c 0 {cwire}
+
+Rclk_c  clk_src  clk_c  100
+Rclkb_c clkb_src clkb_c 100
+Xrise_c outp_c outn_c clk_c  even_c even_b_c vdd 0 sampler
+Xfall_c outp_c outn_c clkb_c odd_c  odd_b_c  vdd 0 sampler
+Cq_even_c   even_c   0 1f
+Cq_even_b_c even_b_c 0 1f
+Cq_odd_c    odd_c    0 1f
+Cq_odd_b_c  odd_b_c  0 1f
+
+.control
+set num_threads=1
+option klu
+
+* -----------------------------------------------------------------------------
+* Hysteresis, DC sweeps up and down
+* -----------------------------------------------------------------------------
+* Each sweep starts from its own operating point and follows its branch, so a
+* loop gain above one would show as two switching points. The pattern source
+* carries the offset. A missing crossing leaves its vector undefined, and the
+* let that uses it stops the run.
+
+dc vpattern -4m 4m 20u
+let dv_a = v(inp_a) - v(vref_a)
+meas dc up_a find dv_a when v(outp_a)=v(outn_a) cross=1
+let dv_b = v(inp_b) - v(vref_b)
+meas dc up_b find dv_b when v(outp_b)=v(outn_b) cross=1
+let dv_c = v(inp_c) - v(vref_c)
+meas dc up_c find dv_c when v(outp_c)=v(outn_c) cross=1
+dc vpattern 4m -4m -20u
+let dv_a = v(inp_a) - v(vref_a)
+meas dc down_a find dv_a when v(outp_a)=v(outn_a) cross=1
+let dv_b = v(inp_b) - v(vref_b)
+meas dc down_b find dv_b when v(outp_b)=v(outn_b) cross=1
+let dv_c = v(inp_c) - v(vref_c)
+meas dc down_c find dv_c when v(outp_c)=v(outn_c) cross=1
+let hysteresis = vector(3)
+let hysteresis[0] = abs(dc1.up_a - down_a) * 1000
+let hysteresis[1] = abs(dc1.up_b - down_b) * 1000
+let hysteresis[2] = abs(dc1.up_c - down_c) * 1000
+echo hysteresis at 0.17 V, 0.13 V and vcal: $&hysteresis mV
+
+* -----------------------------------------------------------------------------
+* Rise and crossing spread
+* -----------------------------------------------------------------------------
+
+tran 1p 9n 0 2p
+let rise = vector(2)
+let fall = vector(2)
+let spread = vector(2)
+
+* 0.17 V: settled levels, then 20 and 80 % of the step
+let d_a = v(outp_a) - v(outn_a)
+let di_a = v(inp_a) - v(vref_a)
+meas tran low_a  avg d_a from=1.0n to=1.5n
+meas tran high_a avg d_a from=2.0n to=2.5n
+let th20_a = low_a + 0.2 * (high_a - low_a)
+let th80_a = low_a + 0.8 * (high_a - low_a)
+meas tran r20_a when d_a=$&th20_a rise=1 td=1.4n
+meas tran r80_a when d_a=$&th80_a rise=1 td=1.4n
+meas tran f80_a when d_a=$&th80_a fall=1 td=2.4n
+meas tran f20_a when d_a=$&th20_a fall=1 td=2.4n
+let rise[0] = (r80_a - r20_a) * 1e12
+let fall[0] = (f20_a - f80_a) * 1e12
+
+* output crossing less input crossing, every transition
+let delays_a = vector(20)
+let n = 0
+while n lt 20
+  let count = n + 1
+  meas tran t_in  when di_a=0 cross=$&count td=1.0n
+  meas tran t_out when d_a=0  cross=$&count td=1.0n
+  let delays_a[n] = t_out - t_in
+  unlet t_in
+  unlet t_out
+  let n = n + 1
+end
+let dmin_a = vecmin(delays_a)
+let dmax_a = vecmax(delays_a)
+echo 0.17 V: swing $&low_a to $&high_a V, delays $&dmin_a to $&dmax_a s
+let spread[0] = (dmax_a - dmin_a) * 1e12
+
+* A kickback glitch would add output crossings and shift the pairing, which
+* puts a delay outside 0 to half a UI, so the figure is withdrawn.
+if dmin_a lt 0
+  unlet spread
+end
+if dmax_a gt 62.5e-12
+  unlet spread
+end
+
+* 0.13 V: settled levels, then 20 and 80 % of the step
+let d_b = v(outp_b) - v(outn_b)
+let di_b = v(inp_b) - v(vref_b)
+meas tran low_b  avg d_b from=1.0n to=1.5n
+meas tran high_b avg d_b from=2.0n to=2.5n
+let th20_b = low_b + 0.2 * (high_b - low_b)
+let th80_b = low_b + 0.8 * (high_b - low_b)
+meas tran r20_b when d_b=$&th20_b rise=1 td=1.4n
+meas tran r80_b when d_b=$&th80_b rise=1 td=1.4n
+meas tran f80_b when d_b=$&th80_b fall=1 td=2.4n
+meas tran f20_b when d_b=$&th20_b fall=1 td=2.4n
+let rise[1] = (r80_b - r20_b) * 1e12
+let fall[1] = (f20_b - f80_b) * 1e12
+
+* output crossing less input crossing, every transition
+let delays_b = vector(20)
+let n = 0
+while n lt 20
+  let count = n + 1
+  meas tran t_in  when di_b=0 cross=$&count td=1.0n
+  meas tran t_out when d_b=0  cross=$&count td=1.0n
+  let delays_b[n] = t_out - t_in
+  unlet t_in
+  unlet t_out
+  let n = n + 1
+end
+let dmin_b = vecmin(delays_b)
+let dmax_b = vecmax(delays_b)
+echo 0.13 V: swing $&low_b to $&high_b V, delays $&dmin_b to $&dmax_b s
+let spread[1] = (dmax_b - dmin_b) * 1e12
+
+* A kickback glitch would add output crossings and shift the pairing, which
+* puts a delay outside 0 to half a UI, so the figure is withdrawn.
+if dmin_b lt 0
+  unlet spread
+end
+if dmax_b gt 62.5e-12
+  unlet spread
+end
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+* Each figure is the worse of the levels.
+
+echo rise at 0.17 V and 0.13 V: $&rise ps, fall $&fall ps
+echo crossing spread at 0.17 V and 0.13 V: $&spread ps
+let rise_ps          = vecmax(rise)
+let hysteresis_mv    = vecmax(dc2.hysteresis)
+let added_closure_ps = vecmax(spread)
+print rise_ps hysteresis_mv added_closure_ps
+.endc
+
+.end
