@@ -58,11 +58,7 @@ lane: deps netlist channel
 # Crossed corners, recorded under runs/crossed
 # -----------------------------------------------------------------------------
 
-# Benches of the sign-off configuration join once their files exist.
-CROSSED := legs vref hysteresis \
-           $(if $(wildcard bench/comparator.sp),comparator) \
-           $(if $(wildcard bench/offset.py),offset) \
-           $(if $(wildcard bench/strobe.py),strobe)
+CROSSED := legs vref hysteresis comparator offset strobe
 
 # The offset bench takes over an hour a corner on its 30 seeds, so the crossed
 # run takes the first OFFSET_SEEDS seeds outside signoff.
@@ -82,6 +78,8 @@ runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps 
 	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1 \
 		|| { echo "offset bench failed at $*, exit $$?" >> $@.part; }
 	mv $@.part $@
+
+include logic/logic.mk
 
 ci:
 	bash .ci/run

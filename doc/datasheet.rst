@@ -20,7 +20,8 @@ each edge. A 1:2 demultiplexer hands four bits at 2 GHz to the logic.
 
 Every figure in this datasheet comes from transistor simulation of the schematic
 netlists in ngspice, with junction areas from the fin count and an estimated
-wire load of {cwire} on every local net. Nothing is drawn yet.
+wire load of {cwire} on every local net, except where a figure is marked as the
+model's. Nothing is drawn yet.
 
 2  Operating conditions
 =======================
@@ -106,8 +107,10 @@ order of each subcircuit.
      - inp inn out outb vdd vss
      - comparator output to CMOS
    * - clk_sel
-     - in inb ck_cal cal inv out outb vdd vss
-     - passes the strobe, its inverse (inv high) or ck_cal (cal high)
+     - in inb ck_cal cal inv gate out outb vdd vss
+     - passes the strobe, its inverse (inv high) or ck_cal (cal high); with gate
+       low and cal low it holds out and outb at the levels of a strobe resting in
+       its preamble
    * - dly_stage
      - in code[4:0] out vdd vss
      - buffer with switched loads split between its inner node and its output
@@ -124,7 +127,7 @@ order of each subcircuit.
 4  Codes
 ========
 
-The codes below are set by the logic. The table gives the encoding of each one.
+Every code below is set by the logic. The table gives the encoding of each one.
 
 .. list-table::
    :header-rows: 1
@@ -134,10 +137,10 @@ The codes below are set by the logic. The table gives the encoding of each one.
      - Encoding
    * - pu[6:0]
      - binary weight of the pull-up fingers beside the base finger; 0 is the base
-       alone
+       alone, and a higher code is always stronger
    * - pd[5:0]
      - binary weight of the pull-down fingers beside the base finger; the same
-       code sets the ODT
+       code sets the ODT, and a higher code is always stronger
    * - trim[5:0]
      - two's complement, -32 to +31. A positive code raises the input threshold,
        so inp must rise further above inn before outp goes high
@@ -151,99 +154,116 @@ The codes below are set by the logic. The table gives the encoding of each one.
    * - inv, cal
      - inv high selects the inverted strobe (1 UI later); cal high opens the
        comparator inputs, ties them to vcal and selects ck_cal
+   * - gate
+     - high passes the strobe; low holds clk low and clkb high (inv low), or the
+       reverse (inv high), and is ignored in cal
 
-5  Results
-==========
+5  Calibration and training
+===========================
 
-5.1  Lane
----------
+The logic (logic/rtl, top argent_dq_logic) serves eight DQ bits and one strobe.
+Core words of 16 bits at 500 MHz pass a 16:8 stage at 1 GHz and an 8:4 stage at
+2 GHz, on clocks of fixed phase from one source. Read data arrive as four bits
+per DQ bit on rclk and cross to the core clock through a four-entry FIFO with
+Gray pointers. Each bit has a PRBS7 and a PRBS31 generator and checker.
 
-The lane bench carries PRBS7 through the channel on transistors at each corner.
-On a read, a 40 ohm DRAM driver with 40 ps edges and a 250 fF pad sends the bit and
-an edge-aligned strobe. Two neighbouring bits carry PRBS7 from other start states
-through the coupled channel. The pads carry pad_esd and six ODT legs, and the
-strobe clocks the DQ slice's own samplers and divider together with the pin load
-of seven more slices and their route. On a write, ser4 runs on four 2 GHz phases
-through 100 ohm sources with 30 ps edges, and the DRAM pad is terminated in 40 ohm.
-The lane prints the codes that it used.
+A training run takes the steps below in order. Every search checks both end
+codes first and bisects only when they give opposite results, so an open or
+shorted RZQ or an offset beyond the trim range ends with an error flag and no
+code is reported as found.
 
-The lane finds its own codes at each corner. The ZQ codes are the ones whose
-replica segment lies nearest 240 ohm at the pad's VDDQ/2. A training read, with
-the delay code stepping through nine values, gives the pad eye, whose middle
-sets the Vref code, and the strobe delay against code, from which the code that
-puts the clock at the centre of the comparator's eye is interpolated. The final
-read then runs with those codes. A later landing takes the codes from the logic
-running on the model.
+1. The ZQ comparator is trimmed with both inputs at VDDQ/4.
+2. One replica pull-up segment is calibrated against RZQ (240 ohm to ground)
+   until zq_half crosses ref_quarter.
+3. One replica pull-down segment is calibrated against a second pull-up replica
+   at that code.
+4. The nine receiver comparators are trimmed in cal, read through their
+   samplers on ck_cal. The strobe comparator is read through dqs_buf's static
+   output and a synchroniser.
+5. Read training sends PRBS31 from the DRAM and searches Vref, the strobe
+   inversion and the 7-bit delay together. A passing window counts only when
+   both its edges lie inside one polarity's scan. The Vref and delay at the
+   centre of the widest window common to the eight bits are kept.
+6. A marker word (0xB5C3) sets each bit's word boundary.
 
-The next table gives the codes of the clean-clone run of commit fce2b38.
+The strobe gate opens only during the static part of a driven read preamble,
+and div_rst holds div2 and the FIFO while it is shut, so an undriven strobe
+makes no clock edge past the gate.
+
+The register block sits on a synchronous bus with a 5-bit address. The table
+lists its registers.
 
 .. list-table::
    :header-rows: 1
+   :widths: 10 20 70
 
-   * - Corner
-     - pu code
-     - pd code
-     - Vref code (mV)
-     - Delay code
-   * - tt
-     - 43
-     - 22
-     - 17 (154.9)
-     - 7
-   * - ss_hot
-     - 59
-     - 39
-     - 16 (145.2)
-     - 55
-   * - ss_cold
-     - 106
-     - 31
-     - 16 (145.2)
-     - 102
-   * - ff_hot
-     - 18
-     - 16
-     - 17 (162.7)
-     - 40
-   * - ff_cold
-     - 25
-     - 11
-     - 18 (164.9)
-     - 70
+   * - Address
+     - Name
+     - Contents
+   * - 0
+     - control
+     - start [0], steps [4:1], polarity [6:5], read pattern [8:7], checker
+       PRBS31 [9], write select [11:10], clear counts [12]
+   * - 1
+     - status
+     - busy [0], done [1], pass [2], state [7:4]
+   * - 2
+     - error
+     - ZQ trim end [0], pull-up ends [1], pull-down ends [2], receiver trim end
+       [3], read time-out [4], no eye [5], no marker [6]; write 1 to clear
+   * - 3
+     - trim error
+     - one bit per comparator: DQ0 to DQ7, DQS, ZQ
+   * - 4
+     - ZQ codes
+     - pu, pd, zq_trim
+   * - 5, 6
+     - trims
+     - the nine receiver trim codes
+   * - 7
+     - read codes
+     - vref, delay, inv
+   * - 8
+     - lag
+     - word boundary of each bit
+   * - 9
+     - limits
+     - time-out (default 1024 cycles), marker words (default 256)
+   * - 10
+     - timing
+     - gate delay (default 12), settle words (default 8), check words (default
+       2), ZQ settle (default 64)
+   * - 11
+     - Vref range
+     - lowest and highest Vref code searched
+   * - 12
+     - eye width
+     - widest common window found, in delay codes
+   * - 13 to 16
+     - PRBS error counts
+     - one count per bit
 
-That run swept seventeen delay codes for 8 UI each. The sweep was then changed
-to nine codes held for 20 UI, as section 5.3 of the design failures describes,
-and scratch lane runs with the change at ss_cold and ss_hot chose delay codes 33
-and 119, with the other codes unchanged. The figures of the clean-clone run are
-given in the README. The read eye at the comparator output and the write eye
-at the DRAM pad of its tt corner are plotted in doc/plots/eyes_tt.png, made from
-that run's waveforms by bench/eye_plot.py. Every row of the lane is met
-at every corner: no read or write error, a read eye of at least 302 mV and
-0.74 UI at the comparator output, a write eye of at least 179 mV and 0.90 UI at
-the DRAM pad, and the sampling instant within 4.9 ps of the eye centre.
+6  Model
+=======
 
-5.2  Driver segments
---------------------
+The model (argent_dq/model.py) takes its parameters from block simulations run
+at the same corner in the same bench (argent_dq/blocks.py): leg impedance and
+the ZQ node against code through zq_sense, Vref against code, the comparator's
+large-signal transfer, its pole and its threshold against trim code, the
+sampler's clock-to-decision delay, the strobe delay from the DRAM to each
+sampler's decision against code and inversion, the strobe path's delay against
+VDD, and the write driver's edge. It superposes pulse responses of the channel
+and its two neighbours up to the comparator input, applies the comparator's
+transfer with its saturation and its pole, and samples at the sampler's decision
+instant. It gives the pattern eye for the bits of the transistor run and a
+statistical eye at BER 1e-12, and writes the tables on which the logic trains.
 
-The pull-up of a segment has a base of 72 fins and seven binary fingers of 4.5
-fins a weight, and the pull-down a base of 24 fins and six binary fingers of one
-fin a weight, each finger with its series resistor on the pad side. The DC
-sweep recorded in runs/r6_pullup_span gives 204.8 ohm a segment at full code at
-ss_cold (34.1 ohm for six) and 504.0 ohm for the base alone at ff_hot (84.0 ohm
-for six), so the pull-up spans 8.9 times.
+The statistical eye assumes 1 mV rms of random noise at the comparator input,
+1 ps rms of random jitter, and 10 mV peak of supply noise on the strobe path,
+which the measured delay sensitivity turns into jitter. The eight DQ bits differ
+by fixed board and package skews, which are stated values, not measurements.
 
-5.3  Channel
-------------
+7  Results
+==========
 
-The channel is the project's own model of a controller package, a 40 mm board
-stripline and a DRAM package with a stub, as coupled RLGC ladders with skin and
-dielectric loss. The channel bench gives 5.154 dB of loss at 4 GHz and a pulse
-error of 2.28 % between the SPICE ladder and the FFT of its S21. Each neighbour
-gives -30.8 dB of near-end and -35.8 dB of far-end crosstalk at 4 GHz. No
-compliance with a standard is claimed.
-
-5.4  Not yet measured
----------------------
-
-The pad, comparator, offset and strobe benches, the model, the IBIS file, the
-logic and its flow are not built yet. Their rows stand in signoff/pending.
+@@RESULTS@@

@@ -374,3 +374,103 @@ A scratch run with the old codes (ZQ from a DC solve, the delay trained at the
 clock pin) gave a true sampling instant 16.8 ps late, where the old lane's
 clock-pin figure read 3.9 ps. The in-deck probes now measure the instant that
 the samplers really use.
+
+9  Receiver offsets after trim
+==============================
+
+These figures come from the offset bench at tt on 30 named seeds
+(runs/offset/tt.txt). The rows stand in signoff/pending.
+
+9.1  Gaps in the trim DAC (open)
+--------------------------------
+
+Cause: the trim sinks of rx_comp are one to 32 fins at about 1 uA a fin, in weak
+inversion, so a one-fin unit has about 45 % current sigma. Seed 4102 shows a
+20 mV jump of the output between codes -1 and 0 against a normal step of 2.7 mV,
+one bit weighs 2.9 steps instead of 2, and the curve goes backwards between
+codes 7 and 8. The trim then lands several mV off. The strobe comparator keeps
+up to 6.62 mV after trim against 3 mV, and the ZQ comparator up to about 5 mV.
+
+Fix: not made. Larger trim units on their own bias, or thermometer-coded upper
+bits, are the candidates. Both touch the sink bias node vn, which every sink
+shares.
+
+9.2  One trim for two samplers (open)
+-------------------------------------
+
+Cause: the input-referred offsets of the rising and falling samplers differ by up
+to 8.6 mV on one seed (seed 4102 at tt: +10.96 mV through the rising sampler and
++2.33 mV through the falling one). The trim loop lands on the first sampler's
+flip, so the other keeps the whole difference, and the worst residual is
+10.96 mV against 10 mV.
+
+Fix: not made. Trimming to each sampler's flip and taking the mean code halves
+the residual. Larger devices in the sampler's latch and reset, or more gain in
+the comparator, reduce the difference itself.
+
+9.3  ZQ more sensitive to offset than budgeted (open)
+-----------------------------------------------------
+
+Cause: with no mismatch at tt, zq_half moves only 0.55 mV a pull-up code (1.7 %
+of impedance a code), because the NMOS pull-up acts as a source follower into
+RZQ. 1 mV of comparator offset therefore moves the pull-up by about 3 %, not the
+1.2 % of the plan. With the trim gaps of 9.1 the worst seed ends at 34.06 ohm,
+14.85 % from 40 ohm against 10 %.
+
+Fix: not made. It needs the trim DAC of 9.1, and either a ZQ comparison at a
+node with more slope or a second, finer ZQ step.
+
+9.4  Operating points in calibration
+------------------------------------
+
+Cause: at ss_cold the operating point with the comparator in cal failed at a few
+trim codes and at the start of the cal transients, and the dqs_buf latch made it
+singular near its trip point.
+
+Fix: the scan takes its operating points with the inputs switched in at the vcal
+level, cal rises only after the operating point, a code whose operating point
+fails is read through the samplers, a failed transient is retried from the other
+side of the threshold, and every deck carries 1 Gohm shunts. The transients
+start 10 mV off the dqs_buf threshold.
+
+10  Crossed corners
+===================
+
+Each block's shortest bench was run once outside CI at eight crossings of the
+specification's ranges (make crossed, recorded in runs/crossed): slow devices at
+0.735 V cold and hot, fast devices at 0.665 V hot and cold, and the passives at
+0.8 with slow devices and 1.2 with fast ones.
+
+10.1  Comparator with fast devices and high resistors (open)
+------------------------------------------------------------
+
+Cause: at ff, -40 °C, 0.735 V with rscale 1.2, the comparator shows 6.1 mV of
+hysteresis at the 0.13 V bottom of the Vref window, against 1 mV. At ff, 125 °C,
+0.735 V with rscale 1.2 its rise at 0.13 V is 41.5 ps against 35 ps (23.0 ps at
+the locked ff_hot), and the deck stops on its guard. Putting each resistor of
+rx_comp back to 0.8 in turn showed that only RL removes the hysteresis, so the
+loads that do not track the devices are the cause. The locked corners never
+pair fast devices with high resistors.
+
+Fix: not made. A load that tracks the devices, or a smaller RL with the output
+common mode held by the sinks, is the candidate. The case stands in
+signoff/pending.
+
+10.2  Strobe duty cycle at the crossings
+----------------------------------------
+
+dcd_ps ranges from 4.54 to 16.36 ps over the crossings, as it misses at the
+locked corners (6.3). Fast devices at the low supply add about 2 ps over the
+locked fast corners, and the passives move it by at most 1.1 ps.
+
+10.3  Offset bench at the crossings
+-----------------------------------
+
+On five seeds, the offset bench found no operating point for seed 4102 at
+ss_cold with 0.735 V and for seed 4104 in the ZQ driver deck at ss_cold with
+rscale 0.8. Elsewhere it misses its rows where the locked corners already do
+(9.1 to 9.3). The cause of the -40 °C operating-point failures was not found.
+
+Every other block meets its rows at all eight crossings: the legs (39.6 to 40.4
+ohm at the code nearest 240 ohm, full code at most 33.4 ohm, base alone at least
+60.5 ohm), the Vref DAC, and the hysteresis at the calibration level.
