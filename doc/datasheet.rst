@@ -266,4 +266,390 @@ by fixed board and package skews, which are stated values, not measurements.
 7  Results
 ==========
 
-@@RESULTS@@
+Every figure in this section comes from the clean-clone CI run of commit
+24223a8 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
+schematic netlists with wire loads, except the model's figures, which are
+marked as such. The whole of signoff/argent_dq.toml ran at the five corners, and
+its verdict was SIGNOFF OPEN, with every failure on the pending list.
+
+7.1  Lane
+---------
+
+At each corner the lane bench measures the blocks, builds the model, runs the
+logic's calibration and training on the model's tables in Icarus with PRBS31, and
+then runs the transistor read and write with exactly the codes the logic found.
+On a read, a 40 ohm DRAM driver with 40 ps edges and a 250 fF pad sends a static
+strobe preamble, idle bits, the marker word and 254 bits of PRBS7, which
+training never saw, with an edge-aligned strobe. Two neighbouring bits carry
+PRBS7 from other start states through the coupled channel. The read is aligned
+on the marker word, and the demultiplexer's outputs are read at rclk less the
+setup time and plus the hold time of the kit's DFFHQNx1 flip-flop at the slow
+corner (55.7 ps and 69.2 ps), where both readings must agree. After the compared
+bits, 32 isolated transitions stepped by 4 ps against the strobe give the
+samplers' real sampling instant against the comparator-output eye. On a write,
+ser4 runs on four 2 GHz phases through 100 ohm sources with 30 ps edges into the
+channel and a 40 ohm termination at the DRAM pad, whose slicer takes its threshold
+and phase from a PRBS31 preamble ahead of the compared bits.
+
+The next table gives the lane's figures at each corner, with the model bench's
+eyes and the comparator and strobe benches below them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - PRBS7 read errors, pad to demux2 outputs
+     - 0
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+   * - PRBS7 write errors at the DRAM pad
+     - 0
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+   * - Read eye at the comparator output, mV differential
+     - ≥ 120
+     - 348
+     - 297
+     - 333
+     - 403
+     - 413
+   * - Read eye width at the comparator output, UI
+     - ≥ 0.55
+     - 0.73
+     - 0.80
+     - 0.77
+     - 0.85
+     - 0.84
+   * - Write eye at the DRAM pad, mV
+     - ≥ 100
+     - 182
+     - 173
+     - 170
+     - 194
+     - 192
+   * - Write eye width at the DRAM pad, UI
+     - ≥ 0.6
+     - 0.88
+     - 0.88
+     - 0.88
+     - 0.89
+     - 0.88
+   * - Sampling instant from the eye centre, ps (in-deck probes)
+     - ≤ 10
+     - 2.2
+     - 6.1
+     - 6.2
+     - 2.1
+     - 5.7
+   * - Model read eye height error, %
+     - ≤ 20
+     - 7.9
+     - 1.2
+     - 6.0
+     - 2.6
+     - 2.4
+   * - Model read eye width error, %
+     - ≤ 20
+     - 2.1
+     - 7.8
+     - 15.3
+     - 2.8
+     - 4.7
+   * - Model write eye height error, %
+     - ≤ 20
+     - 10.2
+     - 8.7
+     - 10.6
+     - 8.6
+     - 10.8
+   * - Model write eye width error, %
+     - ≤ 20
+     - 0.9
+     - 0.9
+     - 2.7
+     - 0.9
+     - 0.9
+   * - Read eye at the pad at the trained Vref, mV
+     -  
+     - 125
+     - 145
+     - 157
+     - 170
+     - 175
+   * - Read eye width at the pad, UI
+     -  
+     - 0.73
+     - 0.82
+     - 0.86
+     - 0.84
+     - 0.86
+   * - Read energy, pJ/bit
+     - stretch
+     - 0.106
+     - 0.086
+     - 0.074
+     - 0.161
+     - 0.139
+   * - Write energy, pJ/bit
+     - stretch
+     - 0.410
+     - 0.366
+     - 0.374
+     - 0.453
+     - 0.452
+   * - Model read eye (model bench), mV
+     - ≥ 120
+     - 375
+     - 294
+     - 353
+     - 413
+     - 424
+   * - Model read eye width (model bench), UI
+     - ≥ 0.55
+     - 0.75
+     - 0.86
+     - 0.88
+     - 0.88
+     - 0.88
+   * - Model write eye (model bench), mV
+     - ≥ 100
+     - 200
+     - 187
+     - 188
+     - 211
+     - 212
+   * - Model write eye width (model bench), UI
+     - ≥ 0.6
+     - 0.88
+     - 0.87
+     - 0.85
+     - 0.88
+     - 0.88
+   * - Model read margin at BER 1e-12, UI (estimate)
+     - stretch 0.3
+     - 0.19
+     - 0.23
+     - 0.25
+     - 0.29
+     - 0.30
+   * - Comparator 20-80 % rise, ps
+     - ≤ 35
+     - 20.9
+     - 24.5
+     - 19.1
+     - 23.0
+     - 16.7
+   * - Comparator hysteresis, mV
+     - ≤ 1
+     - 2e-07
+     - 4e-07
+     - 2e-07
+     - 1e-07
+     - 2e-06
+   * - Comparator added eye closure, ps
+     -  
+     - 2.2
+     - 1.1
+     - 2.1
+     - 1.6
+     - 4.5
+   * - Delay line range, UI
+     - ≥ 1
+     - 1.57
+     - 1.72
+     - 1.54
+     - 1.67
+     - 1.52
+   * - Largest delay step, ps
+     - ≤ 4
+     - 2.42
+     - 2.58
+     - 2.24
+     - 2.71
+     - 2.54
+   * - Delay steps backwards
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Duty-cycle distortion, worst seed, ps
+     - ≤ 3
+     - 6.5
+     - 15.3
+     - 9.0
+     - 5.2
+     - 4.8
+   * - Strobe path delay against VDD, ps/mV
+     -  
+     - -0.74
+     - -1.04
+     - -1.09
+     - -0.49
+     - -0.45
+
+The logic found the codes below, and the lane ran with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - pu code
+     - 45
+     - 62
+     - 111
+     - 19
+     - 27
+   * - pd code
+     - 23
+     - 40
+     - 32
+     - 17
+     - 12
+   * - Vref code (mV)
+     - 27 (176.1)
+     - 19 (151.2)
+     - 16 (145.2)
+     - 18 (164.9)
+     - 17 (162.7)
+   * - Delay code, inversion
+     - 101, 0
+     - 78, 0
+     - 49, 0
+     - 56, 0
+     - 90, 0
+   * - DQ0 and DQS trim
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+
+7.2  Logic
+----------
+
+The logic bench builds its tables from block simulations at tt in the same run
+and closes every loop around them in Icarus. It ran 11 scenarios, the reset
+test among them, with 0 failed checks. The normal scenario calibrates and
+trains, checks 256 ordinary words after training and again after the strobe
+stops and restarts with three and with six seeded spurious edges while it is
+undriven. The others cover a line short enough that the polarity rule decides the
+window, both strobe polarities with ordinary words from both div2 phases,
+positive and negative starting offsets, RZQ open and RZQ shorted (error flag, no
+success), offsets beyond the trim range, and a strobe that never comes (time-out
+flag). The reset test checked 292 output bits after reset and found
+0 unknown. Generic
+synthesis with Yosys (make logic-synth) gives about 12,600 cells.
+
+7.3  Strobe gate
+----------------
+
+The strobe_gate bench at ss_cold stops the strobe, lets ODT pull both pads to
+ground and restarts it with a driven preamble, with inv low and high. Over
+64 strobe edges it saw 0 spurious and 0
+missing sampler clock edges and 0 div2 errors. The same sequence with the
+gate held open gives 2 spurious edges.
+
+7.4  Receiver offsets
+---------------------
+
+The offset bench runs outside CI (make offset), because it takes about an hour of
+CPU a corner. At tt, on 30 named seeds with a threshold sigma of 15 mV on one fin
+over the square root of the fin count on every transistor, the untrimmed offset
+sigma is 4.24 mV. After the logic's own trim loop the worst DQ receiver keeps
+10.96 mV against 10 mV, the worst strobe comparator 6.62 mV against 3 mV, and the
+worst ZQ result is 14.85 % from 40 ohm against 10 % (runs/offset/tt.txt). Sections
+9.1 to 9.3 of the design failures give the causes. The other corners have not
+been run.
+
+7.5  Driver segments
+--------------------
+
+The pull-up of a segment has a base of 72 fins and seven binary fingers of 4.5
+fins a weight, and the pull-down a base of 24 fins and six binary fingers of one
+fin a weight, each finger with its series resistor on the pad side. The DC
+sweep recorded in runs/r6_pullup_span gives 204.8 ohm a segment at full code at
+ss_cold (34.1 ohm for six) and 504.0 ohm for the base alone at ff_hot (84.0 ohm
+for six), so the pull-up spans 8.9 times. The pad bench, which holds both legs
+to 36 to 44 ohm after ZQ, is not built yet.
+
+7.6  Channel
+------------
+
+The channel is the project's own model of a controller package, a 40 mm board
+stripline and a DRAM package with a stub, as coupled RLGC ladders with skin and
+dielectric loss. An AC run of the SPICE ladder that the lane simulates gives
+5.105 dB of loss at 4 GHz (5.154 dB from the scikit-rf model). Against the
+FFT of the S-parameters, the SPICE pulse responses differ by 1.29 % on the through
+path, 3.43 % near-end and 3.80 % far-end. No compliance with a standard is claimed.
+
+7.7  Crossed corners
+--------------------
+
+Each block's shortest bench was run once outside CI at the eight crossings of
+the specification's ranges that the locked corners leave out (make crossed,
+runs/crossed). The comparator shows 6.1 mV of hysteresis with fast devices at
+-40 °C and the resistors at 1.2, and a rise of 41.5 ps at 125 °C with the same
+spread. The duty-cycle distortion misses at every crossing as it does at the
+locked corners. Every other block meets its rows there. Section 10 of the design
+failures gives the details.
+
+7.8  Simulation cost
+--------------------
+
+The whole CI run took 51 minutes of wall time and 219.2 CPU minutes, over its
+budget of 180 (design failures, 11.1). The table gives the CPU minutes of each
+corner's lane, model and strobe run in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - lane
+     - 28.5
+     - 26.4
+     - 28.4
+     - 30.9
+     - 34.0
+   * - model
+     - 6.2
+     - 6.7
+     - 6.8
+     - 6.0
+     - 6.4
+   * - strobe
+     - 4.3
+     - 4.5
+     - 5.4
+     - 4.7
+     - 5.8
+
+7.9  Not yet measured
+---------------------
+
+The pad bench with its return loss and the pull-up rework, the IBIS file, the
+logic's OpenROAD flow, the 10 Gb/s read, the wire-load study and the four faults
+are not built yet. Their rows stand in signoff/pending.

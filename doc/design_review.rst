@@ -166,7 +166,7 @@ was simulated by the reviewers. Each case below was taken up as follows.
        other slices with the clock pin capacitance of their samplers and div2
        at the worst corner, plus 40 fF of route on each of clk and clkb.
      - lane at every corner: no read error and the sampling instant within
-       4.9 ps of the eye centre in the clean-clone run of commit fce2b38.
+       6.2 ps of the eye centre in the CI run of commit 24223a8 (runs/ci).
    * - S6
      - An open or shorted RZQ can end ZQ calibration as a success at code 0
        or full code.

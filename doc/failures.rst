@@ -474,3 +474,21 @@ rscale 0.8. Elsewhere it misses its rows where the locked corners already do
 Every other block meets its rows at all eight crossings: the legs (39.6 to 40.4
 ohm at the code nearest 240 ohm, full code at most 33.4 ohm, base alone at least
 60.5 ohm), the Vref DAC, and the hysteresis at the calibration level.
+
+11  CI cost
+===========
+
+11.1  CI over its CPU budget (open)
+-----------------------------------
+
+Cause: the clean-clone CI run of commit 24223a8 took 219.2 CPU minutes against
+180 (runs/ci). The lane takes 26.4 to 34.0 CPU minutes a corner, of which the
+blocks and the model take about 6 and the transistor read and write the rest,
+against the 22 of the plan. The model bench takes 6.0 to 6.8 a corner and the
+strobe bench 4.3 to 5.8. The lane measured 15.6 CPU minutes at tt on a lightly
+loaded machine, so part of the excess comes from the machine being full.
+
+Fix: not made yet. The candidates are a shorter read (fewer idle bits and probe
+offsets), one inversion of the strobe-delay deck in the blocks with the other
+taken from the measured 1 UI step, and a lighter strobe path for the blocks.
+

@@ -28,7 +28,59 @@ statistical-eye model whose tables come from block simulations at each corner.
 
 ## Results
 
-@@RESULTS@@
+The tables give the figures at each corner from the clean-clone CI run of commit
+24223a8 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
+schematic netlists with wire loads. The verdict was SIGNOFF OPEN, with every
+failure on the pending list. The codes are the ones that the logic found on the
+model at each corner, and the lane ran with them. Model rows are the model's
+figures. CI took 51 minutes of wall time and 219 CPU minutes, over its budget of
+180, and most of that is the lane's transistor read and write.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| PRBS7 read errors, pad to demux2 outputs | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| PRBS7 write errors at the DRAM pad | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| Read eye at the comparator output, mV differential | ≥ 120 | 348 | 297 | 333 | 403 | 413 |
+| Read eye width at the comparator output, UI | ≥ 0.55 | 0.73 | 0.80 | 0.77 | 0.85 | 0.84 |
+| Write eye at the DRAM pad, mV | ≥ 100 | 182 | 173 | 170 | 194 | 192 |
+| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.88 | 0.88 | 0.88 | 0.89 | 0.88 |
+| Sampling instant from the eye centre, ps (in-deck probes) | ≤ 10 | 2.2 | 6.1 | 6.2 | 2.1 | 5.7 |
+| Model read eye height error, % | ≤ 20 | 7.9 | 1.2 | 6.0 | 2.6 | 2.4 |
+| Model read eye width error, % | ≤ 20 | 2.1 | 7.8 | 15.3 | 2.8 | 4.7 |
+| Model write eye height error, % | ≤ 20 | 10.2 | 8.7 | 10.6 | 8.6 | 10.8 |
+| Model write eye width error, % | ≤ 20 | 0.9 | 0.9 | 2.7 | 0.9 | 0.9 |
+| Read eye at the pad at the trained Vref, mV |  | 125 | 145 | 157 | 170 | 175 |
+| Read eye width at the pad, UI |  | 0.73 | 0.82 | 0.86 | 0.84 | 0.86 |
+| Read energy, pJ/bit | stretch | 0.106 | 0.086 | 0.074 | 0.161 | 0.139 |
+| Write energy, pJ/bit | stretch | 0.410 | 0.366 | 0.374 | 0.453 | 0.452 |
+| Model read eye (model bench), mV | ≥ 120 | 375 | 294 | 353 | 413 | 424 |
+| Model read eye width (model bench), UI | ≥ 0.55 | 0.75 | 0.86 | 0.88 | 0.88 | 0.88 |
+| Model write eye (model bench), mV | ≥ 100 | 200 | 187 | 188 | 211 | 212 |
+| Model write eye width (model bench), UI | ≥ 0.6 | 0.88 | 0.87 | 0.85 | 0.88 | 0.88 |
+| Model read margin at BER 1e-12, UI (estimate) | stretch 0.3 | 0.19 | 0.23 | 0.25 | 0.29 | 0.30 |
+| Comparator 20-80 % rise, ps | ≤ 35 | 20.9 | 24.5 | 19.1 | 23.0 | 16.7 |
+| Comparator hysteresis, mV | ≤ 1 | 2e-07 | 4e-07 | 2e-07 | 1e-07 | 2e-06 |
+| Comparator added eye closure, ps |  | 2.2 | 1.1 | 2.1 | 1.6 | 4.5 |
+| Delay line range, UI | ≥ 1 | 1.57 | 1.72 | 1.54 | 1.67 | 1.52 |
+| Largest delay step, ps | ≤ 4 | 2.42 | 2.58 | 2.24 | 2.71 | 2.54 |
+| Delay steps backwards | 0 | 0 | 0 | 0 | 0 | 0 |
+| Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.5 | 15.3 | 9.0 | 5.2 | 4.8 |
+| Strobe path delay against VDD, ps/mV |  | -0.74 | -1.04 | -1.09 | -0.49 | -0.45 |
+
+The codes that the logic found:
+
+| Code | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| pu code | 45 | 62 | 111 | 19 | 27 |
+| pd code | 23 | 40 | 32 | 17 | 12 |
+| Vref code (mV) | 27 (176.1) | 19 (151.2) | 16 (145.2) | 18 (164.9) | 17 (162.7) |
+| Delay code, inversion | 101, 0 | 78, 0 | 49, 0 | 56, 0 | 90, 0 |
+| DQ0 and DQS trim | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+
+The strobe's duty-cycle distortion misses at every corner, and the offset bench,
+which runs outside CI (`make offset`, runs/offset), misses its rows at tt. The pad,
+IBIS, flow, stretch and fault parts are not built yet. doc/datasheet.rst gives the
+logic, strobe gate, channel and offset figures.
 
 Only a `SIGNOFF PASS` line from `signoff run` is signed off. Rows that are not met
 yet, and parts of the specification that are not built yet, are listed in
