@@ -501,6 +501,10 @@ eyes and the comparator and strobe benches below them.
      - -0.49
      - -0.45
 
+The read eye at the comparator output and the write eye at the DRAM pad of the
+tt corner are plotted in doc/plots/eyes_tt.png, made from that run's waveforms by
+bench/eye_plot.py.
+
 The logic found the codes below, and the lane ran with them.
 
 .. list-table::
