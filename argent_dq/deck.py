@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 from .spice import ROOT, SpiceError
 
 HIER = ROOT / "hier"
@@ -62,6 +64,13 @@ def pwl(name, node, bits, ui, start, low, high, edge, ref="0", tail=None):
             changes.append((start + index * ui, level))
     end = tail if tail is not None else start + len(bits) * ui + 1e-9
     return pwl_changes(name, node, changes, low, high, edge, end, ref)
+
+
+def grid_changes(bits, start, ui):
+    """(time, level) changes of NRZ bits whose bit k starts at start + k ui, from low."""
+    bits = np.asarray(bits)
+    return [(start + index * ui, int(bits[index])) for index in range(bits.size)
+            if int(bits[index]) != (int(bits[index - 1]) if index else 0)]
 
 
 def pwl_changes(name, node, changes, low, high, edge, end, ref="0"):

@@ -25,6 +25,18 @@ def prbs7(count, state=0x7F):
     return bits
 
 
+def prbs31(count, state):
+    """PRBS31, x^31 + x^28 + 1, first bit is the register's top bit."""
+    if not 0 < state < 1 << 31:
+        raise MeasureError(f"PRBS31 state {state:#x} must be 1 to 2^31 - 1")
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 30) ^ (state >> 27)) & 1
+        bits[index] = (state >> 30) & 1
+        state = ((state << 1) | new) & 0x7FFFFFFF
+    return bits
+
+
 def _as_bits(name, bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0:

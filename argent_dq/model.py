@@ -5,7 +5,7 @@
 import numpy as np
 from scipy.signal import fftconvolve
 
-from argent_dq import blocks, channel, legs, measure
+from argent_dq import blocks, channel, deck, legs, measure
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -41,31 +41,6 @@ BIT_SKEW = np.array([0.0, 4.0, -3.0, 6.0, -5.0, 2.0, -7.0, 3.0]) * 1e-12
 
 class ModelError(ValueError):
     pass
-
-
-# -----------------------------------------------------------------------------
-# Patterns
-# -----------------------------------------------------------------------------
-
-def prbs31(count, state):
-    """PRBS31, x^31 + x^28 + 1, first bit is the register's top bit."""
-    if not 0 < state < 1 << 31:
-        raise ModelError(f"PRBS31 state {state:#x} must be 1 to 2^31 - 1")
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 30) ^ (state >> 27)) & 1
-        bits[index] = (state >> 30) & 1
-        state = ((state << 1) | new) & 0x7FFFFFFF
-    return bits
-
-
-def grid_changes(bits, start, ui):
-    """Transitions (time, new level) of NRZ bits that start at `start`."""
-    bits = np.asarray(bits)
-    changes = [(start, int(bits[0]))] if bits[0] else []
-    changes += [(start + k * ui, int(bits[k])) for k in range(1, bits.size)
-                if bits[k] != bits[k - 1]]
-    return changes
 
 
 # -----------------------------------------------------------------------------
@@ -294,7 +269,7 @@ def read_pad(state, codes, changes, aggressors, length):
     start, ui = state["start"], state["ui"]
     pad = superpose(response["dq"], changes, length)
     for name, bits in zip(("n1", "n2"), aggressors):
-        pad += superpose(response[name], grid_changes(bits, start, ui), length)
+        pad += superpose(response[name], deck.grid_changes(bits, start, ui), length)
     return pad
 
 
@@ -302,9 +277,9 @@ def write_dram(state, codes, bits, aggressors, length):
     response = responses(state, codes)["write"]
     start, ui = state["start"], state["ui"]
     dram = response["low"] + superpose_edges(response["rise"], response["fall"],
-                                             grid_changes(bits, start, ui), length)
+                                             deck.grid_changes(bits, start, ui), length)
     for name, other in zip(("n1", "n2"), aggressors):
-        dram += superpose(response[name], grid_changes(other, start, ui), length)
+        dram += superpose(response[name], deck.grid_changes(other, start, ui), length)
     return dram
 
 
@@ -327,7 +302,7 @@ def pattern_eyes(state, codes, patterns, aggressors=None):
     read = patterns["read"]
     grid_bits = np.asarray(read["grid"])
     head = grid_bits[:read["compared_stop"]]
-    changes = read.get("changes") or grid_changes(grid_bits, start, ui)
+    changes = read.get("changes") or deck.grid_changes(grid_bits, start, ui)
     length = int(round((start + (grid_bits.size + 4) * ui) / DT))
     time = np.arange(length) * DT
     others = aggressors["read"] if aggressors else default_aggressors(grid_bits.size)
@@ -356,12 +331,12 @@ def pattern_eyes(state, codes, patterns, aggressors=None):
 def training_output(state, codes, vref, shift=0.0):
     """Comparator output for the training pattern and its bits."""
     start, ui = state["start"], state["ui"]
-    bits = prbs31(TRAIN_BITS, SEED_TRAIN[0])
-    others = (prbs31(TRAIN_BITS, SEED_TRAIN[1]), prbs31(TRAIN_BITS, SEED_TRAIN[2]))
+    bits = measure.prbs31(TRAIN_BITS, SEED_TRAIN[0])
+    others = tuple(measure.prbs31(TRAIN_BITS, seed) for seed in SEED_TRAIN[1:])
     length = int(round((start + (TRAIN_BITS + 8) * ui) / DT))
     key = ("train_pad", int(codes["pu"]), int(codes["pd"]))
     if key not in state["responses"]:
-        state["responses"][key] = read_pad(state, codes, grid_changes(bits, start, ui), others,
+        state["responses"][key] = read_pad(state, codes, deck.grid_changes(bits, start, ui), others,
                                            length)
     pad = state["responses"][key]
     return bits, comparator(state, pad, vref, shift)
@@ -413,7 +388,7 @@ def eye_windows(state, codes):
     centre = data_delay(state, codes, centre_vref)
     first = centre - ui
     columns = int(round(2 * ui / DT))
-    bits = prbs31(TRAIN_BITS, SEED_TRAIN[0])
+    bits = measure.prbs31(TRAIN_BITS, SEED_TRAIN[0])
     label = bits[SETTLE_BITS:TRAIN_BITS] == 1
     windows = np.empty((LEVELS, 2))
     for level in range(LEVELS):

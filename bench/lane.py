@@ -113,18 +113,6 @@ def delay_lines(code, width):
 # Patterns
 # -----------------------------------------------------------------------------
 
-def prbs31(count, state=SEED_PREAMBLE):
-    """PRBS31, x^31 + x^28 + 1, first bit is the register's top bit."""
-    if not 0 < state < 1 << 31:
-        raise measure.MeasureError(f"PRBS31 state {state:#x} must be 1 to 2^31 - 1")
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 30) ^ (state >> 27)) & 1
-        bits[index] = (state >> 30) & 1
-        state = ((state << 1) | new) & 0x7FFFFFFF
-    return bits
-
-
 def marker_bits():
     return np.array([MARKER >> bit & 1 for bit in range(MARKER_BITS)], dtype=np.int8)
 
@@ -175,7 +163,7 @@ def read_pattern():
 
 
 def write_pattern():
-    preamble = prbs31(PREAMBLE_BITS)
+    preamble = measure.prbs31(PREAMBLE_BITS, SEED_PREAMBLE)
     compared = measure.prbs7(COMPARED, SEED_DQ)
     bits = np.concatenate([preamble, compared])
     spare = WRITE_SPARE + (-(bits.size + WRITE_SPARE)) % 4
@@ -265,12 +253,6 @@ class Lane:
         return self.x("vref", "vref_dac", nets)
 
 
-def grid_changes(bits):
-    """(time, level) changes of NRZ bits on the lane's grid."""
-    return [(START + index * UI, int(bits[index])) for index in range(len(bits))
-            if int(bits[index]) != (int(bits[index - 1]) if index else 0)]
-
-
 def check_codes(codes):
     """The logic's register codes, refused when one is missing or out of range."""
     ranges = {"pu": 1 << legs.PU_BITS, "pd": 1 << legs.PD_BITS, "vref": 64, "delay": 128,
@@ -302,12 +284,12 @@ def read_deck(lane, codes, pattern):
     strobe = (np.arange(grid.size) % 2 == 0).astype(int)
     body = lane.supplies(["vddq", "vdd_rx", "vdd_dqs"])
     body += lane.dram_source("dq", "d_dq", pattern["changes"], end)
-    body += lane.dram_source("n1", "d_n1", grid_changes(low), end)
-    body += lane.dram_source("n2", "d_n2", grid_changes(high), end)
-    body += lane.dram_source("dqs_t", "d_dqs_t", grid_changes(strobe), end)
+    body += lane.dram_source("n1", "d_n1", deck.grid_changes(low, START, UI), end)
+    body += lane.dram_source("n2", "d_n2", deck.grid_changes(high, START, UI), end)
+    body += lane.dram_source("dqs_t", "d_dqs_t", deck.grid_changes(strobe, START, UI), end)
     # A static preamble (dqs_t low, dqs_c high) is driven once the supplies are up,
     # so the strobe comparator never sees two equal inputs.
-    complement = [(STROBE_PREAMBLE, 1), (START, 0)] + grid_changes(1 - strobe)
+    complement = [(STROBE_PREAMBLE, 1), (START, 0)] + deck.grid_changes(1 - strobe, START, UI)
     body += lane.dram_source("dqs_c", "d_dqs_c", complement, end)
     body.append(lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
                                             "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"}))

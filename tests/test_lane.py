@@ -108,7 +108,7 @@ def synthetic_write(offset_after_preamble=0.0, stop_bits=None):
         end = lane.START + stop_bits * UI
     time = np.arange(0.0, end, STEP)
     delay = 230e-12
-    volts = ramp_wave(time, lane.grid_changes(bits), 0.0, 0.35, 30e-12, delay)
+    volts = ramp_wave(time, deck.grid_changes(bits, lane.START, lane.UI), 0.0, 0.35, 30e-12, delay)
     scored = time >= lane.START + delay + pattern["compared_start"] * UI
     volts = volts + np.where(scored, offset_after_preamble, 0.0)
     data = np.zeros((time.size, 3))
@@ -137,11 +137,11 @@ def test_delay_lines_refuse_other_widths_and_codes():
 
 
 def test_prbs31_follows_its_polynomial():
-    bits = lane.prbs31(400)
+    bits = measure.prbs31(400, lane.SEED_PREAMBLE)
     assert np.array_equal(bits[31:], bits[:-31] ^ bits[3:-28])
     assert 150 < bits.sum() < 250
     with pytest.raises(measure.MeasureError):
-        lane.prbs31(8, 0)
+        measure.prbs31(8, 0)
 
 
 def test_marker_goes_least_significant_bit_first():

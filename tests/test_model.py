@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from argent_dq import measure, model, tables
+from argent_dq import deck, measure, model, tables
 
 UI = 125e-12
 DT = model.DT
@@ -40,18 +40,18 @@ def test_two_tap_channel_has_the_known_eye():
     bits = measure.prbs7(200, 0x7F)
     length = int((START + (bits.size + 4) * UI) / DT)
     step = two_tap_step(0.2, 0.05)
-    wave = model.superpose(step, model.grid_changes(bits, START, UI), length)
+    wave = model.superpose(step, deck.grid_changes(bits, START, UI), length)
     time = np.arange(length) * DT
     eye = measure.eye(time, wave, bits, UI, START, skip=8)
     assert eye["height"] == pytest.approx(0.15, abs=2e-3)
-    doubled = model.superpose(2 * step, model.grid_changes(bits, START, UI), length)
+    doubled = model.superpose(2 * step, deck.grid_changes(bits, START, UI), length)
     assert measure.eye(time, doubled, bits, UI, START, skip=8)["height"] == pytest.approx(0.3, abs=4e-3)
 
 
 def test_superpose_holds_levels_past_the_response_length():
     bits = np.array([1] * 40 + [0] * 40 + [1] * 40)
     length = int((START + 130 * UI) / DT)
-    wave = model.superpose(two_tap_step(0.3, 0.0, length=500), model.grid_changes(bits, START, UI),
+    wave = model.superpose(two_tap_step(0.3, 0.0, length=500), deck.grid_changes(bits, START, UI),
                            length)
     assert wave[int((START + 35 * UI) / DT)] == pytest.approx(0.3, abs=1e-9)
     assert wave[int((START + 75 * UI) / DT)] == pytest.approx(0.0, abs=1e-9)
@@ -185,10 +185,10 @@ def test_timing_margin_of_a_closed_window():
 
 
 def test_prbs31_repeats_the_lane_generator():
-    bits = model.prbs31(62, 0x7FFFFFFF)
+    bits = measure.prbs31(62, 0x7FFFFFFF)
     assert bits[:31].tolist() == [1] * 31
-    with pytest.raises(model.ModelError):
-        model.prbs31(4, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.prbs31(4, 0)
 
 
 def test_build_refuses_incomplete_tables():
