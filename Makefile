@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all deps netlist channel test lane crossed ci clean
+.PHONY: all deps netlist channel test lane crossed offset ci clean
 
 all: netlist channel
 
@@ -75,9 +75,9 @@ offset: $(OFFSET_CORNERS:%=runs/offset/%.txt)
 
 runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps netlist
 	@mkdir -p $(@D)
-	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1 \
-		|| { echo "offset bench failed at $*, exit $$?" >> $@.part; }
-	mv $@.part $@
+	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1; \
+	status=$$?; [ $$status -eq 0 ] || echo "offset bench failed at $*, exit $$status" >> $@.part; \
+	mv $@.part $@; exit $$status
 
 include logic/logic.mk
 
