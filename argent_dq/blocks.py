@@ -133,22 +133,7 @@ class Bench:
         return lines + ["Vvss vss 0 0"]
 
     def odt_pad(self, name, pad, code, supply="vddq"):
-        """Pad, ESD and six ODT segments on one predriver, as the lane builds them."""
-        nets = {"din": "vss", "oe": "vss", "odt": supply, "vdd": supply, "vss": "vss"}
-        nets.update(deck.bus("pu", legs.PU_BITS, code["pu"], supply))
-        nets.update(deck.bus("pd", legs.PD_BITS, code["pd"], supply))
-        nets.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-        nets.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-        body = [self.x(f"pad_{name}", "pad_esd", {"pad": pad, "vss": "vss"}),
-                self.x(f"odt_{name}", "predrv", nets)]
-        for segment in range(legs.SEGMENTS):
-            leg = {"pad": pad, "vddq": supply, "vss": "vss"}
-            leg.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-            leg.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-            body.append(self.x(f"leg_{name}{segment}", "drv_leg", leg))
-        body += [f"Cw_{name}_pug{bit} {name}_pug{bit} vss {{cwire}}" for bit in range(8)]
-        body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
-        return body
+        return deck.odt_pad(self.ports, name, pad, code["pu"], code["pd"], supply)
 
     def clock_loads(self, supply):
         """Both samplers and div2 of the slice, and the other slices' pins and route.

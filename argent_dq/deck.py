@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import legs
 from .spice import ROOT, SpiceError
 
 HIER = ROOT / "hier"
@@ -123,3 +124,26 @@ def write_file(folder, name, text):
     path = Path(folder) / name
     path.write_text(text)
     return path
+
+
+def odt_pad(ports, name, pad, pu, pd, supply="vddq"):
+    """Pad, ESD and six ODT segments on one predriver.
+
+    In a read the predrivers hold static levels, so one predriver in ODT mode
+    holds the gates of all six legs; a write runs the driver with its six.
+    """
+    nets = {"din": "vss", "oe": "vss", "odt": supply, "vdd": supply, "vss": "vss"}
+    nets.update(bus("pu", legs.PU_BITS, pu, supply))
+    nets.update(bus("pd", legs.PD_BITS, pd, supply))
+    nets.update(bus_nets("pug", 8, f"{name}_pug"))
+    nets.update(bus_nets("pdg", 7, f"{name}_pdg"))
+    body = [instance(f"pad_{name}", "pad_esd", ports, {"pad": pad, "vss": "vss"}),
+            instance(f"odt_{name}", "predrv", ports, nets)]
+    for segment in range(legs.SEGMENTS):
+        leg = {"pad": pad, "vddq": supply, "vss": "vss"}
+        leg.update(bus_nets("pug", 8, f"{name}_pug"))
+        leg.update(bus_nets("pdg", 7, f"{name}_pdg"))
+        body.append(instance(f"leg_{name}{segment}", "drv_leg", ports, leg))
+    body += [f"Cw_{name}_pug{bit} {name}_pug{bit} vss {{cwire}}" for bit in range(8)]
+    body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
+    return body

@@ -220,26 +220,7 @@ class Lane:
         return nets
 
     def odt_pad(self, name, pad, codes):
-        """Pad, ESD and six ODT segments.
-
-        In a read the predrivers hold static levels, so one predriver in ODT
-        mode holds the gates of all six legs here; the write deck runs the
-        driver with its six predrivers.
-        """
-        nets = {"din": "vss", "oe": "vss", "odt": "vddq", "vdd": "vddq", "vss": "vss"}
-        nets.update(self.codes(codes))
-        nets.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-        nets.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-        body = [self.x(f"pad_{name}", "pad_esd", {"pad": pad, "vss": "vss"}),
-                self.x(f"odt_{name}", "predrv", nets)]
-        for segment in range(legs.SEGMENTS):
-            leg = {"pad": pad, "vddq": "vddq", "vss": "vss"}
-            leg.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-            leg.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-            body.append(self.x(f"leg_{name}{segment}", "drv_leg", leg))
-        body += [f"Cw_{name}_pug{bit} {name}_pug{bit} vss {{cwire}}" for bit in range(8)]
-        body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
-        return body
+        return deck.odt_pad(self.ports, name, pad, codes["pu"], codes["pd"])
 
     def dram_source(self, name, node, changes, end):
         return [deck.pwl_changes(f"dram_{name}", f"src_{name}", changes, 0.0, self.vdd,

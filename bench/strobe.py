@@ -180,21 +180,7 @@ class Bench:
 
     def odt_pad(self, name, pad):
         """Pad, ESD and six ODT segments on the calibrated pull-down code."""
-        nets = {"din": "vss", "oe": "vss", "odt": "vddq", "vdd": "vddq", "vss": "vss"}
-        nets.update(deck.bus("pu", legs.PU_BITS, self.pu, "vddq"))
-        nets.update(deck.bus("pd", legs.PD_BITS, self.pd, "vddq"))
-        nets.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-        nets.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-        body = [self.x(f"pad_{name}", "pad_esd", {"pad": pad, "vss": "vss"}),
-                self.x(f"odt_{name}", "predrv", nets)]
-        for segment in range(6):
-            leg = {"pad": pad, "vddq": "vddq", "vss": "vss"}
-            leg.update(deck.bus_nets("pug", 8, f"{name}_pug"))
-            leg.update(deck.bus_nets("pdg", 7, f"{name}_pdg"))
-            body.append(self.x(f"leg_{name}{segment}", "drv_leg", leg))
-        body += [f"Cw_{name}_pug{bit} {name}_pug{bit} vss {{cwire}}" for bit in range(8)]
-        body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
-        return body
+        return deck.odt_pad(self.ports, name, pad, self.pu, self.pd)
 
     def clock_loads(self, own_slice):
         """The lane's load on clk and clkb: seven other slices and the route, and
