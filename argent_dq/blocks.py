@@ -783,24 +783,10 @@ def pad_admittance(bench, code):
 def driver_edges(bench, code):
     """ser4 and dq_drv into 40 ohm at the pad, one rising and one falling edge."""
     bits = DRIVER_BITS
-    period = 4 * UI
-    groups = len(bits) // 4
     body = bench.supplies(["vddq", "vdd_rx"])
-    for phase, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        body += [f"Vsrc_{name} src_{name} 0 PULSE(0 {bench.vdd} {phase * UI} {CLOCK_EDGE}"
-                 f" {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})",
-                 f"R{name} src_{name} {name} {BENCH_OHM}"]
-    for lane_bit in range(4):
-        stream = bits[lane_bit::4][:groups]
-        body.append(deck.pwl(f"d{lane_bit}", f"src_d{lane_bit}", stream, period,
-                             DRIVER_START - period + SER_LAUNCH, 0.0, bench.vdd, CLOCK_EDGE))
-        body.append(f"Rd{lane_bit} src_d{lane_bit} d{lane_bit} {BENCH_OHM}")
-    nets = {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3", "ck0": "ck0", "ck90": "ck90",
-            "ck180": "ck180", "ck270": "ck270", "oe": "vddq", "odt": "vss", "pad": "pad",
-            "vdd": "vddq", "vss": "vss"}
-    nets.update(deck.bus("pu", legs.PU_BITS, code["pu"], "vddq"))
-    nets.update(deck.bus("pd", legs.PD_BITS, code["pd"], "vddq"))
-    body.append(bench.x("tx", "dq_tx", nets))
+    body += deck.serialiser_drive(bench.vdd, bits, DRIVER_START, UI, CLOCK_EDGE,
+                                  BENCH_OHM, SER_LAUNCH)
+    body.append(deck.transmitter(bench.ports, "pad", code["pu"], code["pd"]))
     body.append(bench.x("esd", "pad_esd", {"pad": "pad", "vss": "vss"}))
     comp = {"inp": "pad", "inn": "vcal", "vcal": "vcal", "cal": "vdd_rx", "outp": "outp",
             "outn": "outn", "vdd": "vdd_rx", "vss": "vss"}

@@ -147,3 +147,34 @@ def odt_pad(ports, name, pad, pu, pd, supply="vddq"):
     body += [f"Cw_{name}_pug{bit} {name}_pug{bit} vss {{cwire}}" for bit in range(8)]
     body += [f"Cw_{name}_pdg{bit} {name}_pdg{bit} vss {{cwire}}" for bit in range(7)]
     return body
+
+
+def serialiser_drive(vdd, bits, start, ui, edge, source_ohm, launch):
+    """ser4's four quarter-rate clocks and four data streams, each through its source.
+
+    Bit k of `bits` leaves the pad at start + k ui, so stream j carries bits j,
+    j + 4 and so on, and changes `launch` after the start of its 4 ui period.
+    """
+    period = 4 * ui
+    groups = len(bits) // 4
+    lines = []
+    for phase, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        lines += [f"Vsrc_{name} src_{name} 0 PULSE(0 {vdd} {phase * ui} {edge}"
+                  f" {edge} {period / 2 - edge} {period})",
+                  f"R{name} src_{name} {name} {source_ohm}"]
+    for lane_bit in range(4):
+        stream = bits[lane_bit::4][:groups]
+        lines.append(pwl(f"d{lane_bit}", f"src_d{lane_bit}", stream, period,
+                         start - period + launch, 0.0, vdd, edge))
+        lines.append(f"Rd{lane_bit} src_d{lane_bit} d{lane_bit} {source_ohm}")
+    return lines
+
+
+def transmitter(ports, pad, pu, pd):
+    """dq_tx on the serialiser's nets, with oe high and the ZQ codes on its legs."""
+    nets = {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3", "ck0": "ck0", "ck90": "ck90",
+            "ck180": "ck180", "ck270": "ck270", "oe": "vddq", "odt": "vss", "pad": pad,
+            "vdd": "vddq", "vss": "vss"}
+    nets.update(bus("pu", legs.PU_BITS, pu, "vddq"))
+    nets.update(bus("pd", legs.PD_BITS, pd, "vddq"))
+    return instance("tx", "dq_tx", ports, nets)

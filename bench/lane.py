@@ -214,11 +214,6 @@ class Lane:
         spice.run(self.top(title, body, self.tran(end, wave, vectors)), self.folder / name, name)
         return spice.read_wrdata(wave, len(vectors))
 
-    def codes(self, codes):
-        nets = deck.bus("pu", legs.PU_BITS, codes["pu"], "vddq")
-        nets.update(deck.bus("pd", legs.PD_BITS, codes["pd"], "vddq"))
-        return nets
-
     def odt_pad(self, name, pad, codes):
         return deck.odt_pad(self.ports, name, pad, codes["pu"], codes["pd"])
 
@@ -325,24 +320,10 @@ def write_run(lane, codes, pattern):
     stage("write")
     dq = pattern["bits"]
     low, high = aggressors(dq.size)
-    groups = dq.size // 4
-    period = 4 * UI
     end = START + (dq.size + 4) * UI
     body = lane.supplies(["vddq", "vdd_rx"])
-    for phase, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        body += [f"Vsrc_{name} src_{name} 0 PULSE(0 {lane.vdd} {phase * UI} {CLOCK_EDGE}"
-                 f" {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})",
-                 f"R{name} src_{name} {name} {BENCH_OHM}"]
-    for lane_bit in range(4):
-        stream = dq[lane_bit::4][:groups]
-        body.append(deck.pwl(f"d{lane_bit}", f"src_d{lane_bit}", stream, period,
-                             START - period + SER_LAUNCH, 0.0, lane.vdd, CLOCK_EDGE))
-        body.append(f"Rd{lane_bit} src_d{lane_bit} d{lane_bit} {BENCH_OHM}")
-    nets = {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3", "ck0": "ck0", "ck90": "ck90",
-            "ck180": "ck180", "ck270": "ck270", "oe": "vddq", "odt": "vss", "pad": "pad_dq",
-            "vdd": "vddq", "vss": "vss"}
-    nets.update(lane.codes(codes))
-    body.append(lane.x("tx", "dq_tx", nets))
+    body += deck.serialiser_drive(lane.vdd, dq, START, UI, CLOCK_EDGE, BENCH_OHM, SER_LAUNCH)
+    body.append(deck.transmitter(lane.ports, "pad_dq", codes["pu"], codes["pd"]))
     body.append(lane.x("pad_dq", "pad_esd", {"pad": "pad_dq", "vss": "vss"}))
 
     # The receiver stays on the pad in a write, in calibration, as its load.
