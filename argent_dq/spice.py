@@ -84,6 +84,14 @@ FATAL = re.compile(r"(^error|fatal|abort|singular matrix.*stopped|timestep too s
 
 
 def control(lines):
+    lines = list(lines)
+    # A lone transient keeps only the vectors it writes, which takes about a
+    # sixth off a long run and leaves every written value as it was.
+    kinds = [line.split()[0] for line in lines]
+    if "tran" in kinds and kinds.count("wrdata") == 1 and "save" not in kinds \
+            and set(kinds) <= {"option", "tran", "wrdata"}:
+        vectors = lines[kinds.index("wrdata")].split()[2:]
+        lines.insert(kinds.index("tran"), "save " + " ".join(vectors))
     body = "\n".join(lines)
     return f".control\npre_osdi {OSDI}\nset num_threads=1\n{body}\n.endc\n"
 

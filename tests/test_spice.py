@@ -62,3 +62,28 @@ def test_garbled_waveform_fails(tmp_path):
         spice.read_wrdata(path, 2)
     with pytest.raises(SpiceError):
         spice.read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_transient_keeps_only_its_written_vectors():
+    text = spice.control(["option klu", "tran 1p 1n 0 2p uic", "wrdata w.txt v(a) i(vvddq)"])
+    lines = text.splitlines()
+    assert lines.index("save v(a) i(vvddq)") == lines.index("tran 1p 1n 0 2p uic") - 1
+
+
+def test_transient_with_other_steps_keeps_every_vector():
+    for steps in (["tran 1p 1n", "wrdata w.txt v(a)", "let d = v(a) - v(b)"],
+                  ["tran 1p 1n", "wrdata w.txt v(a)", "wrdata x.txt v(b)"],
+                  ["op", "wrdata w.txt v(a)"]):
+        assert "save" not in spice.control(steps)
+
+
+def test_saved_transient_writes_the_same_wave(tmp_path):
+    deck = "rc\nv1 a 0 PWL(0 0 1n 0.7)\nr1 a b 1k\nc1 b 0 1p\nr2 b c 1k\nc2 c 0 1p\n"
+    waves = []
+    for name, steps in (("kept", ["tran 10p 3n", f"wrdata {tmp_path}/kept.txt v(c)"]),
+                        ("all", ["tran 10p 3n", f"wrdata {tmp_path}/all.txt v(c)",
+                                 "let spare = v(b)"])):
+        spice.run(deck + spice.control(steps) + ".end\n", tmp_path, name)
+        waves.append(spice.read_wrdata(tmp_path / f"{name}.txt", 1))
+    assert waves[0][0].size == waves[1][0].size
+    assert waves[0][1] == pytest.approx(waves[1][1], abs=1e-12)
