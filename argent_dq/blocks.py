@@ -27,7 +27,7 @@ DRAM_PAD    = 250e-15      # F
 BENCH_OHM   = 100.0        # source impedance of bench clocks, data and codes
 SER_LAUNCH  = 3 * UI       # s, serialiser data lead, as in the lane
 DRIVER_START = 1.0e-9      # s, first bit of the driver bench
-DRIVER_BITS = [0] * 6 + [1] * 8 + [0] * 6
+DRIVER_BITS = [0] * 4 + [1] * 6 + [0] * 6
 
 # Clock load of the other seven slices, as the lane puts it on clk and clkb
 OTHER_SLICES = 7
@@ -73,11 +73,18 @@ FINE_SPAN = 9e-12
 FINE_STEP = 1.5e-12
 DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
 
-# Strobe path: codes per deck and the supply step of the last segment
-STROBE_SEGMENT = 16 * UI
+# Strobe path. The whole path from the DRAM runs at the anchor code of each
+# inversion, at the check code and under the supply step of the last segment;
+# the clock half alone, from a bench clock, gives the change with code.
+STROBE_SEGMENT = 16 * UI   # s, the path is about 14 UI long at ss_cold
 STROBE_LEAD    = 12 * UI   # s, start-up edges of the strobe path settle within about 10 UI
-STROBE_CODES = {0: ((0, 0.0), (71, 0.0), (112, 0.0), (127, 0.0)),
-                1: ((0, 0.0), (127, 0.0), (127, -0.02))}
+ANCHOR_CODE    = 71         # middle of the codes that training lands on
+PATH_CHECK     = 127
+STROBE_CODES = {0: ((ANCHOR_CODE, 0.0), (PATH_CHECK, 0.0), (PATH_CHECK, -0.02)),
+                1: ((ANCHOR_CODE, 0.0),)}
+CLOCK_CODES    = (0, 71, 112, 127)
+CLOCK_SEGMENT  = 8 * UI
+CLOCK_LEAD     = 4 * UI
 FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
@@ -825,6 +832,27 @@ def driver_edges(bench, code):
 # Strobe path
 # -----------------------------------------------------------------------------
 
+def code_sources(bench, segments, lead, segment):
+    """Delay-line control lines that hold each segment's code from its start."""
+    body = []
+    for bit in range(bench.code_width):
+        levels = []
+        for value, _ in segments:
+            if not 0 <= value < 128:
+                raise SpiceError(f"delay code {value} out of range")
+            levels.append(int(delay_line_level(value, bit)))
+        points = [(0.0, bench.vdd * levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                when = START + lead + index * segment
+                points += [(when, bench.vdd * levels[index - 1]),
+                           (when + CLOCK_EDGE, bench.vdd * levels[index])]
+        points.append((START + lead + (len(levels) + 1) * segment, bench.vdd * levels[-1]))
+        body.append(pwl_points(f"dc{bit}", f"src_dc{bit}", points))
+        body.append(f"Rdc{bit} src_dc{bit} dc{bit} {BENCH_OHM}")
+    return body
+
+
 def strobe_run(bench, inv, segments, code):
     """DRAM strobe source, dqs_line, pads with ODT, dqs_rx and the clock loads.
 
@@ -855,22 +883,7 @@ def strobe_run(bench, inv, segments, code):
     body += bench.odt_pad("dqs_t", "pad_dqs_t", code)
     body += bench.odt_pad("dqs_c", "pad_dqs_c", code)
 
-    for bit in range(width):
-        levels = []
-        for value, _ in segments:
-            if not 0 <= value < 128:
-                raise SpiceError(f"delay code {value} out of range")
-            levels.append(int(delay_line_level(value, bit)))
-        points = [(0.0, bench.vdd * levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                when = START + STROBE_LEAD + index * STROBE_SEGMENT
-                points += [(when, bench.vdd * levels[index - 1]),
-                           (when + CLOCK_EDGE, bench.vdd * levels[index])]
-        points.append((START + STROBE_LEAD + (len(levels) + 1) * STROBE_SEGMENT,
-                       bench.vdd * levels[-1]))
-        body.append(pwl_points(f"dc{bit}", f"src_dc{bit}", points))
-        body.append(f"Rdc{bit} src_dc{bit} dc{bit} {BENCH_OHM}")
+    body += code_sources(bench, segments, STROBE_LEAD, STROBE_SEGMENT)
     body += ["Rvcal vdd_dqs vcal 9000", "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p"]
     nets = {"dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "vcal": "vcal", "cal": "vss",
             "ck_cal": "vss", "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
@@ -893,6 +906,36 @@ def strobe_run(bench, inv, segments, code):
     return bench.wave(name, len(vectors))
 
 
+def clock_run(bench, inv, codes):
+    """The clock half alone (clk_sel, delay lines, clk_buf) from a bench clock,
+    parked as the strobe path is, with its code stepping every CLOCK_SEGMENT."""
+    segments = [(value, 0.0) for value in codes]
+    count = int(round((CLOCK_LEAD + len(segments) * CLOCK_SEGMENT) / UI)) + 2
+    clock = (np.arange(count) % 2 == 0).astype(int)
+    body = bench.supplies(["vdd_dqs", "vdd_rx"])
+    for name, low, high in (("in", 0.0, bench.vdd), ("inb", bench.vdd, 0.0)):
+        body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, UI, START, low, high, CLOCK_EDGE),
+                 f"R{name} src_{name} {name} {BENCH_OHM}", f"Cw_{name} {name} vss {{cwire}}"]
+    body += code_sources(bench, segments, CLOCK_LEAD, CLOCK_SEGMENT)
+    nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss",
+            "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
+            "vdd": "vdd_dqs", "vss": "vss"}
+    nets.update(deck.bus_nets("code", bench.code_width, "dc"))
+    nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
+    unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
+    if unknown:
+        raise SpiceError(f"dqs_clock has ports with no stated level: {unknown}")
+    body.append(bench.x("clock", "dqs_clock", nets))
+    body += bench.clock_loads("vdd_rx")
+
+    end = START + CLOCK_LEAD + len(segments) * CLOCK_SEGMENT + UI
+    name = f"clock_{inv}"
+    vectors = ["v(clk)", "v(clkb)"]
+    steps = ["option klu", f"tran 2p {end} 0 4p uic", f"wrdata {name}.txt " + " ".join(vectors)]
+    bench.run(name, "* clock half, bench clock to sampler clocks", body, steps, with_hier=True)
+    return bench.wave(name, len(vectors))
+
+
 def delay_line_level(code, bit):
     """Level of dqs_rx control line `bit` for a 7-bit code: binary lines 0..3 for
     the first stage, thermometer lines 4..10 for the upper bits, a load in while low."""
@@ -901,8 +944,8 @@ def delay_line_level(code, bit):
     return not (code >> 4) > bit - 4
 
 
-def strobe_delays(bench, inv, segments, wave):
-    """Clock crossing less DRAM launch, per segment and sampler, averaged over valid edges."""
+def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT):
+    """Clock crossing less launch, per segment and sampler, averaged over valid edges."""
     time, data = wave
     result = np.empty((len(segments), 2))
     spread = np.empty((len(segments), 2))
@@ -917,8 +960,8 @@ def strobe_delays(bench, inv, segments, wave):
         edges = edges[edges > START]
         launches = START + (2 * np.arange(edges.size) + (inv ^ sampler)) * UI
         for index in range(len(segments)):
-            begin = START + STROBE_LEAD + index * STROBE_SEGMENT
-            stop = begin + STROBE_SEGMENT
+            begin = START + lead + index * segment
+            stop = begin + segment
             valid = (launches >= begin) & (edges < stop - 10e-12)
             if np.count_nonzero(valid) < 1:
                 raise SpiceError(f"strobe inv {inv} segment {index}: no edge crossed the whole "
@@ -967,33 +1010,85 @@ def strobe_fit(measured):
     return table, float(max(errors))
 
 
+def channel_delay(bench, wave):
+    """DRAM launch to the first differential pad crossing after START."""
+    time, data = wave
+    rises = crossings(time, data[:, 2] - data[:, 3], 0.0, "rise")
+    rises = rises[rises > START]
+    if rises.size == 0:
+        raise SpiceError("strobe path: the pads never cross after the first launch")
+    return float(rises[0] - START)
+
+
+def lost_periods(path, clock, channel):
+    """Strobe periods that the path's first edges lost, from its front end.
+
+    Delays are paired by count after START, so a start-up edge that never
+    reaches the clocks makes every later one read a period long. The front
+    end (comparator and dqs_buf) lies between the pad and the clock half and
+    is shorter than a strobe period, which fixes the count.
+    """
+    front = np.asarray(path) - channel - np.asarray(clock)
+    periods = np.floor(front / (2 * UI))
+    if np.any(periods != periods.flat[0]):
+        raise SpiceError(f"strobe path: front end of {np.round(front * 1e12, 1)} ps "
+                         "spans two strobe periods")
+    return int(periods.flat[0])
+
+
+def composite_delays(path, clock):
+    """Whole-path delay at every clock-half code: the anchor's path delay plus the
+    clock half's change from the anchor, and its error at the check code."""
+    measured = {(inv, value): np.asarray(path[(inv, ANCHOR_CODE)]) + clock[(inv, value)]
+                - clock[(inv, ANCHOR_CODE)] for inv in (0, 1) for value in CLOCK_CODES}
+    error = float(np.max(np.abs(measured[(0, PATH_CHECK)] - path[(0, PATH_CHECK)])))
+    return measured, error
+
+
 def strobe_path(bench, code):
     """Clock delay against code for both inversions, and its supply sensitivity.
 
-    The two decks run one after the other, because measure() runs the other
-    blocks beside them and keeps to two simulations at once.
+    The delay line is the only part that moves with code, so the whole path
+    from the DRAM is run at the anchor code of each inversion and the clock
+    half alone gives the change with code. The whole path at PATH_CHECK holds
+    the sum to account. The decks run one after the other, because measure()
+    runs the other blocks beside them and keeps to two simulations at once.
     """
-    measured = {}
-    sensitivity = None
+    clock = {}
+    segments = [(value, 0.0) for value in CLOCK_CODES]
     for inv in (0, 1):
-        segments = STROBE_CODES[inv]
+        delays, _ = strobe_delays(bench, inv, segments, clock_run(bench, inv, CLOCK_CODES),
+                                  CLOCK_LEAD, CLOCK_SEGMENT)
+        clock.update({(inv, value): delays[index] for index, value in enumerate(CLOCK_CODES)})
+
+    path = {}
+    sensitivity = None
+    lost = {}
+    for inv, segments in STROBE_CODES.items():
         wave = strobe_run(bench, inv, segments, code)
         delays, _ = strobe_delays(bench, inv, segments, wave)
-        nominal = {}
+        channel = channel_delay(bench, wave)
+        steady = [index for index, (_, offset) in enumerate(segments) if not offset]
+        lost[inv] = lost_periods([delays[index] for index in steady],
+                                 [clock[(inv, segments[index][0])] for index in steady], channel)
+        delays = delays - lost[inv] * 2 * UI
         for index, (value, offset) in enumerate(segments):
             if offset:
-                reference = nominal[value]
-                sensitivity = float(np.mean((delays[index] - reference) / (offset * 1e3)))
+                sensitivity = float(np.mean((delays[index] - path[(inv, value)]) / (offset * 1e3)))
             else:
-                nominal[value] = delays[index]
-                measured[(inv, value)] = delays[index]
+                path[(inv, value)] = delays[index]
     if sensitivity is None:
         raise SpiceError("strobe path: no supply step was run")
+
+    measured, composite_error = composite_delays(path, clock)
     table, error = strobe_fit(measured)
-    return {"clock_delay": table, "interpolation_error": error,
-            "supply_ps_per_mv": sensitivity * 1e12,
+    return {"clock_delay": table, "interpolation_error": max(error, composite_error),
+            "composite_error": composite_error, "supply_ps_per_mv": sensitivity * 1e12,
+            "lost_periods": lost,
             "measured": {f"{inv},{value}": list(map(float, values))
-                         for (inv, value), values in measured.items()}}
+                         for (inv, value), values in path.items()},
+            "clock_half": {f"{inv},{value}": list(map(float, values))
+                           for (inv, value), values in clock.items()}}
 
 
 # -----------------------------------------------------------------------------
@@ -1013,23 +1108,36 @@ def nearest_codes(curves, vdd):
     return result
 
 
-def measure(header_text, netlist_text, folder):
+def measure(header_text, netlist_text, folder, static=None):
     """Every block table of one corner, measured on transistors; nothing is read
-    from an earlier run."""
+    from an earlier run.
+
+    static takes the DC tables (Vref, legs, ZQ nodes, comparator transfer) of a
+    run of the same corner and netlist in this process, because a capacitor
+    moves no DC solution; the wire-load study passes them to its doubled run.
+    """
     started = os.times()
     bench = Bench(header_text, netlist_text, folder)
+    if static is not None and static["vdd"] != bench.vdd:
+        raise SpiceError("DC tables of another supply cannot be reused")
 
     # One worker beside the main thread, so two simulations run at most
     with ThreadPoolExecutor(max_workers=1) as pool:
-        vref_job = pool.submit(vref_table, bench)
-        curves = leg_curves(bench)
-        nodes = zq_nodes(curves)
-        codes = nearest_codes(curves, bench.vdd)
+        if static is None:
+            vref_job = pool.submit(vref_table, bench)
+            curves = leg_curves(bench)
+            nodes = zq_nodes(curves)
+            codes = nearest_codes(curves, bench.vdd)
+        else:
+            curves, nodes, codes = static["curves"], static["nodes"], static["codes"]
         code = {"pu": codes["pu"], "pd": codes["pd"]}
         strobe_job = pool.submit(strobe_path, bench, code)
-        zq_errors = zq_check(bench, nodes)
-        vref = vref_job.result()
-        dc = comparator_dc(bench, vref["vcal"])
+        if static is None:
+            zq_errors = zq_check(bench, nodes)
+            vref = vref_job.result()
+            dc = comparator_dc(bench, vref["vcal"])
+        else:
+            zq_errors, vref, dc = static["zq_errors"], static["vref"], static["dc"]
         step = comparator_step(bench, dc)
         decision = sampler_decision(bench, dc)
         admittance = pad_admittance(bench, code)
@@ -1059,8 +1167,11 @@ def measure(header_text, netlist_text, folder):
         "strobe": {"clock_delay": strobe["clock_delay"], "sample_time": sample_time,
                    "interpolation_error": strobe["interpolation_error"],
                    "supply_ps_per_mv": strobe["supply_ps_per_mv"],
-                   "measured": strobe["measured"]},
+                   "composite_error": strobe["composite_error"],
+                   "measured": strobe["measured"], "clock_half": strobe["clock_half"]},
         "cpu_seconds": cpu_since(started),
+        "static": {"vdd": bench.vdd, "curves": curves, "nodes": nodes, "codes": codes,
+                   "zq_errors": zq_errors, "vref": vref, "dc": dc},
     }
 
 

@@ -636,9 +636,8 @@ def show(figures):
 
 def main():
     parser = argparse.ArgumentParser(description="DQ lane on codes trained on the model")
-    parser.add_argument("--model", action="store_true", help="stop after the model's eyes")
-    parser.add_argument("--wire2x", action="store_true",
-                        help="with --model, rerun the blocks and the model at twice the wire load")
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the model's eyes at the corner's and twice its wire load")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     args = parser.parse_args()
@@ -659,13 +658,16 @@ def main():
     if args.model:
         print(f"model at {args.corner}: statistical eye on block tables measured at the corner")
         show(predicted)
-        if args.wire2x:
-            stage("blocks at twice the wire load")
-            doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
-                                                 folder / "blocks_wire2x"))
-            loaded = model.eyes(doubled, codes, {"read": read, "write": write})
-            show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
-                  "write_eye_mv_wire2x": loaded["write_eye_mv"]})
+        # DC tables carry over, since a capacitor moves no DC solution
+        stage("blocks at twice the wire load")
+        doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
+                                             folder / "blocks_wire2x",
+                                             static=state["tables"]["static"]))
+        loaded = model.eyes(doubled, codes, {"read": read, "write": write})
+        cwire = 2 * spice.corner_value(header_text, "cwire")
+        print(f"model at twice the wire load: cwire {cwire:.3g} F, codes of the corner's own")
+        show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
+              "write_eye_mv_wire2x": loaded["write_eye_mv"]})
         show(code_figures(codes))
         show({"cpu_minutes": cpu_minutes()})
         return

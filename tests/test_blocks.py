@@ -204,8 +204,8 @@ def test_strobe_fit_recovers_a_linear_line():
     def truth(inv, code):
         return 700e-12 + 1.5e-12 * (code & 15) + 26e-12 * (code >> 4) + inv * 2e-12
 
-    measured = {(inv, code): [truth(inv, code)] * 2 for inv, codes in blocks.STROBE_CODES.items()
-                for code, offset in codes if not offset}
+    measured = {(inv, code): [truth(inv, code)] * 2 for inv in (0, 1)
+                for code in blocks.CLOCK_CODES}
     table, error = blocks.strobe_fit(measured)
     assert error < 1e-15
     assert table[1, 0, 100] == pytest.approx(truth(1, 100))
@@ -213,8 +213,8 @@ def test_strobe_fit_recovers_a_linear_line():
 
 
 def test_strobe_fit_reports_a_line_that_is_not_linear():
-    measured = {(inv, code): [700e-12 + 2e-12 * code] * 2 for inv, codes in blocks.STROBE_CODES.items()
-                for code, offset in codes if not offset}
+    measured = {(inv, code): [700e-12 + 2e-12 * code] * 2 for inv in (0, 1)
+                for code in blocks.CLOCK_CODES}
     measured[(0, blocks.CHECK_CODE)] = [700e-12 + 2e-12 * blocks.CHECK_CODE + 6e-12] * 2
     _, error = blocks.strobe_fit(measured)
     assert error > 4e-12
@@ -248,3 +248,44 @@ def test_vref_table_on_transistors(tmp_path):
     assert table["vref"][63] == pytest.approx(0.36 * VDD, abs=3e-3)
     assert np.all(np.diff(table["vref"]) > 1e-3)
     assert table["vcal"] == pytest.approx(VDD / 4, abs=1e-3)
+
+
+def test_composite_delays_add_the_clock_half_change_to_the_anchor():
+    clock = {(inv, code): np.array([300e-12 + 0.5e-12 * code + 4e-12 * inv,
+                                    310e-12 + 0.5e-12 * code]) for inv in (0, 1)
+             for code in blocks.CLOCK_CODES}
+    path = {(0, 71): np.array([900e-12, 950e-12]), (1, 71): np.array([1020e-12, 960e-12]),
+            (0, 127): np.array([928e-12, 978e-12])}
+    measured, error = blocks.composite_delays(path, clock)
+    assert measured[(0, 0)] == pytest.approx([900e-12 - 35.5e-12, 950e-12 - 35.5e-12])
+    assert measured[(1, 112)] == pytest.approx([1020e-12 + 20.5e-12, 960e-12 + 20.5e-12])
+    assert error == pytest.approx(0.0, abs=1e-15)
+
+
+def test_composite_delays_report_a_path_that_disagrees_at_the_check_code():
+    clock = {(inv, code): np.array([300e-12 + 0.5e-12 * code] * 2) for inv in (0, 1)
+             for code in blocks.CLOCK_CODES}
+    path = {(0, 71): np.array([900e-12] * 2), (1, 71): np.array([1000e-12] * 2),
+            (0, 127): np.array([928e-12, 933e-12])}
+    _, error = blocks.composite_delays(path, clock)
+    assert error == pytest.approx(5e-12)
+
+
+def test_lost_periods_count_the_edges_that_never_arrived():
+    clock = [560e-12, 470e-12]
+    channel = 333e-12
+    true_path = np.array([560e-12, 470e-12]) + channel + 70e-12
+    assert blocks.lost_periods(true_path, clock, channel) == 0
+    assert blocks.lost_periods(true_path + 2 * 2 * UI, clock, channel) == 2
+
+
+def test_lost_periods_refuse_a_front_end_across_two_periods():
+    with pytest.raises(SpiceError):
+        blocks.lost_periods([1000e-12, 1200e-12], [560e-12, 470e-12], 333e-12)
+
+
+def test_channel_delay_reads_the_first_pad_crossing():
+    time = np.arange(0, 3e-9, 1e-12)
+    true = np.where(time > blocks.START + 333e-12, 0.2, -0.2)
+    wave = (time, np.stack([time * 0, time * 0, true / 2, -true / 2], axis=1))
+    assert blocks.channel_delay(FakeBench(), wave) == pytest.approx(333e-12, abs=2e-12)
