@@ -168,6 +168,30 @@ def train(tables_folder, work_folder):
     return training_codes(run_scenario("train", tables_folder, work_folder))
 
 
+def zq_codes(text):
+    """zq_trim, pu and pd of a ZQ-only run, refused on an error flag or a missed check."""
+    values = parse_values(text, "code")
+    ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256}
+    missing = [name for name in ranges if name not in values]
+    if missing:
+        raise LogicError(f"ZQ run printed no code {', '.join(missing)}")
+    for name, limit in ranges.items():
+        if not 0 <= values[name] < limit:
+            raise LogicError(f"code {name} = {values[name]} out of range 0..{limit - 1}")
+    result = scenario_result("zq", text)
+    if result["failures"]:
+        raise LogicError("ZQ run missed " + "; ".join(f"{check}: {reason}"
+                                                      for check, reason in result["misses"]))
+    if values["error"]:
+        raise LogicError(f"ZQ calibration ended with error flags {values['error']:#04x}")
+    return {name: values[name] for name in ("zq_trim", "pu", "pd")}
+
+
+def zq_calibrate(tables_folder, work_folder):
+    """The ZQ step of the sequence alone, on meta, the ZQ node tables and the trim table."""
+    return zq_codes(run_scenario("zq", tables_folder, Path(work_folder).resolve()))
+
+
 def trim_search(decisions, work_folder):
     """Code the logic's trim loop settles on for 64 decisions by unsigned pattern."""
     decisions = [int(value) for value in decisions]

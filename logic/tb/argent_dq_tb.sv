@@ -69,6 +69,24 @@ module argent_dq_tb;
         $fclose(handle);
     endtask
 
+    // The ZQ loop reads meta, both ZQ node tables and the trim table alone
+    task automatic load_zq_tables(output int ok);
+        int good;
+        ok = 1;
+        load("meta.mem", 4, good);
+        ok &= good;
+        foreach (meta[i]) meta[i] = buffer[i];
+        load("zq_pu_node_uv.mem", 384, good);
+        ok &= good;
+        foreach (zq_pu_node[i]) zq_pu_node[i] = buffer[i];
+        load("zq_pd_node_uv.mem", 8192, good);
+        ok &= good;
+        foreach (zq_pd_node[i]) zq_pd_node[i] = buffer[i];
+        load("trim_shift_uv.mem", 64, good);
+        ok &= good;
+        foreach (trim_shift[i]) trim_shift[i] = buffer[i];
+    endtask
+
     task automatic load_tables(output int ok);
         int good;
         ok = 1;
@@ -1013,7 +1031,14 @@ module argent_dq_tb;
         most_up   = trim_shift[31];
 
 
-            if (scenario == "train") begin
+            if (scenario == "zq") begin
+                run_sequence(4'h1, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("pass", status_word[2] && error_word[7:0] == 0,
+                      $sformatf("error flags %0h", error_word[7:0]));
+                check_zq();
+            end else if (scenario == "train") begin
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
@@ -1134,7 +1159,10 @@ module argent_dq_tb;
             $finish;
         end
         foreach (raw_uv[k]) raw_uv[k] = 0;
-        load_tables(ok);
+        if (scenario == "zq")
+            load_zq_tables(ok);
+        else
+            load_tables(ok);
         if (!ok) begin
             $display("bench error: tables unreadable");
             $finish;
