@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all deps netlist channel test lane crossed offset ci clean
+.PHONY: all deps netlist channel test lane crossed offset wire2x ci clean
 
 all: netlist channel
 
@@ -78,6 +78,25 @@ runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps 
 	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1; \
 	status=$$?; [ $$status -eq 0 ] || echo "offset bench failed at $*, exit $$status" >> $@.part; \
 	mv $@.part $@; exit $$status
+
+# -----------------------------------------------------------------------------
+# Wire-load study, recorded under runs/wire2x
+# -----------------------------------------------------------------------------
+
+# Every bench of the configuration reruns under signoff sim with cwire doubled.
+# WIRE2X_BASELINE names the values.csv of a full signoff run of the same tree,
+# which then gives the 1x figures. Left empty, the 1x runs are made here too.
+# The lane, strobe, strobe_gate and logic benches run two simulators each, so
+# three jobs can take up to six cores.
+WIRE2X_JOBS     := 3
+WIRE2X_BASELINE :=
+WIRE2X_BENCHES  :=
+WIRE2X_CORNERS  :=
+
+wire2x: deps netlist channel
+	$(PYTHON) -m argent_dq.wire2x --jobs $(WIRE2X_JOBS) \
+		$(if $(WIRE2X_BASELINE),--baseline $(WIRE2X_BASELINE)) \
+		$(WIRE2X_BENCHES:%=--bench %) $(WIRE2X_CORNERS:%=--corner %)
 
 include logic/logic.mk
 
