@@ -801,7 +801,7 @@ def driver_edges(bench, code):
     body += [bench.x("comp", "rx_comp", comp), "Rvcal vdd_rx vcal 9000",
              "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p", f"Rload pad 0 {SOURCE_OHM}"]
     end = DRIVER_START + (len(bits) + 4) * UI
-    steps = ["option klu", f"tran 1p {end} 0 2p uic", "wrdata driver.txt v(pad)"]
+    steps = ["option klu", f"tran 2p {end} 0 4p uic", "wrdata driver.txt v(pad)"]
     bench.run("driver", "* write driver into 40 ohm", body, steps, with_hier=True)
     time, data = bench.wave("driver", 1)
     pad = data[:, 0]
