@@ -223,16 +223,40 @@ by 26.7 to 29.4 ps at ss_cold and 29.4 to 31.9 ps at ss_hot, with no read or wri
 error and the sampling instant 0.7 ps (ss_cold) and 3.9 ps (ss_hot) from the
 eye centre.
 
-4.6  Legs load the pad twice their share (open)
------------------------------------------------
+4.6  Legs load the pad twice their share
+----------------------------------------
 
 Cause: the pull-up fin count is set by the R6 span at ss_cold, 644 fins a
 segment, and the fin junctions of the six legs put 348 to 384 fF on the pad in
 a scratch AC run at 1 and 4 GHz, against the 190 fF that drivers, ODT, the
-comparator and wiring share.
+comparator and wiring share. Every diffusion took the junction of an unshared
+fin, and the return loss at ss_cold was 10.4 dB with 44 ohm of ODT in the
+pull-up study's decks.
 
-Fix: none yet. The return_loss and pad_capacitance rows wait for the pad bench
-and stand in signoff/pending with these figures.
+Fix: every device of drv_leg is planned as a row of fingers whose pad-side
+diffusion strips are shared by finger pairs, and the schematic sets its
+junction areas and perimeters from that row. The pull-up was trimmed from 644
+to 626 fins a segment, which leaves full code at 210.7 ohm at ss_cold
+(runs/r6_pullup_span). The pad bench with the real predriver and the logic's ZQ
+codes gives 13.02 dB at ss_cold and 12.95 dB at ss_hot at the read eye centre,
+with 465 and 472 fF of C_comp. The layout is not drawn, so the junction areas
+are not extracted.
+
+4.7  Return loss at the high level of a read (open)
+---------------------------------------------------
+
+Cause: the pull-down's series resistor is a third of the leg, so the ODT
+transistor nears saturation when the pad rises. At VDDQ/2 the six pull-down
+segments have 57 to 68 ohm of incremental resistance against 40 ohm of V/I
+(a scratch small-signal deck of the six segments at the five corners, codes of
+the R6 record).
+The pad bench biased at VDDQ/2 gives 8.73 dB at ss_cold, 9.15 dB at ss_hot,
+9.97 dB at tt and 11.44 to 11.46 dB at the fast corners, against 12 dB. At the
+eye centre (0.175 V) and at 0 V it stays above 12.6 dB at every corner.
+
+Fix: none yet. The specification's row is judged at the read eye centre, where
+it is met. A larger share of series resistance in the pull-down would linearise
+the ODT at the cost of more fins on the pad.
 
 6  Strobe path
 ==============

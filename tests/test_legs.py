@@ -2,6 +2,7 @@
 # test_legs.py : leg impedance against code
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -103,3 +104,54 @@ def test_standin_with_a_shared_resistor_is_refused(tmp_path):
     netlist = STANDIN.read_text().replace(".param rshared=1e-3", ".param rshared=20")
     with pytest.raises(spice.SpiceError, match="finger sum"):
         legs.leg_impedance(standin_header(0.7), netlist, tmp_path, [5], [5])
+
+
+# -----------------------------------------------------------------------------
+# Finger sizes and shared diffusions of drv_leg
+# -----------------------------------------------------------------------------
+
+DEVICE = re.compile(r"^(N(up|dn)\d)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+nmos_lvt\s+(.*)$", re.M)
+UNSHARED_AREA = 1.2e-15   # m2 a fin
+
+
+def product(text):
+    value = 1.0
+    for factor in text.split("*"):
+        value *= float(factor)
+    return value
+
+
+def leg_devices():
+    text = spice.cells_netlist(["drv_leg"])
+    devices = {}
+    for match in DEVICE.finditer(text):
+        name, kind, drain, source, rest = match.groups()
+        values = dict(re.findall(r"(\w+)=\{?([^\s}]+)\}?", rest))
+        for key in ("asej", "adej", "psej", "pdej"):
+            assert key in values, f"{name} has no {key}"
+        fins = int(values["nfin"])
+        area = {key: product(values[key]) / UNSHARED_AREA for key in ("asej", "adej")}
+        pad_side = area["asej"] if kind == "up" else area["adej"]
+        supply_side = area["adej"] if kind == "up" else area["asej"]
+        devices[name] = {"fins": fins, "pad": pad_side, "supply": supply_side,
+                         "pad_node": source if kind == "up" else drain}
+    assert len(devices) == 15, f"{len(devices)} finger devices found in drv_leg, 15 expected"
+    return devices
+
+
+def test_every_finger_is_stronger_than_all_below_it():
+    devices = leg_devices()
+    for prefix, count in (("Nup", 8), ("Ndn", 7)):
+        fins = [devices[f"{prefix}{k}"]["fins"] for k in range(1, count)]
+        for k in range(1, len(fins)):
+            assert fins[k] > sum(fins[:k]), f"{prefix}{k + 1}: {fins[k]} <= {sum(fins[:k])}"
+
+
+def test_pad_side_diffusions_are_shared():
+    # A row of F fingers has F/2 strips on the pad side when F is even, (F + 1)/2 when odd.
+    for name, device in leg_devices().items():
+        assert device["pad_node"].startswith(("pus", "pdd")), name
+        if device["fins"] >= 4:
+            assert device["pad"] <= 2 / 3 * device["fins"] + 1e-9, name
+        assert device["pad"] <= device["supply"] + 1e-9, name
+        assert device["supply"] <= device["fins"] + 1e-9, name
