@@ -124,6 +124,326 @@ order of each subcircuit.
      - zq zq_half ref_quarter vddq vss
      - halves the ZQ node and gives VDDQ/4
 
+3.1  Driver pull-up
+-------------------
+
+The pull-up of drv_leg is a set of NMOS source followers from vddq, as the
+specification's NMOS pull-up legs require. A follower has about 0.33 V of gate
+drive at ss_cold with the pad at VDDQ/2, so a segment needs over 600 fins to
+reach 216 ohm there. Those fins are off in a read, and the junctions of their
+pad-side diffusions were most of the read pad capacitance. With 644 fins a
+segment and every diffusion drawn as an unshared fin, the six segments put
+314 fF on the pad, the read pad carried 595 fF at ss_cold, and the return loss
+at 4 GHz was 10.4 dB with 44 ohm of ODT.
+
+Four pull-ups were sized on the kit's models at the five corners with short DC
+and AC decks (build/pullup), with the finger gates on ideal sources and the
+ODT set to exactly 44 ohm. Each gives 216 ohm or less a segment at full code at
+its weakest corner and 264 ohm or more with the base alone at its strongest,
+with the pad at VDDQ/2. Return loss is the worst over 0.1 to 4 GHz and the
+five corners. The table compares the candidates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 12 12 9 9 9 17
+
+   * - Pull-up
+     - Fins a segment
+     - Full code, weakest corner (ohm)
+     - Base alone, strongest corner (ohm)
+     - Pull-up share at ss_cold (fF)
+     - Read pad at ss_cold (fF)
+     - Return loss, worst (dB)
+     - Outcome
+   * - NMOS followers, unshared diffusions
+     - 644
+     - 204.9 (ss_cold)
+     - 503.6 (ff_hot)
+     - 314
+     - 595
+     - 10.4
+     - Previous design
+   * - NMOS followers, pad-side diffusion shared by finger pairs
+     - 644
+     - 204.9 (ss_cold)
+     - 503.6 (ff_hot)
+     - 181
+     - 462
+     - 12.4
+     - Built, trimmed to 626 fins
+   * - NMOS with its gates on a regulated 0.735 V rail
+     - 227
+     - 216.3 (ss_cold)
+     - 362.6 (ff_hot)
+     - 115
+     - 397
+     - 13.6
+     - Rejected, needs a charge pump
+   * - PMOS
+     - 144
+     - 138.4 (ss_hot)
+     - 561.9 (ff_cold)
+     - 71
+     - 353
+     - 14.5
+     - Rejected, the specification calls for NMOS legs
+
+The regulated rail needs a charge pump above the 0.665 V supply of the slow
+corners, and at 0.735 V it leaves no room for ripple.
+
+Every device of drv_leg is planned as a row of gate fingers whose pad-side
+diffusion strips are each shared by two fingers, and the schematic sets the
+junction areas and perimeters of every device from its row. The same rule is
+applied to the supply side and to the pull-down. This halves the pad-side
+junction of the wide fingers. Because full code at ss_cold had 5 % of margin
+against 216 ohm, the pull-up was also trimmed from 644 to 626 fins a segment,
+with a base of 70 fins and binary fingers of 4, 9, 18, 35, 70, 140 and 280
+fins. Every finger exceeds the sum of those below it by 4 or 5 fins. The code
+contract is unchanged: pu[6:0] is binary, a higher code is always stronger,
+and the segment is a base finger plus binary fingers. The pull-down keeps its
+sizes. The rows and strip counts are listed in the drv_leg cell document.
+Nothing here draws the leg, so the junction areas rest on those rows and have
+not been extracted.
+
+The code span was recorded with the legs' own generator (runs/r6_pullup_span)
+at the five corners, one predrv and one drv_leg at DC with the pad held at
+VDDQ/2. The table gives one segment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full code (ohm)
+     - Base alone (ohm)
+     - Span
+     - Code nearest 240 ohm
+   * - tt
+     - 101.9
+     - 911.4
+     - 8.94
+     - 45
+   * - ss_hot
+     - 128.6
+     - 1151.1
+     - 8.95
+     - 61
+   * - ss_cold
+     - 210.7
+     - 1884.4
+     - 8.94
+     - 110
+   * - ff_hot
+     - 57.9
+     - 518.4
+     - 8.95
+     - 19
+   * - ff_cold
+     - 71.5
+     - 639.0
+     - 8.94
+     - 27
+
+Both legs are monotonic at every corner, and the step near 240 ohm is at most
+3.5 % (ff_hot).
+
+The pad bench was run once at each corner on the schematic netlists of this
+design (signoff sim signoff/argent_dq.toml pad --corner NAME). It sets the
+codes with the logic's ZQ loop on tables measured in the same run, drives the
+finger gates from the real predriver, and takes the impedance as V/I with the
+pad held at VDDQ/2. Return loss and C_comp are taken in a read with ODT on and
+the pull-up off, against 40 ohm. The row is judged with the pad biased at the
+read eye centre (0.175 V), and the bench prints the idle level (0 V) and the
+high level (VDDQ/2) beside it. The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes pu / pd
+     - Pull-up (ohm)
+     - Pull-down (ohm)
+     - Return loss at 0.175 V (dB)
+     - At 0 V (dB)
+     - At VDDQ/2 (dB)
+     - C_comp (fF)
+   * - tt
+     - 47 / 23
+     - 38.53
+     - 39.52
+     - 13.80
+     - 13.41
+     - 9.97
+     - 424.1
+   * - ss_hot
+     - 64 / 40
+     - 38.35
+     - 39.31
+     - 12.95
+     - 12.68
+     - 9.15
+     - 472.0
+   * - ss_cold
+     - 114 / 32
+     - 38.63
+     - 39.47
+     - 13.02
+     - 12.68
+     - 8.73
+     - 465.2
+   * - ff_hot
+     - 20 / 17
+     - 38.27
+     - 38.65
+     - 14.49
+     - 13.84
+     - 11.46
+     - 390.1
+   * - ff_cold
+     - 28 / 12
+     - 38.63
+     - 38.73
+     - 14.60
+     - 13.99
+     - 11.44
+     - 384.1
+
+The worst return loss falls at 4 GHz at every corner. At VDDQ/2 it is below
+12 dB, because the pull-down nears saturation when the pad rises. There the
+six segments have 57 to 68 ohm of incremental resistance against 40 ohm of
+V/I, and at VDDQ/4 they have 47.5 to 52.7 ohm (build/pullup2/incremental.py
+at the five corners, with the codes of the span record). A pad resting at
+VDDQ/2 during a long run of ones therefore reflects more than the row states.
+This is listed as an open design failure.
+
+The six pull-up segments have 6.1 to 12.5 ohm of incremental resistance at
+VDDQ/2 over the corners, although their V/I is 40 ohm, so a high driver
+returns -0.52 to -0.74 of a reflection and a low one about 0. The impedance
+rows are V/I, and the lane simulates the transistors, so no figure here treats
+the driver as a resistor.
+
+The ZQ loop is a successive approximation on the replica leg. At ss_hot its
+code lands on the major carry (64), where the step is 4 fins. With 15 mV of
+threshold sigma on one fin, the step at that carry has a sigma of 2.9 to 7.0
+fins over the corners (build/pullup2/carry.py), so a reversal there is likely
+in some segments. The search then settles within the reversed span, which
+costs about 1 to 2 LSB, under 3 % of impedance. Thermometer fingers would
+remove the reversal but break the binary code contract, so none are added.
+
+The pull-up in each mode is given below. oe and odt are never high together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Inputs
+     - Pull-up gates
+     - Pull-down gates
+   * - Write
+     - oe high, odt low
+     - base and code fingers at VDD while din is high
+     - base and code fingers at VDD while din is low
+   * - Read with ODT
+     - oe low, odt high
+     - 0 V
+     - base and code fingers at VDD
+   * - High impedance
+     - oe low, odt low
+     - 0 V
+     - 0 V
+   * - Calibration
+     - replicas in zq_cal
+     - as in a write
+     - as in a write
+   * - Power-up
+     - oe and odt low from reset
+     - 0 V
+     - 0 V
+
+A follower with its gate at 0 V stays off whatever vddq does, and the
+predriver outputs stay at 0 V while VDD is down, so VDDQ rising ahead of VDD
+cannot turn the pull-up on.
+
+With oe and odt both high, predrv turns on the pull-down fingers of the code
+and the pull-up fingers still follow din, so both legs conduct while din is
+high. The logic must therefore raise odt no earlier than oe falls, and raise oe
+no earlier than odt falls. It registers both on one core clock edge and masks
+odt while a write holds oe, so a write-to-read turnaround can change both on
+the same edge. In one segment with din high, that draws the same charge from vddq
+as raising odt 500 ps later, and raising odt 200 ps early draws 213 fC more at
+ff_cold and 176 fC more at ss_hot (build/pullup2/turnaround.py).
+
+Every terminal of the leg sits between vss and VDD, which is also VDDQ, at DC.
+In a write, reflections take the pad below ground and the finger gates above
+VDDQ for short times. A write of 40 bits through the project's channel, with
+the ZQ codes of the span record (build/pullup2/write_stress.py), gives the
+largest voltages of segment 0 in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - ff_hot (mV)
+     - ff_cold (mV)
+   * - Pad, lowest
+     - -16.4
+     - -17.1
+   * - Pad, highest
+     - 400.6
+     - 391.7
+   * - Pull-up \|Vds\| and \|Vgd\|
+     - 751.4, 747.7
+     - 752.1, 746.7
+   * - Pull-up \|Vgs\|
+     - 469.1
+     - 486.0
+   * - Pull-up gate to bulk
+     - 747.0
+     - 752.1
+   * - Pull-down \|Vgd\| and \|Vgs\|
+     - 748.7, 743.6
+     - 752.4, 748.9
+   * - Pull-down \|Vds\|
+     - 400.6
+     - 391.7
+
+The kit gives no overstress limit. The design holds every terminal pair of a
+pad device within VDDQ at DC and within 0.77 V, the nominal 0.7 V plus 10 %, in
+transients. The largest pair, 0.752 V, keeps 18 mV of that.
+
+The termination sets 0.38 pJ/bit at half ones. The read pad sheds about 130 fF
+at the slow corners, which is estimated at about 8 fJ/bit of pad charge in a
+write at half ones, and the switched gate charge falls with the 3 % fewer fins.
+
+The lane was run once at ss_cold with these legs (signoff sim
+signoff/argent_dq.toml lane --corner ss_cold, 24.8 CPU minutes), with codes
+pu 114 and pd 32 from the logic on the model. The table gives its write and
+read rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+   * - Write eye at the DRAM pad
+     - 172.7 mV, 0.898 UI
+   * - Write errors
+     - 0 of 254 bits
+   * - Write energy
+     - 0.365 pJ/bit
+   * - Read eye at the comparator output
+     - 334.6 mV, 0.773 UI
+   * - Read errors
+     - 0 of 254 bits
+   * - Sampling offset
+     - 9.93 ps
+
+The write eye at ss_cold was 170.0 mV and 0.875 UI with the previous legs (CI
+run 24223a8).
+
+Not run for the new legs: a drawn and extracted leg, the lane at the other four
+corners, the offset bench with mismatch, the crossed corners, the strobe bench
+and the IBIS tables.
+
 4  Codes
 ========
 
