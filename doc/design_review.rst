@@ -215,8 +215,10 @@ that covers it.
      - Six legs put 348 to 384 fF on the pad, twice their share, so return
        loss at 4 GHz is about 10.5 dB.
      - serious
-     - A pull-up rework, reviewed before design, comes with the pad bench.
-     - Not built yet. return_loss and pad_capacitance stand in signoff/pending.
+     - The pull-up's pad-side diffusions are shared by finger pairs and the
+       pull-up is trimmed to 626 fins, after a review before design (section 5).
+     - return_loss, pad_capacitance, driver_pullup and driver_pulldown on the
+       pad bench at every corner.
    * - D4
      - The strobe path was 5 to 9 UI long at the slow corners and moved 1.2 to
        1.5 ps/mV against a data path of about 30 ps.
@@ -340,3 +342,112 @@ between the work packages. Each finding below was checked and the plan changed.
        logic and the model read strengths only from tables measured in every
        run.
      - The logic bench and the lane at every corner.
+
+5  Review of the driver pull-up
+===============================
+
+The pull-up rework was written into the datasheet as a proposal before any
+design work, with a PMOS pull-up chosen among four candidates. One fresh reader
+took only the specification and that text, tried to break it with short decks
+of its own on the kit's models at the five corners, and found eleven faults.
+The first was decisive: the specification calls for NMOS pull-up legs, so the
+design went ahead with the NMOS followers of the same candidate table whose
+pad-side diffusions are shared by finger pairs. The table gives each finding
+and its disposition for the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Number
+     - Finding
+     - Severity
+     - Disposition
+     - Test or run
+   * - R-P1
+     - The proposal chose a PMOS pull-up, but the specification asks for
+       NMOS pull-up legs.
+     - serious
+     - Fixed. The PMOS pull-up is dropped. The pull-up stays NMOS followers
+       whose pad-side diffusions are shared by finger pairs, trimmed to 626
+       fins a segment. The layout is not drawn, so the junction areas rest on
+       the finger rows of the cell document.
+     - runs/r6_pullup_span, pad bench at the five corners
+   * - R-P2
+     - A PMOS finger turns on if vddq ramps ahead of vdd or oe is unknown.
+     - serious
+     - Not applicable. A follower with its gate at 0 V stays off whatever
+       vddq does, and the predriver outputs are at 0 V while vdd is down.
+     - Reasoned only
+   * - R-P3
+     - Pad undershoot puts more than 0.735 V across pad devices at the fast
+       corners.
+     - serious
+     - Measured on the project's channel. In a 40-bit write the pad falls to
+       -16.4 mV (ff_hot) and -17.1 mV (ff_cold), and the largest terminal
+       pair is 0.752 V (|Vds| and |Vgd| of an off follower, |Vgd| of an on
+       pull-down finger). The rule for all pad devices is VDDQ at DC and
+       0.77 V in transients, and the datasheet's voltage table holds it.
+     - runs/pullup_review (write_stress.py) at ff_hot and ff_cold
+   * - R-P4
+     - Rise and fall run through different device types in the PMOS design.
+     - minor
+     - Not applicable. Both edges keep NMOS output devices behind the same
+       predriver.
+     - Reasoned only
+   * - R-P5
+     - No order is given between oe falling and odt rising.
+     - minor
+     - With oe and odt both high, predrv turns on the pull-down fingers of the
+       code and the pull-up fingers follow din, so both legs conduct while din
+       is high. The logic registers both on one edge and masks odt while a
+       write holds oe, so they are never high together. One segment draws no
+       extra vddq charge when both change on one edge, and 213 fC more at
+       ff_cold when odt leads by 200 ps. The order is written into the
+       datasheet.
+     - runs/pullup_review (turnaround.py) at ff_cold and ss_hot
+   * - R-P6
+     - The PMOS bulk tie is not given.
+     - minor
+     - Not applicable. Every follower and pull-down has its bulk on vss.
+     - Reasoned only
+   * - R-P7
+     - The ODT is not linear and the bias of the return-loss bench is not
+       stated.
+     - minor
+     - The pad bench judges the row at the read eye centre, 0.175 V, and
+       prints 0 V and VDDQ/2 beside it. At VDDQ/2 the return loss is 8.73 to
+       11.46 dB, below 12 dB, and stands as an open design failure.
+     - pad bench at the five corners, runs/pullup_review (incremental.py)
+   * - R-P8
+     - The pull-up's small-signal impedance at the high level differs from
+       its V/I.
+     - minor
+     - The impedance rows are V/I with the pad held at VDDQ/2 (38.3 to 38.6
+       ohm after ZQ). Six follower segments have 6.1 to 12.5 ohm of
+       incremental resistance there, so they return -0.52 to -0.74 of a
+       reflection in the high state. The lane simulates the transistors.
+     - pad bench, runs/pullup_review (incremental.py)
+   * - R-P9
+     - The ZQ code lands near the major carry.
+     - minor
+     - The pad bench's ZQ code at ss_hot is 64, on the carry. The step there
+       is 4 fins with a mismatch sigma of 2.9 to 7.0 fins, so a reversal is
+       likely in some segments. The search then settles within the reversed
+       span, about 1 to 2 LSB (under 3 %). Thermometer fingers would break the
+       binary code contract, so none are added.
+     - runs/pullup_review (carry.py); the offset bench was not rerun
+   * - R-P10
+     - The proposal's segment table did not reproduce.
+     - minor
+     - Superseded. The span of the design as built is recorded with its
+       command, corners and pad bias in runs/r6_pullup_span.
+     - runs/r6_pullup_span
+   * - R-P11
+     - The regulated rail was rejected for a reason that also applies to the
+       PMOS.
+     - minor
+     - The rail stays rejected for the charge pump that it needs above the
+       0.665 V supply. The PMOS is rejected because the specification calls
+       for NMOS legs.
+     - Reasoned only
