@@ -664,7 +664,7 @@ def _sampler_run(bench, name, offsets, levels):
                                                     "clk": clock_net, "q": f"q{sampler}",
                                                     "qb": f"qb{sampler}", "vdd": "vdd",
                                                     "vss": "vss"})]
-    body += [f"Vrst src_rst 0 0", f"Rrst src_rst rst {BENCH_OHM}",
+    body += ["Vrst src_rst 0 0", f"Rrst src_rst rst {BENCH_OHM}",
              bench.x("div", "div2", {"clk": "clk", "rst": "rst", "clk2": "clk2", "vdd": "vdd",
                                      "vss": "vss"}),
              f"Cload_clk clk vss {OTHER_SLICES * (SAMPLER_CLK + DIV2_CLK) + CLOCK_ROUTE}",

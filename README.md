@@ -111,6 +111,7 @@ minutes.
 | `make logic-synth` | generic Yosys synthesis of the logic, cell count in build/logic/synth.log |
 | `make offset` | the offset bench at every corner, recorded in runs/offset |
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in runs/crossed |
+| `make wire2x` | every bench at every corner with cwire doubled, recorded against the 1x figures in runs/wire2x |
 | `make ci` | `bash .ci/run` |
 
 ## Tree
@@ -120,7 +121,7 @@ minutes.
 | cells/ | one xschem leaf cell a folder, with its symbol and a short datasheet; cells/devices holds the transistor symbols |
 | hier/ | hand-written SPICE levels above the leaf cells |
 | logic/ | synthesisable SystemVerilog (rtl) and its Icarus testbenches (tb) |
-| bench/ | lane, model, comparator, offset, strobe, strobe gate, logic and channel benches |
+| bench/ | lane, model, pad, comparator, offset, strobe, strobe gate, logic and channel benches |
 | argent_dq/ | channel model, block measurements, eye model, logic runner, ngspice runner, deck assembly and measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
