@@ -156,6 +156,7 @@ tran 1p 9n 0 2p
 let rise = vector(2)
 let fall = vector(2)
 let spread = vector(2)
+let paired = 1
 
 * 0.17 V: settled levels, then 20 and 80 % of the step
 let d_a = v(outp_a) - v(outn_a)
@@ -189,12 +190,12 @@ echo 0.17 V: swing $&low_a to $&high_a V, delays $&dmin_a to $&dmax_a s
 let spread[0] = (dmax_a - dmin_a) * 1e12
 
 * A kickback glitch would add output crossings and shift the pairing, which
-* puts a delay outside 0 to half a UI, so the figure is withdrawn.
+* puts a delay outside 0 to half a UI, so the spread is withdrawn.
 if dmin_a lt 0
-  unlet spread
+  let paired = 0
 end
 if dmax_a gt 62.5e-12
-  unlet spread
+  let paired = 0
 end
 
 * 0.13 V: settled levels, then 20 and 80 % of the step
@@ -229,12 +230,12 @@ echo 0.13 V: swing $&low_b to $&high_b V, delays $&dmin_b to $&dmax_b s
 let spread[1] = (dmax_b - dmin_b) * 1e12
 
 * A kickback glitch would add output crossings and shift the pairing, which
-* puts a delay outside 0 to half a UI, so the figure is withdrawn.
+* puts a delay outside 0 to half a UI, so the spread is withdrawn.
 if dmin_b lt 0
-  unlet spread
+  let paired = 0
 end
 if dmax_b gt 62.5e-12
-  unlet spread
+  let paired = 0
 end
 
 * -----------------------------------------------------------------------------
@@ -243,11 +244,19 @@ end
 * Each figure is the worse of the levels.
 
 echo rise at 0.17 V and 0.13 V: $&rise ps, fall $&fall ps
-echo crossing spread at 0.17 V and 0.13 V: $&spread ps
 let rise_ps          = vecmax(rise)
 let hysteresis_mv    = vecmax(dc2.hysteresis)
-let added_closure_ps = vecmax(spread)
-print rise_ps hysteresis_mv added_closure_ps
+print rise_ps hysteresis_mv
+
+* The spread is printed only when every crossing paired, so that a slow or
+* glitching comparator still prints the rows that it misses.
+if paired
+  echo crossing spread at 0.17 V and 0.13 V: $&spread ps
+  let added_closure_ps = vecmax(spread)
+  print added_closure_ps
+else
+  echo crossing spread withdrawn: a delay lies outside 0 to half a UI
+end
 .endc
 
 .end

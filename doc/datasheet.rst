@@ -904,16 +904,38 @@ worst ZQ result is 14.85 % from 40 ohm against 10 % (runs/offset/tt.txt). Sectio
 9.1 to 9.3 of the design failures give the causes. The other corners have not
 been run.
 
-7.5  Driver segments
---------------------
+7.5  Driver segments and pad
+----------------------------
 
-The pull-up of a segment has a base of 72 fins and seven binary fingers of 4.5
-fins a weight, and the pull-down a base of 24 fins and six binary fingers of one
-fin a weight, each finger with its series resistor on the pad side. The DC
-sweep recorded in runs/r6_pullup_span gives 204.8 ohm a segment at full code at
-ss_cold (34.1 ohm for six) and 504.0 ohm for the base alone at ff_hot (84.0 ohm
-for six), so the pull-up spans 8.9 times. The pad bench, which holds both legs
-to 36 to 44 ohm after ZQ, is not built yet.
+The pull-up of a segment has a base of 70 fins and seven fingers of 4, 9, 18,
+35, 70, 140 and 280 fins, and the pull-down a base of 24 fins and six binary
+fingers of one fin a weight, each finger with its series resistor on the pad
+side (section 3.1). The DC sweep recorded in runs/r6_pullup_span gives 210.7
+ohm a segment at full code at ss_cold and 518.4 ohm for the base alone at
+ff_hot, so the pull-up spans 8.9 times and the ZQ loop reaches 240 ohm at every
+corner.
+
+The pad bench calibrates the driver as the logic does and then measures the DQ
+pad. It measures the leg curves, the ZQ node tables and the comparator's trim
+table at the corner and runs the ZQ step of the logic's sequence alone in
+Icarus on them. The pu and pd codes that the logic leaves are applied to all
+six segments of dq_drv, which are solved at DC with the pad held at VDDQ/2.
+Return loss and C_comp come from an AC run of the read pad: pad and ESD, six
+segments with their pull-down fingers on as ODT and the pull-ups off, and dq_rx
+with its comparator input behind the series switch, every wire load included.
+The pad is biased at the 0.175 V eye centre of the read. Return loss against 40
+ohm is the worst over 0.1 to 4 GHz, which falls at 4 GHz at every corner, and
+C_comp is the least-squares slope of the pad's susceptance against angular
+frequency from 1 to 4 GHz. The table in section 7.1 gives the figures. Both legs
+land at 38.3 to 39.5 ohm, a little below 40 ohm, because the ZQ loop stops at
+the first code that lifts the ZQ node above VDDQ/2. Return loss is 12.95 dB at
+ss_hot and 13.02 dB at ss_cold, the worst corners, with 465 to 472 fF on the
+pad.
+
+The ODT pull-down nears saturation as the pad rises, so with the pad biased at
+VDDQ/2 the return loss falls to 8.7 dB at ss_cold and 11.4 dB at the fast
+corners (design failures, 4.7). The specification's row is judged at the eye
+centre.
 
 7.6  Channel
 ------------
