@@ -69,7 +69,7 @@ SEED_DATA   = 0x5A
 # Sampler decision
 SAMPLE_PERIOD = 2 * UI
 COARSE_OFFSETS = np.arange(0.0, 160.1e-12, 16e-12)     # s, after the bench edge into clk_buf
-FINE_SPAN = 9e-12
+FINE_SPAN = 15e-12          # s, wider than half the coarse step with room for the shift
 FINE_STEP = 1.5e-12
 DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
 
@@ -83,8 +83,10 @@ PATH_CHECK     = 127
 STROBE_CODES = {0: ((ANCHOR_CODE, 0.0), (PATH_CHECK, 0.0), (PATH_CHECK, -0.02)),
                 1: ((ANCHOR_CODE, 0.0),)}
 CLOCK_CODES    = (0, 71, 112, 127)
-CLOCK_SEGMENT  = 8 * UI
+CLOCK_SEGMENT  = 10 * UI
 CLOCK_LEAD     = 4 * UI
+CLOCK_ADVANCE  = UI         # s, codes change this far ahead of a segment, so that
+                            # its first edge never meets a load still switching
 FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
@@ -832,8 +834,9 @@ def driver_edges(bench, code):
 # Strobe path
 # -----------------------------------------------------------------------------
 
-def code_sources(bench, segments, lead, segment):
-    """Delay-line control lines that hold each segment's code from its start."""
+def code_sources(bench, segments, lead, segment, advance=0.0):
+    """Delay-line control lines that hold each segment's code from `advance`
+    ahead of its start."""
     body = []
     for bit in range(bench.code_width):
         levels = []
@@ -844,7 +847,7 @@ def code_sources(bench, segments, lead, segment):
         points = [(0.0, bench.vdd * levels[0])]
         for index in range(1, len(levels)):
             if levels[index] != levels[index - 1]:
-                when = START + lead + index * segment
+                when = START + lead + index * segment - advance
                 points += [(when, bench.vdd * levels[index - 1]),
                            (when + CLOCK_EDGE, bench.vdd * levels[index])]
         points.append((START + lead + (len(levels) + 1) * segment, bench.vdd * levels[-1]))
@@ -916,7 +919,7 @@ def clock_run(bench, inv, codes):
     for name, low, high in (("in", 0.0, bench.vdd), ("inb", bench.vdd, 0.0)):
         body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, UI, START, low, high, CLOCK_EDGE),
                  f"R{name} src_{name} {name} {BENCH_OHM}", f"Cw_{name} {name} vss {{cwire}}"]
-    body += code_sources(bench, segments, CLOCK_LEAD, CLOCK_SEGMENT)
+    body += code_sources(bench, segments, CLOCK_LEAD, CLOCK_SEGMENT, CLOCK_ADVANCE)
     nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss",
             "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
             "vdd": "vdd_dqs", "vss": "vss"}
@@ -944,8 +947,10 @@ def delay_line_level(code, bit):
     return not (code >> 4) > bit - 4
 
 
-def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT):
-    """Clock crossing less launch, per segment and sampler, averaged over valid edges."""
+def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT,
+                  advance=0.0):
+    """Clock crossing less launch, per segment and sampler, averaged over edges that
+    were launched after their code settled and arrived before the next change."""
     time, data = wave
     result = np.empty((len(segments), 2))
     spread = np.empty((len(segments), 2))
@@ -962,7 +967,7 @@ def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_S
         for index in range(len(segments)):
             begin = START + lead + index * segment
             stop = begin + segment
-            valid = (launches >= begin) & (edges < stop - 10e-12)
+            valid = (launches >= begin) & (edges < stop - advance - 10e-12)
             if np.count_nonzero(valid) < 1:
                 raise SpiceError(f"strobe inv {inv} segment {index}: no edge crossed the whole "
                                  f"path under one code (path longer than the segment)")
@@ -1058,7 +1063,7 @@ def strobe_path(bench, code):
     segments = [(value, 0.0) for value in CLOCK_CODES]
     for inv in (0, 1):
         delays, _ = strobe_delays(bench, inv, segments, clock_run(bench, inv, CLOCK_CODES),
-                                  CLOCK_LEAD, CLOCK_SEGMENT)
+                                  CLOCK_LEAD, CLOCK_SEGMENT, CLOCK_ADVANCE)
         clock.update({(inv, value): delays[index] for index, value in enumerate(CLOCK_CODES)})
 
     path = {}

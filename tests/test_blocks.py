@@ -289,3 +289,12 @@ def test_channel_delay_reads_the_first_pad_crossing():
     true = np.where(time > blocks.START + 333e-12, 0.2, -0.2)
     wave = (time, np.stack([time * 0, time * 0, true / 2, -true / 2], axis=1))
     assert blocks.channel_delay(FakeBench(), wave) == pytest.approx(333e-12, abs=2e-12)
+
+
+def test_strobe_delays_skip_edges_that_meet_the_next_code_change():
+    late = blocks.STROBE_SEGMENT - 1.5 * UI
+    wave = strobe_wave([late] * 2, 2)
+    result, _ = blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave)
+    assert result[0, 0] == pytest.approx(late + 5e-12, abs=0.1e-12)
+    with pytest.raises(SpiceError):
+        blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave, advance=2 * UI)
