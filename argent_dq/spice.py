@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -144,3 +145,20 @@ def read_wrdata(path, columns):
     if np.any(np.diff(time) < 0):
         raise SpiceError(f"garbled waveform {path}: time runs backwards")
     return time, data[:, 1::2]
+
+
+# -----------------------------------------------------------------------------
+# Bench output
+# -----------------------------------------------------------------------------
+
+def cpu_minutes():
+    """User and system time of this process and of every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def show(figures):
+    """Figures as signoff reads them, one 'name = value' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

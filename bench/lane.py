@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -623,17 +622,6 @@ def code_figures(codes):
     return figures
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
 def main():
     parser = argparse.ArgumentParser(description="DQ lane on codes trained on the model")
     parser.add_argument("--model", action="store_true",
@@ -657,7 +645,7 @@ def main():
 
     if args.model:
         print(f"model at {args.corner}: statistical eye on block tables measured at the corner")
-        show(predicted)
+        spice.show(predicted)
         # DC tables carry over, since a capacitor moves no DC solution
         stage("blocks at twice the wire load")
         doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
@@ -666,10 +654,10 @@ def main():
         loaded = model.eyes(doubled, codes, {"read": read, "write": write})
         cwire = 2 * spice.corner_value(header_text, "cwire")
         print(f"model at twice the wire load: cwire {cwire:.3g} F, codes of the corner's own")
-        show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
+        spice.show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
               "write_eye_mv_wire2x": loaded["write_eye_mv"]})
-        show(code_figures(codes))
-        show({"cpu_minutes": cpu_minutes()})
+        spice.show(code_figures(codes))
+        spice.show({"cpu_minutes": spice.cpu_minutes()})
         return
 
     lane = Lane(folder, header_text, netlist_text)
@@ -701,10 +689,10 @@ def main():
     figures["vref_mv"] = vref_level * 1e3
     figures["logic_setup_ps"] = LOGIC_SETUP * 1e12
     figures["logic_hold_ps"] = LOGIC_HOLD * 1e12
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = spice.cpu_minutes()
     print(f"lane at {args.corner}: transistor read and write of schematic netlists with wire"
           f" loads, codes from the logic trained on the model; demux read against {LOGIC_FLOP}")
-    show(figures)
+    spice.show(figures)
     if failures:
         raise measure.MeasureError("; ".join(failures))
 

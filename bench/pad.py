@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,17 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from argent_dq import blocks, logic, pad, spice  # noqa: E402
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 def comparator_tables(bench):
@@ -85,13 +73,13 @@ def main():
           f"centre {pad.READ_LEVEL:g} V (idle 0 V and high {bench.vdd / 2:.4g} V printed "
           f"beside it); C_comp is the least-squares slope of Im(Y) against omega over "
           f"{low / 1e9:g} to {high / 1e9:g} GHz at the eye centre")
-    show({"pullup_ohm": ohms["pu"], "pulldown_ohm": ohms["pd"],
+    spice.show({"pullup_ohm": ohms["pu"], "pulldown_ohm": ohms["pd"],
           "return_loss_db": losses["centre"][0],
           "return_loss_worst_ghz": losses["centre"][1] / 1e9,
           "return_loss_idle_db": losses["idle"][0], "return_loss_high_db": losses["high"][0],
           "c_comp_ff": capacitance * 1e15,
           "code_pu": codes["pu"], "code_pd": codes["pd"], "code_zq_trim": codes["zq_trim"],
-          "cpu_minutes": cpu_minutes()})
+          "cpu_minutes": spice.cpu_minutes()})
 
 if __name__ == "__main__":
     try:

@@ -572,7 +572,10 @@ the ZQ node against code through zq_sense, Vref against code, the comparator's
 large-signal transfer, its pole and its threshold against trim code, the
 sampler's clock-to-decision delay, the strobe delay from the DRAM to each
 sampler's decision against code and inversion, the strobe path's delay against
-VDD, and the write driver's edge. It superposes pulse responses of the channel
+VDD, and the write driver's edge. The strobe delay is the whole path from the
+DRAM at codes 71 and 127, plus the change with code of the clock half alone
+(clk_sel, the delay lines and clk_buf) from a bench clock at codes 0, 71, 112
+and 127; the whole path at code 127 checks the sum. It superposes pulse responses of the channel
 and its two neighbours up to the comparator input, applies the comparator's
 transfer with its saturation and its pole, and samples at the sampler's decision
 instant. It gives the pattern eye for the bits of the transistor run and a
@@ -582,6 +585,12 @@ The statistical eye assumes 1 mV rms of random noise at the comparator input,
 1 ps rms of random jitter, and 10 mV peak of supply noise on the strobe path,
 which the measured delay sensitivity turns into jitter. The eight DQ bits differ
 by fixed board and package skews, which are stated values, not measurements.
+
+The model bench also repeats every block measurement that a capacitor can move
+with cwire doubled, in the same run, and prints the read and write eye heights
+that the model gives on those tables with the codes trained at the corner's own
+wire load. The DC tables (Vref, legs, ZQ node and comparator transfer) carry
+over, because a capacitor moves no DC solution.
 
 7  Results
 ==========

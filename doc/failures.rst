@@ -516,3 +516,39 @@ Fix: not made yet. The candidates are a shorter read (fewer idle bits and probe
 offsets), one inversion of the strobe-delay deck in the blocks with the other
 taken from the measured 1 UI step, and a lighter strobe path for the blocks.
 
+
+11.2  Strobe table read whole periods long at ss_cold
+-----------------------------------------------------
+
+Cause: the block deck paired the n-th clock edge after the first strobe launch
+with the n-th launch. At ss_cold the first three strobe edges never reach the
+clocks while the strobe comparator recovers from power-up (section 7.1), so
+every delay in the table read three strobe periods long, 1763 ps in place of
+1013 ps at code 127. The model takes the decision instant modulo a UI, so the
+eyes and the trained codes did not move, and no test caught it.
+
+Fix: the delay of the clock half alone is known from its own deck, and the
+front end (comparator and dqs_buf) is shorter than a strobe period, so the
+count of lost periods follows from the pad crossing, the clock half and the
+path delay (blocks.lost_periods, with tests). The table at ss_cold now reads
+1013 ps at code 127, 8.1 UI from the DRAM launch.
+
+11.3  Cheaper strobe table: first cut missed at the fast corners
+----------------------------------------------------------------
+
+Cause: to cut the blocks' CPU, the strobe table became the whole path at two
+codes plus the clock half alone from a bench clock at the fit codes. In the
+first trial signoff run the clock-half deck changed its code at the start of a
+segment, so the first edge of a segment met loads still switching, and at
+ff_hot and ff_cold the edges under one code spread over 7.7 and 6.9 ps against
+the 6 ps guard. The lane and model benches stopped there. At ss_hot the model
+bench's run at twice the wire load stopped in the sampler's fine search, whose
+9 ps span did not reach a decision instant 10 ps from the coarse guess.
+
+Fix: the clock-half deck changes its codes a UI ahead of each segment and reads
+only edges that leave before the next change, which brings the composite's
+error at code 127 to 0.2 to 0.5 ps at the fast corners (scratch runs of
+blocks.strobe_path). The fine search spans 15 ps either side of the coarse
+guess, more than half the 16 ps coarse step, and gives the same 1x decision
+instants at ss_hot (20.42 and 20.64 ps). The strobe table costs about 2.3 CPU
+minutes a block run in place of about 4.
