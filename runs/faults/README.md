@@ -50,8 +50,10 @@ and trim_beyond_range.error_flag. The other nine scenarios pass.
 The comparator and model rows hold at all five corners, so a fault reruns
 them five times. The comparator fault was run at every corner, and the deck
 completed at each. The worst crossing delay at 0.13 V stays below the deck's
-half-UI limit of 62.5 ps, beyond which the deck withdraws its crossing spread
-and the run becomes void. The results are listed below.
+half-UI limit of 62.5 ps, beyond which the deck withdraws its crossing spread.
+The deck then voided its run at the time of these trials; since commit 755ec08
+it withdraws the spread alone and still prints rise and hysteresis. The results
+are listed below.
 
 | Corner  | rise_ps | Worst delay at 0.13 V (ps) |
 |---------|---------|----------------------------|
@@ -105,7 +107,9 @@ stopped instead of printing a failing figure.
 Every rx_comp slip that closes the model read eye also reaches the strobe
 comparator, which is the same cell, and at ss_cold the strobe path block
 stops on its 6 ps edge spread. The vref_dac slip leaves the strobe path
-alone. The comparator_hysteresis row cannot be failed on a printed figure
-with this deck, because hysteresis of 1 mV or more also slows the 0.13 V
-comparator past 62.5 ps, and the withdrawn spread makes the final
-`vecmax(spread)` an ngspice error that voids the run.
+alone. In the deck of these trials the comparator_hysteresis row could not be
+failed on a printed figure, because hysteresis of 1 mV or more also slows the
+0.13 V comparator past 62.5 ps, and the withdrawn spread made the final
+`vecmax(spread)` an ngspice error that voided the run. Since commit 755ec08 the
+deck prints rise and hysteresis before it reads the spread, so an Rx slip of
+that kind would now print the hysteresis that it misses; this was not rerun.
