@@ -40,41 +40,47 @@ figures. CI took 51 minutes of wall time and 219 CPU minutes, over its budget of
 |---|---|---|---|---|---|---|
 | PRBS7 read errors, pad to demux2 outputs | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 write errors at the DRAM pad | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
-| Read eye at the comparator output, mV differential | ≥ 120 | 348 | 297 | 333 | 403 | 413 |
-| Read eye width at the comparator output, UI | ≥ 0.55 | 0.73 | 0.80 | 0.77 | 0.85 | 0.84 |
-| Write eye at the DRAM pad, mV | ≥ 100 | 182 | 173 | 170 | 194 | 192 |
-| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.88 | 0.88 | 0.88 | 0.89 | 0.88 |
-| Sampling instant from the eye centre, ps (in-deck probes) | ≤ 10 | 2.2 | 6.1 | 6.2 | 2.1 | 5.7 |
-| Model read eye height error, % | ≤ 20 | 7.9 | 1.2 | 6.0 | 2.6 | 2.4 |
-| Model read eye width error, % | ≤ 20 | 2.1 | 7.8 | 15.3 | 2.8 | 4.7 |
-| Model write eye height error, % | ≤ 20 | 10.2 | 8.7 | 10.6 | 8.6 | 10.8 |
-| Model write eye width error, % | ≤ 20 | 0.9 | 0.9 | 2.7 | 0.9 | 0.9 |
-| Read eye at the pad at the trained Vref, mV |  | 125 | 145 | 157 | 170 | 175 |
-| Read eye width at the pad, UI |  | 0.73 | 0.82 | 0.86 | 0.84 | 0.86 |
-| Read energy, pJ/bit | stretch | 0.106 | 0.086 | 0.074 | 0.161 | 0.139 |
-| Write energy, pJ/bit | stretch | 0.410 | 0.366 | 0.374 | 0.453 | 0.452 |
-| Model read eye (model bench), mV | ≥ 120 | 375 | 294 | 353 | 413 | 424 |
-| Model read eye width (model bench), UI | ≥ 0.55 | 0.75 | 0.86 | 0.88 | 0.88 | 0.88 |
-| Model write eye (model bench), mV | ≥ 100 | 200 | 187 | 188 | 211 | 212 |
-| Model write eye width (model bench), UI | ≥ 0.6 | 0.88 | 0.87 | 0.85 | 0.88 | 0.88 |
-| Model read margin at BER 1e-12, UI (estimate) | stretch 0.3 | 0.19 | 0.23 | 0.25 | 0.29 | 0.30 |
+| Read eye at the comparator output, mV differential | ≥ 120 | 351 | 306 | 331 | 407 | 415 |
+| Read eye width at the comparator output, UI | ≥ 0.55 | 0.75 | 0.80 | 0.79 | 0.86 | 0.84 |
+| Write eye at the DRAM pad, mV | ≥ 100 | 184 | 175 | 173 | 196 | 193 |
+| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.91 | 0.88 | 0.90 | 0.91 | 0.90 |
+| Sampling instant from the eye centre, ps (in-deck probes) | ≤ 10 | 1.2 | 6.6 | 8.5 | 4.5 | 7.4 |
+| Model read eye height error, % | ≤ 20 | 7.8 | 0.9 | 6.5 | 2.2 | 2.1 |
+| Model read eye width error, % | ≤ 20 | 1.0 | 9.7 | 9.9 | 1.8 | 4.7 |
+| Model write eye height error, % | ≤ 20 | 9.2 | 7.7 | 9.0 | 7.6 | 10.0 |
+| Model write eye width error, % | ≤ 20 | 3.4 | 0.9 | 4.3 | 2.6 | 1.7 |
+| Read eye at the pad at the trained Vref, mV |  | 127 | 151 | 155 | 172 | 177 |
+| Read eye width at the pad, UI |  | 0.75 | 0.84 | 0.85 | 0.85 | 0.87 |
+| Read energy, pJ/bit | stretch | 0.106 | 0.086 | 0.074 | 0.160 | 0.139 |
+| Write energy, pJ/bit | stretch | 0.403 | 0.359 | 0.365 | 0.445 | 0.442 |
+| Model read eye (model bench), mV | ≥ 120 | 378 | 303 | 352 | 416 | 424 |
+| Model read eye width (model bench), UI | ≥ 0.55 | 0.76 | 0.88 | 0.87 | 0.88 | 0.88 |
+| Model write eye (model bench), mV | ≥ 100 | 201 | 188 | 188 | 211 | 213 |
+| Model write eye width (model bench), UI | ≥ 0.6 | 0.88 | 0.88 | 0.86 | 0.89 | 0.88 |
+| Model read margin at BER 1e-12, UI (estimate) | stretch 0.3 | 0.20 | 0.25 | 0.24 | 0.29 | 0.30 |
+| Model read eye at twice the wire load, mV | stretch | 374 | 306 | 352 | 415 | 430 |
+| Model write eye at twice the wire load, mV | stretch | 200 | 187 | 187 | 211 | 212 |
+| Pull-up after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 38.5 | 38.4 | 38.6 | 38.3 | 38.6 |
+| Pull-down after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 39.5 | 39.3 | 39.5 | 38.7 | 38.7 |
+| Return loss with ODT, 0.1 to 4 GHz, pad at 0.175 V, dB | ≥ 12 | 13.8 | 13.0 | 13.0 | 14.5 | 14.6 |
+| Return loss with the pad at VDDQ/2, dB |  | 10.0 | 9.1 | 8.7 | 11.5 | 11.4 |
+| C_comp at the DQ pad, fF | ≥ 160 | 424 | 472 | 465 | 390 | 384 |
 | Comparator 20-80 % rise, ps | ≤ 35 | 20.9 | 24.5 | 19.1 | 23.0 | 16.7 |
 | Comparator hysteresis, mV | ≤ 1 | 2e-07 | 4e-07 | 2e-07 | 1e-07 | 2e-06 |
-| Comparator added eye closure, ps |  | 2.2 | 1.1 | 2.1 | 1.6 | 4.5 |
 | Delay line range, UI | ≥ 1 | 1.57 | 1.72 | 1.54 | 1.67 | 1.52 |
 | Largest delay step, ps | ≤ 4 | 2.42 | 2.58 | 2.24 | 2.71 | 2.54 |
 | Delay steps backwards | 0 | 0 | 0 | 0 | 0 | 0 |
-| Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.5 | 15.3 | 9.0 | 5.2 | 4.8 |
-| Strobe path delay against VDD, ps/mV |  | -0.74 | -1.04 | -1.09 | -0.49 | -0.45 |
+| Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.2 | 15.2 | 8.9 | 5.2 | 4.9 |
+| Strobe path delay against VDD, ps/mV |  | -0.71 | -1.04 | -1.08 | -0.49 | -0.48 |
 
 The codes that the logic found:
 
 | Code | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pu code | 45 | 62 | 111 | 19 | 27 |
+| pu code | 47 | 64 | 114 | 20 | 28 |
 | pd code | 23 | 40 | 32 | 17 | 12 |
-| Vref code (mV) | 27 (176.1) | 19 (151.2) | 16 (145.2) | 18 (164.9) | 17 (162.7) |
-| Delay code, inversion | 101, 0 | 78, 0 | 49, 0 | 56, 0 | 90, 0 |
+| Vref code (mV) | 27 (176.1) | 18 (149.2) | 17 (147.2) | 18 (164.9) | 17 (162.7) |
+| Delay code, inversion | 101, 0 | 78, 1 | 49, 0 | 55, 0 | 89, 0 |
 | DQ0 and DQS trim | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 
 The strobe's duty-cycle distortion misses at every corner, and the offset bench,
