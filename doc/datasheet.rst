@@ -564,7 +564,7 @@ lists its registers.
      - one count per bit
 
 6  Model
-=======
+========
 
 The model (argent_dq/model.py) takes its parameters from block simulations run
 at the same corner in the same bench (argent_dq/blocks.py): leg impedance and
@@ -596,7 +596,7 @@ over, because a capacitor moves no DC solution.
 ==========
 
 Every figure in this section comes from the clean-clone CI run of commit
-24223a8 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
+743d334 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads, except the model's figures, which are
 marked as such. The whole of signoff/argent_dq.toml ran at the five corners, and
 its verdict was SIGNOFF OPEN, with every failure on the pending list.
@@ -1012,9 +1012,12 @@ failures gives the details.
 7.8  Simulation cost
 --------------------
 
-The whole CI run took 51 minutes of wall time and 219.2 CPU minutes, over its
-budget of 180 (design failures, 11.1). The table gives the CPU minutes of each
-corner's lane, model and strobe run in the same CI run.
+The CI run took 86 minutes of wall time and 296.5 CPU minutes, over its
+budget of 180 (design failures, 11.1), while the wire-load study ran beside it
+on the same machine. The run of commit 17aae5a just before it, alone on the
+machine and with the same figures, took 75 minutes and 259.9 CPU minutes. The
+table gives the CPU minutes that each corner's lane, model, strobe and pad runs
+printed in that run, where the machine was not shared.
 
 .. list-table::
    :header-rows: 1
@@ -1025,28 +1028,386 @@ corner's lane, model and strobe run in the same CI run.
      - ss_cold
      - ff_hot
      - ff_cold
+     - Sum
    * - lane
-     - 28.5
-     - 26.4
-     - 28.4
-     - 30.9
-     - 34.0
+     - 27.0
+     - 25.0
+     - 26.8
+     - 26.1
+     - 27.9
+     - 132.8
    * - model
-     - 6.2
-     - 6.7
-     - 6.8
-     - 6.0
-     - 6.4
+     - 8.4
+     - 7.8
+     - 9.1
+     - 9.0
+     - 10.1
+     - 44.5
    * - strobe
+     - 3.6
+     - 4.0
+     - 5.2
+     - 3.8
      - 4.3
-     - 4.5
-     - 5.4
-     - 4.7
-     - 5.8
+     - 20.9
+   * - pad
+     - 1.0
+     - 0.7
+     - 0.9
+     - 0.5
+     - 0.9
+     - 4.0
 
-7.9  Not yet measured
----------------------
+7.9  Planted faults
+-------------------
 
-The pad bench with its return loss and the pull-up rework, the IBIS file, the
-logic's OpenROAD flow, the 10 Gb/s read, the wire-load study and the four faults
-are not built yet. Their rows stand in signoff/pending.
+Three faults, each a slip that a designer could make, are planted by signoff in
+a copy of the project, which it then rebuilds and reruns on the row that the
+fault must turn from met to missed. The table lists them with the outcome in
+the CI run. runs/faults records each one's trial runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Outcome
+   * - vref_top_decimal
+     - vref_dac's top resistor 255.968 ohm in place of 2559.68 ohm
+     - model_read_eye_height
+     - Missed at tt, ss_cold and ff_cold (about -330 mV); at ss_hot and ff_hot
+       the model bench stops in the vref_dac block's own check first, so it
+       is not counted as caught and stands in signoff/pending
+   * - sampler_input_fins
+     - The sampler's input pair 80 fins in place of 8
+     - comparator_rise
+     - Caught
+   * - search_top_end_check
+     - The code search drops its check at the top code
+     - logic_bench
+     - Caught
+
+7.10  Not yet measured
+----------------------
+
+The IBIS file, the logic's OpenROAD flow with its layout fault, and the 10
+Gb/s read are not built yet, and the offset bench has run at tt only. Their
+rows stand in signoff/pending.
+
+8  Wire-load study
+==================
+
+Nothing analog is drawn on this kit, so the layout's wiring is stood in for by
+the estimated load {cwire} on every local net, 0.15 fF at each locked corner.
+The wire-load study reruns every bench of the configuration at every corner
+with that load doubled (make wire2x, recorded in runs/wire2x with its command),
+on commit 17aae5a, against the 1x figures of that commit's CI run. The model
+bench at twice the load prints its own doubled-load eyes at four times the load.
+The table gives each row's range over its corners at 1x and 2x, the largest
+change, and whether it still meets its limit at 2x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - Range at 1x
+     - Range at 2x
+     - Largest change
+     - Met at 2x
+   * - prbs_read_tt
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - prbs_read
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - prbs_read_bits
+     - >= 254
+     - bits
+     - 254
+     - 254
+     - +0
+     - every corner
+   * - prbs_write
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - prbs_write_bits
+     - >= 254
+     - bits
+     - 254
+     - 254
+     - +0
+     - every corner
+   * - read_eye_height
+     - >= 120
+     - mV
+     - 305.8 to 415.5
+     - 284.9 to 414.8
+     - -45.8
+     - every corner
+   * - read_eye_width
+     - >= 0.55
+     - UI
+     - 0.75 to 0.8594
+     - 0.6719 to 0.8594
+     - -0.117
+     - every corner
+   * - write_eye_height
+     - >= 100
+     - mV
+     - 172.7 to 196.2
+     - 171.3 to 195.8
+     - -1.8
+     - every corner
+   * - write_eye_width
+     - >= 0.6
+     - UI
+     - 0.8828 to 0.9141
+     - 0.875 to 0.9062
+     - -0.0157
+     - every corner
+   * - model_read_height
+     - <= 20
+     - %
+     - 0.8637 to 7.783
+     - 1.201 to 15.08
+     - +8.63
+     - every corner
+   * - model_read_width
+     - <= 20
+     - %
+     - 1.042 to 9.901
+     - 1.818 to 10.78
+     - +6.58
+     - every corner
+   * - model_write_height
+     - <= 20
+     - %
+     - 7.586 to 10
+     - 7.962 to 9.907
+     - +0.377
+     - every corner
+   * - model_write_width
+     - <= 20
+     - %
+     - 0.885 to 4.348
+     - 0.8929 to 4.386
+     - -0.84
+     - every corner
+   * - read_sample_centring
+     - <= 10
+     - ps
+     - 1.244 to 8.529
+     - 1.281 to 6.03
+     - -3.26
+     - every corner
+   * - read_energy
+     - none
+     - pJ/bit
+     - 0.07443 to 0.1604
+     - 0.07562 to 0.1617
+     - +0.0017
+     - no limit
+   * - write_energy
+     - none
+     - pJ/bit
+     - 0.3594 to 0.445
+     - 0.3613 to 0.4473
+     - +0.0039
+     - no limit
+   * - channel_loss
+     - 5 to 5.3
+     - dB
+     - 5.105
+     - 5.105
+     - +0
+     - every corner
+   * - channel_pulse
+     - <= 5
+     - %
+     - 1.295
+     - 1.295
+     - +0
+     - every corner
+   * - model_read_eye_height
+     - >= 120
+     - mV
+     - 303.1 to 424.1
+     - 405.4 to 430.4
+     - +27.3
+     - where printed; not printed at ss_hot, ss_cold
+   * - model_read_eye_width
+     - >= 0.55
+     - UI
+     - 0.7578 to 0.8828
+     - 0.875 to 0.8828
+     - +0.125
+     - where printed; not printed at ss_hot, ss_cold
+   * - model_write_eye_height
+     - >= 100
+     - mV
+     - 188.1 to 212.8
+     - 199.9 to 211.7
+     - -1.1
+     - where printed; not printed at ss_hot, ss_cold
+   * - model_write_eye_width
+     - >= 0.6
+     - UI
+     - 0.8594 to 0.8906
+     - 0.875 to 0.8906
+     - -0.0078
+     - where printed; not printed at ss_hot, ss_cold
+   * - model_read_margin
+     - >= 0.3
+     - UI
+     - 0.1997 to 0.2979
+     - 0.2753 to 0.2964
+     - +0.0756
+     - misses at tt, ff_hot, ff_cold; not printed at ss_hot, ss_cold
+   * - model_read_eye_wire2x
+     - none
+     - mV
+     - 306.3 to 430.4
+     - 405.9 to 429.8
+     - +31.9
+     - where printed; not printed at ss_hot, ss_cold
+   * - model_write_eye_wire2x
+     - none
+     - mV
+     - 186.5 to 211.7
+     - 197.4 to 210.4
+     - -2.5
+     - where printed; not printed at ss_hot, ss_cold
+   * - comparator_rise
+     - <= 35
+     - ps
+     - 16.66 to 24.54
+     - 17.23 to 25.81
+     - +1.27
+     - every corner
+   * - comparator_hysteresis
+     - <= 1
+     - mV
+     - 1.1e-07 to 2.01e-06
+     - 1.1e-07 to 2.01e-06
+     - +0
+     - every corner
+   * - strobe_delay_range
+     - >= 1
+     - UI
+     - 1.515 to 1.722
+     - 1.516 to 1.704
+     - -0.018
+     - every corner
+   * - strobe_delay_step
+     - <= 4
+     - ps
+     - 2.237 to 2.712
+     - 2.367 to 2.797
+     - +0.199
+     - every corner
+   * - strobe_delay_monotonic
+     - <= 0
+     - steps
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - strobe_duty
+     - <= 3
+     - ps
+     - 4.874 to 15.16
+     - 4.596 to 23.11
+     - +7.95
+     - misses at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - logic_bench
+     - <= 0
+     - checks
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - logic_scenarios
+     - >= 6
+     - scenarios
+     - 11
+     - 11
+     - +0
+     - every corner
+   * - logic_reset
+     - <= 0
+     - bits
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - logic_reset_checked
+     - >= 1
+     - bits
+     - 292
+     - 292
+     - +0
+     - every corner
+   * - strobe_gate_spurious
+     - <= 0
+     - edges
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - strobe_gate_missing
+     - <= 0
+     - edges
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - strobe_gate_div2
+     - <= 0
+     - edges
+     - 0
+     - 0
+     - +0
+     - every corner
+   * - driver_pullup
+     - 36 to 44
+     - ohm
+     - 38.27 to 38.63
+     - 38.27 to 38.63
+     - +0
+     - every corner
+   * - driver_pulldown
+     - 36 to 44
+     - ohm
+     - 38.65 to 39.52
+     - 38.65 to 39.52
+     - +0
+     - every corner
+   * - return_loss
+     - >= 12
+     - dB
+     - 12.95 to 14.6
+     - 12.73 to 14.34
+     - -0.26
+     - every corner
+   * - pad_capacitance
+     - >= 160
+     - fF
+     - 384.1 to 472
+     - 396.9 to 484.8
+     - +13.3
+     - every corner

@@ -385,8 +385,8 @@ and its disposition for the design as built.
      - serious
      - Measured on the project's channel. In a 40-bit write the pad falls to
        -16.4 mV (ff_hot) and -17.1 mV (ff_cold), and the largest terminal
-       pair is 0.752 V (|Vds| and |Vgd| of an off follower, |Vgd| of an on
-       pull-down finger). The rule for all pad devices is VDDQ at DC and
+       pair is 0.752 V (drain to source and gate to drain of an off follower,
+       gate to drain of an on pull-down finger). The rule for all pad devices is VDDQ at DC and
        0.77 V in transients, and the datasheet's voltage table holds it.
      - runs/pullup_review (write_stress.py) at ff_hot and ff_cold
    * - R-P4

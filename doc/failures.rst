@@ -506,16 +506,27 @@ ohm at the code nearest 240 ohm, full code at most 33.4 ohm, base alone at least
 -----------------------------------
 
 Cause: the clean-clone CI run of commit 24223a8 took 219.2 CPU minutes against
-180 (runs/ci). The lane takes 26.4 to 34.0 CPU minutes a corner, of which the
-blocks and the model take about 6 and the transistor read and write the rest,
-against the 22 of the plan. The model bench takes 6.0 to 6.8 a corner and the
-strobe bench 4.3 to 5.8. The lane measured 15.6 CPU minutes at tt on a lightly
-loaded machine, so part of the excess comes from the machine being full.
+180 (runs/ci of that commit). The lane took 26.4 to 34.0 CPU minutes a corner,
+the model bench 6.0 to 6.8 and the strobe bench 4.3 to 5.8. The pad bench, the
+model's blocks at twice the wire load and three faults came after it.
 
-Fix: not made yet. The candidates are a shorter read (fewer idle bits and probe
-offsets), one inversion of the strobe-delay deck in the blocks with the other
-taken from the measured 1 UI step, and a lighter strobe path for the blocks.
+Attempt: ngspice keeps only the vectors that a transient writes, the strobe
+table is the whole path at two codes plus the clock half alone (section 11.3),
+and the driver-edge deck is shorter. In the CI run of commit 17aae5a, alone on
+the machine, the blocks took about 3 CPU minutes a run in place of about 6, but
+CI took 259.9 CPU minutes in all: the lane 25.0 to 27.9 a corner (the
+transistor read about 14.6 and the write about 6.6 of them), the model bench
+7.8 to 10.1 with its two block runs, the model fault another five model runs,
+the strobe bench 3.6 to 5.2 and the pad bench 0.5 to 1.0. Timing on a shared
+machine raises each figure by about a seventh (the lanes of commit 743d334
+took 28.2 to 31.6 CPU minutes beside the wire-load study).
 
+Fix: not found yet. The lane's read alone is about 73 CPU minutes over five
+corners, and the model bench with its fault about 80, against 180 for the whole
+of CI. A larger largest step in the read (8 ps in place of 4 ps) took a tenth
+off a 6 ns scratch read, and fewer probe offsets would take off about another
+tenth; neither was tried on the whole lane. The strobe bench's three whole-path
+decks spend half their time settling from start-up.
 
 11.2  Strobe table read whole periods long at ss_cold
 -----------------------------------------------------
@@ -552,3 +563,19 @@ blocks.strobe_path). The fine search spans 15 ps either side of the coarse
 guess, more than half the 16 ps coarse step, and gives the same 1x decision
 instants at ss_hot (20.42 and 20.64 ps). The strobe table costs about 2.3 CPU
 minutes a block run in place of about 4.
+
+11.4  Strobe table at four times the wire load (open)
+-----------------------------------------------------
+
+Cause: the wire-load study runs the model bench at twice cwire, and the bench's
+own doubled-load stage then measures the blocks at four times cwire. At ss_hot
+and ss_cold that stage stopped in the strobe deck: no edge crossed the whole
+path under one code. The deck still pairs clock edges with launches by count
+and corrects for lost start-up edges only afterwards (section 11.2), so the
+edges it lost at start-up shorten the window in which it looks for a valid
+edge, and a longer path leaves none.
+
+Fix: not made yet. The first clock edge after the start can be paired with its
+own pad crossing, because the front end is shorter than a strobe period and the
+clock half's delay is known from its own deck, and the count then starts from
+there.

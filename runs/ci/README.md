@@ -1,22 +1,25 @@
-# CI run of commit 24223a8
+# CI run of commit 743d334
 
-`bash .ci/run` ran in a clean clone of commit 24223a8 with shared/ beside it,
-an empty HOME and CI=true, on the 8-core machine of this workplace. The tests
-passed (239), the build ran, and `signoff run -j 3 signoff/argent_dq.toml` ended
-with SIGNOFF OPEN, every failure on the pending list. table.md and values.csv are
+`bash .ci/run` ran in a clean clone of commit 743d334 with shared/ beside it,
+an empty HOME and CI=true, on the 8-core machine of this workplace, while the
+wire-load study (runs/wire2x) ran beside it. The tests passed (314), the
+build ran, and `signoff run -j 3 signoff/argent_dq.toml` ended with SIGNOFF
+OPEN, every failure on the pending list. table.md and values.csv are
 signoff's own table and figures from that run.
 
-CI took 51 minutes of wall time and 219.2 CPU minutes, over its budget of 180.
-The table gives the CPU minutes that each bench printed at each corner. The
-logic, comparator, strobe gate and channel benches and the build and tests make
-up the rest.
+CI took 86 minutes of wall time and 296.5 CPU minutes, over its budget of
+180. The run of commit 17aae5a just before it, alone on the machine, gave the
+same figures in 75 minutes and 259.9 CPU minutes; it differed from 743d334 in
+a shared helper for the benches' printing, the testbench's table load and the
+pending list, and its only failure was the model fault, which 743d334 lists as
+pending. The table gives the CPU minutes that each bench printed at each corner
+in that unshared run. The faults, the logic, comparator, strobe gate and
+channel benches and the build and tests make up the rest.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Sum |
 |---|---|---|---|---|---|---|
-| lane | 28.5 | 26.4 | 28.4 | 30.9 | 34.0 | 148.2 |
-| model | 6.2 | 6.7 | 6.8 | 6.0 | 6.4 | 32.1 |
-| strobe | 4.3 | 4.5 | 5.4 | 4.7 | 5.8 | 24.7 |
-| strobe_gate | | | 3.4 | | | 3.4 |
+| lane | 27.0 | 25.0 | 26.8 | 26.1 | 27.9 | 132.8 |
+| model | 8.4 | 7.8 | 9.1 | 9.0 | 10.1 | 44.5 |
+| strobe | 3.6 | 4.0 | 5.2 | 3.8 | 4.3 | 20.9 |
+| pad | 1.0 | 0.7 | 0.9 | 0.5 | 0.9 | 4.0 |
 
-Every figure of this run equals, to the printed digit, that of a `signoff run`
-of the same tree made just before in the working copy.

@@ -5,22 +5,22 @@
 | Bits compared in the read run | at least 254 | 254 | bits | tt | 254 | 254 | met on the schematic |
 | PRBS7 write errors, serialiser inputs to DRAM pad, 8 Gb/s | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bits compared in the write run | at least 254 | 254 | bits | tt | 254 | 254 | met on the schematic |
-| Read eye height at the comparator output, differential | at least 120 | 297.37 | mV | ss_hot | 297.37 | 413.46 | met on the schematic |
-| Read eye width at the comparator output | at least 0.55 | 0.73438 | UI | tt | 0.73438 | 0.85156 | met on the schematic |
-| Write eye height at the DRAM pad | at least 100 | 169.96 | mV | ss_cold | 169.96 | 194.07 | met on the schematic |
-| Write eye width at the DRAM pad | at least 0.6 | 0.875 | UI | ss_hot | 0.875 | 0.89062 | met on the schematic |
-| Model read eye height against the transistor lane | at most 20 | 7.896 | % | tt | 1.2022 | 7.896 | met on the schematic |
-| Model read eye width against the transistor lane | at most 20 | 15.306 | % | ss_cold | 2.1277 | 15.306 | met on the schematic |
-| Model write eye height against the transistor lane | at most 20 | 10.766 | % | ff_cold | 8.6284 | 10.766 | met on the schematic |
-| Model write eye width against the transistor lane | at most 20 | 2.6786 | % | ss_cold | 0.87719 | 2.6786 | met on the schematic |
-| Distance from the trained sampling instant to the centre of the transistor read eye | at most 10 | 6.2469 | ps | ss_cold | 2.0962 | 6.2469 | met on the schematic |
-| Read energy per bit from the slice supply | no limit | 0.10612 | pJ/bit | tt | 0.074481 | 0.1605 | measured on the schematic (stretch) |
-| Write energy per bit from the slice supply | no limit | 0.40963 | pJ/bit | tt | 0.36627 | 0.45342 | measured on the schematic (stretch) |
+| Read eye height at the comparator output, differential | at least 120 | 305.76 | mV | ss_hot | 305.76 | 415.47 | met on the schematic |
+| Read eye width at the comparator output | at least 0.55 | 0.75 | UI | tt | 0.75 | 0.85938 | met on the schematic |
+| Write eye height at the DRAM pad | at least 100 | 172.66 | mV | ss_cold | 172.66 | 196.21 | met on the schematic |
+| Write eye width at the DRAM pad | at least 0.6 | 0.88281 | UI | ss_hot | 0.88281 | 0.91406 | met on the schematic |
+| Model read eye height against the transistor lane | at most 20 | 7.7829 | % | tt | 0.86369 | 7.7829 | met on the schematic |
+| Model read eye width against the transistor lane | at most 20 | 9.901 | % | ss_cold | 1.0417 | 9.901 | met on the schematic |
+| Model write eye height against the transistor lane | at most 20 | 10.001 | % | ff_cold | 7.5857 | 10.001 | met on the schematic |
+| Model write eye width against the transistor lane | at most 20 | 4.3478 | % | ss_cold | 0.88496 | 4.3478 | met on the schematic |
+| Distance from the trained sampling instant to the centre of the transistor read eye | at most 10 | 8.5285 | ps | ss_cold | 1.2435 | 8.5285 | met on the schematic |
+| Read energy per bit from the slice supply | no limit | 0.10612 | pJ/bit | tt | 0.074429 | 0.16044 | measured on the schematic (stretch) |
+| Write energy per bit from the slice supply | no limit | 0.40319 | pJ/bit | tt | 0.35941 | 0.44495 | measured on the schematic (stretch) |
 | PRBS7 read errors at 10 Gb/s on transistors, slow corners | at most 0 |  | bits |  |  |  | not measured (stretch) |
-| Pull-up impedance after ZQ calibration, pad at VDDQ/2 | at least 36, at most 44 |  | ohm |  |  |  | not measured |
-| Pull-down impedance after ZQ calibration, pad at VDDQ/2 | at least 36, at most 44 |  | ohm |  |  |  | not measured |
-| Return loss at the DQ pad with ODT on, worst from 0.1 to 4 GHz, 40 ohm reference | at least 12 |  | dB |  |  |  | not measured |
-| C_comp at the DQ pad, which holds the 200 fF pad and ESD | at least 160 |  | fF |  |  |  | not measured |
+| Pull-up impedance after ZQ calibration, pad at VDDQ/2 | at least 36, at most 44 | 38.265 | ohm | ff_hot | 38.265 | 38.634 | met on the schematic |
+| Pull-down impedance after ZQ calibration, pad at VDDQ/2 | at least 36, at most 44 | 38.654 | ohm | ff_hot | 38.654 | 39.516 | met on the schematic |
+| Return loss at the DQ pad with ODT on, worst from 0.1 to 4 GHz, 40 ohm reference | at least 12 | 12.95 | dB | ss_hot | 12.95 | 14.604 | met on the schematic |
+| C_comp at the DQ pad, which holds the 200 fF pad and ESD | at least 160 | 384.12 | fF | ff_cold | 384.12 | 471.96 | met on the schematic |
 | Comparator 20-80 % output rise, 40 mVpp input with 30 ps edges, sampler load | at most 35 | 24.535 | ps | ss_hot | 16.656 | 24.535 | met on the schematic |
 | Comparator hysteresis, slow DC sweep up and down | at most 1 | 2.01e-06 | mV | ff_cold | 1.1e-07 | 2.01e-06 | met on the schematic |
 | Receiver input offset after trim, hysteresis included, worst seed | at most 10 |  | mV |  |  |  | not measured |
@@ -31,16 +31,16 @@
 | Delay line range, code 0 to full scale | at least 1 | 1.5154 | UI | ff_cold | 1.5154 | 1.7217 | met on the schematic |
 | Largest single fine step of the delay line | at most 4 | 2.7123 | ps | ff_hot | 2.237 | 2.7123 | met on the schematic |
 | Delay line steps that go backwards | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Duty-cycle distortion at the sampler clocks, 4 GHz strobe at the pads, worst code, 3 mV of offset either way at the strobe comparator | at most 3 | 15.283 | ps | ss_hot | 4.7821 | 15.283 | missed on the schematic |
+| Duty-cycle distortion at the sampler clocks, 4 GHz strobe at the pads, worst code, 3 mV of offset either way at the strobe comparator | at most 3 | 15.163 | ps | ss_hot | 4.8741 | 15.163 | missed on the schematic |
 | Insertion loss of the DQ channel at 4 GHz, 40 ohm reference | at least 5, at most 5.3 | 5.105 | dB | tt | 5.105 | 5.105 | met |
 | SPICE channel pulse response against the FFT of its S21, largest error over the peak | at most 5 | 1.295 | % | tt | 1.295 | 1.295 | met |
-| Model read eye height at the comparator output, the pattern of the lane run | at least 120 | 293.8 | mV | ss_hot | 293.8 | 423.59 | met on the schematic |
-| Model read eye width at the comparator output, the pattern of the lane run | at least 0.55 | 0.75 | UI | tt | 0.75 | 0.88281 | met on the schematic |
-| Model write eye height at the DRAM pad, the pattern of the lane run | at least 100 | 187.49 | mV | ss_hot | 187.49 | 212.17 | met on the schematic |
-| Model write eye width at the DRAM pad, the pattern of the lane run | at least 0.6 | 0.85156 | UI | ss_cold | 0.85156 | 0.88281 | met on the schematic |
-| Read timing margin at BER 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.19386 | UI | tt | 0.19386 | 0.30175 | missed on the schematic (stretch) |
-| Model read eye height with every wire load doubled | no limit |  | mV |  |  |  | not measured (stretch) |
-| Model write eye height with every wire load doubled | no limit |  | mV |  |  |  | not measured (stretch) |
+| Model read eye height at the comparator output, the pattern of the lane run | at least 120 | 303.12 | mV | ss_hot | 303.12 | 424.09 | met on the schematic |
+| Model read eye width at the comparator output, the pattern of the lane run | at least 0.55 | 0.75781 | UI | tt | 0.75781 | 0.88281 | met on the schematic |
+| Model write eye height at the DRAM pad, the pattern of the lane run | at least 100 | 188.11 | mV | ss_hot | 188.11 | 212.77 | met on the schematic |
+| Model write eye width at the DRAM pad, the pattern of the lane run | at least 0.6 | 0.85938 | UI | ss_cold | 0.85938 | 0.89062 | met on the schematic |
+| Read timing margin at BER 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.19966 | UI | tt | 0.19966 | 0.2979 | missed on the schematic (stretch) |
+| Model read eye height with every wire load doubled | no limit | 374.01 | mV | tt | 306.32 | 430.37 | measured on the schematic (stretch) |
+| Model write eye height with every wire load doubled | no limit | 199.87 | mV | tt | 186.53 | 211.67 | measured on the schematic (stretch) |
 | Errors from an independent IBIS parser reading the generated file | at most 0 |  | errors |  |  |  | not measured |
 | IBIS write eye height against the transistor lane | at most 20 |  | % |  |  |  | not measured |
 | IBIS write eye width against the transistor lane | at most 20 |  | % |  |  |  | not measured |

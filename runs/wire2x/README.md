@@ -55,20 +55,14 @@ verdict, the decks that took the doubled load and the CPU minutes of each
 bench. values.csv holds the same rows for other tools. Both are written by
 argent_dq/wire2x.py, and table.md names the command that made both.
 
-The present record is partial. It was made by the third command of section 2
-and covers the comparator at tt and ss_cold and the strobe gate at ss_cold,
-each at 1x and 2x, in 7.7 CPU minutes. Every row meets its limit at 2x. The
-comparator's rise grows by 0.86 ps at tt and 1.03 ps at ss_cold. Two figures
-that the benches print beside their rows also move. The strobe gate's
-insertion delay grows from 682.8 to 726.6 ps at ss_cold, and the comparator's
-added eye closure from 2.18 to 2.29 ps at tt.
-
-A check of the two benches that no corner bears on was run at 2x only, with
-the 1x figures of runs/ci, by
-`build/venv/bin/python -m argent_dq.wire2x --jobs 1 --bench channel --bench logic --baseline runs/ci/values.csv --out build/wire2x/check_out --work build/wire2x/check`.
-The logic bench ran 13 block decks at the doubled load and the channel bench
-none, every row kept its figure, and the two took 5.6 CPU minutes. That check
-is not part of the record, because its 1x figures come from an older tree.
-
-The lane, model, strobe and pad benches and the ss_hot, ff_hot and ff_cold
-corners have not been run with the doubled load.
+The present record is the whole study at commit 17aae5a, made in the clean
+clone of that commit's CI run by `make wire2x
+WIRE2X_BASELINE=build/signoff/argent_dq/spec/values.csv WIRE2X_JOBS=2`, so the
+1x figures are that CI run's own. It took 236.8 CPU minutes at 2x, beside the
+CI run of commit 743d334. No row that meets its limit at 1x misses it at 2x.
+The target still ended with an error, because the model bench at ss_hot and
+ss_cold printed nothing at 2x: its own doubled-load stage, which the study puts
+at four times cwire, stopped in the strobe deck (design failures 11.4). Those
+two corners' model rows stand as missing in table.md. The sampling instant
+moves by up to 3.3 ps and the strobe's duty-cycle distortion grows by up to
+8 ps at ss_hot, where it already misses at 1x.
