@@ -137,7 +137,7 @@ segment and every diffusion drawn as an unshared fin, the six segments put
 at 4 GHz was 10.4 dB with 44 ohm of ODT.
 
 Four pull-ups were sized on the kit's models at the five corners with short DC
-and AC decks (build/pullup), with the finger gates on ideal sources and the
+and AC decks (scratch runs, not recorded), with the finger gates on ideal sources and the
 ODT set to exactly 44 ohm. Each gives 216 ohm or less a segment at full code at
 its weakest corner and 264 ohm or more with the base alone at its strongest,
 with the pad at VDDQ/2. Return loss is the worst over 0.1 to 4 GHz and the
@@ -310,7 +310,7 @@ high level (VDDQ/2) beside it. The table gives the results.
 The worst return loss falls at 4 GHz at every corner. At VDDQ/2 it is below
 12 dB, because the pull-down nears saturation when the pad rises. There the
 six segments have 57 to 68 ohm of incremental resistance against 40 ohm of
-V/I, and at VDDQ/4 they have 47.5 to 52.7 ohm (build/pullup2/incremental.py
+V/I, and at VDDQ/4 they have 47.5 to 52.7 ohm (runs/pullup_review, incremental.py
 at the five corners, with the codes of the span record). A pad resting at
 VDDQ/2 during a long run of ones therefore reflects more than the row states.
 This is listed as an open design failure.
@@ -324,7 +324,7 @@ the driver as a resistor.
 The ZQ loop is a successive approximation on the replica leg. At ss_hot its
 code lands on the major carry (64), where the step is 4 fins. With 15 mV of
 threshold sigma on one fin, the step at that carry has a sigma of 2.9 to 7.0
-fins over the corners (build/pullup2/carry.py), so a reversal there is likely
+fins over the corners (runs/pullup_review, carry.py), so a reversal there is likely
 in some segments. The search then settles within the reversed span, which
 costs about 1 to 2 LSB, under 3 % of impedance. Thermometer fingers would
 remove the reversal but break the binary code contract, so none are added.
@@ -370,12 +370,12 @@ no earlier than odt falls. It registers both on one core clock edge and masks
 odt while a write holds oe, so a write-to-read turnaround can change both on
 the same edge. In one segment with din high, that draws the same charge from vddq
 as raising odt 500 ps later, and raising odt 200 ps early draws 213 fC more at
-ff_cold and 176 fC more at ss_hot (build/pullup2/turnaround.py).
+ff_cold and 176 fC more at ss_hot (runs/pullup_review, turnaround.py).
 
 Every terminal of the leg sits between vss and VDD, which is also VDDQ, at DC.
 In a write, reflections take the pad below ground and the finger gates above
 VDDQ for short times. A write of 40 bits through the project's channel, with
-the ZQ codes of the span record (build/pullup2/write_stress.py), gives the
+the ZQ codes of the span record (runs/pullup_review, write_stress.py), gives the
 largest voltages of segment 0 in the table.
 
 .. list-table::
