@@ -19,7 +19,7 @@ code. The same bounds and a span of 3 times are applied to the pull-down.
 
 The record was made with this command, run from the project root:
 
-    python3 -m argent_dq.legs --r6 runs/r6_pullup_span --work build/r6_pullup_span
+    python3 -m argent_dq.legs --r6 runs/r6_pullup_span --work build/pullup2/legs
 
 It solves one predrv driving one drv_leg at DC in ngspice at all five corners,
 with static codes through the predriver and the pad held at VDDQ/2 by an
