@@ -1119,7 +1119,8 @@ def measure(header_text, netlist_text, folder, static=None):
 
     static takes the DC tables (Vref, legs, ZQ nodes, comparator transfer) of a
     run of the same corner and netlist in this process, because a capacitor
-    moves no DC solution; the wire-load study passes them to its doubled run.
+    moves no DC solution; the model bench passes them to its run at twice the
+    wire load.
     """
     started = os.times()
     bench = Bench(header_text, netlist_text, folder)

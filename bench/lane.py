@@ -655,7 +655,7 @@ def main():
         cwire = 2 * spice.corner_value(header_text, "cwire")
         print(f"model at twice the wire load: cwire {cwire:.3g} F, codes of the corner's own")
         spice.show({"read_eye_mv_wire2x": loaded["read_eye_mv"],
-              "write_eye_mv_wire2x": loaded["write_eye_mv"]})
+                    "write_eye_mv_wire2x": loaded["write_eye_mv"]})
         spice.show(code_figures(codes))
         spice.show({"cpu_minutes": spice.cpu_minutes()})
         return

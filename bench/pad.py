@@ -74,12 +74,14 @@ def main():
           f"beside it); C_comp is the least-squares slope of Im(Y) against omega over "
           f"{low / 1e9:g} to {high / 1e9:g} GHz at the eye centre")
     spice.show({"pullup_ohm": ohms["pu"], "pulldown_ohm": ohms["pd"],
-          "return_loss_db": losses["centre"][0],
-          "return_loss_worst_ghz": losses["centre"][1] / 1e9,
-          "return_loss_idle_db": losses["idle"][0], "return_loss_high_db": losses["high"][0],
-          "c_comp_ff": capacitance * 1e15,
-          "code_pu": codes["pu"], "code_pd": codes["pd"], "code_zq_trim": codes["zq_trim"],
-          "cpu_minutes": spice.cpu_minutes()})
+                "return_loss_db": losses["centre"][0],
+                "return_loss_worst_ghz": losses["centre"][1] / 1e9,
+                "return_loss_idle_db": losses["idle"][0],
+                "return_loss_high_db": losses["high"][0],
+                "c_comp_ff": capacitance * 1e15,
+                "code_pu": codes["pu"], "code_pd": codes["pd"], "code_zq_trim": codes["zq_trim"],
+                "cpu_minutes": spice.cpu_minutes()})
+
 
 if __name__ == "__main__":
     try:
