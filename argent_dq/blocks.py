@@ -73,15 +73,16 @@ FINE_SPAN = 15e-12          # s, wider than half the coarse step with room for t
 FINE_STEP = 1.5e-12
 DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
 
-# Strobe path. The whole path from the DRAM runs at the anchor code of each
-# inversion, at the check code and under the supply step of the last segment;
-# the clock half alone, from a bench clock, gives the change with code.
-STROBE_SEGMENT = 16 * UI   # s, the path is about 14 UI long at ss_cold
-STROBE_LEAD    = 12 * UI   # s, start-up edges of the strobe path settle within about 10 UI
+# Strobe path. The whole path from the DRAM runs with inv low at the anchor
+# code, at the check code and under the supply step of the last segment; the
+# clock half alone, from a bench clock, gives the change with code and the
+# inverted branch (inverted_anchor).
+STROBE_SEGMENT = 12 * UI   # s, the path beyond the pad takes about 5 UI at ss_cold
+STROBE_LEAD    = 16 * UI   # s, at ss_cold the path loses two periods and its delay
+                           # settles to 1 ps by launch 14 UI
 ANCHOR_CODE    = 71         # middle of the codes that training lands on
 PATH_CHECK     = 127
-STROBE_CODES = {0: ((ANCHOR_CODE, 0.0), (PATH_CHECK, 0.0), (PATH_CHECK, -0.02)),
-                1: ((ANCHOR_CODE, 0.0),)}
+STROBE_CODES = ((ANCHOR_CODE, 0.0), (PATH_CHECK, 0.0), (PATH_CHECK, -0.02))
 CLOCK_CODES    = (0, 71, 112, 127)
 CLOCK_SEGMENT  = 10 * UI
 CLOCK_LEAD     = 4 * UI
@@ -861,8 +862,9 @@ def strobe_run(bench, inv, segments, code):
 
     Each segment holds one delay code (and supply offset) for STROBE_SEGMENT.
     The pair is parked low before START, so clk sits low (clkb high) with inv
-    low and the n-th rising clk crossing after START belongs to the n-th
-    rising strobe edge; no edge is lost or added while codes change.
+    low, and after the periods that the path loses at start-up (first_periods)
+    the n-th rising clk crossing belongs to the n-th rising strobe edge; no edge
+    is lost or added while codes change.
     """
     width = bench.code_width
     count = int(round((STROBE_LEAD + len(segments) * STROBE_SEGMENT) / UI)) + 2
@@ -947,13 +949,10 @@ def delay_line_level(code, bit):
     return not (code >> 4) > bit - 4
 
 
-def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT,
-                  advance=0.0):
-    """Clock crossing less launch, per segment and sampler, averaged over edges that
-    were launched after their code settled and arrived before the next change."""
+def clock_edges(bench, inv, wave):
+    """Rising crossings of clk and clkb after START, each checked parked before it."""
     time, data = wave
-    result = np.empty((len(segments), 2))
-    spread = np.empty((len(segments), 2))
+    edges = []
     for sampler in range(2):
         column = data[:, sampler]
         parked_high = bool(inv ^ sampler)
@@ -961,13 +960,27 @@ def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_S
         if level != parked_high:
             raise SpiceError(f"strobe inv {inv}: {'clkb' if sampler else 'clk'} not parked "
                              f"{'high' if parked_high else 'low'} before the strobe")
-        edges = crossings(time, column, bench.vdd / 2, "rise")
-        edges = edges[edges > START]
-        launches = START + (2 * np.arange(edges.size) + (inv ^ sampler)) * UI
+        found = crossings(time, column, bench.vdd / 2, "rise")
+        edges.append(found[found > START])
+    return edges
+
+
+def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT,
+                  advance=0.0, skipped=(0, 0), channel=0.0):
+    """Clock crossing less launch, per segment and sampler, averaged over edges that
+    crossed the pad (channel after launch) once their code and supply had settled
+    and arrived before the next change; the channel holds no code.
+
+    The n-th clock edge of a sampler belongs to strobe period n + skipped[sampler],
+    since the path may lose its first periods at start-up (first_periods)."""
+    result = np.empty((len(segments), 2))
+    spread = np.empty((len(segments), 2))
+    for sampler, edges in enumerate(clock_edges(bench, inv, wave)):
+        launches = START + (2 * (np.arange(edges.size) + skipped[sampler]) + (inv ^ sampler)) * UI
         for index in range(len(segments)):
             begin = START + lead + index * segment
             stop = begin + segment
-            valid = (launches >= begin) & (edges < stop - advance - 10e-12)
+            valid = (launches + channel >= begin) & (edges < stop - advance - 10e-12)
             if np.count_nonzero(valid) < 1:
                 raise SpiceError(f"strobe inv {inv} segment {index}: no edge crossed the whole "
                                  f"path under one code (path longer than the segment)")
@@ -1025,6 +1038,27 @@ def channel_delay(bench, wave):
     return float(rises[0] - START)
 
 
+def first_periods(bench, inv, wave, channel, clock):
+    """Strobe periods lost ahead of each sampler's first clock edge.
+
+    The front end (comparator and dqs_buf) between the pad and the clock half
+    is shorter than a strobe period, so the first clock edge less the clock
+    half's delay at the opening code (clock, one a sampler) and the channel
+    falls within one period of its own launch, which names the period.
+    """
+    skipped = []
+    for sampler, edges in enumerate(clock_edges(bench, inv, wave)):
+        if edges.size == 0:
+            raise SpiceError(f"strobe inv {inv}: no clock edge after the start")
+        front = edges[0] - clock[sampler] - channel - START - (inv ^ sampler) * UI
+        periods = int(np.floor(front / (2 * UI)))
+        if periods < 0:
+            raise SpiceError(f"strobe inv {inv}: first clock edge {front * 1e12:.1f} ps ahead "
+                             "of its launch through the clock half and channel")
+        skipped.append(periods)
+    return tuple(skipped)
+
+
 def lost_periods(path, clock, channel):
     """Strobe periods that the path's first edges lost, from its front end.
 
@@ -1041,6 +1075,21 @@ def lost_periods(path, clock, channel):
     return int(periods.flat[0])
 
 
+def inverted_anchor(path, clock):
+    """Whole-path delay with inv high at the anchor code, from the run with inv low.
+
+    With inv high each sampler's clock comes from the pad edge that clocks the
+    other sampler with inv low, through the same comparator and dqs_buf output,
+    and clk_sel then steers it into the other delay line. So the path of sampler
+    s is that of sampler 1 - s less its clock half with inv low plus the clock
+    half of sampler s with inv high, both from the clock-half runs. In the CI run
+    of commit 743d334, which ran both inversions whole, this agreed with the
+    whole path to 0.07 ps at every corner.
+    """
+    low, high = clock[(0, ANCHOR_CODE)], clock[(1, ANCHOR_CODE)]
+    return np.array([path[1] - low[1] + high[0], path[0] - low[0] + high[1]])
+
+
 def composite_delays(path, clock):
     """Whole-path delay at every clock-half code: the anchor's path delay plus the
     clock half's change from the anchor, and its error at the check code."""
@@ -1054,10 +1103,11 @@ def strobe_path(bench, code):
     """Clock delay against code for both inversions, and its supply sensitivity.
 
     The delay line is the only part that moves with code, so the whole path
-    from the DRAM is run at the anchor code of each inversion and the clock
-    half alone gives the change with code. The whole path at PATH_CHECK holds
-    the sum to account. The decks run one after the other, because measure()
-    runs the other blocks beside them and keeps to two simulations at once.
+    from the DRAM is run with inv low at the anchor code and the clock half
+    alone gives the change with code and inversion. The whole path at
+    PATH_CHECK holds the sum to account. The decks run one after the other,
+    because measure() runs the other blocks beside them and keeps to two
+    simulations at once.
     """
     clock = {}
     segments = [(value, 0.0) for value in CLOCK_CODES]
@@ -1068,22 +1118,24 @@ def strobe_path(bench, code):
 
     path = {}
     sensitivity = None
-    lost = {}
-    for inv, segments in STROBE_CODES.items():
-        wave = strobe_run(bench, inv, segments, code)
-        delays, _ = strobe_delays(bench, inv, segments, wave)
-        channel = channel_delay(bench, wave)
-        steady = [index for index, (_, offset) in enumerate(segments) if not offset]
-        lost[inv] = lost_periods([delays[index] for index in steady],
-                                 [clock[(inv, segments[index][0])] for index in steady], channel)
-        delays = delays - lost[inv] * 2 * UI
-        for index, (value, offset) in enumerate(segments):
-            if offset:
-                sensitivity = float(np.mean((delays[index] - path[(inv, value)]) / (offset * 1e3)))
-            else:
-                path[(inv, value)] = delays[index]
+    segments = STROBE_CODES
+    wave = strobe_run(bench, 0, segments, code)
+    channel = channel_delay(bench, wave)
+    lost = first_periods(bench, 0, wave, channel, clock[(0, segments[0][0])])
+    delays, _ = strobe_delays(bench, 0, segments, wave, skipped=lost, channel=channel)
+    steady = [index for index, (_, offset) in enumerate(segments) if not offset]
+    if lost_periods([delays[index] for index in steady],
+                    [clock[(0, segments[index][0])] for index in steady], channel) != 0:
+        raise SpiceError("strobe path: delays paired from the first edge still span whole "
+                         "strobe periods")
+    for index, (value, offset) in enumerate(segments):
+        if offset:
+            sensitivity = float(np.mean((delays[index] - path[(0, value)]) / (offset * 1e3)))
+        else:
+            path[(0, value)] = delays[index]
     if sensitivity is None:
         raise SpiceError("strobe path: no supply step was run")
+    path[(1, ANCHOR_CODE)] = inverted_anchor(path[(0, ANCHOR_CODE)], clock)
 
     measured, composite_error = composite_delays(path, clock)
     table, error = strobe_fit(measured)
@@ -1113,14 +1165,16 @@ def nearest_codes(curves, vdd):
     return result
 
 
-def measure(header_text, netlist_text, folder, static=None):
+def measure(header_text, netlist_text, folder, static=None, timing=True):
     """Every block table of one corner, measured on transistors; nothing is read
     from an earlier run.
 
     static takes the DC tables (Vref, legs, ZQ nodes, comparator transfer) of a
     run of the same corner and netlist in this process, because a capacitor
     moves no DC solution; the model bench passes them to its run at twice the
-    wire load.
+    wire load. timing=False leaves out the strobe path and the sampler's
+    decision, which only training and the timing margin read; the tables then
+    serve the pattern eyes alone.
     """
     started = os.times()
     bench = Bench(header_text, netlist_text, folder)
@@ -1137,7 +1191,7 @@ def measure(header_text, netlist_text, folder, static=None):
         else:
             curves, nodes, codes = static["curves"], static["nodes"], static["codes"]
         code = {"pu": codes["pu"], "pd": codes["pd"]}
-        strobe_job = pool.submit(strobe_path, bench, code)
+        strobe_job = pool.submit(strobe_path, bench, code) if timing else None
         if static is None:
             zq_errors = zq_check(bench, nodes)
             vref = vref_job.result()
@@ -1145,13 +1199,12 @@ def measure(header_text, netlist_text, folder, static=None):
         else:
             zq_errors, vref, dc = static["zq_errors"], static["vref"], static["dc"]
         step = comparator_step(bench, dc)
-        decision = sampler_decision(bench, dc)
+        decision = sampler_decision(bench, dc) if timing else None
         admittance = pad_admittance(bench, code)
         edges = driver_edges(bench, code)
-        strobe = strobe_job.result()
+        strobe = strobe_job.result() if timing else None
 
-    sample_time = strobe["clock_delay"] + np.array(decision["decision"])[None, :, None]
-    return {
+    result = {
         "vdd": bench.vdd, "ui": UI, "start": START, "dram_edge": DRAM_EDGE,
         "vref": vref["vref"], "vcal": vref["vcal"],
         "legs": {"grid": curves["grid"], "pu": curves["pu"], "pd": curves["pd"],
@@ -1167,18 +1220,21 @@ def measure(header_text, netlist_text, folder, static=None):
                        "tail_tau": step["tail_tau"], "skew_vref": step["skew_vref"],
                        "fall_skew": step["fall_skew"],
                        "fit_rms": step["fit_rms"]},
-        "sampler": decision,
         "pad": admittance,
         "driver": edges,
-        "strobe": {"clock_delay": strobe["clock_delay"], "sample_time": sample_time,
-                   "interpolation_error": strobe["interpolation_error"],
-                   "supply_ps_per_mv": strobe["supply_ps_per_mv"],
-                   "composite_error": strobe["composite_error"],
-                   "measured": strobe["measured"], "clock_half": strobe["clock_half"]},
-        "cpu_seconds": cpu_since(started),
         "static": {"vdd": bench.vdd, "curves": curves, "nodes": nodes, "codes": codes,
                    "zq_errors": zq_errors, "vref": vref, "dc": dc},
     }
+    if timing:
+        sample_time = strobe["clock_delay"] + np.array(decision["decision"])[None, :, None]
+        result["sampler"] = decision
+        result["strobe"] = {"clock_delay": strobe["clock_delay"], "sample_time": sample_time,
+                            "interpolation_error": strobe["interpolation_error"],
+                            "supply_ps_per_mv": strobe["supply_ps_per_mv"],
+                            "composite_error": strobe["composite_error"],
+                            "measured": strobe["measured"], "clock_half": strobe["clock_half"]}
+    result["cpu_seconds"] = cpu_since(started)
+    return result
 
 
 def cpu_since(started):

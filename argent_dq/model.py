@@ -173,13 +173,16 @@ def _six(curves, bits, code, volts, grid):
     return legs.SEGMENTS * np.interp(volts, grid, current)
 
 
-def build(block_tables):
+def build(block_tables, timing=True):
     """Model state from one corner's block tables: the coupled channel as an
     admittance matrix and the pad's measured reactive admittance. Responses for
-    a pair of leg codes are made when first asked for."""
+    a pair of leg codes are made when first asked for. timing=False builds from
+    tables without the strobe path and sampler, for the pattern eyes alone."""
     tables = block_tables
-    for key in ("vdd", "vref", "vcal", "legs", "zq", "comparator", "sampler", "pad", "driver",
-                "strobe"):
+    needed = ("vdd", "vref", "vcal", "legs", "zq", "comparator", "pad", "driver")
+    if timing:
+        needed += ("sampler", "strobe")
+    for key in needed:
         if key not in tables:
             raise ModelError(f"block tables lack {key}")
     vdd = float(tables["vdd"])

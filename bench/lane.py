@@ -646,12 +646,14 @@ def main():
     if args.model:
         print(f"model at {args.corner}: statistical eye on block tables measured at the corner")
         spice.show(predicted)
-        # DC tables carry over, since a capacitor moves no DC solution
+        # DC tables carry over, since a capacitor moves no DC solution, and the
+        # pattern eyes read no strobe or sampler table, so those are not rerun
         stage("blocks at twice the wire load")
         doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
                                              folder / "blocks_wire2x",
-                                             static=state["tables"]["static"]))
-        loaded = model.eyes(doubled, codes, {"read": read, "write": write})
+                                             static=state["tables"]["static"], timing=False),
+                              timing=False)
+        loaded = model.pattern_eyes(doubled, codes, {"read": read, "write": write})
         cwire = 2 * spice.corner_value(header_text, "cwire")
         print(f"model at twice the wire load: cwire {cwire:.3g} F, codes of the corner's own")
         spice.show({"read_eye_mv_wire2x": loaded["read_eye_mv"],

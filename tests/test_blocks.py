@@ -154,14 +154,15 @@ def test_delay_line_levels():
     assert levels == [False, True, False, True, False, False, True, True, True, True, True]
 
 
-def strobe_wave(delays, segments, inv=0, edge=10e-12):
-    """clk and clkb of a strobe path whose delay follows each segment's value."""
+def strobe_wave(delays, segments, inv=0, edge=10e-12, lost=0):
+    """clk and clkb of a strobe path whose delay follows each segment's value,
+    losing its first `lost` strobe periods."""
     end = blocks.START + blocks.STROBE_LEAD + segments * blocks.STROBE_SEGMENT + UI
     time = np.arange(0, end, 1e-12)
     clk = np.zeros_like(time)
     level = 1.0 if inv else 0.0
     clk[:] = level
-    for n in range(int((end - blocks.START) / UI) + 1):
+    for n in range(2 * lost, int((end - blocks.START) / UI) + 1):
         launch = blocks.START + n * UI
         into = (launch - blocks.START - blocks.STROBE_LEAD) / blocks.STROBE_SEGMENT
         segment = int(np.clip(np.floor(into + 1e-6), 0, segments - 1))
@@ -250,6 +251,13 @@ def test_vref_table_on_transistors(tmp_path):
     assert table["vcal"] == pytest.approx(VDD / 4, abs=1e-3)
 
 
+def test_inverted_anchor_crosses_the_samplers():
+    anchor = blocks.ANCHOR_CODE
+    clock = {(0, anchor): np.array([470e-12, 480e-12]), (1, anchor): np.array([475e-12, 472e-12])}
+    inverted = blocks.inverted_anchor(np.array([900e-12, 950e-12]), clock)
+    assert inverted == pytest.approx([945e-12, 902e-12], abs=1e-16)
+
+
 def test_composite_delays_add_the_clock_half_change_to_the_anchor():
     clock = {(inv, code): np.array([300e-12 + 0.5e-12 * code + 4e-12 * inv,
                                     310e-12 + 0.5e-12 * code]) for inv in (0, 1)
@@ -289,6 +297,39 @@ def test_channel_delay_reads_the_first_pad_crossing():
     true = np.where(time > blocks.START + 333e-12, 0.2, -0.2)
     wave = (time, np.stack([time * 0, time * 0, true / 2, -true / 2], axis=1))
     assert blocks.channel_delay(FakeBench(), wave) == pytest.approx(333e-12, abs=2e-12)
+
+
+def test_strobe_delays_take_edges_whose_pad_crossing_follows_the_code_change():
+    # A path half a UI shorter than a segment leaves clkb no edge launched after
+    # the change, but with 3 UI of channel ahead of the code its edges count.
+    late = blocks.STROBE_SEGMENT - 0.5 * UI
+    wave = strobe_wave([late] * 2, 2)
+    with pytest.raises(SpiceError):
+        blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave)
+    result, _ = blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave, channel=3 * UI)
+    assert result[:, 1] == pytest.approx([late + 5e-12] * 2, abs=0.1e-12)
+
+
+def test_first_periods_pair_the_first_edge_with_its_own_launch():
+    delays = [780e-12, 812e-12]
+    channel = 333e-12
+    clock = [delays[0] + 5e-12 - channel - 70e-12] * 2
+    for lost in (0, 2):
+        wave = strobe_wave(delays, 2, lost=lost)
+        skipped = blocks.first_periods(FakeBench(), 0, wave, channel, clock)
+        assert skipped == (lost, lost)
+        result, _ = blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave, skipped=skipped)
+        assert result[:, 0] == pytest.approx(np.array(delays) + 5e-12, abs=0.1e-12)
+    # Paired by count alone, two lost periods read four UI long
+    wave = strobe_wave(delays, 2, lost=2)
+    result, _ = blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave)
+    assert result[1, 0] == pytest.approx(delays[1] + 5e-12 + 4 * UI, abs=0.1e-12)
+
+
+def test_first_periods_refuse_an_edge_ahead_of_its_launch():
+    wave = strobe_wave([780e-12] * 2, 2)
+    with pytest.raises(SpiceError):
+        blocks.first_periods(FakeBench(), 0, wave, 333e-12, [600e-12, 600e-12])
 
 
 def test_strobe_delays_skip_edges_that_meet_the_next_code_change():

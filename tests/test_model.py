@@ -196,6 +196,30 @@ def test_build_refuses_incomplete_tables():
         model.build({"vdd": 0.7})
 
 
+def eye_tables():
+    """Block tables that the pattern eyes read, with no strobe or sampler table."""
+    freq = np.array([1e8, 1e9])
+    return {"vdd": 0.7, "ui": 125e-12, "start": START, "dram_edge": 40e-12, "vref": np.zeros(64),
+            "vcal": 0.175, "legs": {}, "zq": {}, "comparator": {}, "driver": {},
+            "pad": {"freq": freq, "admittance": np.zeros(2, dtype=complex)}}
+
+
+def test_build_without_timing_takes_eye_tables_only(monkeypatch):
+    class Network:
+        f = np.array([0.0, 1e9])
+        s = np.zeros((2, 6, 6))
+
+    monkeypatch.setattr(model.channel, "channel", lambda: Network())
+    with pytest.raises(model.ModelError, match="sampler"):
+        model.build(eye_tables())
+    state = model.build(eye_tables(), timing=False)
+    assert "strobe" not in state["tables"]
+    partial = eye_tables()
+    del partial["driver"]
+    with pytest.raises(model.ModelError, match="driver"):
+        model.build(partial, timing=False)
+
+
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
