@@ -573,9 +573,14 @@ large-signal transfer, its pole and its threshold against trim code, the
 sampler's clock-to-decision delay, the strobe delay from the DRAM to each
 sampler's decision against code and inversion, the strobe path's delay against
 VDD, and the write driver's edge. The strobe delay is the whole path from the
-DRAM at codes 71 and 127, plus the change with code of the clock half alone
-(clk_sel, the delay lines and clk_buf) from a bench clock at codes 0, 71, 112
-and 127; the whole path at code 127 checks the sum. It superposes pulse responses of the channel
+DRAM with inv low at codes 71 and 127, plus the change with code and inversion
+of the clock half alone (clk_sel, the delay lines and clk_buf) from a bench
+clock at codes 0, 71, 112 and 127; the whole path at code 127 checks the sum.
+With inv high each sampler is clocked from the pad edge that clocks the other
+sampler with inv low, through the same comparator and dqs_buf output, so that
+path is the other sampler's less its clock half with inv low plus its own with
+inv high. In the CI run of commit 743d334, which ran both inversions whole,
+that sum agreed with the whole path to 0.07 ps at every corner. It superposes pulse responses of the channel
 and its two neighbours up to the comparator input, applies the comparator's
 transfer with its saturation and its pole, and samples at the sampler's decision
 instant. It gives the pattern eye for the bits of the transistor run and a
@@ -586,17 +591,20 @@ The statistical eye assumes 1 mV rms of random noise at the comparator input,
 which the measured delay sensitivity turns into jitter. The eight DQ bits differ
 by fixed board and package skews, which are stated values, not measurements.
 
-The model bench also repeats every block measurement that a capacitor can move
-with cwire doubled, in the same run, and prints the read and write eye heights
-that the model gives on those tables with the codes trained at the corner's own
-wire load. The DC tables (Vref, legs, ZQ node and comparator transfer) carry
-over, because a capacitor moves no DC solution.
+The model bench also repeats, with cwire doubled and in the same run, the block
+measurements that the pattern eyes read and a capacitor can move (the
+comparator's step, the pad's admittance and the driver's edges), and prints the
+read and write eye heights that the model gives on those tables with the codes
+trained at the corner's own wire load. The DC tables (Vref, legs, ZQ node and
+comparator transfer) carry over, because a capacitor moves no DC solution, and
+the strobe and sampler tables are not rerun, because the pattern eyes do not
+read them.
 
 7  Results
 ==========
 
 Every figure in this section comes from the clean-clone CI run of commit
-743d334 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
+726f145 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads, except the model's figures, which are
 marked as such. The whole of signoff/argent_dq.toml ran at the five corners, and
 its verdict was SIGNOFF OPEN, with every failure on the pending list.
@@ -1012,12 +1020,12 @@ failures gives the details.
 7.8  Simulation cost
 --------------------
 
-The CI run took 86 minutes of wall time and 296.5 CPU minutes, over its
-budget of 180 (design failures, 11.1), while the wire-load study ran beside it
-on the same machine. The run of commit 17aae5a just before it, alone on the
-machine and with the same figures, took 75 minutes and 259.9 CPU minutes. The
-table gives the CPU minutes that each corner's lane, model, strobe and pad runs
-printed in that run, where the machine was not shared.
+The CI run took 60 minutes of wall time and 242.4 CPU minutes, alone on the
+machine, over its budget of 180 (design failures, 11.1). The table gives the
+CPU minutes that each corner's lane, model, strobe and pad runs printed, with
+three benches running side by side. The fault check, whose two model faults
+rerun the model bench at eight corners between them, the logic, comparator,
+strobe gate and channel benches and the build and tests make up the rest.
 
 .. list-table::
    :header-rows: 1
@@ -1030,38 +1038,38 @@ printed in that run, where the machine was not shared.
      - ff_cold
      - Sum
    * - lane
-     - 27.0
      - 25.0
-     - 26.8
-     - 26.1
-     - 27.9
-     - 132.8
+     - 23.3
+     - 24.9
+     - 25.5
+     - 29.2
+     - 127.9
    * - model
-     - 8.4
-     - 7.8
-     - 9.1
-     - 9.0
-     - 10.1
-     - 44.5
+     - 5.4
+     - 5.0
+     - 4.8
+     - 4.5
+     - 5.1
+     - 24.9
    * - strobe
-     - 3.6
-     - 4.0
-     - 5.2
-     - 3.8
-     - 4.3
-     - 20.9
+     - 4.4
+     - 5.3
+     - 4.5
+     - 3.9
+     - 4.6
+     - 22.7
    * - pad
-     - 1.0
+     - 0.8
      - 0.7
-     - 0.9
-     - 0.5
-     - 0.9
-     - 4.0
+     - 1.1
+     - 0.7
+     - 1.0
+     - 4.4
 
 7.9  Planted faults
 -------------------
 
-Three faults, each a slip that a designer could make, are planted by signoff in
+Four faults, each a slip that a designer could make, are planted by signoff in
 a copy of the project, which it then rebuilds and reruns on the row that the
 fault must turn from met to missed. The table lists them with the outcome in
 the CI run. runs/faults records each one's trial runs.
@@ -1078,7 +1086,12 @@ the CI run. runs/faults records each one's trial runs.
      - model_read_eye_height
      - Missed at tt, ss_cold and ff_cold (about -330 mV); at ss_hot and ff_hot
        the model bench stops in the vref_dac block's own check first, so it
-       is not counted as caught and stands in signoff/pending
+       is not counted as caught and stands in signoff/pending as a listed
+       miss
+   * - zq_quarter_extra_zero
+     - zq_sense's upper reference resistor 3 Mohm in place of 300 kohm
+     - model_read_eye_width
+     - Caught, the read eye width 0 to 0.46 UI at the five corners
    * - sampler_input_fins
      - The sampler's input pair 80 fins in place of 8
      - comparator_rise

@@ -304,7 +304,9 @@ between the work packages. Each finding below was checked and the plan changed.
      - serious
      - A budget of 180 CPU minutes. Faults aim at the comparator deck, the
        model and the logic, and the IBIS read reference is a pad-only deck.
-     - .ci/run prints its wall time and CPU minutes.
+     - .ci/run prints its wall time and CPU minutes. The CI run of commit
+       726f145 took 242.4, so the budget is missed and stands in
+       signoff/pending (design failures, 11.1).
    * - P2
      - A wrong decision delay would cancel between training and the centring
        figure, so a 22 ps error would read 2 ps.

@@ -510,7 +510,7 @@ Cause: the clean-clone CI run of commit 24223a8 took 219.2 CPU minutes against
 the model bench 6.0 to 6.8 and the strobe bench 4.3 to 5.8. The pad bench, the
 model's blocks at twice the wire load and three faults came after it.
 
-Attempt: ngspice keeps only the vectors that a transient writes, the strobe
+Attempt 1: ngspice keeps only the vectors that a transient writes, the strobe
 table is the whole path at two codes plus the clock half alone (section 11.3),
 and the driver-edge deck is shorter. In the CI run of commit 17aae5a, alone on
 the machine, the blocks took about 3 CPU minutes a run in place of about 6, but
@@ -521,12 +521,37 @@ the strobe bench 3.6 to 5.2 and the pad bench 0.5 to 1.0. Timing on a shared
 machine raises each figure by about a seventh (the lanes of commit 743d334
 took 28.2 to 31.6 CPU minutes beside the wire-load study).
 
-Fix: not found yet. The lane's read alone is about 73 CPU minutes over five
-corners, and the model bench with its fault about 80, against 180 for the whole
-of CI. A larger largest step in the read (8 ps in place of 4 ps) took a tenth
-off a 6 ns scratch read, and fewer probe offsets would take off about another
-tenth; neither was tried on the whole lane. The strobe bench's three whole-path
-decks spend half their time settling from start-up.
+Attempt 2: a scratch profile of the model bench at tt, taking each deck's user
+plus system time from wait4, gave 261 s for the blocks at 1x, of which the
+strobe table took 150 s (its two whole-path decks 73 and 36 s), and 224 s for
+the blocks at twice the wire load. The doubled-load stage now measures only the
+comparator step, the pad admittance and the driver edges, which are all that
+the pattern eyes read, and the strobe table runs the whole path once, with inv
+low, and takes the inverted branch from the clock half (section 11.4). In the
+CI run of commit 726f145, alone on the machine, the model bench took 4.5 to
+5.4 CPU minutes a corner and CI 242.4 CPU minutes: the lane 127.9, the model
+24.9, the strobe bench 22.7, the pad 4.4, and the fault check with its two
+model faults (zq_quarter_extra_zero at five corners and vref_top_decimal, a
+listed miss, at three) most of the rest.
+
+Attempt 3: scratch runs of a 12 ns slice of the tt read deck of the CI run of
+commit 743d334, five at once, took 240 s as it stood, 245 s with a 6 ps largest
+step, 219 s with trtol 14, 195 s with the three ODT predrivers held by ideal
+sources at their levels and 203 s with an ideal source in place of vref_dac.
+ngspice's accounting of a 4 ns slice put 89 % of the time in device
+evaluation, at 3.3 Newton iterations a time point over about 1500 BSIM-CMG
+instances. The first two save nothing or loosen the time-step control of the
+sign-off decks, and the last two put ideal sources between the IP's analog
+blocks, which the specification rules out, so none was kept.
+
+Fix: none within the budget. The transistor read and write alone take about
+21 CPU minutes a corner, 106 over the five corners, at about 1.5 to 2 CPU s a
+bit. Benches share no results, so the lane, the model bench and each model
+fault measure the blocks at their corner again, at about 3.5 CPU minutes a
+run. The lane with its blocks (about 128), the model bench with one model
+fault (about 50) and the strobe bench (22.7) come to about 200 CPU minutes
+before the pad, logic and comparator benches and the other faults. The row
+ci_cpu_budget stays in signoff/pending with its best figure, 242.4 CPU minutes.
 
 11.2  Strobe table read whole periods long at ss_cold
 -----------------------------------------------------
@@ -564,8 +589,8 @@ guess, more than half the 16 ps coarse step, and gives the same 1x decision
 instants at ss_hot (20.42 and 20.64 ps). The strobe table costs about 2.3 CPU
 minutes a block run in place of about 4.
 
-11.4  Strobe table at four times the wire load (open)
------------------------------------------------------
+11.4  Strobe table at four times the wire load
+----------------------------------------------
 
 Cause: the wire-load study runs the model bench at twice cwire, and the bench's
 own doubled-load stage then measures the blocks at four times cwire. At ss_hot
@@ -575,7 +600,17 @@ and corrects for lost start-up edges only afterwards (section 11.2), so the
 edges it lost at start-up shorten the window in which it looks for a valid
 edge, and a longer path leaves none.
 
-Fix: not made yet. The first clock edge after the start can be paired with its
-own pad crossing, because the front end is shorter than a strobe period and the
-clock half's delay is known from its own deck, and the count then starts from
-there.
+Fix: the first clock edge of each sampler is now paired with its own launch,
+since the front end is shorter than a strobe period and the clock half's delay
+at the opening code is known from its own deck (blocks.first_periods); the
+count runs on from there and the old count of lost periods stands as a check
+that must come out zero. With the true launches in hand, an edge counts once
+its pad crossing follows the code change, since the channel holds no code, so
+the segments are 12 UI in place of 16. At ss_cold the true delays showed that
+the path settles to 1 ps only by the launch at 14 UI, so the lead grew from 12
+to 16 UI. The doubled-load stage of the model bench now measures only the
+blocks that the pattern eyes read (comparator step, pad admittance and driver
+edges), because model.read_eye_mv_wire2x and write_eye_mv_wire2x read no
+strobe or sampler table. A scratch `signoff sim` of the model bench at ss_cold
+with cwire at twice its value then printed every figure (read eye 321.5 mV at
+2x and 318.2 mV at 4x).

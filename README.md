@@ -29,14 +29,12 @@ statistical-eye model whose tables come from block simulations at each corner.
 ## Results
 
 The tables give the figures at each corner from the clean-clone CI run of commit
-743d334 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
+726f145 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads. The verdict was SIGNOFF OPEN, with every
 failure on the pending list. The codes are the ones that the logic found on the
 model at each corner, and the lane ran with them. Model rows are the model's
-figures. CI took 86 minutes of wall time and 296.5 CPU minutes, over its
-budget of 180, while the wire-load study ran beside it on the same machine; the
-run of commit 17aae5a before it, alone on the machine, took 75 minutes and 259.9
-CPU minutes. Most of it is the lane's transistor read and write.
+figures. CI took 60 minutes of wall time and 242.4 CPU minutes, over its budget
+of 180. Most of it is the lane's transistor read and write.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -87,9 +85,10 @@ The codes that the logic found:
 
 The strobe's duty-cycle distortion misses at every corner, and the offset bench,
 which runs outside CI (`make offset`, runs/offset), misses its rows at tt. Of the
-three planted faults, two are caught, and the model fault stops at the two hot
-corners before it prints a figure, so it stands in signoff/pending. The IBIS
-model, the logic's OpenROAD flow and the 10 Gb/s read are not built yet.
+four planted faults, three are caught. The fourth, vref_top_decimal, stops the
+model bench at the two hot corners before it prints a figure, so it stands in
+signoff/pending as a listed miss. The IBIS model, the logic's OpenROAD flow and
+the 10 Gb/s read are not built yet.
 doc/datasheet.rst gives the logic, strobe gate, pad, channel, offset and
 wire-load figures.
 

@@ -38,7 +38,7 @@
 | Model read eye width at the comparator output, the pattern of the lane run | at least 0.55 | 0.75781 | UI | tt | 0.75781 | 0.88281 | met on the schematic |
 | Model write eye height at the DRAM pad, the pattern of the lane run | at least 100 | 188.11 | mV | ss_hot | 188.11 | 212.77 | met on the schematic |
 | Model write eye width at the DRAM pad, the pattern of the lane run | at least 0.6 | 0.85938 | UI | ss_cold | 0.85938 | 0.89062 | met on the schematic |
-| Read timing margin at BER 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.19966 | UI | tt | 0.19966 | 0.2979 | missed on the schematic (stretch) |
+| Read timing margin at BER 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.19954 | UI | tt | 0.19954 | 0.29825 | missed on the schematic (stretch) |
 | Model read eye height with every wire load doubled | no limit | 374.01 | mV | tt | 306.32 | 430.37 | measured on the schematic (stretch) |
 | Model write eye height with every wire load doubled | no limit | 199.87 | mV | tt | 186.53 | 211.67 | measured on the schematic (stretch) |
 | Errors from an independent IBIS parser reading the generated file | at most 0 |  | errors |  |  |  | not measured |

@@ -1,6 +1,6 @@
 # Planted faults
 
-signoff/argent_dq.toml carries three [[fault]] entries. For each, signoff
+signoff/argent_dq.toml carries four [[fault]] entries. For each, signoff
 applies a patch from tests/faults with `patch -p1` to a copy of the project and
 its build, runs the build command, and reruns the named row at every corner of
 that row. The row must then fail on a printed figure, because a run that stops
@@ -13,6 +13,7 @@ The faults and the rows that they must turn from met to missed are listed below.
 | Fault                | Patch                                   | Slip                                                        | Build          | Row                      |
 |----------------------|-----------------------------------------|-------------------------------------------------------------|----------------|--------------------------|
 | vref_top_decimal     | tests/faults/vref_top_decimal.patch     | vref_dac R_top 255.968 ohm in place of 2559.68 ohm          | `make netlist` | model_read_eye_height    |
+| zq_quarter_extra_zero | tests/faults/zq_quarter_extra_zero.patch | zq_sense R_quarter_top 3000000 ohm in place of 300000 ohm | `make netlist` | model_read_eye_width     |
 | sampler_input_fins   | tests/faults/sampler_input_fins.patch   | sampler Np_inp and Np_inn 80 fins in place of 8             | `make netlist` | comparator_rise          |
 | search_top_end_check | tests/faults/search_top_end_check.patch | argent_dq_search drops its decision check at the top code   | none           | logic_bench              |
 
@@ -78,6 +79,39 @@ where the hot transmission-gate tree leaves the output 60 to 90 uV off its tap.
 | ff_hot  | none              | stopped, vref_dac code 63 output 0.62403 V, tap 0.62409 V       |
 
 The logic bench has no corners and runs once.
+
+vref_top_decimal stays in the configuration as a listed miss in
+signoff/pending, and zq_quarter_extra_zero is the model fault that every
+corner prints. It was tried once at each corner on a copy of the working tree
+that led to commit 726f145: the same cells and model code, except that its
+strobe table still ran the inverted branch whole and, at tt, ss_hot and
+ff_hot, still had the 12 UI lead and 16 UI segments of the commit before;
+the slip was made by hand in cells/zq_sense/zq_sense.sch, `make netlist`
+rebuilt the cell, and the bench ran with
+
+    build/venv/bin/python bench/lane.py --model --corner CORNER --folder build/m_CORNER
+
+The patch in tests/faults was then taken from that copy and applied with
+`patch -p1 --dry-run` to a fresh copy of the working tree. Every run ended
+with exit 0 and printed every figure. ref_quarter measured 22.6 mV at tt in
+place of 175 mV. The ZQ pull-up search saw the same comparator result at both
+end codes and set its end-code flag (error 0x2), and the sequence ended with
+pu, pd, Vref and the strobe delay at code 0.
+
+| Corner  | model.read_eye_ui | model.read_eye_mv | model.write_eye_mv | CPU min |
+|---------|-------------------|-------------------|--------------------|---------|
+| tt      | 0.258             | 166.3             | 136.9              | 6.6     |
+| ss_hot  | 0                 | -9.7              | 107.5              | 6.4     |
+| ss_cold | 0.094             | 31.4              | 108.5              | 5.5     |
+| ff_hot  | 0.367             | 204.5             | 166.2              | 6.2     |
+| ff_cold | 0.461             | 408.8             | 166.9              | 5.9     |
+
+The read eye width misses its 0.55 UI limit at every corner, while the height
+misses its 120 mV limit only at ss_hot and ss_cold, so the fault names the
+width row. The CPU minutes are those that the bench printed, with three or
+two runs sharing the machine. In the fault check of the CI run of commit
+726f145 the model bench printed the same widths at the five corners, and
+signoff counted the fault as caught.
 
 ## 4 Slips tried and not kept
 
