@@ -1115,10 +1115,15 @@ Nothing analog is drawn on this kit, so the layout's wiring is stood in for by
 the estimated load {cwire} on every local net, 0.15 fF at each locked corner.
 The wire-load study reruns every bench of the configuration at every corner
 with that load doubled (make wire2x, recorded in runs/wire2x with its command),
-on commit 17aae5a, against the 1x figures of that commit's CI run. The model
+on commit 726f145, against the 1x figures of that commit's CI run. The model
 bench at twice the load prints its own doubled-load eyes at four times the load.
-The table gives each row's range over its corners at 1x and 2x, the largest
-change, and whether it still meets its limit at 2x.
+Every row printed at both loads. No row that meets its limit at 1x misses it at
+2x, and the two rows that miss at 2x, the strobe's duty-cycle distortion and the
+model's read margin (a stretch row), miss at 1x too. The largest moves are the
+read eye at ss_cold, 51 mV lower and 0.14 UI narrower, and the duty-cycle
+distortion at ss_hot, 8 ps larger. The table gives each row's range over its
+corners at 1x and 2x, the largest change, and whether it still meets its limit
+at 2x.
 
 .. list-table::
    :header-rows: 1
@@ -1169,15 +1174,15 @@ change, and whether it still meets its limit at 2x.
      - >= 120
      - mV
      - 305.8 to 415.5
-     - 284.9 to 414.8
-     - -45.8
+     - 279.6 to 414.8
+     - -51.1
      - every corner
    * - read_eye_width
      - >= 0.55
      - UI
      - 0.75 to 0.8594
-     - 0.6719 to 0.8594
-     - -0.117
+     - 0.6484 to 0.8594
+     - -0.141
      - every corner
    * - write_eye_height
      - >= 100
@@ -1197,8 +1202,8 @@ change, and whether it still meets its limit at 2x.
      - <= 20
      - %
      - 0.8637 to 7.783
-     - 1.201 to 15.08
-     - +8.63
+     - 1.201 to 14.98
+     - +8.53
      - every corner
    * - model_read_width
      - <= 20
@@ -1225,14 +1230,14 @@ change, and whether it still meets its limit at 2x.
      - <= 10
      - ps
      - 1.244 to 8.529
-     - 1.281 to 6.03
+     - 1.281 to 7.249
      - -3.26
      - every corner
    * - read_energy
      - none
      - pJ/bit
      - 0.07443 to 0.1604
-     - 0.07562 to 0.1617
+     - 0.07557 to 0.1617
      - +0.0017
      - no limit
    * - write_energy
@@ -1260,51 +1265,51 @@ change, and whether it still meets its limit at 2x.
      - >= 120
      - mV
      - 303.1 to 424.1
-     - 405.4 to 430.4
-     - +27.3
-     - where printed; not printed at ss_hot, ss_cold
+     - 306.3 to 430.4
+     - -30.5
+     - every corner
    * - model_read_eye_width
      - >= 0.55
      - UI
      - 0.7578 to 0.8828
-     - 0.875 to 0.8828
-     - +0.125
-     - where printed; not printed at ss_hot, ss_cold
+     - 0.6797 to 0.8828
+     - -0.188
+     - every corner
    * - model_write_eye_height
      - >= 100
      - mV
      - 188.1 to 212.8
-     - 199.9 to 211.7
-     - -1.1
-     - where printed; not printed at ss_hot, ss_cold
+     - 186.5 to 211.7
+     - -1.6
+     - every corner
    * - model_write_eye_width
      - >= 0.6
      - UI
      - 0.8594 to 0.8906
-     - 0.875 to 0.8906
+     - 0.8516 to 0.8906
      - -0.0078
-     - where printed; not printed at ss_hot, ss_cold
+     - every corner
    * - model_read_margin
      - >= 0.3
      - UI
-     - 0.1997 to 0.2979
-     - 0.2753 to 0.2964
-     - +0.0756
-     - misses at tt, ff_hot, ff_cold; not printed at ss_hot, ss_cold
+     - 0.1995 to 0.2983
+     - 0.1265 to 0.297
+     - -0.11
+     - misses at tt, ss_hot, ss_cold, ff_hot, ff_cold
    * - model_read_eye_wire2x
      - none
      - mV
      - 306.3 to 430.4
-     - 405.9 to 429.8
-     - +31.9
-     - where printed; not printed at ss_hot, ss_cold
+     - 304.1 to 429.8
+     - -33.7
+     - no limit
    * - model_write_eye_wire2x
      - none
      - mV
      - 186.5 to 211.7
-     - 197.4 to 210.4
+     - 184 to 210.4
      - -2.5
-     - where printed; not printed at ss_hot, ss_cold
+     - no limit
    * - comparator_rise
      - <= 35
      - ps

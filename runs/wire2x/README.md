@@ -43,10 +43,8 @@ lane, strobe, strobe_gate and logic benches run two simulators each.
 | Full, 1x run here too | `make wire2x` |
 | Some benches and corners | `make wire2x WIRE2X_BENCHES="comparator strobe_gate" WIRE2X_CORNERS="tt ss_cold" WIRE2X_JOBS=1` |
 
-The full study at 2x costs about as much as CI. The bench times of the CI
-run in runs/ci give near 215 CPU minutes (lane 148, model 32, strobe 25 and
-the rest about 10, the pad bench not counted), and twice that when the 1x
-runs are made too.
+The full study at 2x costs about as much as CI without its fault check, 200
+CPU minutes at commit 726f145, and twice that when the 1x runs are made too.
 
 ## 3 Record
 
@@ -55,14 +53,13 @@ verdict, the decks that took the doubled load and the CPU minutes of each
 bench. values.csv holds the same rows for other tools. Both are written by
 argent_dq/wire2x.py, and table.md names the command that made both.
 
-The present record is the whole study at commit 17aae5a, made in the clean
+The present record is the whole study at commit 726f145, made in the clean
 clone of that commit's CI run by `make wire2x
-WIRE2X_BASELINE=build/signoff/argent_dq/spec/values.csv WIRE2X_JOBS=2`, so the
-1x figures are that CI run's own. It took 236.8 CPU minutes at 2x, beside the
-CI run of commit 743d334. No row that meets its limit at 1x misses it at 2x.
-The target still ended with an error, because the model bench at ss_hot and
-ss_cold printed nothing at 2x: its own doubled-load stage, which the study puts
-at four times cwire, stopped in the strobe deck (design failures 11.4). Those
-two corners' model rows stand as missing in table.md. The sampling instant
-moves by up to 3.3 ps and the strobe's duty-cycle distortion grows by up to
-8 ps at ss_hot, where it already misses at 1x.
+WIRE2X_BASELINE=build/signoff/argent_dq/spec/values.csv WIRE2X_JOBS=4`, so the
+1x figures are that CI run's own. It ran after CI, with other work sharing the
+machine for its last 25 minutes, and took 200.2 CPU minutes at 2x. Every row
+printed at both loads, and the target ended with exit 0. No row that meets its
+limit at 1x misses it at 2x. The strobe's duty-cycle distortion and the
+model's read margin miss at both loads. The read eye at ss_cold loses 51 mV
+and 0.14 UI, the sampling instant moves by up to 3.3 ps, and the duty-cycle
+distortion grows by 8 ps at ss_hot.
