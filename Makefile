@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all deps netlist channel test lane crossed offset wire2x ci clean
+.PHONY: all deps netlist channel test lane crossed offset wire2x ibis ci clean
 
 all: netlist channel
 
@@ -97,6 +97,14 @@ wire2x: deps netlist channel
 	$(PYTHON) -m argent_dq.wire2x --jobs $(WIRE2X_JOBS) \
 		$(if $(WIRE2X_BASELINE),--baseline $(WIRE2X_BASELINE)) \
 		$(WIRE2X_BENCHES:%=--bench %) $(WIRE2X_CORNERS:%=--corner %)
+
+# -----------------------------------------------------------------------------
+# IBIS file from the transistor decks at tt, ss_hot and ff_cold
+# -----------------------------------------------------------------------------
+
+# The file is written under build/ibis; ibis/argent_dq.ibs is its committed copy.
+ibis: deps netlist channel
+	$(PYTHON) bench/ibis_build.py --out build/ibis/argent_dq.ibs --folder build/ibis/build
 
 include logic/logic.mk
 

@@ -87,10 +87,11 @@ The strobe's duty-cycle distortion misses at every corner, and the offset bench,
 which runs outside CI (`make offset`, runs/offset), misses its rows at tt. Of the
 four planted faults, three are caught. The fourth, vref_top_decimal, stops the
 model bench at the two hot corners before it prints a figure, so it stands in
-signoff/pending as a listed miss. The IBIS model, the logic's OpenROAD flow and
-the 10 Gb/s read are not built yet.
-doc/datasheet.rst gives the logic, strobe gate, pad, channel, offset and
-wire-load figures.
+signoff/pending as a listed miss. The IBIS file (ibis/argent_dq.ibs, make
+ibis) agrees with the transistors within 2 % in eye height and width at tt,
+ss_hot and ff_cold. The logic's OpenROAD flow and the 10 Gb/s read are not
+built yet. doc/datasheet.rst gives the logic, strobe gate, pad, channel,
+offset, wire-load and IBIS figures.
 
 Only a `SIGNOFF PASS` line from `signoff run` is signed off. Rows that are not met
 yet, and parts of the specification that are not built yet, are listed in
@@ -107,7 +108,7 @@ make lane     # makes the Python environment, builds, runs the lane at tt
 make test     # makes the Python environment, builds, runs the tests
 ```
 
-`bash .ci/run` runs the whole of CI: the build, the tests and `signoff run` on every
+`bash .ci/run` runs the whole of CI: the build with the IBIS file, the tests and `signoff run` on every
 configuration in signoff/, then prints signoff/pending, the wall time and the CPU
 minutes.
 
@@ -122,6 +123,7 @@ minutes.
 | `make offset` | the offset bench at every corner, recorded in runs/offset |
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in runs/crossed |
 | `make wire2x` | every bench at every corner with cwire doubled, recorded against the 1x figures in runs/wire2x |
+| `make ibis` | the IBIS file from transistor decks at tt, ss_hot and ff_cold into build/ibis; ibis/argent_dq.ibs is its committed copy |
 | `make ci` | `bash .ci/run` |
 
 ## Tree
@@ -131,12 +133,14 @@ minutes.
 | cells/ | one xschem leaf cell a folder, with its symbol and a short datasheet; cells/devices holds the transistor symbols |
 | hier/ | hand-written SPICE levels above the leaf cells |
 | logic/ | synthesisable SystemVerilog (rtl) and its Icarus testbenches (tb) |
-| bench/ | lane, model, pad, comparator, offset, strobe, strobe gate, logic and channel benches |
+| bench/ | lane, model, pad, comparator, offset, strobe, strobe gate, logic, channel and IBIS benches, and the IBIS generator |
 | argent_dq/ | channel model, block measurements, eye model, logic runner, ngspice runner, deck assembly and measurements |
+| ibis/ | the generated IBIS file |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
 | runs/ | recorded results of make targets and design sweeps |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere, tests/faults the patches of the planted faults |
 
-The Python packages are numpy, scipy, matplotlib, scikit-rf and pytest, all served
-under those names.
+The Python packages are numpy, scipy, matplotlib, scikit-rf, pytest and pyibis-ami
+(whose IBIS parser the ibis bench runs as an independent check), all served under
+those names.
