@@ -604,7 +604,7 @@ read them.
 ==========
 
 Every figure in this section comes from the clean-clone CI run of commit
-726f145 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
+51fd719 (bash .ci/run, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads, except the model's figures, which are
 marked as such. The whole of signoff/argent_dq.toml ran at the five corners, and
 its verdict was SIGNOFF OPEN, with every failure on the pending list.
@@ -1020,10 +1020,12 @@ failures gives the details.
 7.8  Simulation cost
 --------------------
 
-The CI run took 60 minutes of wall time and 242.4 CPU minutes, alone on the
-machine, over its budget of 180 (design failures, 11.1). The table gives the
-CPU minutes that each corner's lane, model, strobe and pad runs printed, with
-three benches running side by side. The fault check, whose two model faults
+The CI run took 76 minutes of wall time and 286.0 CPU minutes, over its
+budget of 180 (design failures, 11.1), with a run of the logic's flow sharing
+the machine for its first 35 minutes. The CI run of commit 726f145 before it,
+alone on the machine and without the IBIS file and bench, took 242.4. The
+table gives the CPU minutes that each corner's lane, model, strobe, pad and
+IBIS runs printed, with three benches running side by side. The fault check, whose two model faults
 rerun the model bench at eight corners between them, the logic, comparator,
 strobe gate and channel benches and the build and tests make up the rest.
 
@@ -1038,33 +1040,40 @@ strobe gate and channel benches and the build and tests make up the rest.
      - ff_cold
      - Sum
    * - lane
-     - 25.0
-     - 23.3
      - 24.9
-     - 25.5
-     - 29.2
-     - 127.9
+     - 22.8
+     - 24.8
+     - 28.8
+     - 31.4
+     - 132.8
    * - model
-     - 5.4
-     - 5.0
-     - 4.8
-     - 4.5
-     - 5.1
-     - 24.9
-   * - strobe
-     - 4.4
+     - 5.8
      - 5.3
-     - 4.5
-     - 3.9
-     - 4.6
-     - 22.7
+     - 4.8
+     - 4.3
+     - 4.7
+     - 25.0
+   * - strobe
+     - 4.7
+     - 5.1
+     - 5.9
+     - 5.3
+     - 4.1
+     - 25.2
    * - pad
-     - 0.8
      - 0.7
-     - 1.1
      - 0.7
      - 1.0
-     - 4.4
+     - 0.7
+     - 1.1
+     - 4.2
+   * - ibis
+     - 5.3
+     - 5.4
+     -
+     -
+     - 5.3
+     - 16.1
 
 7.9  Planted faults
 -------------------
@@ -1478,8 +1487,8 @@ The table lists how each part of the file is obtained.
      - 20 to 80 % of the rising edge into 50 ohm to ground and of the falling
        edge into 50 ohm to VDDQ
 
-The generator printed the figures below (make ibis, working tree of this
-change, 7.1 CPU minutes for the three corners). Impedances are large-signal,
+The generator printed the figures below (make ibis on the working tree that
+became commit 51fd719, 7.1 CPU minutes for the three corners). Impedances are large-signal,
 VDDQ/2 over the table current at VDDQ/2.
 
 .. list-table::
@@ -1528,8 +1537,9 @@ with the same bits, channel, neighbours and termination. For the read it runs
 the DRAM bench driver and the channel into the pad, ESD, ODT legs and the
 comparator input, and then into the IBIS ODT model. Both carry 127 PRBS7 bits
 after an 8-bit preamble, and each eye is measured over the PRBS7 bits at its
-own widest opening. The table gives the eyes and their agreement (signoff sim
-of the ibis bench on the working tree of this change).
+own widest opening. The table gives the eyes and their agreement, from
+signoff sim of the ibis bench on the working tree that became commit 51fd719;
+the CI run of that commit printed the same errors.
 
 .. list-table::
    :header-rows: 1

@@ -29,12 +29,13 @@ statistical-eye model whose tables come from block simulations at each corner.
 ## Results
 
 The tables give the figures at each corner from the clean-clone CI run of commit
-726f145 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
+51fd719 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads. The verdict was SIGNOFF OPEN, with every
 failure on the pending list. The codes are the ones that the logic found on the
 model at each corner, and the lane ran with them. Model rows are the model's
-figures. CI took 60 minutes of wall time and 242.4 CPU minutes, over its budget
-of 180. Most of it is the lane's transistor read and write.
+figures. CI took 76 minutes of wall time and 286.0 CPU minutes, over its
+budget of 180, with a flow run sharing the machine for its first 35 minutes.
+Most of it is the lane's transistor read and write.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|

@@ -41,11 +41,11 @@
 | Read timing margin at BER 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.19954 | UI | tt | 0.19954 | 0.29825 | missed on the schematic (stretch) |
 | Model read eye height with every wire load doubled | no limit | 374.01 | mV | tt | 306.32 | 430.37 | measured on the schematic (stretch) |
 | Model write eye height with every wire load doubled | no limit | 199.87 | mV | tt | 186.53 | 211.67 | measured on the schematic (stretch) |
-| Errors from an independent IBIS parser reading the generated file | at most 0 |  | errors |  |  |  | not measured |
-| IBIS write eye height against the transistor lane | at most 20 |  | % |  |  |  | not measured |
-| IBIS write eye width against the transistor lane | at most 20 |  | % |  |  |  | not measured |
-| IBIS read eye height at the controller pad, C_comp and ODT, against the transistors | at most 20 |  | % |  |  |  | not measured |
-| IBIS read eye width at the controller pad, C_comp and ODT, against the transistors | at most 20 |  | % |  |  |  | not measured |
+| Errors from an independent IBIS parser reading the generated file | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| IBIS write eye height against the transistor lane | at most 20 | 1.8765 | % | ss_hot | 1.1465 | 1.8765 | met on the schematic |
+| IBIS write eye width against the transistor lane | at most 20 | 1.7094 | % | ff_cold | 0 | 1.7094 | met on the schematic |
+| IBIS read eye height at the controller pad, C_comp and ODT, against the transistors | at most 20 | 0.61441 | % | ss_hot | 0.22409 | 0.61441 | met on the schematic |
+| IBIS read eye width at the controller pad, C_comp and ODT, against the transistors | at most 20 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Scenarios run, among them a calibration that can't succeed | at least 6 | 11 | scenarios | tt | 11 | 11 | met on the schematic |
 | Output bits unknown after reset, Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
