@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from argent_dq import blocks
+
 # -----------------------------------------------------------------------------
 # File layout
 # -----------------------------------------------------------------------------
@@ -186,6 +188,14 @@ def render(corners, vinl, vinh):
     def triple(key):
         return "".join(f"{number(corners[name][key]):>12}" for name in COLUMNS)
 
+    def model_head(name, model_type, c_comp, polarity=()):
+        return [f"[Model]          {name}", f"Model_type       {model_type}", *polarity,
+                f"Vinl = {number(vinl)}", f"Vinh = {number(vinh)}",
+                f"| {'variable':<10}{'typ':>12}{'min':>12}{'max':>12}",
+                f"{'C_comp':<12}" + triple(c_comp),
+                f"{'[Temperature Range]':<12}" + triple("temp"),
+                f"{'[Voltage Range]':<12}" + triple("vcc")]
+
     def ramp_line(edge, fixture):
         parts = []
         for name in COLUMNS:
@@ -222,17 +232,9 @@ def render(corners, vinl, vinh):
         f"{DRIVER:<16} LVSTL driver after ZQ, ODT off, for writes",
         f"{ODT:<16} Driver off with ODT on at the ZQ pull-down code, for reads",
         "|",
-        f"[Model]          {DRIVER}",
-        "Model_type       I/O",
-        "Polarity         Non-Inverting",
-        "Enable           Active-High",
-        f"Vinl = {number(vinl)}",
-        f"Vinh = {number(vinh)}",
-        f"| {'variable':<10}{'typ':>12}{'min':>12}{'max':>12}",
-        f"{'C_comp':<12}" + triple("c_comp_driver"),
-        f"{'[Temperature Range]':<12}" + triple("temp"),
-        f"{'[Voltage Range]':<12}" + triple("vcc"),
     ]
+    lines += model_head(DRIVER, "I/O", "c_comp_driver",
+                        ("Polarity         Non-Inverting", "Enable           Active-High"))
     lines += _iv_block("Pulldown", corners, "pulldown", "V")
     lines += _iv_block("Pullup", corners, "pullup", "VDDQ-V")
     lines += _iv_block("GND Clamp", corners, "gnd_clamp", "V")
@@ -244,17 +246,7 @@ def render(corners, vinl, vinh):
     for keyword, edge in (("Rising Waveform", "rise"), ("Falling Waveform", "fall")):
         for fixture in ("gnd", "vcc"):
             lines += _wave_block(keyword, corners, edge, fixture)
-    lines += [
-        "|",
-        f"[Model]          {ODT}",
-        "Model_type       Input",
-        f"Vinl = {number(vinl)}",
-        f"Vinh = {number(vinh)}",
-        f"| {'variable':<10}{'typ':>12}{'min':>12}{'max':>12}",
-        f"{'C_comp':<12}" + triple("c_comp_odt"),
-        f"{'[Temperature Range]':<12}" + triple("temp"),
-        f"{'[Voltage Range]':<12}" + triple("vcc"),
-    ]
+    lines += ["|"] + model_head(ODT, "Input", "c_comp_odt")
     lines += _iv_block("GND Clamp", corners, "odt_gnd_clamp", "V")
     lines += _iv_block("POWER Clamp", corners, "odt_power_clamp", "VDDQ-V")
     lines += ["|", "[End]", ""]
@@ -530,12 +522,7 @@ def _pwl_function(argument, volts, amps):
 
 
 def _source(name, node, time, values):
-    points = _thinned(time, values)
-    text = [f"V{name} {node} 0 PWL("]
-    for start in range(0, len(points), 6):
-        text.append("+ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points[start:start + 6]))
-    text.append("+ )")
-    return "\n".join(text)
+    return blocks.pwl_points(name, node, _thinned(time, values))
 
 
 def _thinned(time, values, tolerance=1e-5):

@@ -51,28 +51,13 @@ def column_of(corner):
 # Decks
 # -----------------------------------------------------------------------------
 
-def dram_end(work, aggressor_bits):
-    """Neighbours driven from the controller end, and the DRAM pads with their write terminations."""
-    body = [work.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
-                                             "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"})]
-    for neighbour, stream in zip(("n1", "n2"), aggressor_bits):
-        body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, UI, START, 0.0,
-                          work.vdd, lane.DRAM_EDGE),
-                 f"Rctl_{neighbour} src_{neighbour} c_{neighbour} {lane.SOURCE_OHM}",
-                 f"Cpad_{neighbour} c_{neighbour} 0 {lane.NEIGHBOUR_PAD}",
-                 f"Rterm_{neighbour} d_{neighbour} 0 {lane.SOURCE_OHM}",
-                 f"Cdram_{neighbour} d_{neighbour} 0 {lane.DRAM_PAD}"]
-    body += [f"Rterm_dq d_dq 0 {lane.SOURCE_OHM}", f"Cdram_dq d_dq 0 {lane.DRAM_PAD}"]
-    return body
-
-
 def ibis_write(work, view, bits):
     """The IBIS driver on the same bits, channel, neighbours and DRAM end as the lane's write."""
     lane.stage("ibis write")
     end = START + (bits.size + 4) * UI
     changes = deck.grid_changes(bits, START + ibis.SER4_LATENCY_UI * UI - ibis.WAVE_LEAD, UI)
     body = ibis.driver_lines(view, "ibis", "pad_dq", changes, end)
-    body += dram_end(work, lane.aggressors(bits.size))
+    body += lane.write_far_end(work, lane.aggressors(bits.size))
     return work.run("ibis_write", "* IBIS write", body, end, ["v(d_dq)", "v(pad_dq)"])
 
 

@@ -332,19 +332,25 @@ def write_run(lane, codes, pattern):
     body += [lane.x("comp", "rx_comp", comp), f"Rvcal vdd_rx vcal {3000 * 3}",
              "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p"]
 
-    body.append(lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
-                                            "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"}))
-    for neighbour, stream in (("n1", low), ("n2", high)):
+    body += write_far_end(lane, (low, high))
+    wave = lane.run("write", "* write lane", body, end, ["v(d_dq)", "v(pad_dq)", "i(vvddq)"])
+    stage("write done")
+    return wave
+
+
+def write_far_end(lane, aggressor_bits):
+    """The channel, the neighbours driven from the controller end, and the DRAM
+    pads with their write terminations."""
+    body = [lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
+                                        "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"})]
+    for neighbour, stream in zip(("n1", "n2"), aggressor_bits):
         body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, UI, START, 0.0,
                           lane.vdd, DRAM_EDGE),
                  f"Rctl_{neighbour} src_{neighbour} c_{neighbour} {SOURCE_OHM}",
                  f"Cpad_{neighbour} c_{neighbour} 0 {NEIGHBOUR_PAD}",
                  f"Rterm_{neighbour} d_{neighbour} 0 {SOURCE_OHM}",
                  f"Cdram_{neighbour} d_{neighbour} 0 {DRAM_PAD}"]
-    body += [f"Rterm_dq d_dq 0 {SOURCE_OHM}", f"Cdram_dq d_dq 0 {DRAM_PAD}"]
-    wave = lane.run("write", "* write lane", body, end, ["v(d_dq)", "v(pad_dq)", "i(vvddq)"])
-    stage("write done")
-    return wave
+    return body + [f"Rterm_dq d_dq 0 {SOURCE_OHM}", f"Cdram_dq d_dq 0 {DRAM_PAD}"]
 
 
 # -----------------------------------------------------------------------------
