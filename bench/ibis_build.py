@@ -198,14 +198,17 @@ def main():
     args = parser.parse_args()
 
     netlist_text = spice.cells_netlist()
-    corners = {}
-    for column, corner in ibis.CORNERS.items():
-        print(f"ibis_build: {corner} for the {column} column", file=sys.stderr, flush=True)
-        corners[column], figures = corner_tables(corner, netlist_text,
-                                                 Path(args.folder) / corner)
-        print(f"ibis_build at {corner} ({column}): schematic netlists with wire loads, codes "
-              f"from the logic's ZQ loop on this corner's tables")
-        spice.show(figures)
+
+    # Corners run side by side, each in its own folder, and print in column order
+    with ThreadPoolExecutor(max_workers=len(ibis.CORNERS)) as pool:
+        jobs = {column: pool.submit(corner_tables, corner, netlist_text, Path(args.folder) / corner)
+                for column, corner in ibis.CORNERS.items()}
+        corners = {}
+        for column, corner in ibis.CORNERS.items():
+            corners[column], figures = jobs[column].result()
+            print(f"ibis_build at {corner} ({column}): schematic netlists with wire loads, codes "
+                  f"from the logic's ZQ loop on this corner's tables")
+            spice.show(figures)
 
     # Vinl and Vinh are single values, the read's Vref range at the typical corner
     typical = corners["typ"]
