@@ -17,3 +17,17 @@ logic-synth: $(LOGIC_RTL)
 	yosys -p "read_slang -D SYNTHESIS $(LOGIC_RTL) --top argent_dq_logic; synth -top argent_dq_logic; stat" \
 		> build/logic/synth.log 2>&1
 	@grep -m1 -E "^ +[0-9]+ cells$$" build/logic/synth.log
+
+# -----------------------------------------------------------------------------
+# Stock OpenROAD flow
+# -----------------------------------------------------------------------------
+
+.PHONY: flow flow-plot
+
+# From clean every time, in build/flow, on four threads
+flow: deps
+	signoff sim $(CONFIG) flow
+
+# Routed plot for the datasheet, from the DEF of the last flow run
+flow-plot:
+	$(PYTHON_EXE) bench/flow_plot.py

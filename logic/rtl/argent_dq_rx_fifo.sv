@@ -22,6 +22,7 @@ module argent_dq_rx_fifo (
     logic [95:0]  partial;
     logic [127:0] memory [4];
     logic [2:0]   write_pointer;
+    logic [3:0]   write_slot;
     logic [2:0]   write_gray;
     logic [2:0]   write_gray_core;
     logic [2:0]   read_pointer;
@@ -38,8 +39,11 @@ module argent_dq_rx_fifo (
             partial       <= '0;
             write_pointer <= '0;
             write_gray    <= '0;
+            write_slot    <= '0;
         end else begin
             gather <= gather + 1'b1;
+            for (int slot = 0; slot < 4; slot++)
+                write_slot[slot] <= gather == 2'd2 && write_pointer[1:0] == 2'(slot);
             case (gather)
                 2'd0: partial[31:0]  <= dq_rx;
                 2'd1: partial[63:32] <= dq_rx;
@@ -52,9 +56,12 @@ module argent_dq_rx_fifo (
         end
     end
 
+    // The slot enable is decoded one rclk cycle early, because decoding
+    // gather and the pointer into 128 enables misses 2 GHz at the slow corner.
     always_ff @(posedge rclk) begin
-        if (gather == 2'd3)
-            memory[write_pointer[1:0]] <= {dq_rx, partial};
+        for (int slot = 0; slot < 4; slot++)
+            if (write_slot[slot])
+                memory[slot] <= {dq_rx, partial};
     end
 
     // Core side

@@ -1,0 +1,188 @@
+# =============================================================================
+# flow.py : stock ORFS run of the logic and its reports
+# =============================================================================
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "logic/flow/config.mk"
+SLACK_SCRIPT = ROOT / "logic/flow/final_slack.tcl"
+DESIGN = "argent_dq_logic"
+VARIANT = "base"
+CORNERS = ("slow", "fast")
+STAGES = ("synth", "floorplan", "place", "cts", "route")
+
+SLACK_LINE = re.compile(r"^slack (?P<name>[a-z_]+) = (?P<value>\S+)\s*$", re.MULTILINE)
+VIOLATION_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (?P<count>\d+)\.?\s*$",
+                            re.MULTILINE)
+CPU_LINE = re.compile(r"^Elapsed time: (?P<elapsed>[0-9:.]+)\[h:\]min:sec\. "
+                      r"CPU time: user (?P<user>[0-9.]+) sys (?P<system>[0-9.]+)", re.MULTILINE)
+
+# A slack beyond this means OpenSTA found no constrained path.
+SLACK_BOUND_PS = 1.0e6
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Report parsing
+# -----------------------------------------------------------------------------
+
+def parse_slack(text, corner):
+    """Figures of final_slack.tcl at one corner, slacks in ps."""
+    values = {match["name"]: match["value"] for match in SLACK_LINE.finditer(text)}
+    if values.get("corner") != corner:
+        raise FlowError(f"slack report of corner {corner} names corner {values.get('corner')}")
+
+    figures = {}
+    for name in ("setup_ps", "hold_ps"):
+        if name not in values:
+            raise FlowError(f"slack report of corner {corner} has no {name}")
+        try:
+            value = float(values[name])
+        except ValueError:
+            raise FlowError(f"slack report of corner {corner}: {name} = {values[name]}") from None
+        if not math.isfinite(value) or abs(value) >= SLACK_BOUND_PS:
+            raise FlowError(f"slack report of corner {corner}: {name} = {values[name]}, "
+                            "no constrained path")
+        figures[name] = value
+
+    for name in ("clocks", "instances"):
+        if not re.fullmatch(r"\d+", values.get(name, "")):
+            raise FlowError(f"slack report of corner {corner}: {name} = {values.get(name)}")
+        figures[name] = int(values[name])
+    if figures["clocks"] == 0:
+        raise FlowError(f"slack report of corner {corner} has no clock")
+    return figures
+
+
+def read_slack(path, corner):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no slack report {path}")
+    return parse_slack(path.read_text(errors="replace"), corner)
+
+
+def worst_slack(by_corner):
+    """Worst setup and hold slack over every corner, with the corner of each."""
+    missing = [corner for corner in CORNERS if corner not in by_corner]
+    if missing:
+        raise FlowError(f"no slack at corner {', '.join(missing)}")
+    worst = {}
+    for name in ("setup_ps", "hold_ps"):
+        corner = min(CORNERS, key=lambda key: by_corner[key][name])
+        worst[name] = (by_corner[corner][name], corner)
+    return worst
+
+
+def parse_route_violations(text):
+    """Violations left after the last detailed-routing pass."""
+    counts = VIOLATION_LINE.findall(text)
+    if not counts:
+        raise FlowError("detailed-routing log reports no violation count")
+    return int(counts[-1])
+
+
+def read_route_violations(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no detailed-routing log {path}")
+    return parse_route_violations(path.read_text(errors="replace"))
+
+
+def parse_step_cpu(text):
+    """CPU and wall seconds of one flow step from its log."""
+    match = CPU_LINE.search(text)
+    if match is None:
+        raise FlowError("step log has no CPU time line")
+    wall = 0.0
+    for field in match["elapsed"].split(":"):
+        wall = wall * 60.0 + float(field)
+    return float(match["user"]) + float(match["system"]), wall
+
+
+# -----------------------------------------------------------------------------
+# Running
+# -----------------------------------------------------------------------------
+
+def folders(work):
+    work = Path(work)
+    return {name: work / name / "asap7" / DESIGN / VARIANT
+            for name in ("logs", "reports", "results")}
+
+
+def make_command(work, *targets):
+    return ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
+            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={Path(work).resolve()}",
+            f"FLOW_VARIANT={VARIANT}", *targets]
+
+
+def run_make(command, log_path, environment=None):
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment, check=False)
+    if result.returncode != 0:
+        raise FlowError(f"{' '.join(command[3:])} failed with exit code {result.returncode}, "
+                        f"see {log_path}")
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(work):
+    """Whole flow from clean in work, then slack at each corner on the final database."""
+    work = Path(work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    paths = folders(work)
+
+    started_cpu = children_cpu_seconds()
+    started_wall = time.monotonic()
+
+    # Flow to the final database, without the merged GDS
+    final_targets = (paths["logs"] / "6_report.log", paths["results"] / "6_final.sdc")
+    run_make(make_command(work, *STAGES, *map(str, final_targets)), work / "make.log")
+
+    # Slack at each corner
+    by_corner = {}
+    for corner in CORNERS:
+        environment = dict(os.environ, SLACK_CORNER=corner)
+        log_path = work / f"slack_{corner}.log"
+        run_make(make_command(work, "run", f"RUN_SCRIPT={SLACK_SCRIPT}",
+                              f"RUN_LOG_NAME_STEM=slack_{corner}"), log_path, environment)
+        by_corner[corner] = read_slack(log_path, corner)
+
+    cpu_seconds = children_cpu_seconds() - started_cpu
+    wall_seconds = time.monotonic() - started_wall
+
+    steps = {}
+    for log_path in sorted(paths["logs"].glob("[1-6]_*.log")):
+        if log_path.name.endswith(".tmp.log"):
+            continue
+        try:
+            steps[log_path.stem] = parse_step_cpu(log_path.read_text(errors="replace"))
+        except FlowError:
+            continue
+
+    return {
+        "slack": by_corner,
+        "worst": worst_slack(by_corner),
+        "route_violations": read_route_violations(paths["logs"] / "5_2_route.log"),
+        "instances": by_corner["slow"]["instances"],
+        "cpu_minutes": cpu_seconds / 60.0,
+        "wall_minutes": wall_seconds / 60.0,
+        "steps": steps,
+        "work": work,
+    }
