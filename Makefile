@@ -80,6 +80,19 @@ runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps 
 	mv $@.part $@; exit $$status
 
 # -----------------------------------------------------------------------------
+# Read at 10 Gb/s, recorded under runs/lane_10g
+# -----------------------------------------------------------------------------
+
+# The lane bench at 10 Gb/s, read only, at the corners of its stretch row. Its
+# block measurements run two ngspice at once, so two corners take four cores.
+LANE_10G_CORNERS := ss_hot ss_cold
+LANE_10G_JOBS    := 2
+
+.PHONY: lane_10g
+lane_10g: deps netlist channel
+	$(PYTHON) -m argent_dq.lane_10g $(LANE_10G_CORNERS:%=--corner %) --jobs $(LANE_10G_JOBS)
+
+# -----------------------------------------------------------------------------
 # Wire-load study, recorded under runs/wire2x
 # -----------------------------------------------------------------------------
 

@@ -2,6 +2,7 @@
 # blocks.py : block measurements on transistors for the model
 # =============================================================================
 
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from argent_dq import deck, legs, spice
+from argent_dq import deck, legs, rates, spice
 from argent_dq.measure import crossings, prbs7
 from argent_dq.spice import SpiceError
 
@@ -17,7 +18,7 @@ from argent_dq.spice import SpiceError
 # Bench constants
 # -----------------------------------------------------------------------------
 
-UI          = 125e-12      # s
+UI          = rates.RATES[rates.DEFAULT]   # s, the default rate; a Bench takes its own
 START       = 1.5e-9       # s, first strobe edge at the DRAM driver
 RAMP        = 200e-12      # s, supply ramp from zero
 DRAM_EDGE   = 40e-12       # s, 0-100 % edge of the DRAM driver
@@ -25,9 +26,10 @@ CLOCK_EDGE  = 30e-12       # s, 0-100 % edge of bench clocks and data
 SOURCE_OHM  = 40.0         # DRAM driver and write load
 DRAM_PAD    = 250e-15      # F
 BENCH_OHM   = 100.0        # source impedance of bench clocks, data and codes
-SER_LAUNCH  = 3 * UI       # s, serialiser data lead, as in the lane
+SER_LAUNCH_UI = 3          # serialiser data lead, as in the lane
+SER_LAUNCH  = SER_LAUNCH_UI * UI
 DRIVER_START = 1.0e-9      # s, first bit of the driver bench
-DRIVER_BITS = [0] * 4 + [1] * 6 + [0] * 6
+DRIVER_RUNS = ((0, 4), (1, 6), (0, 6))    # level and bits at 8 Gb/s
 
 # Clock load of the other seven slices, as the lane puts it on clk and clkb
 OTHER_SLICES = 7
@@ -67,8 +69,9 @@ DATA_IDLE   = 1e-9                   # s, before each PRBS section
 SEED_DATA   = 0x5A
 
 # Sampler decision
-SAMPLE_PERIOD = 2 * UI
+# Offsets and the window are at 8 Gb/s and shrink with the UI (coarse_offsets).
 COARSE_OFFSETS = np.arange(0.0, 160.1e-12, 16e-12)     # s, after the bench edge into clk_buf
+EDGE_WINDOW    = (-60e-12, 240e-12)   # s, data crossings that belong to a clock
 FINE_SPAN = 15e-12          # s, wider than half the coarse step with room for the shift
 FINE_STEP = 1.5e-12
 DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
@@ -76,18 +79,21 @@ DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
 # Strobe path. The whole path from the DRAM runs with inv low at the anchor
 # code, at the check code and under the supply step of the last segment; the
 # clock half alone, from a bench clock, gives the change with code and the
-# inverted branch (inverted_anchor).
-STROBE_SEGMENT = 12 * UI   # s, the path beyond the pad takes about 5 UI at ss_cold
-STROBE_LEAD    = 16 * UI   # s, at ss_cold the path loses two periods and its delay
-                           # settles to 1 ps by launch 14 UI
+# inverted branch (inverted_anchor). Spans are in UI at 8 Gb/s, and a faster
+# rate holds each at least as long, in whole strobe periods (Bench).
+STROBE_SEGMENT_UI = 12      # the path beyond the pad takes about 5 UI at ss_cold
+STROBE_LEAD_UI    = 16      # at ss_cold the path loses two periods and its delay
+                            # settles to 1 ps by launch 14 UI
+CLOCK_SEGMENT_UI  = 10
+CLOCK_LEAD_UI     = 4
+CLOCK_ADVANCE_UI  = 1       # codes change this far ahead of a segment, so that
+                            # its first edge never meets a load still switching
+STROBE_SEGMENT    = STROBE_SEGMENT_UI * UI
+STROBE_LEAD       = STROBE_LEAD_UI * UI
 ANCHOR_CODE    = 71         # middle of the codes that training lands on
 PATH_CHECK     = 127
 STROBE_CODES = ((ANCHOR_CODE, 0.0), (PATH_CHECK, 0.0), (PATH_CHECK, -0.02))
 CLOCK_CODES    = (0, 71, 112, 127)
-CLOCK_SEGMENT  = 10 * UI
-CLOCK_LEAD     = 4 * UI
-CLOCK_ADVANCE  = UI         # s, codes change this far ahead of a segment, so that
-                            # its first edge never meets a load still switching
 FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
@@ -103,7 +109,21 @@ CHANNEL = spice.ROOT / "build/channel/dq_channel.spice"
 # -----------------------------------------------------------------------------
 
 class Bench:
-    def __init__(self, header_text, netlist_text, folder):
+    def __init__(self, header_text, netlist_text, folder, rate=None):
+        self.rate = rate or rates.rate()
+        self.ui = self.rate.ui
+        self.strobe_segment = self.rate.units(STROBE_SEGMENT_UI, 2) * self.ui
+        self.strobe_lead = self.rate.units(STROBE_LEAD_UI, 2) * self.ui
+        self.clock_segment = self.rate.units(CLOCK_SEGMENT_UI, 2) * self.ui
+        self.clock_lead = self.rate.units(CLOCK_LEAD_UI, 2) * self.ui
+        self.clock_advance = self.rate.units(CLOCK_ADVANCE_UI) * self.ui
+        # At 10 Gb/s one sampler's clock lost an edge at ss_hot while the delay
+        # line's loads switched (codes 71 to 112 and 112 to 127 of the clock
+        # half, 71 to 127 of the whole path), which the edge count alone can't
+        # see. A deck per code is no cure, since a deck that opens at a long
+        # code loses edges at start-up. Faster rates therefore pair the edges
+        # of each code anew (strobe_delays).
+        self.lost_edges = self.ui < UI
         self.header = header_text
         self.cells = netlist_text
         self.folder = Path(folder).resolve()
@@ -544,8 +564,8 @@ def fall_skew(time, volts_in, volts_out, level, window=150e-12):
 
 
 def comparator_step(bench, dc):
-    """Steps and PRBS sections into rx_comp, both samplers clocked at 4 GHz on
-    the outputs.
+    """Steps and PRBS sections into rx_comp, both samplers clocked at the strobe
+    rate on the outputs.
 
     Vref comes from a bench source through 100 ohm. vref_dac's output settles
     over several ns after a code change, too slowly for a short bench, so its
@@ -564,17 +584,17 @@ def comparator_step(bench, dc):
     reference = [(0.0, STEP_VREF)]
     sections = []
     for number, vref in enumerate(DATA_VREFS):
-        begin = section + number * (DATA_IDLE + (DATA_BITS + 2) * UI)
+        begin = section + number * (DATA_IDLE + (DATA_BITS + 2) * bench.ui)
         reference += [(begin, reference[-1][1]), (begin + CLOCK_EDGE, vref)]
         points += [(begin, level), (begin + CLOCK_EDGE, DATA_LEVELS[0])]
         level = DATA_LEVELS[0]
         first = begin + DATA_IDLE
         for index, bit in enumerate(prbs7(DATA_BITS, SEED_DATA)):
             if DATA_LEVELS[bit] != level:
-                when = first + index * UI
+                when = first + index * bench.ui
                 points += [(when, level), (when + DRAM_EDGE, DATA_LEVELS[bit])]
                 level = DATA_LEVELS[bit]
-        sections.append((first, first + (DATA_BITS + 2) * UI, vref))
+        sections.append((first, first + (DATA_BITS + 2) * bench.ui, vref))
     end = sections[-1][1]
 
     body = bench.supplies(["vdd"])
@@ -586,9 +606,10 @@ def comparator_step(bench, dc):
     nets.update(deck.bus("trim", 6, 0))
     body.append(bench.x("comp", "rx_comp", nets))
     body += ["Cw_outp outp vss {cwire}", "Cw_outn outn vss {cwire}"]
-    for name, phase in (("clk", 0.0), ("clkb", UI)):
+    for name, phase in (("clk", 0.0), ("clkb", bench.ui)):
         body += [f"V{name} src_{name} 0 PULSE(0 {bench.vdd} {phase + 300e-12} {CLOCK_EDGE} "
-                 f"{CLOCK_EDGE} {UI - CLOCK_EDGE} {2 * UI})", f"R{name} src_{name} {name} {BENCH_OHM}"]
+                 f"{CLOCK_EDGE} {bench.ui - CLOCK_EDGE} {2 * bench.ui})",
+                 f"R{name} src_{name} {name} {BENCH_OHM}"]
     for name, clock_net in (("rise", "clk"), ("fall", "clkb")):
         body.append(bench.x(name, "sampler", {"inp": "outp", "inn": "outn", "clk": clock_net,
                                               "q": f"{name}_q", "qb": f"{name}_qb",
@@ -627,14 +648,15 @@ def _sampler_run(bench, name, offsets, levels):
     """Each cycle moves both samplers' data to the other level `offset` after the
     bench edge that makes their clock; returns measured offsets and captures."""
     cycles = len(offsets)
+    period = bench.rate.strobe_period
     first = 600e-12
-    end = first + (cycles + 1) * SAMPLE_PERIOD
+    end = first + (cycles + 1) * period
     high, low = levels
     body = bench.supplies(["vdd"])
     clock_points = {"in": [(0.0, 0.0)], "inb": [(0.0, bench.vdd)]}
     for cycle in range(cycles + 1):
-        rise = first + cycle * SAMPLE_PERIOD
-        fall = rise + UI
+        rise = first + cycle * period
+        fall = rise + bench.ui
         clock_points["in"] += [(rise, 0.0), (rise + CLOCK_EDGE, bench.vdd),
                                (fall, bench.vdd), (fall + CLOCK_EDGE, 0.0)]
         clock_points["inb"] += [(rise, bench.vdd), (rise + CLOCK_EDGE, 0.0),
@@ -650,7 +672,7 @@ def _sampler_run(bench, name, offsets, levels):
         p_points = [(0.0, low)]
         n_points = [(0.0, high)]
         for cycle, offset in enumerate(offsets):
-            when = first + cycle * SAMPLE_PERIOD + sampler * UI + CLOCK_EDGE / 2 + offset
+            when = first + cycle * period + sampler * bench.ui + CLOCK_EDGE / 2 + offset
             start = when - DRAM_EDGE / 2
             old = (high, low) if state else (low, high)
             state ^= 1
@@ -687,14 +709,15 @@ def _sampler_run(bench, name, offsets, levels):
         rows = []
         state = 0
         for cycle in range(cycles):
-            nominal = first + cycle * SAMPLE_PERIOD + sampler * UI
-            clock = clocks[(clocks > nominal) & (clocks < nominal + UI)]
-            edge = edges[(edges > nominal - 60e-12) & (edges < nominal + 240e-12)]
+            nominal = first + cycle * period + sampler * bench.ui
+            clock = clocks[(clocks > nominal) & (clocks < nominal + bench.ui)]
+            edge = edges[(edges > nominal + EDGE_WINDOW[0] * bench.rate.scale)
+                         & (edges < nominal + EDGE_WINDOW[1] * bench.rate.scale)]
             if clock.size != 1 or edge.size != 1:
                 raise SpiceError(f"sampler {sampler} cycle {cycle}: {clock.size} clock and "
                                  f"{edge.size} data crossings")
             state ^= 1
-            read = np.interp(clock[0] + 0.8 * SAMPLE_PERIOD, time, q) > bench.vdd / 2
+            read = np.interp(clock[0] + 0.8 * period, time, q) > bench.vdd / 2
             rows.append((float(edge[0] - clock[0]), int(read) == state, state))
         result.append(rows)
     return result
@@ -712,17 +735,24 @@ def _boundary(rows):
     return 0.5 * (last + first)
 
 
+def coarse_offsets(bench):
+    """Coarse data offsets of the sampler deck, shrunk with the UI so that no
+    two data crossings of one sampler share a strobe period."""
+    return COARSE_OFFSETS * bench.rate.scale
+
+
 def sampler_decision(bench, dc):
     common = dc["common_mode"]
     curve = comparator_output(dc["transfer"], dc["inputs"], dc["vref_grid"], dc["inputs"],
                               STEP_VREF)
     swing = float(np.max(np.abs(curve))) / 2
     levels = (common + swing / 2, common - swing / 2)
-    coarse = _sampler_run(bench, "sampler_coarse", COARSE_OFFSETS, levels)
+    offsets = coarse_offsets(bench)
+    coarse = _sampler_run(bench, "sampler_coarse", offsets, levels)
     # Offsets are set against the bench edge into clk_buf and measured against clk.
     guesses = []
     for sampler in range(2):
-        shift = np.mean([row[0] for row in coarse[sampler]]) - np.mean(COARSE_OFFSETS)
+        shift = np.mean([row[0] for row in coarse[sampler]]) - np.mean(offsets)
         guesses.append(_boundary(coarse[sampler]) - shift)
 
     # Both samplers share one run, so the fine grid covers both guesses.
@@ -790,12 +820,23 @@ def pad_admittance(bench, code):
     return {"freq": freq, "admittance": admittance}
 
 
+def driver_bits(rate):
+    """Bits of the driver bench. Each run lasts at least as long as at 8 Gb/s
+    and keeps its length modulo 4, so the rise and the fall leave ser4 from the
+    same inputs at every rate."""
+    bits = []
+    for level, units in DRIVER_RUNS:
+        extra = rate.units(units) - units
+        bits += [level] * (units + 4 * math.ceil(extra / 4))
+    return bits
+
+
 def driver_edges(bench, code):
     """ser4 and dq_drv into 40 ohm at the pad, one rising and one falling edge."""
-    bits = DRIVER_BITS
+    bits = driver_bits(bench.rate)
     body = bench.supplies(["vddq", "vdd_rx"])
-    body += deck.serialiser_drive(bench.vdd, bits, DRIVER_START, UI, CLOCK_EDGE,
-                                  BENCH_OHM, SER_LAUNCH)
+    body += deck.serialiser_drive(bench.vdd, bits, DRIVER_START, bench.ui, CLOCK_EDGE,
+                                  BENCH_OHM, SER_LAUNCH_UI * bench.ui)
     body.append(deck.transmitter(bench.ports, "pad", code["pu"], code["pd"]))
     body.append(bench.x("esd", "pad_esd", {"pad": "pad", "vss": "vss"}))
     comp = {"inp": "pad", "inn": "vcal", "vcal": "vcal", "cal": "vdd_rx", "outp": "outp",
@@ -803,7 +844,7 @@ def driver_edges(bench, code):
     comp.update(deck.bus("trim", 6, 0))
     body += [bench.x("comp", "rx_comp", comp), "Rvcal vdd_rx vcal 9000",
              "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p", f"Rload pad 0 {SOURCE_OHM}"]
-    end = DRIVER_START + (len(bits) + 4) * UI
+    end = DRIVER_START + (len(bits) + 4) * bench.ui
     steps = ["option klu", f"tran 2p {end} 0 4p uic", "wrdata driver.txt v(pad)"]
     bench.run("driver", "* write driver into 40 ohm", body, steps, with_hier=True)
     time, data = bench.wave("driver", 1)
@@ -815,10 +856,14 @@ def driver_edges(bench, code):
     falls = crossings(time, pad, middle, "fall")
     rises = rises[rises > DRIVER_START]
     falls = falls[falls > DRIVER_START]
-    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0] + 4 * UI:
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0] + 4 * bench.ui:
         raise SpiceError(f"driver: {rises.size} rising and {falls.size} falling edges into 40 ohm")
-    high = float(np.median(pad[(time > rises[0] + 300e-12) & (time < falls[0] - 50e-12)]))
-    low = float(np.median(pad[time > falls[0] + 300e-12]))
+    settled_high = (time > rises[0] + 300e-12) & (time < falls[0] - 50e-12)
+    settled_low = time > falls[0] + 300e-12
+    if not settled_high.any() or not settled_low.any() or time[-1] < falls[0] + 400e-12:
+        raise SpiceError("driver: the run ends or falls before the pad settles")
+    high = float(np.median(pad[settled_high]))
+    low = float(np.median(pad[settled_low]))
     if high - low < 0.1 * bench.vdd:
         raise SpiceError(f"driver: no swing into 40 ohm ({low:.3f} to {high:.3f} V)")
     grid = np.arange(-150e-12, 400e-12, 1e-12)
@@ -860,14 +905,16 @@ def code_sources(bench, segments, lead, segment, advance=0.0):
 def strobe_run(bench, inv, segments, code):
     """DRAM strobe source, dqs_line, pads with ODT, dqs_rx and the clock loads.
 
-    Each segment holds one delay code (and supply offset) for STROBE_SEGMENT.
+    Each segment holds one delay code (and supply offset) for a strobe segment.
     The pair is parked low before START, so clk sits low (clkb high) with inv
     low, and after the periods that the path loses at start-up (first_periods)
-    the n-th rising clk crossing belongs to the n-th rising strobe edge; no edge
-    is lost or added while codes change.
+    the n-th rising clk crossing belongs to the n-th rising strobe edge. At 8 Gb/s
+    no edge is lost or added while codes change; at 10 Gb/s a sampler can lose
+    one (Bench.lost_edges).
     """
     width = bench.code_width
-    count = int(round((STROBE_LEAD + len(segments) * STROBE_SEGMENT) / UI)) + 2
+    lead, segment, ui = bench.strobe_lead, bench.strobe_segment, bench.ui
+    count = int(round((lead + len(segments) * segment) / ui)) + 2
     strobe = (np.arange(count) % 2 == 0).astype(int)
     droop = [(index, offset) for index, (_, offset) in enumerate(segments) if offset]
     if len(droop) > 1:
@@ -875,12 +922,12 @@ def strobe_run(bench, inv, segments, code):
     supply_step = None
     if droop:
         index, offset = droop[0]
-        supply_step = ("vdd_dqs", START + STROBE_LEAD + index * STROBE_SEGMENT - 150e-12, offset)
+        supply_step = ("vdd_dqs", START + lead + index * segment - 150e-12, offset)
     body = bench.supplies(["vddq", "vdd_dqs", "vdd_rx"], supply_step)
 
     for name, node, low, high in (("dqs_t", "d_dqs_t", 0.0, bench.vdd),
                                   ("dqs_c", "d_dqs_c", bench.vdd, 0.0)):
-        body += [deck.pwl(f"dram_{name}", f"src_{name}", strobe, UI, START, low, high, DRAM_EDGE),
+        body += [deck.pwl(f"dram_{name}", f"src_{name}", strobe, ui, START, low, high, DRAM_EDGE),
                  f"Rdram_{name} src_{name} {node} {SOURCE_OHM}",
                  f"Cdram_{name} {node} 0 {DRAM_PAD}"]
     body.append(bench.x("ch_t", "dqs_line", {"c": "pad_dqs_t", "d": "d_dqs_t"}))
@@ -888,7 +935,7 @@ def strobe_run(bench, inv, segments, code):
     body += bench.odt_pad("dqs_t", "pad_dqs_t", code)
     body += bench.odt_pad("dqs_c", "pad_dqs_c", code)
 
-    body += code_sources(bench, segments, STROBE_LEAD, STROBE_SEGMENT)
+    body += code_sources(bench, segments, lead, segment)
     body += ["Rvcal vdd_dqs vcal 9000", "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p"]
     nets = {"dqs_t": "pad_dqs_t", "dqs_c": "pad_dqs_c", "vcal": "vcal", "cal": "vss",
             "ck_cal": "vss", "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
@@ -903,7 +950,7 @@ def strobe_run(bench, inv, segments, code):
     body.append("Cstat stat vss 1f")
     body += bench.clock_loads("vdd_rx")
 
-    end = START + STROBE_LEAD + len(segments) * STROBE_SEGMENT + UI
+    end = START + lead + len(segments) * segment + ui
     name = f"strobe_{inv}"
     vectors = ["v(clk)", "v(clkb)", "v(pad_dqs_t)", "v(pad_dqs_c)"]
     steps = ["option klu", f"tran 2p {end} 0 4p uic", f"wrdata {name}.txt " + " ".join(vectors)]
@@ -913,15 +960,16 @@ def strobe_run(bench, inv, segments, code):
 
 def clock_run(bench, inv, codes):
     """The clock half alone (clk_sel, delay lines, clk_buf) from a bench clock,
-    parked as the strobe path is, with its code stepping every CLOCK_SEGMENT."""
+    parked as the strobe path is, with its code stepping every clock segment."""
     segments = [(value, 0.0) for value in codes]
-    count = int(round((CLOCK_LEAD + len(segments) * CLOCK_SEGMENT) / UI)) + 2
+    lead, segment, ui = bench.clock_lead, bench.clock_segment, bench.ui
+    count = int(round((lead + len(segments) * segment) / ui)) + 2
     clock = (np.arange(count) % 2 == 0).astype(int)
     body = bench.supplies(["vdd_dqs", "vdd_rx"])
     for name, low, high in (("in", 0.0, bench.vdd), ("inb", bench.vdd, 0.0)):
-        body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, UI, START, low, high, CLOCK_EDGE),
+        body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, ui, START, low, high, CLOCK_EDGE),
                  f"R{name} src_{name} {name} {BENCH_OHM}", f"Cw_{name} {name} vss {{cwire}}"]
-    body += code_sources(bench, segments, CLOCK_LEAD, CLOCK_SEGMENT, CLOCK_ADVANCE)
+    body += code_sources(bench, segments, lead, segment, bench.clock_advance)
     nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss",
             "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
             "vdd": "vdd_dqs", "vss": "vss"}
@@ -933,7 +981,7 @@ def clock_run(bench, inv, codes):
     body.append(bench.x("clock", "dqs_clock", nets))
     body += bench.clock_loads("vdd_rx")
 
-    end = START + CLOCK_LEAD + len(segments) * CLOCK_SEGMENT + UI
+    end = START + lead + len(segments) * segment + ui
     name = f"clock_{inv}"
     vectors = ["v(clk)", "v(clkb)"]
     steps = ["option klu", f"tran 2p {end} 0 4p uic", f"wrdata {name}.txt " + " ".join(vectors)]
@@ -966,27 +1014,50 @@ def clock_edges(bench, inv, wave):
 
 
 def strobe_delays(bench, inv, segments, wave, lead=STROBE_LEAD, segment=STROBE_SEGMENT,
-                  advance=0.0, skipped=(0, 0), channel=0.0):
+                  advance=0.0, skipped=(0, 0), channel=0.0, ui=UI, lost_edges=False):
     """Clock crossing less launch, per segment and sampler, averaged over edges that
     crossed the pad (channel after launch) once their code and supply had settled
     and arrived before the next change; the channel holds no code.
 
     The n-th clock edge of a sampler belongs to strobe period n + skipped[sampler],
-    since the path may lose its first periods at start-up (first_periods)."""
+    since the path may lose its first periods at start-up (first_periods).
+
+    With lost_edges a sampler may also drop edges while the code changes. Each
+    segment after the first then counts up to two more lost periods, and takes
+    the count that puts its delay within -UI/2 to 3 UI/2 of the segment before,
+    because neighbouring codes of the line and the supply step move the delay
+    by less than a strobe period. An edge that follows a gap of more than one
+    and a half periods is left out, since the line's history moved it by up to
+    8 ps at 10 Gb/s and ss_hot.
+    """
     result = np.empty((len(segments), 2))
     spread = np.empty((len(segments), 2))
     for sampler, edges in enumerate(clock_edges(bench, inv, wave)):
-        launches = START + (2 * (np.arange(edges.size) + skipped[sampler]) + (inv ^ sampler)) * UI
+        count = np.arange(edges.size) + skipped[sampler]
+        after_gap = np.diff(edges, prepend=-np.inf) > 3 * ui
+        lag = 0
         for index in range(len(segments)):
             begin = START + lead + index * segment
             stop = begin + segment
-            valid = (launches + channel >= begin) & (edges < stop - advance - 10e-12)
-            if np.count_nonzero(valid) < 1:
+            paired = None
+            for lag in range(lag, lag + 3) if lost_edges and index else (lag,):
+                launches = START + (2 * (count + lag) + (inv ^ sampler)) * ui
+                valid = (launches + channel >= begin) & (edges < stop - advance - 10e-12)
+                if lost_edges:
+                    valid &= ~after_gap
+                if np.count_nonzero(valid) < 1:
+                    continue
+                delays = edges[valid] - launches[valid]
+                step = np.mean(delays) - result[index - 1, sampler] if index else 0.0
+                if not lost_edges or -ui / 2 <= step < 1.5 * ui:
+                    paired = delays
+                    break
+            if paired is None:
                 raise SpiceError(f"strobe inv {inv} segment {index}: no edge crossed the whole "
-                                 f"path under one code (path longer than the segment)")
-            delays = edges[valid] - launches[valid]
-            result[index, sampler] = float(np.mean(delays))
-            spread[index, sampler] = float(np.ptp(delays))
+                                 f"path under one code (path longer than the segment)"
+                                 + (", or none next to the segment before" if lost_edges else ""))
+            result[index, sampler] = float(np.mean(paired))
+            spread[index, sampler] = float(np.ptp(paired))
             if spread[index, sampler] > STROBE_SPREAD:
                 raise SpiceError(f"strobe inv {inv} segment {index}: edges spread over "
                                  f"{spread[index, sampler] * 1e12:.1f} ps")
@@ -1038,7 +1109,7 @@ def channel_delay(bench, wave):
     return float(rises[0] - START)
 
 
-def first_periods(bench, inv, wave, channel, clock):
+def first_periods(bench, inv, wave, channel, clock, ui=UI):
     """Strobe periods lost ahead of each sampler's first clock edge.
 
     The front end (comparator and dqs_buf) between the pad and the clock half
@@ -1050,8 +1121,8 @@ def first_periods(bench, inv, wave, channel, clock):
     for sampler, edges in enumerate(clock_edges(bench, inv, wave)):
         if edges.size == 0:
             raise SpiceError(f"strobe inv {inv}: no clock edge after the start")
-        front = edges[0] - clock[sampler] - channel - START - (inv ^ sampler) * UI
-        periods = int(np.floor(front / (2 * UI)))
+        front = edges[0] - clock[sampler] - channel - START - (inv ^ sampler) * ui
+        periods = int(np.floor(front / (2 * ui)))
         if periods < 0:
             raise SpiceError(f"strobe inv {inv}: first clock edge {front * 1e12:.1f} ps ahead "
                              "of its launch through the clock half and channel")
@@ -1059,7 +1130,7 @@ def first_periods(bench, inv, wave, channel, clock):
     return tuple(skipped)
 
 
-def lost_periods(path, clock, channel):
+def lost_periods(path, clock, channel, ui=UI):
     """Strobe periods that the path's first edges lost, from its front end.
 
     Delays are paired by count after START, so a start-up edge that never
@@ -1068,7 +1139,7 @@ def lost_periods(path, clock, channel):
     is shorter than a strobe period, which fixes the count.
     """
     front = np.asarray(path) - channel - np.asarray(clock)
-    periods = np.floor(front / (2 * UI))
+    periods = np.floor(front / (2 * ui))
     if np.any(periods != periods.flat[0]):
         raise SpiceError(f"strobe path: front end of {np.round(front * 1e12, 1)} ps "
                          "spans two strobe periods")
@@ -1113,7 +1184,8 @@ def strobe_path(bench, code):
     segments = [(value, 0.0) for value in CLOCK_CODES]
     for inv in (0, 1):
         delays, _ = strobe_delays(bench, inv, segments, clock_run(bench, inv, CLOCK_CODES),
-                                  CLOCK_LEAD, CLOCK_SEGMENT, CLOCK_ADVANCE)
+                                  bench.clock_lead, bench.clock_segment, bench.clock_advance,
+                                  ui=bench.ui, lost_edges=bench.lost_edges)
         clock.update({(inv, value): delays[index] for index, value in enumerate(CLOCK_CODES)})
 
     path = {}
@@ -1121,11 +1193,14 @@ def strobe_path(bench, code):
     segments = STROBE_CODES
     wave = strobe_run(bench, 0, segments, code)
     channel = channel_delay(bench, wave)
-    lost = first_periods(bench, 0, wave, channel, clock[(0, segments[0][0])])
-    delays, _ = strobe_delays(bench, 0, segments, wave, skipped=lost, channel=channel)
+    lost = first_periods(bench, 0, wave, channel, clock[(0, segments[0][0])], bench.ui)
+    delays, _ = strobe_delays(bench, 0, segments, wave, bench.strobe_lead, bench.strobe_segment,
+                              skipped=lost, channel=channel, ui=bench.ui,
+                              lost_edges=bench.lost_edges)
     steady = [index for index, (_, offset) in enumerate(segments) if not offset]
     if lost_periods([delays[index] for index in steady],
-                    [clock[(0, segments[index][0])] for index in steady], channel) != 0:
+                    [clock[(0, segments[index][0])] for index in steady], channel,
+                    bench.ui) != 0:
         raise SpiceError("strobe path: delays paired from the first edge still span whole "
                          "strobe periods")
     for index, (value, offset) in enumerate(segments):
@@ -1165,7 +1240,7 @@ def nearest_codes(curves, vdd):
     return result
 
 
-def measure(header_text, netlist_text, folder, static=None, timing=True):
+def measure(header_text, netlist_text, folder, static=None, timing=True, rate=None):
     """Every block table of one corner, measured on transistors; nothing is read
     from an earlier run.
 
@@ -1177,7 +1252,7 @@ def measure(header_text, netlist_text, folder, static=None, timing=True):
     serve the pattern eyes alone.
     """
     started = os.times()
-    bench = Bench(header_text, netlist_text, folder)
+    bench = Bench(header_text, netlist_text, folder, rate)
     if static is not None and static["vdd"] != bench.vdd:
         raise SpiceError("DC tables of another supply cannot be reused")
 
@@ -1205,7 +1280,7 @@ def measure(header_text, netlist_text, folder, static=None, timing=True):
         strobe = strobe_job.result() if timing else None
 
     result = {
-        "vdd": bench.vdd, "ui": UI, "start": START, "dram_edge": DRAM_EDGE,
+        "vdd": bench.vdd, "ui": bench.ui, "start": START, "dram_edge": DRAM_EDGE,
         "vref": vref["vref"], "vcal": vref["vcal"],
         "legs": {"grid": curves["grid"], "pu": curves["pu"], "pd": curves["pd"],
                  "pu_ohm": codes["pu_ohm"], "pd_ohm": codes["pd_ohm"],

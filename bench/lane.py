@@ -16,14 +16,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from argent_dq import deck, legs, measure, spice  # noqa: E402
+from argent_dq import deck, legs, measure, rates, spice  # noqa: E402
 from argent_dq.spice import SpiceError  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Lane constants
 # -----------------------------------------------------------------------------
 
-UI            = 125e-12     # s, 8 Gb/s
+UI            = rates.RATES[rates.DEFAULT]   # s, the default rate; a Lane takes its own
 COMPARED      = 254
 START         = 1.5e-9      # s, first bit at the DRAM driver
 RAMP          = 200e-12     # s, supply ramp from zero
@@ -35,7 +35,7 @@ SOURCE_OHM    = 40.0        # DRAM driver, neighbours and write termination
 DRAM_PAD      = 250e-15     # F
 NEIGHBOUR_PAD = 200e-15     # F, controller pads of the two neighbours
 BENCH_OHM     = 100.0       # source impedance of bench clocks, data and codes
-SER_LAUNCH    = 3 * UI      # s, d0..d3 change at ck270, a half period ahead of ck90
+SER_LAUNCH_UI = 3           # d0..d3 change at ck270, a half period ahead of ck90
 
 # The other seven slices that the strobe clocks, as the pin charge that their
 # samplers and div2 draw and the route to them.
@@ -121,7 +121,7 @@ def probe_offsets():
     return (np.arange(PROBE_OFFSETS) - (PROBE_OFFSETS - 1) / 2) * PROBE_STEP
 
 
-def read_pattern():
+def read_pattern(ui=UI):
     """Bits on the DQ grid and the probe transitions of the read.
 
     Bit k leaves the DRAM driver at START + k UI. A probe moves the
@@ -150,24 +150,25 @@ def read_pattern():
             level = 1 - level
     grid = np.concatenate([head, np.array(section, np.int8), np.full(SPARE_BITS, level, np.int8)])
 
-    changes = {index: START + index * UI for index in range(1, grid.size)
+    changes = {index: START + index * ui for index in range(1, grid.size)
                if grid[index] != grid[index - 1]}
     for probe in probes:
-        changes[probe["bit"] + 1] = START + (probe["bit"] + 0.5) * UI + probe["offset"]
+        changes[probe["bit"] + 1] = START + (probe["bit"] + 0.5) * ui + probe["offset"]
     compared_start = SETTLE_BITS + MARKER_BITS
-    return {"grid": grid, "probes": probes,
+    return {"ui": ui, "grid": grid, "probes": probes,
             "changes": [(changes[index], int(grid[index])) for index in sorted(changes)],
             "marker_start": SETTLE_BITS, "compared_start": compared_start,
             "compared_stop": compared_start + COMPARED}
 
 
-def write_pattern():
+def write_pattern(ui=UI):
     preamble = measure.prbs31(PREAMBLE_BITS, SEED_PREAMBLE)
     compared = measure.prbs7(COMPARED, SEED_DQ)
     bits = np.concatenate([preamble, compared])
     spare = WRITE_SPARE + (-(bits.size + WRITE_SPARE)) % 4
     bits = np.concatenate([bits, np.zeros(spare, np.int8)])
-    return {"bits": bits, "compared_start": PREAMBLE_BITS, "preamble_skip": PREAMBLE_SKIP,
+    return {"ui": ui, "bits": bits, "compared_start": PREAMBLE_BITS,
+            "preamble_skip": PREAMBLE_SKIP,
             "compared_stop": PREAMBLE_BITS + COMPARED}
 
 
@@ -180,7 +181,9 @@ def aggressors(count):
 # -----------------------------------------------------------------------------
 
 class Lane:
-    def __init__(self, folder, header_text, netlist_text):
+    def __init__(self, folder, header_text, netlist_text, rate=None):
+        self.rate = rate or rates.rate()
+        self.ui = self.rate.ui
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header_text
@@ -254,17 +257,18 @@ READ_VECTORS = ["v(pad_dq)", "v(xrx.outp)", "v(xrx.outn)", "v(vref)", "v(pad_dqs
 def read_deck(lane, codes, pattern):
     """DRAM drivers, channels, pads with ODT, the DQ receiver and the strobe path."""
     grid = pattern["grid"]
-    end = START + (grid.size + 4) * UI
+    ui = lane.ui
+    end = START + (grid.size + 4) * ui
     low, high = aggressors(grid.size)
     strobe = (np.arange(grid.size) % 2 == 0).astype(int)
     body = lane.supplies(["vddq", "vdd_rx", "vdd_dqs"])
     body += lane.dram_source("dq", "d_dq", pattern["changes"], end)
-    body += lane.dram_source("n1", "d_n1", deck.grid_changes(low, START, UI), end)
-    body += lane.dram_source("n2", "d_n2", deck.grid_changes(high, START, UI), end)
-    body += lane.dram_source("dqs_t", "d_dqs_t", deck.grid_changes(strobe, START, UI), end)
+    body += lane.dram_source("n1", "d_n1", deck.grid_changes(low, START, ui), end)
+    body += lane.dram_source("n2", "d_n2", deck.grid_changes(high, START, ui), end)
+    body += lane.dram_source("dqs_t", "d_dqs_t", deck.grid_changes(strobe, START, ui), end)
     # A static preamble (dqs_t low, dqs_c high) is driven once the supplies are up,
     # so the strobe comparator never sees two equal inputs.
-    complement = [(STROBE_PREAMBLE, 1), (START, 0)] + deck.grid_changes(1 - strobe, START, UI)
+    complement = [(STROBE_PREAMBLE, 1), (START, 0)] + deck.grid_changes(1 - strobe, START, ui)
     body += lane.dram_source("dqs_c", "d_dqs_c", complement, end)
     body.append(lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
                                             "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"}))
@@ -319,9 +323,10 @@ def write_run(lane, codes, pattern):
     stage("write")
     dq = pattern["bits"]
     low, high = aggressors(dq.size)
-    end = START + (dq.size + 4) * UI
+    end = START + (dq.size + 4) * lane.ui
     body = lane.supplies(["vddq", "vdd_rx"])
-    body += deck.serialiser_drive(lane.vdd, dq, START, UI, CLOCK_EDGE, BENCH_OHM, SER_LAUNCH)
+    body += deck.serialiser_drive(lane.vdd, dq, START, lane.ui, CLOCK_EDGE, BENCH_OHM,
+                                  SER_LAUNCH_UI * lane.ui)
     body.append(deck.transmitter(lane.ports, "pad_dq", codes["pu"], codes["pd"]))
     body.append(lane.x("pad_dq", "pad_esd", {"pad": "pad_dq", "vss": "vss"}))
 
@@ -344,7 +349,7 @@ def write_far_end(lane, aggressor_bits):
     body = [lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
                                         "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"})]
     for neighbour, stream in zip(("n1", "n2"), aggressor_bits):
-        body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, UI, START, 0.0,
+        body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, lane.ui, START, 0.0,
                           lane.vdd, DRAM_EDGE),
                  f"Rctl_{neighbour} src_{neighbour} c_{neighbour} {SOURCE_OHM}",
                  f"Cpad_{neighbour} c_{neighbour} 0 {NEIGHBOUR_PAD}",
@@ -416,18 +421,18 @@ def capture_margins(time, q, edges, vdd):
     return float(setup), float(hold)
 
 
-def probe_phases(time, diff, t0, probes):
+def probe_phases(time, diff, t0, probes, ui=UI):
     """Comparator-output crossing of each probe, as a phase into its bit."""
     phases = []
     for probe in probes:
-        expected = t0 + (probe["bit"] + 0.5) * UI + probe["offset"]
+        expected = t0 + (probe["bit"] + 0.5) * ui + probe["offset"]
         edge = "rise" if probe["level"] else "fall"
         found = measure.crossings(time, diff, 0.0, edge)
-        found = found[np.abs(found - expected) < UI]
+        found = found[np.abs(found - expected) < ui]
         if found.size != 1:
             raise measure.MeasureError(f"probe at bit {probe['bit']}: {found.size} comparator "
                                        "crossings within a UI of where it was sent")
-        phases.append(float(found[0] - t0 - probe["bit"] * UI))
+        phases.append(float(found[0] - t0 - probe["bit"] * ui))
     return np.array(phases)
 
 
@@ -460,6 +465,7 @@ def error_pct(model, transistor):
 
 def read_figures(lane, wave, pattern, vref_level):
     time, data = wave
+    ui = pattern["ui"]
     grid = pattern["grid"]
     head = grid[:pattern["compared_stop"]]
     skip = pattern["compared_start"]
@@ -467,19 +473,19 @@ def read_figures(lane, wave, pattern, vref_level):
 
     # Pad and comparator eyes over the scored bits
     pad = data[:, 0]
-    pad_t0 = measure.delay_estimate(time, pad, head, UI, START, vref_level)
-    pad_eye = measure.eye(time, pad, head, UI, pad_t0, threshold=vref_level, skip=skip)
+    pad_t0 = measure.delay_estimate(time, pad, head, ui, START, vref_level)
+    pad_eye = measure.eye(time, pad, head, ui, pad_t0, threshold=vref_level, skip=skip)
     figures["read_pad_eye_ui"] = pad_eye["width"]
     figures["read_pad_eye_mv"] = pad_eye["height"] * 1e3
     diff = data[:, 1] - data[:, 2]
-    comp_t0 = measure.delay_estimate(time, diff, head, UI, START, 0.0)
-    comp_eye = measure.eye(time, diff, head, UI, comp_t0, threshold=0.0, skip=skip)
+    comp_t0 = measure.delay_estimate(time, diff, head, ui, START, 0.0)
+    comp_eye = measure.eye(time, diff, head, ui, comp_t0, threshold=0.0, skip=skip)
     figures["read_eye_mv"] = comp_eye["height"] * 1e3
     figures["read_eye_ui"] = comp_eye["width"]
 
     # Energy over the scored bits
-    start = START + pattern["compared_start"] * UI
-    stop = START + pattern["compared_stop"] * UI
+    start = START + pattern["compared_start"] * ui
+    stop = START + pattern["compared_stop"] * ui
     rx = energy_per_bit(time, data[:, 13], lane.vdd, start, stop, COMPARED)
     strobe = energy_per_bit(time, data[:, 14], lane.vdd, start, stop, COMPARED)
     figures["read_energy_pj"] = (rx + strobe / 8) * 1e12
@@ -524,9 +530,10 @@ def read_figures(lane, wave, pattern, vref_level):
 def sample_figures(wave, pattern, context):
     """Sampling instant of each sampler from the probes, against the eye centre."""
     time = wave[0]
+    ui = pattern["ui"]
     lag = context["lag"]
     agreed = context["agreed"]
-    phases = probe_phases(time, context["diff"], context["t0"], pattern["probes"])
+    phases = probe_phases(time, context["diff"], context["t0"], pattern["probes"], ui)
     figures = {}
     offsets = []
     for side, name in ((0, "rise"), (1, "fall")):
@@ -539,7 +546,7 @@ def sample_figures(wave, pattern, context):
                 raise measure.MeasureError(f"probe bit {position} was not read cleanly")
             captured.append(agreed[position] == pattern["probes"][index]["level"])
         instant, gap = sampling_instant(phases[chosen], captured)
-        offset = float(measure.wrap_offset(instant - context["centre"], UI))
+        offset = float(measure.wrap_offset(instant - context["centre"], ui))
         offsets.append(offset)
         figures[f"sample_offset_{name}_ps"] = offset * 1e12
         figures[f"sample_gap_{name}_ps"] = gap * 1e12
@@ -551,9 +558,10 @@ def sample_figures(wave, pattern, context):
 
 def write_slicer(time, volts, pattern, vdd):
     """DRAM slicer timing and threshold, trained on the preamble alone."""
+    ui = pattern["ui"]
     preamble = pattern["bits"][:pattern["compared_start"]]
-    t0 = measure.delay_estimate(time, volts, preamble, UI, START, vdd / 4)
-    trained = measure.eye(time, volts, preamble, UI, t0, skip=pattern["preamble_skip"])
+    t0 = measure.delay_estimate(time, volts, preamble, ui, START, vdd / 4)
+    trained = measure.eye(time, volts, preamble, ui, t0, skip=pattern["preamble_skip"])
     if trained["width"] <= 0:
         raise measure.MeasureError("the write preamble shows no open eye to train the slicer on")
     return t0, trained["centre"], trained["threshold"]
@@ -561,19 +569,20 @@ def write_slicer(time, volts, pattern, vdd):
 
 def write_figures(lane, wave, pattern):
     time, data = wave
+    ui = pattern["ui"]
     dram = data[:, 0]
     bits = pattern["bits"]
     t0, centre, threshold = write_slicer(time, dram, pattern, lane.vdd)
 
     scored = np.arange(pattern["compared_start"], pattern["compared_stop"])
-    instants = t0 + scored * UI + centre
+    instants = t0 + scored * ui + centre
     inside = (instants >= time[0]) & (instants <= time[-1])
     sliced = measure.slice_bits(time, dram, instants[inside], threshold)
     head = bits[:pattern["compared_stop"]]
-    eye = measure.eye(time, dram, head, UI, t0, threshold=threshold,
+    eye = measure.eye(time, dram, head, ui, t0, threshold=threshold,
                       skip=pattern["compared_start"])
-    start = START + pattern["compared_start"] * UI
-    stop = START + pattern["compared_stop"] * UI
+    start = START + pattern["compared_start"] * ui
+    stop = START + pattern["compared_stop"] * ui
     return {"write_eye_mv": eye["height"] * 1e3, "write_eye_ui": eye["width"],
             "write_errors": int(np.count_nonzero(sliced != bits[scored[inside]])),
             "write_bits": int(np.count_nonzero(inside)),
@@ -603,12 +612,12 @@ def doubled_wire(header_text):
     return pattern.sub(lambda match: f"{match.group(1)}{2 * value:.6g}", header_text)
 
 
-def train_on_model(folder, header_text, netlist_text):
+def train_on_model(folder, header_text, netlist_text, rate=None):
     """Block tables, the model and its tables, then the logic's calibration and training."""
     from argent_dq import blocks, logic, model, tables
 
     stage("blocks")
-    block_tables = blocks.measure(header_text, netlist_text, folder / "blocks")
+    block_tables = blocks.measure(header_text, netlist_text, folder / "blocks", rate=rate)
     stage("model")
     state = model.build(block_tables)
     tables.write(state, folder / "tables")
@@ -632,32 +641,39 @@ def main():
     parser = argparse.ArgumentParser(description="DQ lane on codes trained on the model")
     parser.add_argument("--model", action="store_true",
                         help="stop after the model's eyes at the corner's and twice its wire load")
+    parser.add_argument("--read-only", action="store_true",
+                        help="run the transistor read alone, with no write")
+    parser.add_argument("--rate", type=int, default=rates.DEFAULT,
+                        help="data rate in Gb/s, for the block benches, the model and the lane")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     args = parser.parse_args()
     from argent_dq import blocks, model
 
+    rate = rates.rate(args.rate)
     folder = Path(args.folder).resolve()
     header_text = spice.header(args.corner)
     netlist_text = spice.cells_netlist()
-    state, codes = train_on_model(folder, header_text, netlist_text)
+    state, codes = train_on_model(folder, header_text, netlist_text, rate)
 
-    read = read_pattern()
-    write = write_pattern()
+    read = read_pattern(rate.ui)
+    write = write_pattern(rate.ui)
     predicted = model.eyes(state, codes, {"read": read, "write": write})
     if codes.get("error"):
         print(f"lane: training ended with error flags {int(codes['error']):#x}", file=sys.stderr,
               flush=True)
 
     if args.model:
-        print(f"model at {args.corner}: statistical eye on block tables measured at the corner")
+        print(f"model at {args.corner}, {rate.gbps} Gb/s: statistical eye on block tables"
+              " measured at the corner")
         spice.show(predicted)
         # DC tables carry over, since a capacitor moves no DC solution, and the
         # pattern eyes read no strobe or sampler table, so those are not rerun
         stage("blocks at twice the wire load")
         doubled = model.build(blocks.measure(doubled_wire(header_text), netlist_text,
                                              folder / "blocks_wire2x",
-                                             static=state["tables"]["static"], timing=False),
+                                             static=state["tables"]["static"], timing=False,
+                                             rate=rate),
                               timing=False)
         loaded = model.pattern_eyes(doubled, codes, {"read": read, "write": write})
         cwire = 2 * spice.corner_value(header_text, "cwire")
@@ -668,12 +684,15 @@ def main():
         spice.show({"cpu_minutes": spice.cpu_minutes()})
         return
 
-    lane = Lane(folder, header_text, netlist_text)
+    lane = Lane(folder, header_text, netlist_text, rate)
     vref_level = read_mem(folder / "tables/vref_uv.mem", 64)[int(codes["vref"])] * 1e-6
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        write_job = pool.submit(write_run, lane, codes, write)
-        read_wave = read_run(lane, codes, read)
-        write_wave = write_job.result()
+    if args.read_only:
+        read_wave, write_wave = read_run(lane, codes, read), None
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            write_job = pool.submit(write_run, lane, codes, write)
+            read_wave = read_run(lane, codes, read)
+            write_wave = write_job.result()
 
     figures, context = read_figures(lane, read_wave, read, vref_level)
     failures = []
@@ -684,9 +703,10 @@ def main():
             figures.update(sample_figures(read_wave, read, context))
         except measure.MeasureError as exc:
             failures.append(f"sampling instant: {exc}")
-    figures.update(write_figures(lane, write_wave, write))
-    agreement = (("read_height", "read_eye_mv"), ("read_width", "read_eye_ui"),
-                 ("write_height", "write_eye_mv"), ("write_width", "write_eye_ui"))
+    agreement = (("read_height", "read_eye_mv"), ("read_width", "read_eye_ui"))
+    if write_wave is not None:
+        figures.update(write_figures(lane, write_wave, write))
+        agreement += (("write_height", "write_eye_mv"), ("write_width", "write_eye_ui"))
     for name, key in agreement:
         try:
             figures[f"model_{name}_error_pct"] = error_pct(predicted[key], figures[key])
@@ -697,9 +717,13 @@ def main():
     figures["vref_mv"] = vref_level * 1e3
     figures["logic_setup_ps"] = LOGIC_SETUP * 1e12
     figures["logic_hold_ps"] = LOGIC_HOLD * 1e12
+    figures["rate_gbps"] = rate.gbps
+    figures["ui_ps"] = rate.ui * 1e12
     figures["cpu_minutes"] = spice.cpu_minutes()
-    print(f"lane at {args.corner}: transistor read and write of schematic netlists with wire"
-          f" loads, codes from the logic trained on the model; demux read against {LOGIC_FLOP}")
+    runs = "read" if write_wave is None else "read and write"
+    print(f"lane at {args.corner}, {rate.gbps} Gb/s: transistor {runs} of schematic netlists with"
+          f" wire loads, codes from the logic trained on the model; demux read against"
+          f" {LOGIC_FLOP}")
     spice.show(figures)
     if failures:
         raise measure.MeasureError("; ".join(failures))
