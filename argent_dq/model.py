@@ -4,6 +4,7 @@
 
 import numpy as np
 from scipy.signal import fftconvolve
+from scipy.special import erfc
 
 from argent_dq import blocks, channel, deck, legs, measure
 
@@ -401,8 +402,9 @@ def eye_windows(state, codes):
     return windows
 
 
-def statistical_margin(state, codes):
-    """Timing margin at BER 1e-12 of both samplers at the trained codes."""
+def statistical_window(state, codes):
+    """Decision window at BER 1e-12, the jitter taken off it and both samplers'
+    decision instants, at the trained codes."""
     ui = state["ui"]
     vref = float(state["tables"]["vref"][int(codes["vref"])])
     shift = trim_shift(state, codes["trim"][0])
@@ -420,10 +422,79 @@ def statistical_margin(state, codes):
     sample_time = state["tables"]["strobe"]["sample_time"]
     instants = [float(sample_time[int(codes["inv"]), sampler, int(codes["delay"])])
                 for sampler in range(2)]
-    return {"read_margin_ui": worst_margin(instants, low, high, ui, jitter) / ui, "noise_rms_mv": NOISE_RMS * 1e3,
+    return {"ui": ui, "low": low, "high": high, "supply": supply, "jitter": jitter,
+            "instants": instants}
+
+
+def statistical_margin(state, codes):
+    """Timing margin at BER 1e-12 of both samplers at the trained codes."""
+    window = statistical_window(state, codes)
+    ui, low, high, supply = window["ui"], window["low"], window["high"], window["supply"]
+    margin = worst_margin(window["instants"], low, high, ui, window["jitter"])
+    return {"read_margin_ui": margin / ui, "noise_rms_mv": NOISE_RMS * 1e3,
             "jitter_rms_ps": JITTER_RMS * 1e12, "supply_noise_mv": SUPPLY_NOISE * 1e3,
             "supply_jitter_ps": supply * 1e12, "ber": BER,
             "window_1e12_ui": max(high - low, 0.0) / ui}
+
+
+def bathtub(window, offsets):
+    """BER of each sampler against an offset of its decision instant, one row per
+    sampler.
+
+    The voltage noise enters as the window at its 1e-12 contour and the supply
+    jitter as a bounded shift, so the random jitter alone gives the tail. The
+    curve therefore crosses BER where worst_margin is zero, and away from that
+    level it holds the noise at its 1e-12 value. Past an edge the rate is held
+    at one half, the rate of a sampler in the wrong bit. Deep inside the window
+    the tail underflows to zero.
+    """
+    needed = ("ui", "low", "high", "supply", "instants")
+    missing = [key for key in needed if key not in window]
+    if missing:
+        raise ModelError(f"statistical window lacks {', '.join(missing)}")
+    offsets = np.asarray(offsets, dtype=float)
+    values = [window["ui"], window["low"], window["high"], window["supply"], *window["instants"]]
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(values + list(offsets))):
+        raise ModelError("bathtub needs finite window values and a row of finite offsets")
+    if len(window["instants"]) != 2 or window["ui"] <= 0:
+        raise ModelError("bathtub needs two decision instants and a positive unit interval")
+    rows = []
+    for instant in window["instants"]:
+        distance = np.array([timing_margin(instant + offset, window["low"], window["high"],
+                                           window["ui"]) for offset in offsets])
+        tail = 0.5 * erfc((distance - window["supply"]) / (JITTER_RMS * np.sqrt(2)))
+        rows.append(np.minimum(tail, 0.5))
+    return np.array(rows)
+
+
+def bathtub_crossings(offsets, row, level=BER):
+    """Offsets where one bathtub row crosses level, interpolated on log BER."""
+    offsets = np.asarray(offsets, dtype=float)
+    row = np.asarray(row, dtype=float)
+    if row.shape != offsets.shape or not np.all(np.isfinite(row)) or np.any(row < 0):
+        raise ModelError("a bathtub row must be finite, not negative and one value per offset")
+    if offsets.ndim != 1 or not offsets[0] < 0 < offsets[-1] or np.any(np.diff(offsets) <= 0):
+        raise ModelError("bathtub offsets must rise through zero")
+    excess = np.log10(np.maximum(row, np.finfo(float).tiny)) - np.log10(level)
+    inside = excess < 0
+    crossings = []
+    for index in np.flatnonzero(inside[1:] != inside[:-1]):
+        fraction = excess[index] / (excess[index] - excess[index + 1])
+        crossings.append(offsets[index] + fraction * (offsets[index + 1] - offsets[index]))
+    return np.array(crossings)
+
+
+def bathtub_margin(offsets, rates, level=BER):
+    """Smallest distance over the rows from offset zero to the nearest crossing of
+    level, negative when a row stands above level at zero."""
+    margins = []
+    for row in np.atleast_2d(np.asarray(rates, dtype=float)):
+        crossings = bathtub_crossings(offsets, row, level)
+        if crossings.size == 0:
+            raise ModelError("a bathtub row never crosses the level inside the offsets")
+        nearest = float(np.min(np.abs(crossings)))
+        margins.append(nearest if np.interp(0.0, offsets, row) < level else -nearest)
+    return min(margins)
 
 
 def timing_margin(instant, low, high, ui):

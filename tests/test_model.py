@@ -6,6 +6,7 @@ import json
 
 import numpy as np
 import pytest
+from scipy.special import erfc
 
 from argent_dq import deck, measure, model, tables
 
@@ -182,6 +183,84 @@ def test_worst_margin_takes_the_worse_sampler_in_either_order(instants):
 
 def test_timing_margin_of_a_closed_window():
     assert model.timing_margin(300e-12, 310e-12, 300e-12, UI) == pytest.approx(-UI / 2)
+
+
+# -----------------------------------------------------------------------------
+# Bathtub
+# -----------------------------------------------------------------------------
+
+# Window 40 to 90 ps of a 125 ps UI, 3 ps of supply jitter. The rising sampler
+# sits 30 ps after the low edge and 20 ps before the high one. The falling one
+# is 15 ps past the low edge of the next bit, so its margin of
+# 15 - 7.034 - 3 = 4.966 ps is the worse.
+KNOWN_WINDOW = {"ui": UI, "low": 40e-12, "high": 90e-12, "supply": 3e-12,
+                "jitter": model.Q_BER * model.JITTER_RMS + 3e-12,
+                "instants": [70e-12, 180e-12]}
+OFFSETS = np.arange(-1250, 1251) * 0.05e-12
+
+
+def test_bathtub_tail_has_the_known_values():
+    rates = model.bathtub(KNOWN_WINDOW, np.array([-27e-12, -26e-12, -40e-12, 0.0]))
+    assert rates.shape == (2, 4)
+    assert rates[0, 0] == pytest.approx(0.5)
+    assert rates[0, 1] == pytest.approx(0.158655, rel=1e-5)
+    assert rates[0, 2] == 0.5
+    assert rates[0, 3] == pytest.approx(0.5 * erfc(17 / np.sqrt(2)), rel=1e-9)
+
+
+def test_bathtub_crossing_is_the_reported_margin(monkeypatch):
+    monkeypatch.setattr(model, "statistical_window", lambda state, codes: dict(KNOWN_WINDOW))
+    reported = model.statistical_margin(None, {})["read_margin_ui"]
+    assert reported * UI == pytest.approx(4.966e-12, abs=1e-16)
+    crossing = model.bathtub_margin(OFFSETS, model.bathtub(KNOWN_WINDOW, OFFSETS))
+    assert crossing / UI == pytest.approx(reported, abs=0.01e-12 / UI)
+
+
+def test_bathtub_crossings_of_the_rising_sampler():
+    # BER 1e-12 lies 7.0345 sigma out, so 3 + 7.0345 ps inside either edge
+    crossings = model.bathtub_crossings(OFFSETS, model.bathtub(KNOWN_WINDOW, OFFSETS)[0])
+    assert crossings == pytest.approx([-19.9655e-12, 9.9655e-12], abs=0.002e-12)
+
+
+def test_bathtub_margin_is_negative_when_jitter_exceeds_the_distance():
+    window = dict(KNOWN_WINDOW, instants=[70e-12, 165e-12 + 2e-12])
+    rates = model.bathtub(window, OFFSETS)
+    assert model.bathtub_margin(OFFSETS, rates) == pytest.approx(
+        model.worst_margin(window["instants"], 40e-12, 90e-12, UI, window["jitter"]), abs=0.01e-12)
+    assert model.bathtub_margin(OFFSETS, rates) < 0
+
+
+@pytest.mark.parametrize("window", [
+    {key: value for key, value in KNOWN_WINDOW.items() if key != "low"},
+    dict(KNOWN_WINDOW, high=float("nan")),
+    dict(KNOWN_WINDOW, instants=[70e-12]),
+    dict(KNOWN_WINDOW, ui=0.0),
+])
+def test_bathtub_refuses_a_missing_or_garbled_window(window):
+    with pytest.raises(model.ModelError):
+        model.bathtub(window, OFFSETS)
+
+
+def test_bathtub_refuses_garbled_offsets():
+    with pytest.raises(model.ModelError):
+        model.bathtub(KNOWN_WINDOW, np.array([0.0, np.inf]))
+    with pytest.raises(model.ModelError):
+        model.bathtub(KNOWN_WINDOW, np.zeros((2, 2)))
+
+
+def test_bathtub_margin_refuses_rows_without_a_crossing():
+    closed = dict(KNOWN_WINDOW, low=90e-12, high=40e-12)
+    rates = model.bathtub(closed, OFFSETS)
+    assert np.all(rates == 0.5)
+    with pytest.raises(model.ModelError):
+        model.bathtub_margin(OFFSETS, rates)
+
+
+@pytest.mark.parametrize("rates", [np.full((2, 3), np.nan), np.full((2, 3), -1.0),
+                                   np.full((2, 4), 0.5)])
+def test_bathtub_margin_refuses_garbled_rows(rates):
+    with pytest.raises(model.ModelError):
+        model.bathtub_margin(np.array([-1e-12, 0.0, 1e-12]), rates)
 
 
 def test_prbs31_repeats_the_lane_generator():

@@ -1133,6 +1133,20 @@ module argent_dq_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Eye search trace
+    // -------------------------------------------------------------------------
+
+    // With +eye_trace=FILE, one line per point the sequencer judges: Vref code,
+    // inversion, delay code and the mask of failing bits, read in EYE_EVAL.
+    string  trace_name;
+    integer trace = 0;
+
+    always @(posedge clk_core)
+        if (trace != 0 && rst_n && dut.train.state == dut.train.EYE_EVAL)
+            $fdisplay(trace, "eye %0d %0d %0d %0d", dut.train.eye_vref, dut.train.eye_inv,
+                      dut.train.eye_delay, dut.train.failing);
+
+    // -------------------------------------------------------------------------
     // Main
     // -------------------------------------------------------------------------
 
@@ -1145,6 +1159,13 @@ module argent_dq_tb;
         if (!$value$plusargs("scenario=%s", scenario)) begin
             $display("bench error: no +scenario=NAME");
             $finish;
+        end
+        if ($value$plusargs("eye_trace=%s", trace_name)) begin
+            trace = $fopen(trace_name, "w");
+            if (trace == 0) begin
+                $display("bench error: cannot open %s", trace_name);
+                $finish;
+            end
         end
         foreach (raw_uv[k]) raw_uv[k] = 0;
         if (scenario == "zq")
@@ -1166,6 +1187,8 @@ module argent_dq_tb;
         $display("scenario %s checks = %0d", scenario, checks);
         $display("scenario %s failures = %0d", scenario, failures);
         $display("scenario %s end", scenario);
+        if (trace != 0)
+            $fclose(trace);
         $finish;
     end
 
