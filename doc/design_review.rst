@@ -2,14 +2,18 @@
 argent-dq design review
 =======================
 
+Each table below holds the findings of one review with the failing case, the
+severity, the fix or the reason there is none yet, and the test, bench row or
+recorded run that covers it. A finding that is not fixed names the key under
+which it stands open in signoff/pending, or says that it has none. Rows and
+benches are those of signoff/argent_dq.toml and its limits file, and tests are
+named as file and function.
+
 1  Review of the plan
 =====================
 
 The plan was read against the specification before design work, by readers who
-had no part in it and who worked concrete failing cases through it. The table
-below lists each finding with its severity, the fix taken into the architecture,
-and the test or run that covers it. Where the covering bench is not built yet,
-the row says so and the item stands in signoff/pending.
+had no part in it and who worked concrete failing cases through it.
 
 .. list-table::
    :header-rows: 1
@@ -28,25 +32,27 @@ the row says so and the item stands in signoff/pending.
      - In cal, series switches open rx_comp's inputs and shunt switches tie
        both gates to vcal at VDDQ/4. Read training keeps Vref inside 0.13 to
        0.22 V.
-     - rx_comp carries the switches and vcal. The comparator deck sweeps
-       hysteresis at vcal at every corner. The offset bench trims in cal mode
-       (make offset, runs/offset).
+     - comparator_hysteresis at vcal at every corner (bench/comparator.sp),
+       runs/rx_comp_hysteresis_tt. The offset bench trims in cal (runs/offset,
+       tt only); its rows stand open as argent_dq:spec:rx_offset and
+       argent_dq:spec:strobe_offset.
    * - R2
      - Trims had no sampling clock, and the strobe comparator had no sampler,
        so its offset became duty-cycle distortion of about 0.3 ps per mV.
      - serious
      - clk_sel passes ck_cal to the samplers in cal. The strobe comparator is
        trimmed through the static output of dqs_buf, held to 3 mV.
-     - The logic bench trims nine comparators through samplers and the strobe
-       comparator through dqs_buf. The offset bench reads strobe_worst_mv
-       (make offset).
+     - Logic bench scenarios offsets_positive and offsets_negative (nine
+       trims, DQS through dqs_stat). strobe_duty applies 3 mV either way.
+       strobe_offset stands open as argent_dq:spec:strobe_offset.
    * - R3
      - zq_sense halves the ZQ node, so the ZQ comparator's offset counts twice
        and can push the driver outside 36 to 44 ohm.
      - serious
      - The ZQ comparator is trimmed at VDDQ/4 before each ZQ run.
-     - zq_mismatch of the offset bench (make offset), which misses at tt
-       (design failures, 9.3).
+     - zq_mismatch of the offset bench, which misses at tt (runs/offset,
+       design failures, section 9.3) and stands open as
+       argent_dq:spec:zq_mismatch.
    * - R4
      - A 6-bit line cannot give both 1 UI at the fast corners and 4 ps steps
        at ss_cold.
@@ -61,22 +67,22 @@ the row says so and the item stands in signoff/pending.
      - serious
      - dly_stage splits each switched load between its inner node and its
        output, so both edges see it.
-     - dly_stage is built this way. strobe_duty at every corner.
+     - strobe_duty at every corner, which still misses for mismatch (E5).
    * - R6
      - A 3 times span of the pull-up code cannot calibrate from ss_cold to
        ff_hot, where strength differs by about 6.7 times.
      - fatal
      - The pull-up has a base and seven binary fingers over 8 times.
-     - DC sweep of every code at every corner, recorded in
-       runs/r6_pullup_span. driver_pullup of the pad bench is not built yet.
+     - runs/r6_pullup_span at every corner, driver_pullup on the pad bench at
+       every corner.
    * - R7
      - Delay codes trained on a model that knew no insertion delay missed the
        transistor eye.
      - fatal
      - Block benches give the model tables of strobe delay, data delay, leg
        impedance and Vref against code at each corner.
-     - The model measures these tables in every run, and the lane applies the
-       logic's codes: prbs_read and read_sample_centring at every corner.
+     - prbs_read and read_sample_centring at every corner, with the logic's
+       codes.
    * - R8
      - A linear model overstates a limiting comparator by about 200 %.
      - serious
@@ -87,31 +93,32 @@ the row says so and the item stands in signoff/pending.
      - The read eye width budget had no margin and no bench for its parts.
      - serious
      - 36 ps channel, 14 ps comparator, 2 ps Vref, 4 ps reserve.
-     - The lane prints read_pad_eye_ui and the comparator deck
-       added_closure_ps at every corner.
+     - read_eye_width at every corner. The lane prints read_pad_eye_ui and the
+       comparator deck added_closure_ps; neither is a row.
    * - R10
      - CI could not finish in 30 minutes as planned.
      - serious
      - A CPU budget per bench, bisection trims, binding model rows and a
        recorded wire-load study.
-     - .ci/run prints its time.
+     - .ci/run prints its CPU minutes. The budget is missed and stands open as
+       ci_cpu_budget.
    * - R11
      - The write gearbox is 4:1, not 2:1.
      - minor
      - 16:8 at 1 GHz, then the 2:1 stage at 2 GHz.
-     - The logic bench checks ordinary words through both stages.
+     - Logic bench scenario normal (check ordinary_words).
    * - R12
      - The full-gain window of the comparator is narrower than stated.
      - minor
      - Window 0.13 to 0.22 V at ss_cold, DAC from 0.113 to 0.265 V.
-     - vref_dac spans 17 to 36 % of VDDQ. The comparator deck runs at 0.13
-       and 0.17 V at every corner.
+     - comparator_rise and comparator_hysteresis, judged at 0.13 V among
+       others, at every corner.
 
 2  Second review
 ================
 
 A second reading of the plan and the specification gave six more cases. None
-was simulated by the reviewers. Each case below was taken up as follows.
+was simulated by the readers.
 
 .. list-table::
    :header-rows: 1
@@ -126,55 +133,51 @@ was simulated by the reviewers. Each case below was taken up as follows.
      - Read training that joins the normal and the inverted delay scans by
        code can report one wide window whose centre lies near an eye edge.
      - serious
-     - The line spans at least 1 UI plus the widest passing window at the
-       fast corners where the step allows it. Training accepts only windows
-       whose two edges lie inside one polarity's scan.
-     - Scenario short_line of the logic bench, which fails when the rule is
-       removed from a copy of the logic.
+     - Training accepts only windows whose two edges lie inside one
+       polarity's scan.
+     - Logic bench scenario short_line (checks scan_start_run_is_widest and
+       the trained codes).
    * - S2
      - Nothing sets the read word boundary, and a PRBS checker that
        synchronises to the data passes at every alignment.
      - serious
-     - After the eye search, a known marker word is sent and the logic sets
-       each bit's word boundary from it. The logic bench checks ordinary
-       words from every div2 phase and both strobe polarities.
-     - The logic bench checks ordinary words from both div2 phases and both
-       strobe polarities, and the lane aligns its read on the marker.
+     - A known marker word is sent after the eye search and sets each bit's
+       word boundary.
+     - Logic bench scenarios polarity_normal and polarity_inverted (ordinary
+       words from both div2 phases). The lane aligns its read on the marker.
    * - S3
      - An undriven strobe puts its comparator in the bistable region and can
        make false clock edges that shift div2 and the FIFO.
      - serious
      - A strobe gate opens only during a driven preamble, and div2 and the
        FIFO restart from a known state.
-     - The strobe_gate bench at ss_cold (rows strobe_gate_spurious,
-       strobe_gate_missing, strobe_gate_div2) and the logic bench's restart
-       scenarios with seeded spurious edges.
+     - strobe_gate_spurious, strobe_gate_missing and strobe_gate_div2 at
+       ss_cold. Logic bench scenario normal (restart checks with seeded
+       spurious edges).
    * - S4
      - The trim code's encoding and sign were undefined between the logic and
        the comparator.
      - serious
      - trim[5:0] is two's complement, and a positive code raises the input
-       threshold (inp must rise further before outp goes high). The model
-       gets a table of offset against trim code.
-     - The model's trim_shift table, and the logic bench's scenarios with
-       positive and negative starting offsets.
+       threshold. The model gets a table of offset against trim code.
+     - model.trim_shift, logic bench scenarios offsets_positive and
+       offsets_negative, tests/test_offset.py
+       test_trim_patterns_are_twos_complement.
    * - S5
      - The strobe path serves eight slices but was sized for the load of one.
      - serious
-     - A clock driver, clk_buf, ends the strobe path. The lane loads it with
-       its own slice's two samplers and div2 on transistors, and for the seven
-       other slices with the clock pin capacitance of their samplers and div2
-       at the worst corner, plus 40 fF of route on each of clk and clkb.
-     - lane at every corner: no read error and the sampling instant within
-       6.2 ps of the eye centre in the CI run of commit 24223a8 (runs/ci).
+     - clk_buf ends the strobe path. The lane loads it with its own slice on
+       transistors and with the clock pins of seven more slices and 40 fF of
+       route on each of clk and clkb.
+     - prbs_read and read_sample_centring at every corner.
    * - S6
      - An open or shorted RZQ can end ZQ calibration as a success at code 0
        or full code.
      - serious
-     - Before each ZQ search the logic requires opposite comparator results
-       at the lowest and highest codes, and otherwise sets the error flag.
-     - Scenarios rzq_open and rzq_short of the logic bench, with the node
-       voltage from the model's ZQ tables.
+     - Every code search requires opposite results at its two end codes, and
+       otherwise sets the error flag.
+     - Logic bench scenarios rzq_open and rzq_short. The planted fault
+       search_top_end_check.
 
 3  Review of the first lane
 ===========================
@@ -182,8 +185,7 @@ was simulated by the reviewers. Each case below was taken up as follows.
 The first transistor lane was read as a design review: its netlists, its lane
 bench, its measurements and its CI, with five short single-thread ngspice decks
 on the leaf cells at ss_cold. Items D are in the design, items H in the benches
-and measurements. The table lists each finding with its fix and the test or run
-that covers it.
+and measurements.
 
 .. list-table::
    :header-rows: 1
@@ -200,75 +202,85 @@ that covers it.
        zq_sense or comparator in the loop.
      - serious
      - The codes come from the logic running its loops in Icarus on model
-       tables measured at the same corner. The scored read carries PRBS7,
-       which training (PRBS31) never saw.
-     - prbs_read and the lane's printed codes at every corner; the logic bench at tt.
+       tables of the same corner. The scored read carries PRBS7, which
+       training (PRBS31) never saw.
+     - prbs_read at every corner with the logic's codes.
    * - D2
      - The sampling offset was measured at the clock pin, about 22 ps ahead of
        the sampler's decision at ss_cold.
      - serious
-     - A block bench measures the clock-to-decision delay for the model. The
-       lane measures the real sampling instant in its own deck with isolated
-       transitions stepped against the strobe (P2).
-     - read_sample_centring at every corner, from the in-deck probes.
+     - The lane measures the real sampling instant in its own deck with
+       isolated transitions stepped against the strobe (P2).
+     - read_sample_centring at every corner.
    * - D3
      - Six legs put 348 to 384 fF on the pad, twice their share, so return
        loss at 4 GHz is about 10.5 dB.
      - serious
      - The pull-up's pad-side diffusions are shared by finger pairs and the
-       pull-up is trimmed to 626 fins, after a review before design (section 5).
-     - return_loss, pad_capacitance, driver_pullup and driver_pulldown on the
-       pad bench at every corner.
+       pull-up is trimmed to 626 fins, after the review of section 5.
+     - return_loss and pad_capacitance at every corner.
    * - D4
      - The strobe path was 5 to 9 UI long at the slow corners and moved 1.2 to
        1.5 ps/mV against a data path of about 30 ps.
      - serious
-     - A smaller load unit in dly_stage shortened the path by about 55 ps at tt. The rest is carried by the model as supply-noise jitter.
-     - The strobe bench prints the path's ps/mV at every corner (0.45 to 1.09). review_d4_strobe_supply stands in signoff/pending.
+     - Partly fixed: a smaller load unit shortened the path (design failures,
+       section 6.2). The rest is carried by the model as supply-noise jitter.
+     - The strobe bench prints the delay against VDD. Open as
+       review_d4_strobe_supply (E6).
    * - D5
      - Mismatch in the two delay lines skews clk against clkb by about 6 ps
        sigma against a 3 ps duty-cycle budget.
      - serious
-     - strobe_duty is judged over four named seeds at the worst code. A duty trim in clk_buf was tried (runs/d5_duty_trim) and waits for its logic loop.
-     - strobe_duty at every corner, which misses and stands in signoff/pending.
+     - Not fixed. strobe_duty is judged over four named seeds at the worst
+       code. A duty trim was tried (runs/d5_duty_trim) and waits for its loop
+       (E5).
+     - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
+       review_d5_duty_trim.
    * - H1
      - The README credited a CI run of an earlier commit.
      - serious
      - Published figures come from the final CI run of the head, recorded
        under runs/.
-     - The README and the datasheet name the CI run that made their figures.
+     - runs/ci, which the README and the datasheet name.
    * - H2
      - Eye height ignored the decision threshold, so an eye with 10 mV of real
        margin read 300 mV.
      - serious
      - Height is the opening at the threshold used, twice the smaller distance
        of ones and zeros from it.
-     - Test of an offset eye in tests/test_measure.py.
+     - tests/test_measure.py test_eye_height_is_taken_at_the_threshold_used.
    * - H3
      - The DRAM slicer took its threshold and phase from the eye it checked.
      - serious
      - The slicer is trained on a preamble ahead of the compared bits and
        counts only bits sampled inside the waveform.
-     - prbs_write at every corner, tests/test_lane.py.
+     - prbs_write; tests/test_lane.py
+       test_write_slicer_keeps_the_preamble_threshold and
+       test_write_counts_only_bits_inside_the_waveform.
    * - H4
      - Read data were taken at the rclk crossing with no setup or hold.
      - serious
      - q is read at rclk less the logic's setup time and plus its hold time,
-       both readings must agree, and the smallest margin is printed.
-     - prbs_read at every corner, tests/test_lane.py.
+       and both readings must agree.
+     - prbs_read; tests/test_lane.py
+       test_readings_disagree_when_q_changes_just_after_rclk and
+       test_read_figures_count_a_late_q_change_as_errors.
    * - H5
      - A factor of 2 in the ZQ deck, a flipped energy sign and a strobe edge
        from the wrong end all passed every test.
      - serious
-     - Known-answer tests of the leg impedance deck with ideal-resistor
-       stand-ins, and of the lane's figure functions on synthetic waveforms.
-     - tests/test_legs.py, tests/test_lane.py.
+     - Known-answer tests with ideal-resistor stand-ins and synthetic
+       waveforms.
+     - tests/test_legs.py test_standin_pullup_ohms and
+       test_standin_pulldown_ohms; tests/test_lane.py
+       test_energy_per_bit_known_answer_and_sign; tests/test_blocks.py
+       test_strobe_delays_catch_a_swapped_clock.
    * - H6
      - CI needed a private Python, and numpy below 2 lacked a function the
        lane uses.
      - minor
      - Python runs in a virtual environment under build/, with numpy 2 or
-       later.
+       later (requirements.txt).
      - .ci/run.
    * - H7
      - The channel rows came from the scikit-rf model, and crosstalk was never
@@ -276,18 +288,19 @@ that covers it.
      - minor
      - The channel bench reports the SPICE netlist's own loss and checks the
        crosstalk pulses as it checks the through pulse.
-     - channel bench: SPICE loss, through, near-end and far-end pulse errors.
+     - channel_loss, channel_pulse; tests/test_channel.py
+       test_spice_crosstalk_matches_fft; runs/channel_ladder.
    * - H8
      - The lane failed when run by hand with a relative folder.
      - minor
      - Every path given to ngspice is absolute.
-     - tests/test_lane.py.
+     - tests/test_lane.py test_deck_writer_runs_in_a_relative_folder.
 
 4  Review of the plan for the work that follows
 ===============================================
 
 A fresh reading of the specification and the updated plan hunted for faults
-between the work packages. Each finding below was checked and the plan changed.
+between the work packages. Each finding was checked and the plan changed.
 
 .. list-table::
    :header-rows: 1
@@ -304,147 +317,135 @@ between the work packages. Each finding below was checked and the plan changed.
      - serious
      - A budget of 180 CPU minutes. Faults aim at the comparator deck, the
        model and the logic, and the IBIS read reference is a pad-only deck.
-     - .ci/run prints its wall time and CPU minutes. The CI run of commit
-       726f145 took 242.4, so the budget is missed and stands in
-       signoff/pending (design failures, 11.1).
+     - .ci/run prints its CPU minutes. The CI run of commit 51fd719 took
+       286.0, so the budget stands open as ci_cpu_budget (design failures,
+       section 11.1).
    * - P2
      - A wrong decision delay would cancel between training and the centring
        figure, so a 22 ps error would read 2 ps.
      - serious
-     - The lane measures its sampling instant in the deck with isolated
-       transitions stepped against the strobe. The decision delay serves the
-       model only.
-     - read_sample_centring at every corner.
+     - The lane measures its sampling instant in the deck. The decision delay
+       serves the model only.
+     - read_sample_centring; tests/test_lane.py
+       test_sampling_instant_between_the_flipped_and_the_rest.
    * - P3
      - The D5 fix had no owner.
      - serious
      - The strobe bench judges dcd_ps over seeds, and the fix goes with it.
-     - strobe_duty at every corner, which misses and stands in signoff/pending.
+     - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
+       review_d5_duty_trim.
    * - P4
      - The layout fault examples could not be caught.
      - serious
      - A slip that lets the flow finish and turns a row negative.
-     - The flow is not built yet, and fault_layout stands in signoff/pending.
+     - Not built, because the flow is not. Open as fault_layout and flow.
    * - P5
      - A stretch row in pending fails CI, because signoff makes no item of it.
      - serious
      - Stretch figures not met are listed under keys with no colon.
-     - signoff/pending.
+     - model_read_margin and lane_10g in signoff/pending.
    * - P6
      - Every nonzero PRBS7 seed is a shift of one sequence, so other seeds are
        the same data.
      - minor
      - Training on the model runs PRBS31, and the transistor lane scores
        PRBS7.
-     - The logic bench and the lane.
+     - prbs_read at every corner.
    * - P7
      - The pull-up rework comes after what depends on it.
      - minor
-     - pu[6:0] and pd[5:0] are binary, a higher code always stronger, and the
+     - pu[6:0] and pd[5:0] stay binary, a higher code always stronger, and the
        logic and the model read strengths only from tables measured in every
        run.
-     - The logic bench and the lane at every corner.
+     - tests/test_legs.py test_every_finger_is_stronger_than_all_below_it;
+       driver_pullup and driver_pulldown at every corner.
 
 5  Review of the driver pull-up
 ===============================
 
-The pull-up rework was written into the datasheet as a proposal before any
-design work, with a PMOS pull-up chosen among four candidates. One fresh reader
-took only the specification and that text, tried to break it with short decks
-of its own on the kit's models at the five corners, and found eleven faults.
-The first was decisive: the specification calls for NMOS pull-up legs, so the
-design went ahead with the NMOS followers of the same candidate table whose
-pad-side diffusions are shared by finger pairs. The table gives each finding
-and its disposition for the design as built.
+The pull-up rework was written as a proposal before any design work, with a
+PMOS pull-up chosen among four candidates. One fresh reader took only the
+specification and that text, tried to break it with short decks on the kit's
+models at the five corners, and found eleven faults. The first was decisive,
+so the design went ahead with NMOS followers whose pad-side diffusions are
+shared by finger pairs (design failures, section 12.1).
 
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 32 24
 
-   * - Number
-     - Finding
+   * - Item
+     - Failing case
      - Severity
-     - Disposition
-     - Test or run
+     - Fix
+     - Covered by
    * - R-P1
      - The proposal chose a PMOS pull-up, but the specification asks for
        NMOS pull-up legs.
      - serious
-     - Fixed. The PMOS pull-up is dropped. The pull-up stays NMOS followers
-       whose pad-side diffusions are shared by finger pairs, trimmed to 626
-       fins a segment. The layout is not drawn, so the junction areas rest on
-       the finger rows of the cell document.
-     - runs/r6_pullup_span, pad bench at the five corners
+     - The pull-up stays NMOS followers with shared pad-side diffusions,
+       trimmed to 626 fins a segment. Nothing is drawn, so the junction areas
+       rest on the finger rows of the cell document.
+     - runs/r6_pullup_span; return_loss and pad_capacitance at every corner.
    * - R-P2
-     - A PMOS finger turns on if vddq ramps ahead of vdd or oe is unknown.
+     - A PMOS finger turns on if VDDQ ramps ahead of VDD or oe is unknown.
      - serious
      - Not applicable. A follower with its gate at 0 V stays off whatever
-       vddq does, and the predriver outputs are at 0 V while vdd is down.
-     - Reasoned only
+       VDDQ does, and the predriver outputs are at 0 V while VDD is down.
+     - Reasoned only.
    * - R-P3
      - Pad undershoot puts more than 0.735 V across pad devices at the fast
        corners.
      - serious
-     - Measured on the project's channel. In a 40-bit write the pad falls to
-       -16.4 mV (ff_hot) and -17.1 mV (ff_cold), and the largest terminal
-       pair is 0.752 V (drain to source and gate to drain of an off follower,
-       gate to drain of an on pull-down finger). The rule for all pad devices is VDDQ at DC and
-       0.77 V in transients, and the datasheet's voltage table holds it.
-     - runs/pullup_review (write_stress.py) at ff_hot and ff_cold
+     - In a 40-bit write the pad falls to -17.1 mV and the largest terminal
+       pair is 0.752 V. The rule for pad devices is VDDQ at DC and 0.77 V in
+       transients (datasheet, section 2).
+     - runs/pullup_review (write_stress.py) at ff_hot and ff_cold.
    * - R-P4
      - Rise and fall run through different device types in the PMOS design.
      - minor
-     - Not applicable. Both edges keep NMOS output devices behind the same
-       predriver.
-     - Reasoned only
+     - Not applicable. Both edges keep NMOS output devices.
+     - Reasoned only.
    * - R-P5
      - No order is given between oe falling and odt rising.
      - minor
-     - With oe and odt both high, predrv turns on the pull-down fingers of the
-       code and the pull-up fingers follow din, so both legs conduct while din
-       is high. The logic registers both on one edge and masks odt while a
-       write holds oe, so they are never high together. One segment draws no
-       extra vddq charge when both change on one edge, and 213 fC more at
-       ff_cold when odt leads by 200 ps. The order is written into the
-       datasheet.
-     - runs/pullup_review (turnaround.py) at ff_cold and ss_hot
+     - The logic registers both on one edge and masks odt while a write holds
+       oe (datasheet, section 3.2). odt leading oe by 200 ps draws 213 fC more
+       from VDDQ in one segment at ff_cold.
+     - runs/pullup_review (turnaround.py) at ff_cold and ss_hot.
    * - R-P6
      - The PMOS bulk tie is not given.
      - minor
      - Not applicable. Every follower and pull-down has its bulk on vss.
-     - Reasoned only
+     - Reasoned only.
    * - R-P7
      - The ODT is not linear and the bias of the return-loss bench is not
        stated.
      - minor
      - The pad bench judges the row at the read eye centre, 0.175 V, and
-       prints 0 V and VDDQ/2 beside it. At VDDQ/2 the return loss is 8.73 to
-       11.46 dB, below 12 dB, and stands as an open design failure.
-     - pad bench at the five corners, runs/pullup_review (incremental.py)
+       prints 0 V and VDDQ/2 beside it. At the high level it misses (E4).
+     - return_loss; runs/pullup_review (incremental.py). Open as
+       pad_high_level.
    * - R-P8
      - The pull-up's small-signal impedance at the high level differs from
        its V/I.
      - minor
-     - The impedance rows are V/I with the pad held at VDDQ/2 (38.3 to 38.6
-       ohm after ZQ). Six follower segments have 6.1 to 12.5 ohm of
-       incremental resistance there, so they return -0.52 to -0.74 of a
-       reflection in the high state. The lane simulates the transistors.
-     - pad bench, runs/pullup_review (incremental.py)
+     - The impedance rows are V/I. Six segments have 6.1 to 12.5 ohm of
+       incremental resistance at VDDQ/2, and the lane simulates the
+       transistors.
+     - runs/pullup_review (incremental.py).
    * - R-P9
      - The ZQ code lands near the major carry.
      - minor
-     - The pad bench's ZQ code at ss_hot is 64, on the carry. The step there
-       is 4 fins with a mismatch sigma of 2.9 to 7.0 fins, so a reversal is
-       likely in some segments. The search then settles within the reversed
-       span, about 1 to 2 LSB (under 3 %). Thermometer fingers would break the
-       binary code contract, so none are added.
-     - runs/pullup_review (carry.py); the offset bench was not rerun
+     - At ss_hot the code is 64, on the carry, where the 4-fin step has a
+       mismatch sigma of 2.9 to 7.0 fins, so a reversal costs 1 to 2 LSB.
+       Thermometer fingers would break the binary code contract.
+     - runs/pullup_review (carry.py). The offset bench was not rerun.
    * - R-P10
      - The proposal's segment table did not reproduce.
      - minor
-     - Superseded. The span of the design as built is recorded with its
-       command, corners and pad bias in runs/r6_pullup_span.
-     - runs/r6_pullup_span
+     - Superseded by the record of the design as built.
+     - runs/r6_pullup_span.
    * - R-P11
      - The regulated rail was rejected for a reason that also applies to the
        PMOS.
@@ -452,4 +453,216 @@ and its disposition for the design as built.
      - The rail stays rejected for the charge pump that it needs above the
        0.665 V supply. The PMOS is rejected because the specification calls
        for NMOS legs.
-     - Reasoned only
+     - Reasoned only.
+
+6  Review of the calibrated slice
+=================================
+
+The landed slice (logic, model, pad, wire-load study, faults and IBIS) was read
+as a design review, with short single-corner decks on the leaf cells, and the
+lane was rerun on cases that its training never saw. Items E are in the
+design, items V in the benches, logic and documents. Most are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by, or open as
+   * - E1
+     - The pull-up's impedance follows the supply, about 9 % per 10 mV at
+       ss_cold (238.9 ohm a segment at 0.665 V, 260.2 ohm at 0.655 V), so a
+       15 mV droop after ZQ leaves 36 to 44 ohm. Every bench runs ZQ and
+       measures at one static VDD.
+     - serious
+     - Not fixed. The pad bench does not print the drift of the legs yet, and
+       no candidate is recorded. More series resistance costs pad capacitance
+       that the return-loss budget does not leave, so the remedy is a
+       periodic ZQ update (Q3) or a gate rail above VDD, each an architecture
+       change with its own review.
+     - No test or run. Open as review_e1_supply_drift.
+   * - E2
+     - The receiver offset after trim misses for two causes that one trim
+       cannot fix: weak-inversion trim sinks with gaps at the major carries,
+       and two samplers whose offsets differ by up to 8.6 mV, doubled by the
+       comparator's low gain at ss_hot. The offset bench ran at tt only.
+     - serious
+     - Not fixed. rx_comp keeps its one-fin trim sinks, the sampler has no
+       trim of its own, and the offset bench runs outside CI, at tt only
+       (design failures, sections 9.1 to 9.3).
+     - runs/offset/tt.txt. Open as argent_dq:spec:rx_offset,
+       argent_dq:spec:strobe_offset, argent_dq:spec:zq_mismatch,
+       review_rx_trim_dac and review_rx_two_samplers.
+   * - E3
+     - The comparator's loop gain does not track, and training can scan into
+       hysteresis: at ff_cold with rscale 1.2 it shows 5.9 mV at 0.13 V and
+       25.4 mV at 0.113 V (DAC code 0). The reset Vref window is the whole
+       DAC.
+     - serious
+     - Not fixed. RL does not track the devices, the reset window of
+       register 11 is still codes 0 to 63, and the hysteresis deck goes no
+       lower than 0.13 V. The logic bench sets the window itself, and the datasheet
+       (section 8.1) tells software to do the same.
+     - comparator_hysteresis at 0.13 V; runs/crossed. Open as
+       crossed_comparator and review_e3_reset_window.
+   * - E4
+     - The ODT is not linear at the read's high level, where half of the read
+       bits sit, and return loss is judged where it passes: 13.02 dB at
+       0.175 V but 9.96 dB at 0.30 V at ss_cold.
+     - serious
+     - Not fixed. The pull-down's series resistor is still a third of the
+       leg, and return_loss is judged at the eye centre (design failures,
+       section 4.7).
+     - return_loss at 0.175 V. Open as pad_high_level.
+   * - E5
+     - The strobe's duty-cycle distortion is mismatch, 4.5 to 16.4 ps over
+       four seeds, and no trim corrects it. Sizing alone would need about 26
+       times the fins, and four seeds understate the tail.
+     - serious
+     - Not fixed. The duty trim in clk_buf is a trial patch without its logic
+       loop or model table (runs/d5_duty_trim), and strobe_duty is still
+       judged over four seeds at no trim.
+     - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
+       review_d5_duty_trim.
+   * - E6
+     - A supply droop after training moves the sampling instant past its row:
+       the tt lane trained at 0.700 V and run at 0.680 V read 0 errors of 254
+       bits, but sampled 15.0 ps (rising) and 12.6 ps (falling) from the eye
+       centre.
+     - serious
+     - Not fixed. By the plan it is an architecture change with its own
+       review in a later round: a shorter fixed strobe path, a matched delay
+       in the DQ path, or retraining that tracks drift.
+     - No lane run with a droop is recorded in the project. Open as
+       review_d4_strobe_supply.
+   * - V1
+     - Training that ends with an error flag still feeds every bench: with the
+       ZQ slip the flag is 0x2 and every code 0, yet the model bench passes
+       model_read_eye_height at three corners.
+     - serious
+     - Not fixed for the lane and the model bench: logic.training_codes
+       refuses only the time-out and no-marker flags, and no code_error row
+       exists. The pad and ibis benches refuse a ZQ run with any flag.
+     - tests/test_pad.py test_zq_codes_refused covers the ZQ runs. The lane
+       and model have no test yet. Open as review_v1_code_error.
+   * - V2
+     - logic.reset_checked_bits is a constant: the testbench prints the
+       literal 292, so logic_reset_checked cannot fail.
+     - minor
+     - Not fixed. logic/tb/argent_dq_tb.sv still prints 292.
+     - No test. Open as review_v2_reset_count.
+   * - V3
+     - The model's noise is assumed, not simulated: 1 mV rms at the
+       comparator input against 1.35 mV input-referred from a .noise run of
+       rx_comp at tt, and the 1 ps rms of jitter has no simulation behind it.
+     - minor
+     - Not fixed. The model still takes the stated 1 mV and 1 ps, and prints
+       both with the margin.
+     - model_read_margin (stretch), which misses. Open as model_read_margin.
+   * - V4
+     - The eye search's top-end guard is never exercised: deleting the guard
+       at the top code of the delay scan leaves every scenario passing.
+     - minor
+     - Not fixed. No scenario has a widest window cut at code 127. The planted
+       fault search_top_end_check removes the code search's end check, which
+       is another guard.
+     - No test. Open as review_v4_top_guard.
+   * - V5
+     - The strobe delay table is a three-parameter fit through exactly three
+       codes, whose residual is zero by construction, and the held-out code is
+       never bounded or printed.
+     - minor
+     - Not fixed. blocks.strobe_fit folds the held-out code's error into the
+       table's interpolation error, which no bench prints or bounds.
+     - No test. Open as review_v5_held_out_code.
+   * - V6
+     - A new user cannot follow the main job: make lane ran 29 minutes with
+       nothing on the terminal but the signoff command, and the README says
+       neither where results land nor how to plot them.
+     - minor
+     - Not fixed in the README at the time of this table.
+     - No run. Open as review_v6_main_job.
+   * - V7
+     - The datasheet read as a design log and was partly stale: a one-off
+       ss_cold table disagreed with the CI figures, a line denied runs that
+       the named CI run made, and the tt eye plot named another commit than
+       its text.
+     - minor
+     - Fixed. The datasheet keeps the design and the figures of the CI run of
+       commit 51fd719, and its history moved to the design failures (section
+       12). The eye plot's caption defers to the run named in the plot.
+     - Each figure kept was checked against runs/ci/table.md and values.csv,
+       or against the runs/ folder that the datasheet names.
+   * - V8
+     - The write lane's crosstalk phase is not controlled: the write
+       neighbours switch on the bench's start grid while the victim leaves its
+       pad about 5 UI plus 16 to 39 ps later, and a docstring says bit k
+       leaves the pad at start + k UI.
+     - minor
+     - Not fixed. argent_dq/deck.py serialiser_drive keeps that docstring,
+       and the write neighbours start on the start grid.
+     - No test. Open as review_v8_write_phase.
+
+7  Review of the plan for the repairs
+=====================================
+
+One fresh reader took the specification, the plan, the findings of section 6
+and the repair work that follows from them, and hunted for faults between
+them, reading only. The plan was changed, and none of the repairs has landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by, or open as
+   * - Q1
+     - The duty loop needs per-sampler windows that the logic cannot see: the
+       PRBS31 checker mixes the two samplers' errors, and one delay step
+       leaves each centre known only to about 4.9 ps against 3 ps.
+     - serious
+     - Planned: a checker and window tracker on each sampler's half-rate
+       stream, and window edges found by stepping the duty code. Not built;
+       the logic has one checker a bit and one eye window.
+     - Open as argent_dq:spec:strobe_duty and review_d5_duty_trim.
+   * - Q2
+     - Setting the duty code after the eye search leaves the delay off
+       centre: a seed with 16.2 ps of skew at ss_hot leaves both samplers
+       about 8 ps off their own centres, 14.6 ps with the centring figure.
+     - serious
+     - Planned: the delay is centred again after the duty code is applied and
+       checked against both windows. Not built.
+     - Open as argent_dq:spec:strobe_duty and review_d5_duty_trim.
+   * - Q3
+     - A periodic ZQ run on the present sequencer drops bursts: reads are
+       ignored and writes gated off without a flag while it runs, and its cal
+       opens all nine receivers.
+     - serious
+     - None in this round, by the plan. A later change gives the ZQ comparator
+       its own cal, drives the replica from its own code ports and updates the
+       pads' codes from a shadow register.
+     - No test. Open as review_q3_periodic_zq.
+   * - Q4
+     - Half of the pull-down leg in its resistor still misses 12 dB (11.5 to
+       11.9 dB at the high level at ss_cold) and leaves no capacitance for the
+       pull-up.
+     - serious
+     - Planned: 44 ohm or less incremental at the read's high level with
+       C_comp no higher than 472 fF at the slow corners. Not built.
+     - Open as pad_high_level.
+   * - Q5
+     - The benches' CPU bounds could not hold: the offset bench costs 117 s a
+       seed, and twelve seeds of the strobe bench about 25 CPU minutes a
+       corner, so CI would reach about 406 CPU minutes.
+     - serious
+     - Planned: the offset bench judged from DC sweeps and a sampler-only
+       deck, the strobe bench from per-seed duty tables of the clock half.
+       Not built. The offset bench stays outside CI.
+     - Open as ci_cpu_budget, argent_dq:spec:rx_offset,
+       argent_dq:spec:strobe_offset and argent_dq:spec:zq_mismatch.

@@ -176,6 +176,42 @@ transistors inside it, and the pad's high level fell to 209 mV from 355 mV.
 
 Fix: dq_drv holds six explicit segments.
 
+4.6  Legs load the pad twice their share
+----------------------------------------
+
+Cause: the pull-up fin count is set by the R6 span at ss_cold, 644 fins a
+segment, and the fin junctions of the six legs put 348 to 384 fF on the pad in
+a scratch AC run at 1 and 4 GHz, against the 190 fF that drivers, ODT, the
+comparator and wiring share. Every diffusion took the junction of an unshared
+fin, and the return loss at ss_cold was 10.4 dB with 44 ohm of ODT in the
+pull-up study's decks.
+
+Fix: every device of drv_leg is planned as a row of fingers whose pad-side
+diffusion strips are shared by finger pairs, and the schematic sets its
+junction areas and perimeters from that row. The pull-up was trimmed from 644
+to 626 fins a segment, which leaves full code at 210.7 ohm at ss_cold
+(runs/r6_pullup_span). The pad bench with the real predriver and the logic's ZQ
+codes gives 13.02 dB at ss_cold and 12.95 dB at ss_hot at the read eye centre,
+with 465 and 472 fF of C_comp. The layout is not drawn, so the junction areas
+are not extracted.
+
+4.7  Return loss at the high level of a read (open)
+---------------------------------------------------
+
+Cause: the pull-down's series resistor is a third of the leg, so the ODT
+transistor nears saturation when the pad rises. At VDDQ/2 the six pull-down
+segments have 57 to 68 ohm of incremental resistance against 40 ohm of V/I
+(a scratch small-signal deck of the six segments at the five corners, codes of
+the R6 record).
+The pad bench biased at VDDQ/2 gives 8.73 dB at ss_cold, 9.15 dB at ss_hot,
+9.97 dB at tt and 11.44 to 11.46 dB at the fast corners, against 12 dB. At the
+eye centre (0.175 V) and at 0 V it stays above 12.6 dB at every corner.
+
+Fix: none yet. The specification's row is judged at the read eye centre, where
+it is met. A larger share of series resistance in the pull-down would linearise
+the ODT at the cost of more fins on the pad (findings E4 and Q4 of the design
+review).
+
 5  Lane bench
 =============
 
@@ -222,41 +258,6 @@ lane runs of bench/lane.py), the sweep rises at every step of 15 or 16 codes,
 by 26.7 to 29.4 ps at ss_cold and 29.4 to 31.9 ps at ss_hot, with no read or write
 error and the sampling instant 0.7 ps (ss_cold) and 3.9 ps (ss_hot) from the
 eye centre.
-
-4.6  Legs load the pad twice their share
-----------------------------------------
-
-Cause: the pull-up fin count is set by the R6 span at ss_cold, 644 fins a
-segment, and the fin junctions of the six legs put 348 to 384 fF on the pad in
-a scratch AC run at 1 and 4 GHz, against the 190 fF that drivers, ODT, the
-comparator and wiring share. Every diffusion took the junction of an unshared
-fin, and the return loss at ss_cold was 10.4 dB with 44 ohm of ODT in the
-pull-up study's decks.
-
-Fix: every device of drv_leg is planned as a row of fingers whose pad-side
-diffusion strips are shared by finger pairs, and the schematic sets its
-junction areas and perimeters from that row. The pull-up was trimmed from 644
-to 626 fins a segment, which leaves full code at 210.7 ohm at ss_cold
-(runs/r6_pullup_span). The pad bench with the real predriver and the logic's ZQ
-codes gives 13.02 dB at ss_cold and 12.95 dB at ss_hot at the read eye centre,
-with 465 and 472 fF of C_comp. The layout is not drawn, so the junction areas
-are not extracted.
-
-4.7  Return loss at the high level of a read (open)
----------------------------------------------------
-
-Cause: the pull-down's series resistor is a third of the leg, so the ODT
-transistor nears saturation when the pad rises. At VDDQ/2 the six pull-down
-segments have 57 to 68 ohm of incremental resistance against 40 ohm of V/I
-(a scratch small-signal deck of the six segments at the five corners, codes of
-the R6 record).
-The pad bench biased at VDDQ/2 gives 8.73 dB at ss_cold, 9.15 dB at ss_hot,
-9.97 dB at tt and 11.44 to 11.46 dB at the fast corners, against 12 dB. At the
-eye centre (0.175 V) and at 0 V it stays above 12.6 dB at every corner.
-
-Fix: none yet. The specification's row is judged at the read eye centre, where
-it is met. A larger share of series resistance in the pull-down would linearise
-the ODT at the cost of more fins on the pad.
 
 6  Strobe path
 ==============
@@ -322,7 +323,8 @@ Attempts:
    budget are not built yet.
 
 strobe_duty stands in signoff/pending with the figures of attempt 1 until the
-trim lands with its loop.
+trim lands with its loop. In the CI run of commit 51fd719 (runs/ci) the row
+reads 4.9 to 15.2 ps over the five corners.
 
 7  Block measurements and model
 ===============================
@@ -528,7 +530,9 @@ the blocks at twice the wire load. The doubled-load stage now measures only the
 comparator step, the pad admittance and the driver edges, which are all that
 the pattern eyes read, and the strobe table runs the whole path once, with inv
 low, and takes the inverted branch from the clock half (section 11.4). In the
-CI run of commit 726f145, alone on the machine, the model bench took 4.5 to
+CI run of commit 743d334, which still ran both inversions whole, the inverted
+branch built from the clock half agreed with the whole inverted path to
+0.07 ps at every corner. In the CI run of commit 726f145, alone on the machine, the model bench took 4.5 to
 5.4 CPU minutes a corner and CI 242.4 CPU minutes: the lane 127.9, the model
 24.9, the strobe bench 22.7, the pad 4.4, and the fault check with its two
 model faults (zq_quarter_extra_zero at five corners and vref_top_decimal, a
@@ -614,3 +618,49 @@ edges), because model.read_eye_mv_wire2x and write_eye_mv_wire2x read no
 strobe or sampler table. A scratch `signoff sim` of the model bench at ss_cold
 with cwire at twice its value then printed every figure (read eye 321.5 mV at
 2x and 318.2 mV at 4x).
+
+12  Driver pull-up rework
+=========================
+
+12.1  Pull-up candidates
+------------------------
+
+Cause: the first pull-up, 644 fins a segment of NMOS followers with every
+diffusion drawn as an unshared fin, put 314 fF of the six segments on the pad
+in the candidate decks below.
+The read pad carried 595 fF at ss_cold and the return loss at 4 GHz was
+10.4 dB with 44 ohm of ODT (section 4.6). Four pull-ups were sized at the five
+corners in short DC and AC decks, with the finger gates on ideal sources and
+the ODT at exactly 44 ohm (scratch runs, not recorded).
+
+===============================  ====  ==================  ===============  ==============
+Pull-up                          Fins  Pad at ss_cold, fF  Return loss, dB  Outcome
+===============================  ====  ==================  ===============  ==============
+NMOS followers, unshared         644   595                 10.4             first design
+NMOS followers, shared by pairs  644   462                 12.4             built, trimmed
+                                                                            to 626 fins
+NMOS, gates on a 0.735 V rail    227   397                 13.6             rejected
+PMOS                             144   353                 14.5             rejected
+===============================  ====  ==================  ===============  ==============
+
+Fix: the shared diffusions of section 4.6. The regulated rail was rejected
+because it needs a charge pump above the 0.665 V supply of the slow corners
+and leaves no room for ripple at 0.735 V. The PMOS was rejected because the
+specification calls for NMOS pull-up legs (finding R-P1 of the design review).
+With the previous legs the write eye at ss_cold was 170.0 mV and 0.875 UI in
+the CI run of commit 24223a8.
+
+12.2  Stale lane figures for the new legs
+-----------------------------------------
+
+Cause: a single lane run at ss_cold with the reworked legs (signoff sim, 24.8
+CPU minutes) was published as a datasheet table with commit 099b4fa:
+read eye 334.6 mV and 0.773 UI, write eye 172.7 mV and 0.898 UI, sampling
+instant 9.93 ps from the eye centre, no error in 254 bits either way. The
+strobe table changes of sections 11.3 and 11.4 came after it, and the CI run
+of commit 51fd719 gives 331 mV, 0.79 UI and 8.5 ps at ss_cold, so the table
+disagreed with the figures beside it (finding V7 of the design review).
+
+Fix: the datasheet carries only the figures of the CI run that it names, and
+of the runs/ folders that it names for work outside CI.
+
