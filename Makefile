@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 XSCHEM  := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all deps netlist channel test lane crossed offset wire2x ibis ci clean
+.PHONY: all deps netlist channel test lane crossed offset wire2x ibis plots ci clean
 
 all: netlist channel
 
@@ -118,6 +118,16 @@ wire2x: deps netlist channel
 # The file is written under build/ibis; ibis/argent_dq.ibs is its committed copy.
 ibis: deps netlist channel
 	$(PYTHON) bench/ibis_build.py --out build/ibis/argent_dq.ibs --folder build/ibis/build
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+# The bathtub and the training trace at tt, from one block and model run with
+# the logic in Icarus, into doc/plots.
+.PHONY: plots
+plots: deps netlist channel
+	$(PYTHON) bench/datasheet_plots.py --corner tt
 
 include logic/logic.mk
 

@@ -612,19 +612,70 @@ sampler_input_fins     sampler input pair 80 fins, not 8        comparator_rise 
 search_top_end_check   code search without its top-end check    logic_bench             caught, 4 failed checks
 =====================  =======================================  ======================  ====================================
 
-The layout fault waits for the flow and stands in signoff/pending as
-fault_layout.
+The layout fault flow_cts_repair_skipped sets SKIP_CTS_REPAIR_TIMING in the
+flow's configuration, which drops the only hold repair of this flow. It runs
+only in a release run, because one flow run costs about 110 CPU minutes, and
+stands in signoff/pending as fault_layout_release. Its trial on a copy
+(runs/faults/flow_cts_repair_skipped.md) completed the flow and gave a hold
+slack of -53.65 ps at the slow corner and -30.79 ps at the fast one.
 
 13  OpenROAD flow of the logic
 ==============================
 
-The figures of the logic's OpenROAD flow come from the runs named in this
-section, and until a run is named here its rows (flow_setup, flow_hold and
-flow_route) stand in signoff/pending.
+The logic goes through the stock ORFS flow of the asap7 platform with the
+settings of logic/flow/config.mk and the constraints of
+logic/flow/constraint.sdc, by bench flow (`make flow`). Synthesis uses the slow
+Liberty, and the flow repairs at the slow and fast Liberty with a 15 ps hold
+margin. The floorplan is at 35 % utilisation and a placement density of 0.45,
+with one site of padding beside every cell so that pin access treats each cell
+alone, and routing uses M2 to M7. The constraints are in ps and fF with a 5 %
+derate and 10 ps of clock uncertainty. clk_core (500 MHz), clk_mid (1 GHz) and
+clk_fast (2 GHz) come from one source with aligned rising edges. rclk (2 GHz)
+has no fixed phase to them and crosses to clk_core through the Gray-pointer
+FIFO, whose paths are bounded at one rclk period one way and one core period
+the other.
+
+The figures below come from `signoff sim signoff/argent_dq.toml flow` on
+commit 8cc7004 (runs/flow). Slack is timed on the final database with its
+extracted parasitics, once at each Liberty corner.
+
+==============================  ==========  ==========  =====
+Figure                          slow        fast        Limit
+==============================  ==========  ==========  =====
+Worst setup slack, ps           2.48        224.58      ≥ 0
+Worst hold slack, ps            47.04       15.38       ≥ 0
+Router violations               0                       0
+Logic instances                 20,376
+==============================  ==========  ==========  =====
+
+The run took 112.2 CPU minutes and 34.7 minutes of wall time on four threads,
+102.1 CPU minutes of it in detailed routing (design failures, section 13.5).
+The worst setup path runs from the FIFO's gathering phase to the capture
+enable of its partial word, at 2 GHz. The instance count leaves out taps and
+fillers. The routed logic is shown below.
+
+.. image:: plots/flow_routed.png
+   :width: 50 %
 
 14  Read at 10 Gb/s
 ===================
 
-The figures of the 10 Gb/s stretch read (lane_10g) come from the runs named in
-this section, and until a run is named here its row prbs_read_10g is printed as
-not measured and gates nothing.
+The read was run on transistors at 10 Gb/s at ss_hot and ss_cold as the
+stretch target `make lane_10g` (runs/lane_10g, commit 8cc7004). At each corner
+the block tables, the model and the logic's training were made at 10 Gb/s,
+with a UI of 100 ps, the strobe at 5 GHz and quarter-rate clocks at 2.5 GHz.
+The write was not run at this rate. The table gives the figures of that run.
+
+============================================  ========  =======
+Figure                                        ss_hot    ss_cold
+============================================  ========  =======
+Read errors, of 254 PRBS7 bits                0         0
+Read eye at the comparator output, mV         257.0     303.3
+Read eye width at the comparator output, UI   0.711     0.703
+Sampling instant from the eye centre, ps      5.5       9.3
+Model read eye height error, %                2.0       14.4
+Model read eye width error, %                 16.5      18.9
+============================================  ========  =======
+
+A run of 254 bits proves no low error rate. signoff prints the stretch row
+prbs_read_10g as not measured, because CI does not run this target.

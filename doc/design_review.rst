@@ -338,12 +338,16 @@ between the work packages. Each finding was checked and the plan changed.
      - The layout fault examples could not be caught.
      - serious
      - A slip that lets the flow finish and turns a row negative.
-     - Not built, because the flow is not. Open as fault_layout and flow.
+     - flow_cts_repair_skipped skips the repair after the clock tree and
+       turns flow_hold to -53.65 ps with the flow complete
+       (runs/faults/flow_cts_repair_skipped.md). It runs only with --release.
+       Open as fault_layout_release.
    * - P5
      - A stretch row in pending fails CI, because signoff makes no item of it.
      - serious
      - Stretch figures not met are listed under keys with no colon.
-     - model_read_margin and lane_10g in signoff/pending.
+     - model_read_margin in signoff/pending. prbs_read_10g is met in
+       runs/lane_10g and printed as not measured in CI.
    * - P6
      - Every nonzero PRBS7 seed is a shift of one sequence, so other seeds are
        the same data.

@@ -664,3 +664,63 @@ disagreed with the figures beside it (finding V7 of the design review).
 Fix: the datasheet carries only the figures of the CI run that it names, and
 of the runs/ folders that it names for work outside CI.
 
+
+13  Logic flow
+==============
+
+The trial runs of the stock OpenROAD flow are recorded in runs/flow. Each ran
+on four threads on a machine shared with transistor benches.
+
+13.1  FIFO write side missed 2 GHz
+----------------------------------
+
+Cause: the read FIFO decoded its gathering phase and write pointer into the
+enables of 128 slot flops in the same rclk cycle. At the slow corner the path
+missed 2 GHz by 10.7 ps after placement (run t1).
+
+Fix: a one-hot write_slot register, decoded one rclk cycle early while the
+gathering phase is 2, enables the slot write. The function and the latency
+are unchanged, and the logic bench passes.
+
+13.2  PRBS error count missed 500 MHz
+-------------------------------------
+
+Cause: with timing-driven placement off, each checker's 16-bit error count
+put a full carry chain behind the popcount of the failed bits, and missed
+500 MHz by 10.0 ps after the clock tree (run t7).
+
+Fix: the popcount is added to the low five bits, and the upper eleven bits are
+selected by that carry between kept and incremented values.
+
+13.3  Pin access run twice
+--------------------------
+
+Cause: pin access groups the abutting cells of a row and searches their
+access patterns together. It took 12 to 21 CPU minutes a pass, and the stock
+flow runs it in global and in detailed routing (runs t2 to t5).
+
+Fix: one site of padding on each side of every cell in global and detailed
+placement, so that no two cells abut. Each pass then took under one CPU
+minute.
+
+13.4  Hold buffers on the core inputs
+-------------------------------------
+
+Cause: a 50 ps minimum input delay on the core inputs, against a core clock
+tree of 180 to 230 ps at the slow corner, brought in 2,136 hold buffers (run
+t2).
+
+Fix: a minimum input delay of 150 ps, since the controller's flops hang on the
+same core clock tree. The final run placed 768 hold buffers.
+
+13.5  Detailed routing cost (open)
+----------------------------------
+
+Cause: detailed routing took 105.4 of the 114.4 CPU minutes of the final run,
+in four passes that left 3827, 368, 116 and 0 violations, the first two each
+a full routing pass of about 40 CPU minutes and 6.8 GB. One flow run is about
+as costly as two lanes, so the layout fault, which reruns the whole flow, runs
+only with --release.
+
+Fix: none yet. Fewer routing layers, a larger global-route layer adjustment
+and a smaller logic are the candidates.

@@ -90,9 +90,13 @@ four planted faults, three are caught. The fourth, vref_top_decimal, stops the
 model bench at the two hot corners before it prints a figure, so it stands in
 signoff/pending as a listed miss. The IBIS file (ibis/argent_dq.ibs, make
 ibis) agrees with the transistors within 2 % in eye height and width at tt,
-ss_hot and ff_cold. The logic's OpenROAD flow and the 10 Gb/s read are not
-built yet. doc/datasheet.rst gives the logic, strobe gate, pad, channel,
-offset, wire-load and IBIS figures.
+ss_hot and ff_cold. The logic goes through the stock OpenROAD flow on asap7
+with 2.48 ps of setup slack at the slow Liberty, 15.38 ps of hold slack at the
+fast one and no router violation (`make flow`, runs/flow), and its layout
+fault runs only in a release run. The read at 10 Gb/s, a stretch target, read
+254 bits without error at ss_hot and ss_cold (`make lane_10g`,
+runs/lane_10g). doc/datasheet.rst gives the logic, flow, strobe gate, pad,
+channel, offset, wire-load, IBIS and 10 Gb/s figures.
 
 Only a `SIGNOFF PASS` line from `signoff run` is signed off. Rows that are not met
 yet, and parts of the specification that are not built yet, are listed in
@@ -125,6 +129,10 @@ minutes.
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in runs/crossed |
 | `make wire2x` | every bench at every corner with cwire doubled, recorded against the 1x figures in runs/wire2x |
 | `make ibis` | the IBIS file from transistor decks at tt, ss_hot and ff_cold into build/ibis; ibis/argent_dq.ibs is its committed copy |
+| `make flow` | `signoff sim signoff/argent_dq.toml flow`: the logic through the stock OpenROAD flow on asap7 from clean in build/flow, about 100 CPU minutes |
+| `make flow-plot` | the routed logic from the last flow run into doc/plots/flow_routed.png |
+| `make lane_10g` | the transistor read at 10 Gb/s at ss_hot and ss_cold, with codes the logic trained on the model at that rate, recorded in runs/lane_10g |
+| `make plots` | the read bathtub and the training trace at tt into doc/plots |
 | `make ci` | `bash .ci/run` |
 
 ## Tree
@@ -133,8 +141,8 @@ minutes.
 |---|---|
 | cells/ | one xschem leaf cell a folder, with its symbol and a short datasheet; cells/devices holds the transistor symbols |
 | hier/ | hand-written SPICE levels above the leaf cells |
-| logic/ | synthesisable SystemVerilog (rtl) and its Icarus testbenches (tb) |
-| bench/ | lane, model, pad, comparator, offset, strobe, strobe gate, logic, channel and IBIS benches, and the IBIS generator |
+| logic/ | synthesisable SystemVerilog (rtl), its Icarus testbenches (tb), and the configuration and constraints of the stock OpenROAD flow (flow) |
+| bench/ | lane, model, pad, comparator, offset, strobe, strobe gate, logic, flow, channel and IBIS benches, the IBIS generator and the plot generators |
 | argent_dq/ | channel model, block measurements, eye model, logic runner, ngspice runner, deck assembly and measurements |
 | ibis/ | the generated IBIS file |
 | signoff/ | sign-off configuration, locked limits and the pending list |

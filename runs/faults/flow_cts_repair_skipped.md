@@ -6,6 +6,9 @@ repair_timing call after clock tree synthesis is the only hold repair, because
 global-route repair is skipped and the floorplan repair fixes setup alone. The
 routed logic then keeps its hold misses, and row flow_hold must fail. The
 [[fault]] entry in signoff/argent_dq.toml names it with fails = "spec:flow_hold".
+It carries release = true, so signoff plants it only in a `--release` run:
+one flow run costs about 110 CPU minutes and 35 wall minutes, and CI with a
+second flow in its fault phase would pass 90 minutes of wall time.
 
 ## 1 Trial
 

@@ -48,35 +48,27 @@ own, and the pass then took under one CPU minute.
 
 ## 3 Final run
 
-The final run was started as `signoff sim signoff/argent_dq.toml flow` with a
-bench bound of 45 minutes. The flow was still in detailed routing when that
-bound neared, so the signoff process was ended and bench/flow.py ran on to the
-end of detailed routing in build/flow. The run then stopped at the slack step,
-because the flow had not been asked for 6_final.sdc. That target was made, the
-two slack steps were run on the same database with the functions of
-argent_dq/flow.py, and bench/flow.py now asks for the target. A whole
-`signoff sim` of the flow has not completed yet. The fault trial of
-runs/faults/flow_cts_repair_skipped.md ran at the same time on the same
-machine.
+`signoff sim signoff/argent_dq.toml flow` ran the flow from clean on commit
+8cc7004, with the two `make lane_10g` reads (two ngspice runs) sharing the
+machine. Its figures are listed below. CPU and wall minutes are the sums over
+the flow's step logs.
 
-The figures of the final run are listed below. CPU and wall minutes are the
-sums over the flow's step logs, and the two slack steps took 1.0 CPU minute
-more.
+| Figure                            | Value     | Corner |
+|-----------------------------------|-----------|--------|
+| flow.setup_slack_ps               | 2.48 ps   | slow   |
+| flow.hold_slack_ps                | 15.38 ps  | fast   |
+| flow.route_violations             | 0         |        |
+| Setup slack at the fast corner    | 224.58 ps | fast   |
+| Hold slack at the slow corner     | 47.04 ps  | slow   |
+| Instances, taps and fillers apart | 20,376    |        |
+| CPU minutes                       | 112.2     |        |
+| Wall minutes                      | 34.7      |        |
 
-| Figure                        | Value        | Corner |
-|-------------------------------|--------------|--------|
-| flow.setup_slack_ps           | 2.48 ps      | slow   |
-| flow.hold_slack_ps            | 15.38 ps     | fast   |
-| flow.route_violations         | 0            |        |
-| Setup slack at the fast corner | 224.58 ps   | fast   |
-| Hold slack at the slow corner | 47.04 ps     | slow   |
-| Instances, taps and fillers apart | 20,376   |        |
-| CPU minutes                   | 114.4        |        |
-| Wall minutes                  | 42.2         |        |
-
-Detailed routing took 105.4 of the 114.4 CPU minutes (35.1 wall minutes), in
-four passes that left 3827, 368, 116 and 0 violations. The first pass alone
-took 37.7 CPU minutes and reached 6.8 GB. Two detailed routers ran at once with
-the other benches, so this figure is high. The worst setup path at the slow
+Detailed routing took 102.1 of the 112.2 CPU minutes (27.1 wall minutes), in
+four passes that left 3827, 368, 116 and 0 violations. The first pass took
+39.1 CPU minutes and 6.8 GB on a machine that was otherwise lightly loaded,
+so the cost is the router's own and not contention. Everything before
+detailed routing took 7.6 CPU minutes. The worst setup path at the slow
 corner runs from fifo.gather[1] to the capture enable of fifo.partial, at
-2 GHz.
+2 GHz. An earlier run of the same settings on the working tree, ended by hand
+at its slack step, gave the same slack and violations.

@@ -17,7 +17,8 @@ Every figure comes from schematic netlists with estimated wire loads.
 
 ## 2 Results
 
-The table gives the figures of the run recorded in ss_hot.txt and ss_cold.txt.
+The table gives the figures of the run of commit 8cc7004 recorded in ss_hot.txt and
+ss_cold.txt, both corners side by side.
 
 | Figure | ss_hot | ss_cold | Unit |
 |---|---|---|---|
@@ -30,7 +31,7 @@ The table gives the figures of the run recorded in ss_hot.txt and ss_cold.txt.
 | Model read eye height against the transistors | 2.0 | 14.4 | % |
 | Model read eye width against the transistors | 16.5 | 18.9 | % |
 | Codes pu, pd, vref, delay, inv | 64, 40, 19, 62, 1 | 114, 32, 17, 43, 0 | |
-| CPU time, bench and simulators | 28.9 | 31.2 | minutes |
+| CPU time, bench and simulators | 27.5 | 29.4 | minutes |
 
 The transistor read took about 22 (ss_hot) and 23 (ss_cold) of those minutes, by the
 times at which its deck and waveform were written, and the block benches, model and
