@@ -213,7 +213,7 @@ before a code change.
 =============================
 
 The figures of sections 5 to 7 and 11 come from the clean-clone CI run of
-commit 51fd719 (``bash .ci/run``, recorded in runs/ci), unless the text names
+commit 5974751 (``bash .ci/run``, recorded in runs/ci), unless the text names
 another run. Its verdict was SIGNOFF OPEN, with every failure on the pending
 list.
 
@@ -571,10 +571,13 @@ argent_dq_odt  424.1     472.0         384.1
 11  Simulation cost
 ===================
 
-The CI run took 76 minutes of wall time and 286.0 CPU minutes against an aim
-of 180 (ci_cpu_budget, design failures, section 11.1), with a flow run sharing
-the machine for its first 35 minutes. The table gives the CPU minutes that
-each bench printed, three running side by side.
+The CI run of commit 5974751 took 102 minutes of wall time and 547.5 CPU
+minutes, against an aim of 60 minutes, a bound of 90 and a CPU budget of 180
+(ci_wall_time and ci_cpu_budget in signoff/pending, design failures, sections
+11.1 and 13.5). Its flow bench printed 110.5 CPU minutes. The table gives the
+CPU minutes that each transistor bench printed in the CI run of commit
+51fd719, three running side by side, whose benches the later run repeats with
+the same figures.
 
 =======  =====  ======  =======  ======  =======  =====
 Bench    tt     ss_hot  ss_cold  ff_hot  ff_cold  Sum

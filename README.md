@@ -29,13 +29,14 @@ statistical-eye model whose tables come from block simulations at each corner.
 ## Results
 
 The tables give the figures at each corner from the clean-clone CI run of commit
-51fd719 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
+5974751 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
 schematic netlists with wire loads. The verdict was SIGNOFF OPEN, with every
 failure on the pending list. The codes are the ones that the logic found on the
-model at each corner, and the lane ran with them. Model rows are the model's
-figures. CI took 76 minutes of wall time and 286.0 CPU minutes, over its
-budget of 180, with a flow run sharing the machine for its first 35 minutes.
-Most of it is the lane's transistor read and write.
+model at each corner, read with the pad eyes from the lane's logs of that run,
+and the lane ran with them. Model rows are the model's figures. CI took 102 minutes of wall time and 547.5 CPU minutes, over its aim
+of 60 minutes, its bound of 90 and its CPU budget of 180 (signoff/pending).
+Most of it is the lane's transistor read and write and the flow's detailed
+routing.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -73,6 +74,9 @@ Most of it is the lane's transistor read and write.
 | Delay steps backwards | 0 | 0 | 0 | 0 | 0 | 0 |
 | Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.2 | 15.2 | 8.9 | 5.2 | 4.9 |
 | Strobe path delay against VDD, ps/mV |  | -0.71 | -1.04 | -1.08 | -0.49 | -0.48 |
+| Logic setup slack after routing, slow and fast Liberty, ps | ≥ 0 | 2.48 | | | | |
+| Logic hold slack after routing, slow and fast Liberty, ps | ≥ 0 | 15.38 | | | | |
+| Router violations in the routed logic | 0 | 0 | | | | |
 
 The codes that the logic found:
 

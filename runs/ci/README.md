@@ -1,29 +1,44 @@
-# CI run of commit 51fd719
+# CI run of commit 5974751
 
-`bash .ci/run` ran in a clean clone of commit 51fd719 with shared/ beside it,
-an empty HOME and CI=true, on the 8-core machine of this workplace. For its
-first 35 minutes a run of the logic's OpenROAD flow on three threads shared the
-machine. The build wrote the IBIS file, which signoff's rebuilt check found
-equal to the committed one, the tests passed (340), and `signoff run -j 3
-signoff/argent_dq.toml` ended with SIGNOFF OPEN, every failure on the pending
-list. table.md and values.csv are signoff's own table and figures from that
-run.
+`bash .ci/run` ran in a clean clone of commit 5974751 with shared/ beside it,
+an empty HOME and CI=true, on the 8-core machine of this workplace, with no
+other job on the machine. The build wrote the IBIS file, which signoff's
+rebuilt check found equal to the committed one, the tests passed (410), and
+`signoff run -j 8 signoff/argent_dq.toml` ended with SIGNOFF OPEN, every
+failure on the pending list, and exit 0. table.md and values.csv are signoff's
+own table and figures from that run.
 
-CI took 76 minutes of wall time and 286.0 CPU minutes, over its budget of
-180. Every figure equals that of the CI run of commit 726f145, and the ibis
-bench adds its rows at tt, ss_hot and ff_cold, all met. The fault check caught
-three of the four planted faults and missed vref_top_decimal, which is a listed
-miss in signoff/pending.
+CI took 102 minutes of wall time and 547.5 CPU minutes, against an aim of 60
+minutes, a bound of 90 and a CPU budget of 180. Every figure of the lane,
+model, pad, comparator, strobe, channel, IBIS, logic and strobe gate rows
+equals that of the CI run of commit 51fd719 (values.csv compared row by row),
+and the flow adds flow_setup 2.48 ps, flow_hold 15.38 ps and flow_route 0,
+all met. The fault check caught three of the four faults it planted and missed
+vref_top_decimal, a listed miss in signoff/pending. The layout fault
+flow_cts_repair_skipped is planted only in a release run.
 
-The table gives the CPU minutes that each bench printed at each corner, with
-three benches running side by side. The fault check, the IBIS build, the logic,
-comparator, strobe gate and channel benches and the build and tests make up the
-rest.
+The wall time has three parts. The set-up, build, IBIS file and tests took
+about 6 minutes. signoff starts its runs in the order of the rows of the
+limits file, so the flow, whose rows come last, started about 40 minutes in
+and ran 35 minutes on four threads, most of it detailed routing, with the
+machine otherwise idle (4539 s for the spec check). The fault check then took
+1261 s, because each fault reruns its bench one corner at a time and the two
+model faults take five model runs each.
 
-| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Sum |
-|---|---|---|---|---|---|---|
-| lane | 24.9 | 22.8 | 24.8 | 28.8 | 31.4 | 132.8 |
-| model | 5.8 | 5.3 | 4.8 | 4.3 | 4.7 | 25.0 |
-| strobe | 4.7 | 5.1 | 5.9 | 5.3 | 4.1 | 25.2 |
-| pad | 0.7 | 0.7 | 1.0 | 0.7 | 1.1 | 4.2 |
-| ibis | 5.3 | 5.4 |  |  | 5.3 | 16.1 |
+The table gives the wall seconds of each bench run, from the file times in its
+run folder, with eight running side by side.
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| lane | 2660 | 2510 | 2701 | 2689 | 2821 |
+| model | 724 | 608 | 614 | 461 | 429 |
+| strobe | 423 | 407 | 459 | 456 | 508 |
+| ibis | 402 | 371 |  |  | 464 |
+| pad | 79 | 79 | 111 | 96 | 111 |
+| comparator | 111 | 105 | 128 | 101 | 106 |
+| flow | 2112 |  |  |  |  |
+| logic | 391 |  |  |  |  |
+| strobe_gate |  |  | 269 |  |  |
+| channel | 24 |  |  |  |  |
+
+The flow bench printed 110.5 CPU minutes.
