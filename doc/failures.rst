@@ -724,3 +724,24 @@ only with --release.
 
 Fix: none yet. Fewer routing layers, a larger global-route layer adjustment
 and a smaller logic are the candidates.
+
+14  Read at 10 Gb/s
+===================
+
+14.1  Sampler clock edge lost while the delay code changes (open)
+-----------------------------------------------------------------
+
+Cause: at 10 Gb/s and ss_hot one sampler clock of the strobe benches lost an
+edge while the delay line's loads switched from one code to the next (codes 71
+to 112 and 112 to 127 of the clock half, 71 to 127 of the whole path). The
+8 Gb/s runs show no lost edge. The edge count then paired every later edge
+with the wrong launch, and the block stage stopped on a front end that seemed
+to span two strobe periods. Separate decks for each code lost edges at
+start-up instead, when a deck opened at a long code (runs/lane_10g).
+
+Fix: the strobe delay measurement pairs the edges of each code anew at rates
+above 8 Gb/s and leaves out the edge that follows a gap, so the 10 Gb/s read
+could be trained and run. The circuit is unchanged. A lost edge also steps
+div2 by one clock, so at 10 Gb/s the delay code must change only while the
+strobe is gated or the demultiplexer is restarted after it; this is not
+checked by any bench yet.
