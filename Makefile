@@ -60,15 +60,15 @@ lane: deps netlist channel
 
 CROSSED := legs vref hysteresis comparator offset strobe
 
-# The offset bench takes over an hour a corner on its 30 seeds, so the crossed
-# run takes the first OFFSET_SEEDS seeds outside signoff.
+# The crossed run takes the first OFFSET_SEEDS seeds of the offset bench, to
+# keep eight crossings inside an hour.
 OFFSET_SEEDS := 5
 
 crossed: deps netlist channel
 	$(PYTHON) -m argent_dq.crossed $(CROSSED:%=--bench %) --offset-seeds $(OFFSET_SEEDS) --jobs 2
 
-# The offset bench takes about an hour of CPU a corner, far past its share of
-# CI, so it runs here and its results are recorded under runs/offset.
+# The offset bench at every corner, one corner after another, as CI runs it,
+# with each seed's codes and residuals kept beside each corner's figures.
 OFFSET_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 
 offset: $(OFFSET_CORNERS:%=runs/offset/%.txt)
@@ -77,6 +77,7 @@ runs/offset/%.txt: bench/offset.py argent_dq/offset.py hier/zq_cal.spice | deps 
 	@mkdir -p $(@D)
 	$(PYTHON) bench/offset.py --corner $* --folder build/offset/$* > $@.part 2>&1; \
 	status=$$?; [ $$status -eq 0 ] || echo "offset bench failed at $*, exit $$status" >> $@.part; \
+	cp build/offset/$*/seeds.txt $(@D)/$*_seeds.txt 2>/dev/null; \
 	mv $@.part $@; exit $$status
 
 # -----------------------------------------------------------------------------

@@ -61,7 +61,7 @@ STEP_VREF   = 0.175                  # V, Vref of the step response
 STEP_LEVELS = (-0.16, 0.15, -0.02, 0.02, -0.06, 0.06, -0.16, 0.15, -0.02)   # V about STEP_VREF
 STEP_FIT_FROM = 2          # first level of the fit
 STEP_HOLD   = 400e-12
-STEP_LEAD   = 2.5e-9                 # s, bias settles after the supply ramp
+STEP_LEAD   = 6e-9                   # s, rx_comp's trim reference settles in about 5 ns at ss_cold
 DATA_LEVELS = (0.0, 0.30)            # V, the read's pad levels
 DATA_VREFS  = (0.14, 0.20)           # V, Vref of the two PRBS sections
 DATA_BITS   = 48
@@ -75,6 +75,18 @@ EDGE_WINDOW    = (-60e-12, 240e-12)   # s, data crossings that belong to a clock
 FINE_SPAN = 15e-12          # s, wider than half the coarse step with room for the shift
 FINE_STEP = 1.5e-12
 DECISION_SPREAD = 3e-12    # s, widest allowed region of mixed captures
+
+# Sampler trim. A bench servo holds each sampler at its flip: a current into
+# 1 pF whose sign follows q walks the comparator input, and its step decays
+# within each code's segment. Steps are in comparator-input volts a period.
+SAMPLER_BITS     = 5
+SERVO_LEAD       = 1.0e-9        # s, supplies up before the first clock edge
+SERVO_FIRST      = 24            # strobe periods on the first code
+SERVO_SEGMENT    = 10            # strobe periods on every later code
+SERVO_GEAR_FIRST = (6e-3, 5.0)   # V a period, decay in periods
+SERVO_GEAR_STEP  = (0.8e-3, 2.5)
+SERVO_SETTLED    = 5             # closing periods in which q must take both levels
+SERVO_AVERAGE    = 2             # closing periods averaged for the flip
 
 # Strobe path. The whole path from the DRAM runs with inv low at the anchor
 # code, at the check code and under the supply step of the last segment; the
@@ -174,9 +186,10 @@ class Bench:
         body = [f"Rsl_top {supply} sl_p 12000", "Rsl_mid sl_p sl_n 1500", "Rsl_bot sl_n vss 1500",
                 "Vrst src_rst 0 0", f"Rrst src_rst ld_rst {BENCH_OHM}"]
         for name, clock_net in (("ld_rise", "clk"), ("ld_fall", "clkb")):
-            body.append(self.x(name, "sampler", {"inp": "sl_p", "inn": "sl_n", "clk": clock_net,
-                                                 "q": f"{name}_q", "qb": f"{name}_qb",
-                                                 "vdd": supply, "vss": "vss"}))
+            nets = {"inp": "sl_p", "inn": "sl_n", "clk": clock_net, "q": f"{name}_q",
+                    "qb": f"{name}_qb", "vdd": supply, "vss": "vss"}
+            nets.update(deck.bus("trim", SAMPLER_BITS, 0))
+            body.append(self.x(name, "sampler", nets))
         body.append(self.x("ld_div", "div2", {"clk": "clk", "rst": "ld_rst", "clk2": "ld_clk2",
                                               "vdd": supply, "vss": "vss"}))
         body += [f"Cload_clk clk vss {OTHER_SLICES * (SAMPLER_CLK + DIV2_CLK) + CLOCK_ROUTE}",
@@ -479,8 +492,9 @@ def comparator_dc(bench, vcal):
         threshold[code] = crossing_v - vcal
         if code == 0:
             common = float(np.interp(crossing_v, volts, 0.5 * (values[:, 0] + values[:, 1])))
+            sweep = (volts - vcal, values[:, 0].copy(), values[:, 1].copy())
     return {"inputs": inputs, "vref_grid": VREF_GRID.copy(), "transfer": np.array(transfer),
-            "trim_threshold": threshold, "common_mode": common}
+            "trim_threshold": threshold, "common_mode": common, "vcal_sweep": sweep}
 
 
 def comparator_output(transfer, inputs, vref_grid, volts, vref):
@@ -611,9 +625,10 @@ def comparator_step(bench, dc):
                  f"{CLOCK_EDGE} {bench.ui - CLOCK_EDGE} {2 * bench.ui})",
                  f"R{name} src_{name} {name} {BENCH_OHM}"]
     for name, clock_net in (("rise", "clk"), ("fall", "clkb")):
-        body.append(bench.x(name, "sampler", {"inp": "outp", "inn": "outn", "clk": clock_net,
-                                              "q": f"{name}_q", "qb": f"{name}_qb",
-                                              "vdd": "vdd", "vss": "vss"}))
+        nets = {"inp": "outp", "inn": "outn", "clk": clock_net, "q": f"{name}_q",
+                "qb": f"{name}_qb", "vdd": "vdd", "vss": "vss"}
+        nets.update(deck.bus("trim", SAMPLER_BITS, 0))
+        body.append(bench.x(name, "sampler", nets))
     steps = ["option klu", f"tran 1p {end} 0 2p uic", "wrdata step.txt v(inp) v(outp) v(outn)"]
     bench.run("step", "* rx_comp step response", body, steps)
     time, data = bench.wave("step", 3)
@@ -688,7 +703,7 @@ def _sampler_run(bench, name, offsets, levels):
                  bench.x(f"s{sampler}", "sampler", {"inp": f"dp{sampler}", "inn": f"dn{sampler}",
                                                     "clk": clock_net, "q": f"q{sampler}",
                                                     "qb": f"qb{sampler}", "vdd": "vdd",
-                                                    "vss": "vss"})]
+                                                    "vss": "vss", **deck.bus("trim", SAMPLER_BITS, 0)})]
     body += ["Vrst src_rst 0 0", f"Rrst src_rst rst {BENCH_OHM}",
              bench.x("div", "div2", {"clk": "clk", "rst": "rst", "clk2": "clk2", "vdd": "vdd",
                                      "vss": "vss"}),
@@ -768,6 +783,124 @@ def sampler_decision(bench, dc):
         decisions.append(float(np.mean(by_direction)))
         spread.append(float(abs(by_direction[0] - by_direction[1])))
     return {"decision": decisions, "direction_spread": spread, "levels": levels}
+
+
+# -----------------------------------------------------------------------------
+# Sampler trim against code
+# -----------------------------------------------------------------------------
+
+def trim_order():
+    """Signed sampler codes in the order the deck steps them, lowest first."""
+    return list(range(-(1 << (SAMPLER_BITS - 1)), 1 << (SAMPLER_BITS - 1)))
+
+
+def trim_segments(period):
+    """Start and length in seconds of each code's segment, after the lead."""
+    lengths = [SERVO_FIRST] + [SERVO_SEGMENT] * (len(trim_order()) - 1)
+    starts = SERVO_LEAD + period * np.concatenate([[0], np.cumsum(lengths[:-1])])
+    return starts, np.array(lengths) * period
+
+
+def servo_gear(period):
+    """Servo step a period: large on the first code, small after each code change,
+    decaying geometrically so the servo settles at the flip within its segment."""
+    starts, lengths = trim_segments(period)
+    # The servo holds still through the lead, while q is not yet a decision,
+    # and each code's step starts one period late, once q has decided on it.
+    points = [(0.0, 0.0)]
+    for index, (start, length) in enumerate(zip(starts, lengths)):
+        size, decay = SERVO_GEAR_FIRST if index == 0 else SERVO_GEAR_STEP
+        cycles = int(round(length / period))
+        points += [(start + period - 1e-12, points[-1][1]), (start + period, size)]
+        points += [(start + cycle * period, size * math.exp(-(cycle - 1) / decay))
+                   for cycle in range(2, cycles + 1)]
+    return points
+
+
+def servo_flips(time, servo, q, period, vdd):
+    """Flip of each segment from the servo waveform, as the mean of its closing
+    periods; a segment whose q did not take both levels at its end raises."""
+    starts, lengths = trim_segments(period)
+    if time[-1] < starts[-1] + lengths[-1] - 0.1 * period:
+        raise SpiceError("sampler trim: the run ends before its last code")
+    flips = np.empty(starts.size)
+    for index, (start, length) in enumerate(zip(starts, lengths)):
+        end = start + length
+        tail = (time > end - SERVO_AVERAGE * period) & (time <= end)
+        closing = (time > end - SERVO_SETTLED * period) & (time <= end)
+        if tail.sum() < 4:
+            raise SpiceError(f"sampler trim: no samples at the end of segment {index}")
+        if q[closing].max() < 0.75 * vdd or q[closing].min() > 0.25 * vdd:
+            raise SpiceError(f"sampler trim: code {trim_order()[index]} did not settle, "
+                             f"q held one level over its last {SERVO_SETTLED} periods")
+        flips[index] = float(np.mean(servo[tail]))
+    return flips
+
+
+def by_pattern(flips):
+    """Flips in signed order to a table indexed by the 5-bit pattern."""
+    table = np.empty(len(flips))
+    for code, value in zip(trim_order(), flips):
+        table[code & ((1 << SAMPLER_BITS) - 1)] = value
+    return table
+
+
+def sampler_trim(bench, dc):
+    """Each sampler's flip against its own trim code, referred to the comparator input.
+
+    The sampler sees rx_comp's measured static outputs (outp and outn at vcal
+    and trim code 0, from the comparator deck) for the comparator input held
+    by its servo, so the flip comes out in comparator-input volts. Both
+    samplers step their codes together, each with its own servo and clock.
+    The table is the flip less the comparator's own threshold at trim code 0.
+    """
+    period = bench.rate.strobe_period
+    starts, lengths = trim_segments(period)
+    end = starts[-1] + lengths[-1]
+    inputs, outp, outn = dc["vcal_sweep"]
+    body = bench.supplies(["vdd"])
+    for name, (low, high) in (("clk", (0, bench.vdd)), ("clkb", (bench.vdd, 0))):
+        body += [f"V{name} src_{name} 0 PULSE({low} {high} {SERVO_LEAD - period / 2} {CLOCK_EDGE} "
+                 f"{CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})",
+                 f"R{name} src_{name} {name} {BENCH_OHM}"]
+    body.append(pwl_points("gear", "gear", servo_gear(period)))
+    for bit in range(SAMPLER_BITS):
+        points = [(0.0, 0.0)]
+        for start, code in zip(starts, trim_order()):
+            level = bench.vdd * ((code >> bit) & 1)
+            points += [(start - CLOCK_EDGE, points[-1][1]), (start, level)]
+        body += [pwl_points(f"code{bit}", f"src_code{bit}", points + [(end + period, points[-1][1])]),
+                 f"Rcode{bit} src_code{bit} code{bit} {BENCH_OHM}"]
+
+    table_p = ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(inputs, outp))
+    table_n = ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(inputs, outn))
+    for name, clock_net in (("rise", "clk"), ("fall", "clkb")):
+        body += [f"Csrv_{name} srv_{name} 0 1p",
+                 f"Bsrv_{name} 0 srv_{name} I=-{1e-12 / period:.6g}*v(gear)"
+                 f"*tanh((v(q_{name})-{bench.vdd / 2:.6g})/0.05)",
+                 f"Bp_{name} src_p_{name} 0 V=pwl(v(srv_{name}), {table_p})",
+                 f"Bn_{name} src_n_{name} 0 V=pwl(v(srv_{name}), {table_n})",
+                 f"Rp_{name} src_p_{name} p_{name} {BENCH_OHM}",
+                 f"Rn_{name} src_n_{name} n_{name} {BENCH_OHM}",
+                 f"Cw_p_{name} p_{name} vss {{cwire}}", f"Cw_n_{name} n_{name} vss {{cwire}}",
+                 f"Cq_{name} q_{name} vss 1f", f"Cqb_{name} qb_{name} vss 1f"]
+        nets = {"inp": f"p_{name}", "inn": f"n_{name}", "clk": clock_net, "q": f"q_{name}",
+                "qb": f"qb_{name}", "vdd": "vdd", "vss": "vss"}
+        nets.update(deck.bus_nets("trim", SAMPLER_BITS, "code"))
+        body.append(bench.x(name, "sampler", nets))
+    vectors = ["v(srv_rise)", "v(q_rise)", "v(srv_fall)", "v(q_fall)"]
+    steps = ["option klu", f"tran 1p {end:.6g} 0 2p uic", "wrdata trim.txt " + " ".join(vectors)]
+    bench.run("sampler_trim", "* sampler flip against its trim code", body, steps)
+    time, data = spice.read_wrdata(bench.folder / "sampler_trim" / "trim.txt", len(vectors))
+
+    threshold = float(dc["trim_threshold"][0])
+    shift = []
+    for sampler in range(2):
+        flips = servo_flips(time, data[:, 2 * sampler], data[:, 2 * sampler + 1], period, bench.vdd)
+        if np.any(flips <= inputs[0]) or np.any(flips >= inputs[-1]):
+            raise SpiceError("sampler trim: a flip lies outside the comparator's measured sweep")
+        shift.append(by_pattern(flips) - threshold)
+    return {"shift": np.array(shift), "threshold": threshold}
 
 
 # -----------------------------------------------------------------------------
@@ -1244,9 +1377,10 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
     """Every block table of one corner, measured on transistors; nothing is read
     from an earlier run.
 
-    static takes the DC tables (Vref, legs, ZQ nodes, comparator transfer) of a
-    run of the same corner and netlist in this process, because a capacitor
-    moves no DC solution; the model bench passes them to its run at twice the
+    static takes the DC tables (Vref, legs, ZQ nodes, comparator transfer) and the
+    sampler trim table of a run of the same corner and netlist in this process,
+    because a capacitor moves no DC solution and the trim table is read only
+    by the logic; the model bench passes them to its run at twice the
     wire load. timing=False leaves out the strobe path and the sampler's
     decision, which only training and the timing margin read; the tables then
     serve the pattern eyes alone.
@@ -1273,11 +1407,13 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
             dc = comparator_dc(bench, vref["vcal"])
         else:
             zq_errors, vref, dc = static["zq_errors"], static["vref"], static["dc"]
+        trim_job = pool.submit(sampler_trim, bench, dc) if static is None else None
         step = comparator_step(bench, dc)
         decision = sampler_decision(bench, dc) if timing else None
         admittance = pad_admittance(bench, code)
         edges = driver_edges(bench, code)
         strobe = strobe_job.result() if timing else None
+        trims = trim_job.result() if static is None else static["sampler_trim"]
 
     result = {
         "vdd": bench.vdd, "ui": bench.ui, "start": START, "dram_edge": DRAM_EDGE,
@@ -1297,8 +1433,9 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
                        "fit_rms": step["fit_rms"]},
         "pad": admittance,
         "driver": edges,
+        "sampler_trim": trims,
         "static": {"vdd": bench.vdd, "curves": curves, "nodes": nodes, "codes": codes,
-                   "zq_errors": zq_errors, "vref": vref, "dc": dc},
+                   "zq_errors": zq_errors, "vref": vref, "dc": dc, "sampler_trim": trims},
     }
     if timing:
         sample_time = strobe["clock_delay"] + np.array(decision["decision"])[None, :, None]

@@ -17,7 +17,13 @@ SLACK_SCRIPT = ROOT / "logic/flow/final_slack.tcl"
 DESIGN = "argent_dq_logic"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
-STAGES = ("synth", "floorplan", "place", "cts", "route")
+STAGES = ("synth", "floorplan", "place", "cts", "grt")
+
+# Detailed routing runs on eight threads, since it comes last in CI with the
+# machine otherwise idle. Its database came out the same on four and eight
+# (runs/flow), while global placement's can depend on the count, so the stages
+# before it keep config.mk's four.
+ROUTE_THREADS = 8
 
 SLACK_LINE = re.compile(r"^slack (?P<name>[a-z_]+) = (?P<value>\S+)\s*$", re.MULTILINE)
 VIOLATION_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (?P<count>\d+)\.?\s*$",
@@ -151,9 +157,11 @@ def run(work):
     started_cpu = children_cpu_seconds()
     started_wall = time.monotonic()
 
-    # Flow to the final database, without the merged GDS
+    # Flow to global routing, then detailed routing to the final database
+    run_make(make_command(work, *STAGES), work / "make.log")
     final_targets = (paths["logs"] / "6_report.log", paths["results"] / "6_final.sdc")
-    run_make(make_command(work, *STAGES, *map(str, final_targets)), work / "make.log")
+    run_make(make_command(work, f"NUM_CORES={ROUTE_THREADS}", "route", *map(str, final_targets)),
+             work / "make_route.log")
 
     # Slack at each corner
     by_corner = {}

@@ -18,12 +18,14 @@ TESTBENCHES = {
     "prbs": ("argent_dq_prbs_tb.sv", ["argent_dq_prbs_gen.sv", "argent_dq_prbs_check.sv"]),
 }
 
-SCENARIOS = ("normal", "short_line", "polarity_normal", "polarity_inverted", "offsets_positive",
-             "offsets_negative", "rzq_open", "rzq_short", "trim_beyond_range", "no_strobe")
+SCENARIOS = ("normal", "short_line", "short_line_top", "polarity_normal", "polarity_inverted",
+             "offsets_positive", "offsets_negative", "sampler_split", "sampler_beyond_range",
+             "zq_chop", "rzq_open", "rzq_short", "trim_beyond_range", "no_strobe")
 
 ERROR_FLAGS = {"zq_trim_end": 0, "zq_pullup_ends": 1, "zq_pulldown_ends": 2,
                "rx_trim_end": 3, "read_timeout": 4, "no_eye": 5, "no_marker": 6}
 TIMEOUT_FLAGS = (1 << ERROR_FLAGS["read_timeout"]) | (1 << ERROR_FLAGS["no_marker"])
+TRIM_ERROR_SHIFT = 8        # trim error word above the 8-bit error word in code_error
 
 VALUE_LINE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*) = (?P<value>-?\d+)$")
 
@@ -103,14 +105,16 @@ def parse_values(text, prefix="code"):
 def codes_from(text):
     """The codes dict of one training run; a missing code raises."""
     values = parse_values(text, "code")
-    names = (["zq_trim", "pu", "pd", "vref", "delay", "inv", "error"]
-             + [f"trim{k}" for k in range(9)] + [f"lag{k}" for k in range(8)])
+    names = (["zq_trim", "pu", "pd", "vref", "delay", "inv", "error", "trim_error"]
+             + [f"trim{k}" for k in range(9)] + [f"sampler_trim{k}" for k in range(16)]
+             + [f"lag{k}" for k in range(8)])
     missing = [name for name in names if name not in values]
     if missing:
         raise LogicError(f"training printed no code {', '.join(missing)}")
     ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "vref": 64, "delay": 128, "inv": 2,
-              "error": 256}
+              "error": 256, "trim_error": 1 << 32}
     ranges.update({f"trim{k}": 64 for k in range(9)})
+    ranges.update({f"sampler_trim{k}": 32 for k in range(16)})
     ranges.update({f"lag{k}": 16 for k in range(8)})
     for name, limit in ranges.items():
         if not 0 <= values[name] < limit:
@@ -118,10 +122,23 @@ def codes_from(text):
     return {
         "zq_trim": values["zq_trim"], "pu": values["pu"], "pd": values["pd"],
         "trim": [values[f"trim{k}"] for k in range(9)],
+        "sampler_trim": [values[f"sampler_trim{k}"] for k in range(16)],
         "vref": values["vref"], "delay": values["delay"], "inv": values["inv"],
         "lag": [values[f"lag{k}"] for k in range(8)],
         "error": values["error"],
+        "trim_error": values["trim_error"],
     }
+
+
+def code_error(codes):
+    """Error word and trim error word of a run as one integer, 0 when every loop ended clean."""
+    words = {name: codes.get(name) for name in ("error", "trim_error")}
+    for name, value in words.items():
+        if value is None or int(value) != value or value < 0:
+            raise LogicError(f"run left no valid {name} word ({value})")
+    if words["error"] >= 1 << TRIM_ERROR_SHIFT:
+        raise LogicError(f"error word {words['error']} wider than {TRIM_ERROR_SHIFT} bits")
+    return int(words["error"]) | int(words["trim_error"]) << TRIM_ERROR_SHIFT
 
 
 def scenario_result(name, text):
@@ -168,16 +185,21 @@ def train(tables_folder, work_folder):
     return training_codes(run_scenario("train", tables_folder, work_folder))
 
 
-def zq_codes(text):
-    """zq_trim, pu and pd of a ZQ-only run, refused on an error flag or a missed check."""
+def zq_values(text, ranges):
+    """Codes of a ZQ-only run by name, each checked against its range."""
     values = parse_values(text, "code")
-    ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256}
     missing = [name for name in ranges if name not in values]
     if missing:
         raise LogicError(f"ZQ run printed no code {', '.join(missing)}")
     for name, limit in ranges.items():
         if not 0 <= values[name] < limit:
             raise LogicError(f"code {name} = {values[name]} out of range 0..{limit - 1}")
+    return values
+
+
+def zq_codes(text):
+    """zq_trim, pu and pd of a ZQ-only run, refused on an error flag or a missed check."""
+    values = zq_values(text, {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256})
     result = scenario_result("zq", text)
     if result["failures"]:
         raise LogicError("ZQ run missed " + "; ".join(f"{check}: {reason}"
@@ -185,6 +207,26 @@ def zq_codes(text):
     if values["error"]:
         raise LogicError(f"ZQ calibration ended with error flags {values['error']:#04x}")
     return {name: values[name] for name in ("zq_trim", "pu", "pd")}
+
+
+def zq_flagged(text):
+    """zq_trim, pu, pd and both error words of a ZQ-only run, kept when the loop flagged.
+
+    A flagged run misses its pass check and may miss its table checks; misses
+    with no flag raised, or a garbled run, still raise.
+    """
+    ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256, "trim_error": 1 << 32}
+    values = zq_values(text, ranges)
+    result = scenario_result("zq", text)
+    codes = {name: values[name] for name in ranges}
+    if result["failures"] and not code_error(codes):
+        raise LogicError("ZQ run missed " + "; ".join(f"{check}: {reason}"
+                                                      for check, reason in result["misses"]))
+    return codes
+
+
+def zq_calibrate_flagged(tables_folder, work_folder):
+    return zq_flagged(run_scenario("zq", tables_folder, Path(work_folder).resolve()))
 
 
 def zq_calibrate(tables_folder, work_folder):
@@ -212,6 +254,18 @@ def trim_search(decisions, work_folder):
     if not 0 <= values["trim"] < 64:
         raise LogicError(f"trim code {values['trim']} out of range")
     return values["trim"]
+
+
+def sampler_trim_search(decisions, work_folder):
+    """Code the logic's sampler loop settles on for 32 decisions by 5-bit pattern.
+
+    The sampler loop runs on a comparator's 6-bit search, each sampler code
+    spanning two search codes, so the search settles on twice the sampler code.
+    """
+    decisions = [int(value) for value in decisions]
+    if len(decisions) != 32 or any(value not in (0, 1) for value in decisions):
+        raise LogicError("sampler_trim_search needs 32 decisions of 0 or 1")
+    return trim_search([decisions[pattern >> 1] for pattern in range(64)], work_folder) >> 1
 
 
 def reset_figures(text):

@@ -22,10 +22,10 @@ N1, DQ, N2   = 0, 1, 2      # controller ports; the DRAM end adds 3
 SEED_AGGRESSOR_LOW  = 0x2B
 SEED_AGGRESSOR_HIGH = 0x55
 
-# Statistical eye, stated noise and jitter
+# Statistical eye. The noise comes from the comparator's .noise run in the
+# block tables; the random jitter is assumed, since no run measures it.
 BER          = 1e-12
 Q_BER        = 7.034        # Gaussian tail at BER 1e-12
-NOISE_RMS    = 1.0e-3       # V, random noise referred to the comparator input
 JITTER_RMS   = 1.0e-12      # s, random jitter of the sampling instant against the data
 SUPPLY_NOISE = 10e-3        # V peak on the strobe path supply, taken as bounded
 
@@ -402,6 +402,17 @@ def eye_windows(state, codes):
     return windows
 
 
+def noise_rms(state):
+    """Input-referred rms noise of the comparator from the corner's .noise run."""
+    found = state["tables"].get("noise")
+    if not found or "input_rms" not in found:
+        raise ModelError("block tables carry no comparator noise run")
+    value = float(found["input_rms"])
+    if not np.isfinite(value) or value <= 0:
+        raise ModelError(f"comparator noise {value} V rms")
+    return value
+
+
 def statistical_window(state, codes):
     """Decision window at BER 1e-12, the jitter taken off it and both samplers'
     decision instants, at the trained codes."""
@@ -414,7 +425,8 @@ def statistical_window(state, codes):
     bits, out = training_output(state, codes, vref, shift)
     label = bits[SETTLE_BITS:TRAIN_BITS] == 1
     matrix = decision_matrix(state, out, first, columns)
-    noise = abs(gain_at_threshold(state, vref, shift)) * NOISE_RMS * Q_BER
+    rms = noise_rms(state)
+    noise = abs(gain_at_threshold(state, vref, shift)) * rms * Q_BER
     low, high = open_window(matrix[label].min(axis=0) - noise, matrix[~label].max(axis=0) + noise,
                             first)
     supply = abs(state["tables"]["strobe"]["supply_ps_per_mv"]) * 1e-12 * SUPPLY_NOISE * 1e3
@@ -423,7 +435,7 @@ def statistical_window(state, codes):
     instants = [float(sample_time[int(codes["inv"]), sampler, int(codes["delay"])])
                 for sampler in range(2)]
     return {"ui": ui, "low": low, "high": high, "supply": supply, "jitter": jitter,
-            "instants": instants}
+            "instants": instants, "noise_rms": rms}
 
 
 def statistical_margin(state, codes):
@@ -431,8 +443,8 @@ def statistical_margin(state, codes):
     window = statistical_window(state, codes)
     ui, low, high, supply = window["ui"], window["low"], window["high"], window["supply"]
     margin = worst_margin(window["instants"], low, high, ui, window["jitter"])
-    return {"read_margin_ui": margin / ui, "noise_rms_mv": NOISE_RMS * 1e3,
-            "jitter_rms_ps": JITTER_RMS * 1e12, "supply_noise_mv": SUPPLY_NOISE * 1e3,
+    return {"read_margin_ui": margin / ui, "noise_mv": window["noise_rms"] * 1e3,
+            "jitter_assumed_ps": JITTER_RMS * 1e12, "supply_noise_mv": SUPPLY_NOISE * 1e3,
             "supply_jitter_ps": supply * 1e12, "ber": BER,
             "window_1e12_ui": max(high - low, 0.0) / ui}
 

@@ -2,13 +2,16 @@
 # offset.py : mismatch draws, sampler decisions and offset figures
 # =============================================================================
 
+import itertools
 import math
 import re
+import subprocess
+import threading
+from pathlib import Path
 
 import numpy as np
 
 SIGMA_ONE_FIN = 15e-3       # V, threshold sigma of a one-fin transistor
-TRIM_CODES    = 64
 LEVEL_MARGIN  = 0.25        # of vdd, a decision must sit this far from vdd/2
 
 
@@ -143,149 +146,169 @@ def mismatch_level(level_text, level_name, netlist_text, rng, copy_name):
 # Trim codes
 # -----------------------------------------------------------------------------
 
-def signed(pattern):
-    if not 0 <= pattern < TRIM_CODES:
+def signed(pattern, width=6):
+    codes = 1 << width
+    if not 0 <= pattern < codes:
         raise OffsetError(f"trim pattern {pattern} out of range")
-    return pattern - TRIM_CODES if pattern >= TRIM_CODES // 2 else pattern
+    return pattern - codes if pattern >= codes // 2 else pattern
 
 
-def pattern(code):
-    if not -TRIM_CODES // 2 <= code < TRIM_CODES // 2:
+def pattern(code, width=6):
+    codes = 1 << width
+    if not -codes // 2 <= code < codes // 2:
         raise OffsetError(f"trim code {code} out of range")
-    return code % TRIM_CODES
+    return code % codes
 
 
-def signed_order():
-    """Trim patterns from the most negative code to the most positive."""
-    return [pattern(code) for code in range(-TRIM_CODES // 2, TRIM_CODES // 2)]
+# -----------------------------------------------------------------------------
+# Searches of the logic
+# -----------------------------------------------------------------------------
+
+class Search:
+    def __init__(self, code, error, trials):
+        self.code = code
+        self.error = error
+        self.trials = trials
+
+    def __repr__(self):
+        return f"Search(code={self.code}, error={self.error}, trials={self.trials})"
 
 
-def window(table, width):
-    """Signed codes from one below the first to one above the last inside width.
+def search(decide, width, signed_code=False, invert=False):
+    """Pattern that argent_dq_search settles on, with its end flag and trials.
 
-    table holds the cal output differential by trim pattern. A code with no
-    value (NaN) counts as inside, so the samplers read it.
+    decide is a sequence indexed by pattern, or a function of the pattern,
+    giving 1 where the sampler reads high. The search works on an offset
+    binary u whose reading (after invert) must fall from 1 to 0: it checks
+    the lowest and the highest u, then finds the highest u that reads 1 bit
+    by bit and settles on the next one. A failed end check keeps that end.
     """
-    table = np.asarray(table, dtype=float)
-    if table.size != TRIM_CODES or np.all(np.isnan(table)) or np.any(np.isinf(table)):
-        raise OffsetError("a cal table needs 64 values")
-    codes = np.arange(-TRIM_CODES // 2, TRIM_CODES // 2)
-    values = np.array([table[pattern(code)] for code in codes])
-    inside = codes[np.isnan(values) | (np.abs(values) < width)]
-    if inside.size == 0:
-        raise OffsetError("no trim code brings the output inside the window")
-    return list(range(max(-32, int(inside.min()) - 1), min(31, int(inside.max()) + 1) + 1))
+    top = (1 << width) - 1
+    flip = 1 << (width - 1) if signed_code else 0
+    lookup = decide if callable(decide) else decide.__getitem__
+    trials = []
+
+    def reads(u):
+        trials.append(u ^ flip)
+        value = lookup(u ^ flip)
+        if value not in (0, 1, True, False):
+            raise OffsetError(f"decision {value!r} at pattern {u ^ flip} is not 0 or 1")
+        return int(value) ^ int(invert)
+
+    if not reads(0):
+        return Search(flip, True, trials)
+    if reads(top):
+        return Search(top ^ flip, True, trials)
+    best = 0
+    for position in reversed(range(width)):
+        trial = best | 1 << position
+        if reads(trial):
+            best = trial
+    return Search((top if best == top else best + 1) ^ flip, False, trials)
 
 
-def decisions(table, codes, reads, width):
-    """64 decisions by pattern: sampler reads inside the window, the DC sign outside.
+def mean_code(first, second):
+    """floor((first + second) / 2), as the logic's arithmetic shift gives it."""
+    return (int(first) + int(second)) >> 1
 
-    A code where two samplers disagree counts as high. The DC sign stands for
-    a read outside the window only if the reads at the window ends agree with
-    it and the output beyond each end lies further out than at that end. The
-    most negative code must decide high and the most positive low, or the
-    trim range does not cover the offset.
+
+def comparator_trim(rise, fall, width=6):
+    """Comparator pattern at the mean of its searches to each sampler's flip."""
+    first = search(rise, width, signed_code=True)
+    second = search(fall, width, signed_code=True)
+    code = mean_code(signed(first.code, width), signed(second.code, width))
+    return pattern(code, width), first, second
+
+
+def chopped_search(straight, chopped, width, invert):
+    """Unsigned code at the mean of a straight and a chopped search.
+
+    With chop high the comparator's inputs are swapped, so the logic inverts
+    its reading before the search.
     """
-    if len(table) != TRIM_CODES:
-        raise OffsetError("a cal table needs 64 values")
-    if not reads or any(len(read) != len(codes) for read in reads):
-        raise OffsetError("every sampler needs one read a code of the window")
-    result = [int(value > 0) for value in table]
-    for index, code in enumerate(codes):
-        result[pattern(code)] = int(max(read[index] for read in reads))
-    for index in (0, len(codes) - 1):
-        value = table[pattern(codes[index])]
-        if abs(value) >= width and any(read[index] != int(value > 0) for read in reads):
-            raise OffsetError(f"sampler reads at code {codes[index]} disagree with the DC sign")
-    below = [table[pattern(code)] for code in range(-TRIM_CODES // 2, codes[0])]
-    above = [table[pattern(code)] for code in range(codes[-1] + 1, TRIM_CODES // 2)]
-    if any(value < table[pattern(codes[0])] for value in below) or \
-            any(value > table[pattern(codes[-1])] for value in above):
-        raise OffsetError("the cal output turns back outside the window")
-    if result[pattern(-32)] != 1 or result[pattern(31)] != 0:
-        raise OffsetError("the trim range does not cover the offset")
-    return result
+    lookup = chopped if callable(chopped) else chopped.__getitem__
+    first = search(straight, width, invert=invert)
+    second = search(lambda code: 1 - int(lookup(code)), width, invert=invert)
+    return mean_code(first.code, second.code), first, second
 
 
-# Lines that a failed operating point leaves in an ngspice log
-OP_FAILURE = re.compile(r"^(Error: Transient op failed|Error: The operating point could not"
-                        r"|DC solution failed"
-                        r"|Any of the following steps may fail|doAnalyses: OP:|op simulation"
-                        r"|Warning: |Note: |Error: no such vector|Error: RHS)", re.I)
+# -----------------------------------------------------------------------------
+# Sampler flip by successive approximation
+# -----------------------------------------------------------------------------
 
+def flip_from_reads(inputs, decisions):
+    """Midpoint between the highest input read low and the lowest read high.
 
-def scan_table(log, count, kinds):
-    """Printed values of a code scan, by code; a code whose operating point failed is NaN.
-
-    Each code's block starts with 'scan code N', ends at the next block, and
-    holds a 'KIND_v = value' line for each kind. A block with a failed
-    operating point may hold nothing else than the messages of OP_FAILURE, and
-    any other error fails the call.
+    The reads must bracket the flip and agree with one threshold, or the
+    call fails.
     """
-    blocks = re.split(r"^scan code ", log, flags=re.M)[1:]
-    if len(blocks) != count + 1 or blocks[-1].split()[0] != "end":
-        raise OffsetError("the code scan is cut short or garbled")
-    table = {kind: np.full(count, np.nan) for kind in kinds}
-    for code, block in enumerate(blocks[:-1]):
-        lines = block.splitlines()
-        if lines[0].strip() != str(code):
-            raise OffsetError(f"the code scan is out of order at code {code}")
-        values = [re.findall(rf"^{kind}_v\s*=\s*([-+0-9.eE]+)\s*$", block, re.M)
-                  for kind in kinds]
-        failed = re.search(r"op simulation\(s\) aborted|operating point could not"
-                           r"|DC solution failed|^\w+_v\s*=\s*[-+]?nan", block, re.M | re.I)
-        if failed:
-            strange = [line for line in lines[1:] if line.strip() and re.match(r"error", line, re.I)
-                       and not OP_FAILURE.match(line.strip())]
-            if strange:
-                raise OffsetError(f"code {code}: {strange[0]}")
-            continue
-        if any(len(found) != 1 for found in values):
-            raise OffsetError(f"code {code} did not print one value of each kind")
-        for kind, found in zip(kinds, values):
-            table[kind][code] = float(found[0])
-    return table
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if inputs.size != decisions.size or inputs.size < 2 or not np.all(np.isfinite(inputs)):
+        raise OffsetError("a flip needs as many decisions as inputs, two or more")
+    low = inputs[decisions == 0]
+    high = inputs[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise OffsetError("the reads do not bracket the flip")
+    if low.max() >= high.min():
+        raise OffsetError(f"reads low at {low.max():.6g} and high at {high.min():.6g} "
+                          "disagree with one threshold")
+    return 0.5 * (low.max() + high.min())
 
 
-def search_codes(log, threshold, widths):
-    """Codes of the ZQ bisections in an ngspice log, checked against their steps.
+def approximate(decide, span, steps, centre=0.0):
+    """Flip of decide(input) within span of centre after `steps` decisions, and the reads."""
+    low, high = centre - span, centre + span
+    inputs, decisions = [], []
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        value = int(decide(middle))
+        inputs.append(middle)
+        decisions.append(value)
+        if value:
+            high = middle
+        else:
+            low = middle
+    if not 0 in decisions or not 1 in decisions:
+        raise OffsetError(f"the flip lies beyond {span * 1e3:g} mV of {centre * 1e3:g} mV")
+    return flip_from_reads(inputs, decisions), list(zip(inputs, decisions))
 
-    The log holds 'decision NAME CODE VALUE' for every step, the last one
-    repeating the code found, and 'code NAME CODE'. A step decides high when
-    VALUE lies above threshold. The pull-up (pu) moves down on a high decision,
-    any other search moves up. A search that does not follow its steps, or
-    ends without a crossing, fails.
+
+# -----------------------------------------------------------------------------
+# Hysteresis sweeps
+# -----------------------------------------------------------------------------
+
+def sweep_threshold(inputs, outputs, level):
+    """Input at the first crossing of outputs through level along one sweep.
+
+    A sweep that never crosses gives the end of the sweep beyond which the
+    threshold lies, flagged as beyond: above the sweep if the output stayed
+    below level, below it if the output stayed above.
     """
-    found = {}
-    rows = [line.split() for line in log.splitlines()]
-    for name, bits in widths.items():
-        up_on_high = name == "pu"
-        steps = []
-        for words in rows:
-            if len(words) == 4 and words[:2] == ["decision", name]:
-                try:
-                    code, value = int(round(float(words[2]))), float(words[3])
-                except ValueError as exc:
-                    raise OffsetError(f"garbled ZQ step: {' '.join(words)}") from exc
-                if not np.isfinite(value):
-                    raise OffsetError(f"garbled ZQ step: {' '.join(words)}")
-                steps.append((code, int(value > threshold)))
-        ends = [words for words in rows if len(words) == 3 and words[:2] == ["code", name]]
-        if not steps or len(ends) != 1:
-            raise OffsetError(f"no {name} search in the log")
-        code = int(round(float(ends[0][2])))
-        low, high = 0, 2 ** bits - 1
-        for tried, level in steps[:-1]:
-            if (level == 1) == up_on_high:
-                high = tried
-            else:
-                low = tried + 1
-        if low != code or steps[-1][0] != code or not 0 <= code < 2 ** bits:
-            raise OffsetError(f"the {name} search does not follow its steps")
-        if (steps[-1][1] == 1) != up_on_high:
-            raise OffsetError(f"the {name} search found no crossing by code {code}")
-        found[name] = code
-    return found
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    try:
+        return crossing(inputs, outputs, level), False
+    except OffsetError:
+        if inputs.size != outputs.size or inputs.size < 2 or not np.all(np.isfinite(outputs)):
+            raise
+    return (inputs.min() if outputs[0] > level else inputs.max()), True
+
+
+def residual(up, down, level):
+    """Worst of the rising and falling thresholds of a swept output against level.
+
+    up and down are (inputs, outputs) of a sweep upwards and one downwards.
+    Returns the worst and whether it is only a bound at the end of a sweep.
+    """
+    found = [sweep_threshold(*up, level), sweep_threshold(*down, level)]
+    worst = worst_magnitude(value for value, _ in found)
+    return worst, any(beyond and value == worst for value, beyond in found)
+
+
+def common_mode_at(inputs, differential, common):
+    """Output common mode where the output differential comes nearest zero."""
+    return float(np.asarray(common)[np.argmin(np.abs(np.asarray(differential)))])
 
 
 # -----------------------------------------------------------------------------
@@ -311,22 +334,6 @@ def sample_at(time, values, instants):
     if time.size < 2 or instants.min() < time[0] or instants.max() > time[-1]:
         raise OffsetError("sampling instant outside the waveform")
     return np.interp(instants, time, values)
-
-
-def flip_point(inputs, decisions):
-    """Input at the first change of decision along a sweep, midway between samples.
-
-    The sweep must start and end on opposite decisions, or its range did not
-    reach the threshold and the call fails.
-    """
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions, dtype=int)
-    if inputs.size != decisions.size or inputs.size < 2:
-        raise OffsetError("a sweep needs as many decisions as inputs, two or more")
-    if decisions[0] == decisions[-1]:
-        raise OffsetError("the sweep did not cross the threshold")
-    index = int(np.flatnonzero(decisions != decisions[0])[0])
-    return 0.5 * (inputs[index - 1] + inputs[index])
 
 
 def crossing(x, y, level=0.0):
@@ -367,3 +374,300 @@ def impedance_error_pct(ohms, target=40.0):
     if ohms.size == 0 or not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
         raise OffsetError("impedances must be positive numbers")
     return worst_magnitude((ohms / target - 1.0) * 100.0)
+
+
+# -----------------------------------------------------------------------------
+# Static stand-in for predrv
+# -----------------------------------------------------------------------------
+
+def _local(port):
+    return port.replace("[", "").replace("]", "")
+
+
+def predrv_static(ports, name="predrv_dc"):
+    """Subcircuit with predrv's ports whose finger gates follow its logic at DC.
+
+    pug[0] is the pull-up request (din and oe), pug[k] that request and
+    pu[k-1]; pdg[0] is the pull-down request (not din and oe, or odt), pdg[k]
+    that request and pd[k-1]. Products of the levels over vdd stand for AND,
+    which is exact at the rails.
+    """
+    names = [_local(port) for port in ports]
+    needed = {"din", "oe", "odt", "vdd", "vss"}
+    if not needed <= set(names):
+        raise OffsetError(f"predrv ports lack {sorted(needed - set(names))}")
+    pull_up = sorted((int(n[3:]) for n in names if re.fullmatch(r"pug\d+", n)))
+    pull_down = sorted((int(n[3:]) for n in names if re.fullmatch(r"pdg\d+", n)))
+    if not pull_up or not pull_down:
+        raise OffsetError("predrv ports name no finger gates")
+
+    def level(node):
+        return f"(v({node},vss)/v(vdd,vss))"
+
+    up = f"{level('din')}*{level('oe')}"
+    down = f"(1-(1-(1-{level('din')})*{level('oe')})*(1-{level('odt')}))"
+    lines = [f".subckt {name} " + " ".join(names)]
+    for bit in pull_up:
+        code = "" if bit == 0 else f"*{level(f'pu{bit - 1}')}"
+        lines.append(f"Bpug{bit} pug{bit} vss V = v(vdd,vss)*{up}{code}")
+    for bit in pull_down:
+        code = "" if bit == 0 else f"*{level(f'pd{bit - 1}')}"
+        lines.append(f"Bpdg{bit} pdg{bit} vss V = v(vdd,vss)*{down}{code}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def static_level(block, copy_name, static_name, drop=(), predrv="predrv"):
+    """The subcircuit copy_name of block as static_name, for DC only.
+
+    Every predrv copy is replaced by predrv_dc, and the instances named in
+    drop are left out. The other instances keep their own mismatched cells.
+    """
+    blocks = subckts(block)
+    if copy_name not in blocks:
+        raise OffsetError(f"no subcircuit {copy_name}")
+    lines = blocks[copy_name]
+    header = lines[0].split()
+    header[1] = static_name
+    out = [" ".join(header)]
+    dropped = set()
+    for line in lines[1:]:
+        words = line.split()
+        if words[0] in drop:
+            dropped.add(words[0])
+            continue
+        if words[0][0] in "Xx" and words[-1].startswith(f"{predrv}_"):
+            words[-1] = "predrv_dc"
+            line = " ".join(words)
+        out.append(line)
+    missing = set(drop) - dropped
+    if missing:
+        raise OffsetError(f"{copy_name} has no instance {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Interactive ngspice
+# -----------------------------------------------------------------------------
+
+FATAL = re.compile(r"(^\s*error|fatal|abort|singular matrix.*stopped|timestep too small"
+                   r"|no such (vector|file)|could not find|unknown (subckt|model)"
+                   r"|simulation\(s\) aborted|could not be simulated)", re.I | re.M)
+
+
+OP_FAILED = re.compile(r"operating point could not be simulated|op simulation\(s\) aborted"
+                       r"|transient op failed", re.I)
+
+
+class OperatingPointError(OffsetError):
+    pass
+
+
+class Session:
+    """One ngspice in pipe mode, fed commands and read up to a marker.
+
+    Every answer is checked for ngspice's error messages, and a command that
+    takes longer than `timeout` seconds kills the simulator, so a hung
+    operating point fails instead of stalling the bench.
+    """
+
+    def __init__(self, text, folder, name, timeout=300):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.timeout = timeout
+        path = self.folder / f"{name}.cir"
+        path.write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.markers = itertools.count()
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as exc:
+            self.log.close()
+            raise OffsetError(f"ngspice did not start: {exc}") from exc
+        self.run([])
+
+    def run(self, lines):
+        marker = f"@@{self.name}_{next(self.markers)}"
+        text = "\n".join(list(lines) + [f"echo {marker}"]) + "\n"
+        timer = threading.Timer(self.timeout, self.process.kill)
+        timer.start()
+        answer = []
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    raise OffsetError(f"{self.name}: ngspice ended; see {self.log.name}")
+                self.log.write(line)
+                if line.strip() == marker:
+                    break
+                answer.append(line)
+        except BrokenPipeError as exc:
+            raise OffsetError(f"{self.name}: ngspice ended; see {self.log.name}") from exc
+        finally:
+            timer.cancel()
+        answer = "".join(answer)
+        hit = FATAL.search(answer)
+        if hit:
+            start = answer.rfind("\n", 0, hit.start()) + 1
+            end = answer.find("\n", hit.end())
+            line = answer[start:end if end >= 0 else None].strip()
+            kind = OperatingPointError if OP_FAILED.search(answer) else OffsetError
+            raise kind(f"{self.name}: ngspice reported '{line}'; see {self.log.name}")
+        return answer
+
+    def values(self, lines, names):
+        """Run lines that print each name, and return the values by name."""
+        answer = self.run(list(lines) + ["print " + " ".join(names)])
+        return printed(answer, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def printed(text, names):
+    """Values of 'name = value' lines; a missing, repeated or garbled one fails."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(hits) != 1:
+            raise OffsetError(f"{name} printed {len(hits)} times")
+        try:
+            value = float(hits[0])
+        except ValueError as exc:
+            raise OffsetError(f"{name} = {hits[0]} is not a number") from exc
+        if not math.isfinite(value):
+            raise OffsetError(f"{name} = {hits[0]} is not a number")
+        found[name] = value
+    return found
+
+
+def read_sweep(path, columns):
+    """Swept input and vectors of a wrdata file; the input must move one way."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise OffsetError(f"no sweep {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise OffsetError(f"garbled sweep {path}: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
+        raise OffsetError(f"garbled sweep {path}: shape {data.shape}")
+    steps = np.diff(data[:, 0])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise OffsetError(f"garbled sweep {path}: the input does not move one way")
+    return data[:, 0], data[:, 1::2]
+
+
+MOVE_STEPS = 10
+TRIM_STEPS = 40
+
+
+def path(groups, rest, step):
+    """Breakpoints of a sweep path through (level, offset) pairs, in groups.
+
+    Each group starts at rest (a level and offset) with cal high and the trim
+    at code 0, moves the trim to the code under test (blend from 0 to 1),
+    releases cal, and then runs its segments. A segment (name, level, first,
+    last, points) runs linearly from (level, first) to (level, last) in
+    `points` steps of `step`, after a short move from wherever the path was.
+    Returns the breakpoints as (position, level, offset, cal, blend), each
+    segment's range of positions, and each group's starting position.
+    """
+    points = []
+    ranges = {}
+    starts = []
+    position = 0.0
+    for group in groups:
+        if points:
+            position += MOVE_STEPS * step
+        starts.append(position)
+        points.append((position, *rest, 1.0, 0.0))
+        position += TRIM_STEPS * step
+        points.append((position, *rest, 1.0, 1.0))
+        position += MOVE_STEPS * step
+        points.append((position, *rest, 0.0, 1.0))
+        for name, level, first, last, count in group:
+            if (level, first) != points[-1][1:3]:
+                position += MOVE_STEPS * step
+                points.append((position, level, first, 0.0, 1.0))
+            begin = position
+            position += count * step
+            points.append((position, level, last, 0.0, 1.0))
+            ranges[name] = (begin, position)
+    return points, ranges, starts
+
+
+def pwl_expression(points, column, variable):
+    pairs = ", ".join(f"{row[0]:.6g}, {row[column]:.9g}" for row in points)
+    return f"pwl(v({variable}), {pairs})"
+
+
+def segment(positions, values, bounds, step):
+    """Rows of a swept path whose position lies inside bounds."""
+    positions = np.asarray(positions, dtype=float)
+    inside = (positions >= bounds[0] - step / 4) & (positions <= bounds[1] + step / 4)
+    if np.count_nonzero(inside) < 2:
+        raise OffsetError(f"the sweep holds no segment {bounds}")
+    return [np.asarray(value)[inside] for value in values]
+
+
+def front_end(block, copy_name, front_name, outputs):
+    """copy_name of block as front_name without the transistors that drive outputs."""
+    blocks = subckts(block)
+    if copy_name not in blocks:
+        raise OffsetError(f"no subcircuit {copy_name}")
+    lines = blocks[copy_name]
+    header = lines[0].split()
+    header[1] = front_name
+    kept = [" ".join(header)]
+    dropped = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words[0][0] in "Nn" and len(words) > 1 and words[1] in outputs:
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise OffsetError(f"{copy_name} has no transistor driving {', '.join(outputs)}")
+    return "\n".join(kept) + "\n"
+
+
+def nodesets(answer):
+    """.nodeset lines from ngspice's 'print all' after an operating point.
+
+    Nodes inside the devices (named with #) and branch currents are left out.
+    """
+    found = re.findall(r"^(\S+) = (\S+)$", answer, re.M)
+    lines = []
+    for name, value in found:
+        if "#" in name or "(" in name:
+            continue
+        try:
+            level = float(value)
+        except ValueError as exc:
+            raise OffsetError(f"garbled node {name} = {value}") from exc
+        if not math.isfinite(level):
+            raise OffsetError(f"node {name} = {value} is not a number")
+        lines.append(f".nodeset v({name})={level:.6e}")
+    if not lines:
+        raise OffsetError("the operating point printed no node")
+    return lines

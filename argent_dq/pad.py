@@ -143,10 +143,12 @@ def admittance_deck(header_text, netlist_text, wave, pu, pd, vref_code, level=RE
     dac.update(deck.bus("code", 6, vref_code))
     body.append(deck.instance("vref", "vref_dac", ports, dac))
 
-    # The trim code acts inside the comparator, away from its input, so it stays at zero
+    # The trim codes act inside the comparator and samplers, away from the pad, so they stay at zero
     rx = {"pad": "pad", "vref": "vref", "vcal": "vcal", "cal": "vss", "clk": "vss",
           "clkb": "vss", "rst": "vdd", "rclk": "rclk", "vdd": "vdd", "vss": "vss"}
     rx.update(deck.bus("trim", 6, 0))
+    rx.update(deck.bus("rtrim", 5, 0))
+    rx.update(deck.bus("ftrim", 5, 0))
     rx.update(deck.bus_nets("q", 4, "q"))
     body.append(deck.instance("rx", "dq_rx", ports, rx))
     body += [f"Cq{bit} q{bit} vss 1f" for bit in range(4)] + ["Crclk rclk vss 1f"]

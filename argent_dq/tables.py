@@ -19,6 +19,7 @@ MEM_FILES = (
     ("zq_pu_node_uv", 3 * (1 << legs.PU_BITS)),
     ("zq_pd_node_uv", (1 << legs.PU_BITS) * (1 << legs.PD_BITS)),
     ("trim_shift_uv", 64),
+    ("sampler_shift_uv", 2 * 32),
     ("sample_time_fs", 2 * 2 * 128),
     ("eye_window_fs", BITS * LEVELS * 2),
     ("bit_skew_fs", BITS),
@@ -53,6 +54,7 @@ def contents(state, codes=None):
         "zq_pu_node_uv": np.concatenate([zq["pu_240"], zq["pu_open"], zq["pu_short"]]),
         "zq_pd_node_uv": np.asarray(zq["pd_node"]).reshape(-1),
         "trim_shift_uv": np.asarray(tables["comparator"]["trim_threshold"]),
+        "sampler_shift_uv": np.asarray(tables["sampler_trim"]["shift"]).reshape(-1),
         "sample_time_fs": np.asarray(tables["strobe"]["sample_time"]).reshape(-1),
         "eye_window_fs": per_bit.reshape(-1),
         "bit_skew_fs": model.BIT_SKEW.copy(),
@@ -130,4 +132,5 @@ def read(folder):
     result["eye_window"] = result["eye_window_fs"].reshape(BITS, LEVELS, 2)
     result["sample_time"] = result["sample_time_fs"].reshape(2, 2, 128)
     result["zq_pd_node"] = result["zq_pd_node_uv"].reshape(1 << legs.PU_BITS, 1 << legs.PD_BITS)
+    result["sampler_shift"] = result["sampler_shift_uv"].reshape(2, 32)
     return result

@@ -4,14 +4,15 @@
 
 .param vtrained = 0.17
 .param vbottom  = 0.13
+.param vtop     = 0.22
 
 * -----------------------------------------------------------------------------
 * Supply, calibration level and input pattern
 * -----------------------------------------------------------------------------
-* Three comparators run side by side, each with its own reference, input and
-* samplers: at the trained Vref, at the bottom of the window and at vcal. The
-* pattern source carries the 40 mVpp data and, in the DC sweeps, the input
-* offset. Each input sits on its own level through 100 ohm.
+* Four comparators run side by side, each with its own reference, input and
+* samplers: at the trained Vref, at the bottom and top of the training window,
+* and at vcal. The pattern source carries the 40 mVpp data and, in the DC
+* sweeps, the input offset. Each input sits on its own level through 100 ohm.
 
 Vdd      vdd      0        {vdd}
 Vcal_src vcal_src 0        {vdd/4}
@@ -59,8 +60,8 @@ Cw_outn_a outn_a 0 {cwire}
 
 Rclk_a  clk_src  clk_a  100
 Rclkb_a clkb_src clkb_a 100
-Xrise_a outp_a outn_a clk_a  even_a even_b_a vdd 0 sampler
-Xfall_a outp_a outn_a clkb_a odd_a  odd_b_a  vdd 0 sampler
+Xrise_a outp_a outn_a clk_a  0 0 0 0 0 even_a even_b_a vdd 0 sampler
+Xfall_a outp_a outn_a clkb_a 0 0 0 0 0 odd_a  odd_b_a  vdd 0 sampler
 Cq_even_a   even_a   0 1f
 Cq_even_b_a even_b_a 0 1f
 Cq_odd_a    odd_a    0 1f
@@ -84,8 +85,8 @@ Cw_outn_b outn_b 0 {cwire}
 
 Rclk_b  clk_src  clk_b  100
 Rclkb_b clkb_src clkb_b 100
-Xrise_b outp_b outn_b clk_b  even_b even_b_b vdd 0 sampler
-Xfall_b outp_b outn_b clkb_b odd_b  odd_b_b  vdd 0 sampler
+Xrise_b outp_b outn_b clk_b  0 0 0 0 0 even_b even_b_b vdd 0 sampler
+Xfall_b outp_b outn_b clkb_b 0 0 0 0 0 odd_b  odd_b_b  vdd 0 sampler
 Cq_even_b   even_b   0 1f
 Cq_even_b_b even_b_b 0 1f
 Cq_odd_b    odd_b    0 1f
@@ -109,12 +110,37 @@ Cw_outn_c outn_c 0 {cwire}
 
 Rclk_c  clk_src  clk_c  100
 Rclkb_c clkb_src clkb_c 100
-Xrise_c outp_c outn_c clk_c  even_c even_b_c vdd 0 sampler
-Xfall_c outp_c outn_c clkb_c odd_c  odd_b_c  vdd 0 sampler
+Xrise_c outp_c outn_c clk_c  0 0 0 0 0 even_c even_b_c vdd 0 sampler
+Xfall_c outp_c outn_c clkb_c 0 0 0 0 0 odd_c  odd_b_c  vdd 0 sampler
 Cq_even_c   even_c   0 1f
 Cq_even_b_c even_b_c 0 1f
 Cq_odd_c    odd_c    0 1f
 Cq_odd_b_c  odd_b_c  0 1f
+
+* -----------------------------------------------------------------------------
+* Comparator at the top of the window
+* -----------------------------------------------------------------------------
+* Vref comes through the source resistance and decoupling of a vref_dac tap.
+
+Vref_d  vref_d_src 0             {vtop}
+Rref_d  vref_d_src vref_d        8k
+Cref_d  vref_d     0             {250f*cscale}
+Vlvl_d  in_d       pattern       {vtop}
+Rin_d   in_d       inp_d         100
+
+Xcomp_d inp_d vref_d vcal cal trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ outp_d outn_d vdd 0 rx_comp
+Cw_outp_d outp_d 0 {cwire}
+Cw_outn_d outn_d 0 {cwire}
+
+Rclk_d  clk_src  clk_d  100
+Rclkb_d clkb_src clkb_d 100
+Xrise_d outp_d outn_d clk_d  0 0 0 0 0 even_d even_b_d vdd 0 sampler
+Xfall_d outp_d outn_d clkb_d 0 0 0 0 0 odd_d  odd_b_d  vdd 0 sampler
+Cq_even_d   even_d   0 1f
+Cq_even_b_d even_b_d 0 1f
+Cq_odd_d    odd_d    0 1f
+Cq_odd_b_d  odd_b_d  0 1f
 
 .control
 set num_threads=1
@@ -128,34 +154,39 @@ option klu
 * carries the offset. A missing crossing leaves its vector undefined, and the
 * let that uses it stops the run.
 
-dc vpattern -4m 4m 20u
+dc vpattern -10m 10m 20u
 let dv_a = v(inp_a) - v(vref_a)
 meas dc up_a find dv_a when v(outp_a)=v(outn_a) cross=1
 let dv_b = v(inp_b) - v(vref_b)
 meas dc up_b find dv_b when v(outp_b)=v(outn_b) cross=1
 let dv_c = v(inp_c) - v(vref_c)
 meas dc up_c find dv_c when v(outp_c)=v(outn_c) cross=1
-dc vpattern 4m -4m -20u
+let dv_d = v(inp_d) - v(vref_d)
+meas dc up_d find dv_d when v(outp_d)=v(outn_d) cross=1
+dc vpattern 10m -10m -20u
 let dv_a = v(inp_a) - v(vref_a)
 meas dc down_a find dv_a when v(outp_a)=v(outn_a) cross=1
 let dv_b = v(inp_b) - v(vref_b)
 meas dc down_b find dv_b when v(outp_b)=v(outn_b) cross=1
 let dv_c = v(inp_c) - v(vref_c)
 meas dc down_c find dv_c when v(outp_c)=v(outn_c) cross=1
-let hysteresis = vector(3)
+let dv_d = v(inp_d) - v(vref_d)
+meas dc down_d find dv_d when v(outp_d)=v(outn_d) cross=1
+let hysteresis = vector(4)
 let hysteresis[0] = abs(dc1.up_a - down_a) * 1000
 let hysteresis[1] = abs(dc1.up_b - down_b) * 1000
 let hysteresis[2] = abs(dc1.up_c - down_c) * 1000
-echo hysteresis at 0.17 V, 0.13 V and vcal: $&hysteresis mV
+let hysteresis[3] = abs(dc1.up_d - down_d) * 1000
+echo hysteresis at 0.17 V, 0.13 V, vcal and 0.22 V: $&hysteresis mV
 
 * -----------------------------------------------------------------------------
 * Rise and crossing spread
 * -----------------------------------------------------------------------------
 
 tran 1p 9n 0 2p
-let rise = vector(2)
-let fall = vector(2)
-let spread = vector(2)
+let rise = vector(3)
+let fall = vector(3)
+let spread = vector(3)
 let paired = 1
 
 * 0.17 V: settled levels, then 20 and 80 % of the step
@@ -238,12 +269,52 @@ if dmax_b gt 62.5e-12
   let paired = 0
 end
 
+* 0.22 V: settled levels, then 20 and 80 % of the step
+let d_d = v(outp_d) - v(outn_d)
+let di_d = v(inp_d) - v(vref_d)
+meas tran low_d  avg d_d from=1.0n to=1.5n
+meas tran high_d avg d_d from=2.0n to=2.5n
+let th20_d = low_d + 0.2 * (high_d - low_d)
+let th80_d = low_d + 0.8 * (high_d - low_d)
+meas tran r20_d when d_d=$&th20_d rise=1 td=1.4n
+meas tran r80_d when d_d=$&th80_d rise=1 td=1.4n
+meas tran f80_d when d_d=$&th80_d fall=1 td=2.4n
+meas tran f20_d when d_d=$&th20_d fall=1 td=2.4n
+let rise[2] = (r80_d - r20_d) * 1e12
+let fall[2] = (f20_d - f80_d) * 1e12
+
+* output crossing less input crossing, every transition
+let delays_d = vector(20)
+let n = 0
+while n lt 20
+  let count = n + 1
+  meas tran t_in  when di_d=0 cross=$&count td=1.0n
+  meas tran t_out when d_d=0  cross=$&count td=1.0n
+  let delays_d[n] = t_out - t_in
+  unlet t_in
+  unlet t_out
+  let n = n + 1
+end
+let dmin_d = vecmin(delays_d)
+let dmax_d = vecmax(delays_d)
+echo 0.22 V: swing $&low_d to $&high_d V, delays $&dmin_d to $&dmax_d s
+let spread[2] = (dmax_d - dmin_d) * 1e12
+
+* A kickback glitch would add output crossings and shift the pairing, which
+* puts a delay outside 0 to half a UI, so the spread is withdrawn.
+if dmin_d lt 0
+  let paired = 0
+end
+if dmax_d gt 62.5e-12
+  let paired = 0
+end
+
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 * Each figure is the worse of the levels.
 
-echo rise at 0.17 V and 0.13 V: $&rise ps, fall $&fall ps
+echo rise at 0.17 V, 0.13 V and 0.22 V: $&rise ps, fall $&fall ps
 let rise_ps          = vecmax(rise)
 let hysteresis_mv    = vecmax(dc2.hysteresis)
 print rise_ps hysteresis_mv
@@ -251,7 +322,7 @@ print rise_ps hysteresis_mv
 * The spread is printed only when every crossing paired, so that a slow or
 * glitching comparator still prints the rows that it misses.
 if paired
-  echo crossing spread at 0.17 V and 0.13 V: $&spread ps
+  echo crossing spread at 0.17 V, 0.13 V and 0.22 V: $&spread ps
   let added_closure_ps = vecmax(spread)
   print added_closure_ps
 else

@@ -21,7 +21,7 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from argent_dq import blocks, logic, model, spice, tables  # noqa: E402
+from argent_dq import blocks, logic, model, noise, spice, tables  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -140,6 +140,10 @@ def model_run(corner, folder):
     codes["eye_width"] = printed["eye_width"]
     trace = read_trace(trace_path)
 
+    stage("comparator noise")
+    block_tables["noise"] = noise.comparator_noise(header_text, netlist_text, folder / "noise",
+                                                   codes["vref"], codes["trim"][0])
+
     stage("bathtub")
     window = model.statistical_window(state, codes)
     figures = model.statistical_margin(state, codes)
@@ -204,8 +208,8 @@ def margin_plot(run, output):
               bbox={"facecolor": "white", "alpha": 0.85, "edgecolor": "none", "pad": 1})
 
     jitter = figures["supply_jitter_ps"]
-    lines = [f"noise {figures['noise_rms_mv']:.1f} mV rms at the comparator input",
-             f"random jitter {figures['jitter_rms_ps']:.1f} ps rms",
+    lines = [f"noise {figures['noise_mv']:.2f} mV rms at the comparator input (.noise run)",
+             f"random jitter {figures['jitter_assumed_ps']:.1f} ps rms (assumed)",
              f"supply noise {figures['supply_noise_mv']:.0f} mV peak on the strobe path,",
              f"  at {abs(run['supply_ps_per_mv']):.3f} ps/mV gives {jitter:.2f} ps",
              f"window at 1e-12 {figures['window_1e12_ui']:.3f} UI"]

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from argent_dq import blocks, deck, ibis, measure, pad, spice  # noqa: E402
+from argent_dq import blocks, deck, ibis, logic, measure, pad, spice  # noqa: E402
 import lane  # noqa: E402
 import pad as pad_bench  # noqa: E402
 
@@ -89,9 +89,10 @@ def transistor_read(work, codes, bits):
     comp.update(deck.bus("trim", 6, 0, "vdd_rx"))
     body.append(work.x("comp", "rx_comp", comp))
     for name in ("rise", "fall"):
-        body.append(work.x(name, "sampler", {"inp": "outp", "inn": "outn", "clk": "vss",
-                                             "q": f"{name}_q", "qb": f"{name}_qb",
-                                             "vdd": "vdd_rx", "vss": "vss"}))
+        nets = {"inp": "outp", "inn": "outn", "clk": "vss", "q": f"{name}_q", "qb": f"{name}_qb",
+                "vdd": "vdd_rx", "vss": "vss"}
+        nets.update(deck.bus("trim", 5, 0))
+        body.append(work.x(name, "sampler", nets))
     for node in ("vref", "vcal"):
         body += [f"R{node}_top vdd_rx {node} {DIVIDER_OHM * 3:g}",
                  f"R{node}_low {node} vss {DIVIDER_OHM:g}", f"C{node} {node} vss 2p"]
@@ -149,7 +150,7 @@ def main():
                                    f"runs at {spice.corner_value(header_text, 'vdd')} V")
     bench = blocks.Bench(header_text, netlist_text, folder / "blocks")
     lane.stage("ZQ codes")
-    codes, _ = pad_bench.zq_codes(bench, folder)
+    codes, _ = pad_bench.zq_codes(bench, folder, flagged=True)
     work = lane.Lane(folder, header_text, netlist_text)
     bits = pattern()
 
@@ -181,7 +182,8 @@ def main():
         figures[f"{side}_width_error_pct"] = lane.error_pct(behavioural["width"],
                                                             transistor["width"])
     figures.update({"parse_errors": errors, "bits": COMPARED, "code_pu": codes["pu"],
-                    "code_pd": codes["pd"], "c_comp_driver_ff": driver.c_comp * 1e15,
+                    "code_pd": codes["pd"], "code_error": logic.code_error(codes),
+                    "c_comp_driver_ff": driver.c_comp * 1e15,
                     "c_comp_odt_ff": odt.c_comp * 1e15, "cpu_minutes": spice.cpu_minutes()})
     print(f"ibis at {args.corner}: {shown}, {column} column of {', '.join(model_names)}, parsed by pyibis-ami; transistor "
           f"references are schematic netlists with wire loads on ZQ codes from the logic on "

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from argent_dq import deck, legs, measure, rates, spice  # noqa: E402
+from argent_dq import deck, legs, logic, measure, rates, spice  # noqa: E402
 from argent_dq.spice import SpiceError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -243,6 +243,15 @@ def check_codes(codes):
     trims = codes.get("trim")
     if trims is None or len(trims) != 9 or not all(0 <= int(value) < 64 for value in trims):
         raise SpiceError(f"trim codes {trims} are not nine values in 0..63")
+    sampler_trims(codes, 0)
+
+
+def sampler_trims(codes, bit):
+    """Rising and falling sampler trim patterns of one DQ bit from the training codes."""
+    trims = codes.get("sampler_trim")
+    if trims is None or len(trims) != 16 or not all(0 <= int(value) < 32 for value in trims):
+        raise SpiceError(f"sampler trim codes {trims} are not sixteen values in 0..31")
+    return int(trims[2 * bit]), int(trims[2 * bit + 1])
 
 
 # -----------------------------------------------------------------------------
@@ -287,6 +296,9 @@ def read_deck(lane, codes, pattern):
     rx = {"pad": "pad_dq", "vref": "vref", "vcal": "vcal", "cal": "vss", "clk": "clk",
           "clkb": "clkb", "rst": "rst", "rclk": "rclk", "vdd": "vdd_rx", "vss": "vss"}
     rx.update(deck.bus("trim", 6, int(codes["trim"][0]), "vdd_rx"))
+    rise, fall = sampler_trims(codes, 0)
+    rx.update(deck.bus("rtrim", 5, rise, "vdd_rx"))
+    rx.update(deck.bus("ftrim", 5, fall, "vdd_rx"))
     rx.update(deck.bus_nets("q", 4, "q"))
     body.append(lane.x("rx", "dq_rx", rx))
     body += [f"Cq{bit} q{bit} vss 1f" for bit in range(4)] + ["Crclk rclk vss 1f"]
@@ -613,8 +625,9 @@ def doubled_wire(header_text):
 
 
 def train_on_model(folder, header_text, netlist_text, rate=None):
-    """Block tables, the model and its tables, then the logic's calibration and training."""
-    from argent_dq import blocks, logic, model, tables
+    """Block tables, the model and its tables, the logic's calibration and training, then
+    the comparator's noise at the trained Vref and trim."""
+    from argent_dq import blocks, model, noise, tables
 
     stage("blocks")
     block_tables = blocks.measure(header_text, netlist_text, folder / "blocks", rate=rate)
@@ -624,17 +637,26 @@ def train_on_model(folder, header_text, netlist_text, rate=None):
     stage("training")
     codes = logic.train(folder / "tables", folder / "logic")
     check_codes(codes)
+    stage("comparator noise")
+    block_tables["noise"] = noise.comparator_noise(header_text, netlist_text, folder / "noise",
+                                                   codes["vref"], codes["trim"][0])
     return state, codes
 
 
 def code_figures(codes):
-    figures = {f"code_{name}": int(codes[name]) for name in ("pu", "pd", "vref", "delay", "inv")}
+    figures = {f"code_{name}": int(codes[name])
+               for name in ("zq_trim", "pu", "pd", "vref", "delay", "inv")}
     figures["code_trim_dq0"] = int(codes["trim"][0])
     figures["code_trim_dqs"] = int(codes["trim"][8])
-    for name in ("zq_trim", "error"):
-        if name in codes:
-            figures[f"code_{name}"] = int(codes[name])
+    figures["code_error"] = logic.code_error(codes)
     return figures
+
+
+def noise_figures(state):
+    """The comparator noise run behind the model's margin."""
+    found = state["tables"]["noise"]
+    return {"noise_output_mv": found["output_rms"] * 1e3, "noise_gain": found["gain"],
+            "noise_vref_code": found["vref_code"]}
 
 
 def main():
@@ -659,14 +681,19 @@ def main():
     read = read_pattern(rate.ui)
     write = write_pattern(rate.ui)
     predicted = model.eyes(state, codes, {"read": read, "write": write})
-    if codes.get("error"):
-        print(f"lane: training ended with error flags {int(codes['error']):#x}", file=sys.stderr,
-              flush=True)
+    flagged = code_figures(codes)["code_error"]
+    if flagged:
+        print(f"lane: training ended with code_error {flagged:#x}; the figures below are"
+              " printed for the rows, on flagged codes", file=sys.stderr, flush=True)
 
     if args.model:
+        low, high = state["tables"]["noise"]["band"]
         print(f"model at {args.corner}, {rate.gbps} Gb/s: statistical eye on block tables"
-              " measured at the corner")
+              f" measured at the corner; noise_mv is rx_comp's input-referred rms from a .noise"
+              f" run with both samplers and vref_dac at the trained code, {low:.3g} to"
+              f" {high:.3g} Hz; jitter_assumed_ps is an assumption, not simulated")
         spice.show(predicted)
+        spice.show(noise_figures(state))
         # DC tables carry over, since a capacitor moves no DC solution, and the
         # pattern eyes read no strobe or sampler table, so those are not rerun
         stage("blocks at twice the wire load")

@@ -23,8 +23,12 @@ def comparator_tables(bench):
     return dac, dc["trim_threshold"]
 
 
-def zq_codes(bench, folder):
-    """Leg, ZQ node and trim tables of this corner, then the logic's ZQ loop on them."""
+def zq_codes(bench, folder, flagged=False):
+    """Leg, ZQ node and trim tables of this corner, then the logic's ZQ loop on them.
+
+    With flagged the codes of a loop that ended on an error flag are kept, with
+    its error words, so that a bench can print its figures beside code_error.
+    """
     with ThreadPoolExecutor(max_workers=1) as pool:
         comparator_job = pool.submit(comparator_tables, bench)
         curves = blocks.leg_curves(bench)
@@ -33,7 +37,8 @@ def zq_codes(bench, folder):
         dac, trim = comparator_job.result()
     values = pad.zq_contents(bench.vdd, dac["vcal"], nodes, curves["ref_quarter"], trim)
     pad.write_zq_tables(values, folder / "tables")
-    codes = logic.zq_calibrate(folder / "tables", folder / "logic")
+    calibrate = logic.zq_calibrate_flagged if flagged else logic.zq_calibrate
+    codes = calibrate(folder / "tables", folder / "logic")
     return codes, dac
 
 
@@ -47,7 +52,10 @@ def main():
     header_text = spice.header(args.corner)
     netlist_text = spice.cells_netlist()
     bench = blocks.Bench(header_text, netlist_text, folder / "blocks")
-    codes, dac = zq_codes(bench, folder)
+    codes, dac = zq_codes(bench, folder, flagged=True)
+    if logic.code_error(codes):
+        print(f"pad: the ZQ loop ended with code_error {logic.code_error(codes):#x}; the figures"
+              " below are printed for the rows, on flagged codes", file=sys.stderr, flush=True)
 
     # Vref from the DAC code nearest the read bias
     vref_code = int(np.argmin(np.abs(dac["vref"] - pad.READ_LEVEL)))
@@ -80,7 +88,7 @@ def main():
                 "return_loss_high_db": losses["high"][0],
                 "c_comp_ff": capacitance * 1e15,
                 "code_pu": codes["pu"], "code_pd": codes["pd"], "code_zq_trim": codes["zq_trim"],
-                "cpu_minutes": spice.cpu_minutes()})
+                "code_error": logic.code_error(codes), "cpu_minutes": spice.cpu_minutes()})
 
 
 if __name__ == "__main__":

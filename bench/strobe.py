@@ -193,9 +193,10 @@ class Bench:
         body += [f"Vsin_p sin_p_src 0 {SAMPLER_INPUT[0]}", f"Rsin_p sin_p_src sin_p {BENCH_OHM}",
                  f"Vsin_n sin_n_src 0 {SAMPLER_INPUT[1]}", f"Rsin_n sin_n_src sin_n {BENCH_OHM}"]
         for name, pin in (("rise", "clk"), ("fall", "clkb")):
-            body.append(self.x(name, "sampler", {"inp": "sin_p", "inn": "sin_n", "clk": pin,
-                                                "q": f"q_{name}", "qb": f"qb_{name}",
-                                                "vdd": "vdd_rx", "vss": "vss"}))
+            nets = {"inp": "sin_p", "inn": "sin_n", "clk": pin, "q": f"q_{name}",
+                    "qb": f"qb_{name}", "vdd": "vdd_rx", "vss": "vss"}
+            nets.update(deck.bus("trim", 5, 0))
+            body.append(self.x(name, "sampler", nets))
             body += [f"Cq_{name} q_{name} vss 1f", f"Cqb_{name} qb_{name} vss 1f"]
         body.append(self.x("div", "div2", {"clk": "clk", "rst": "rst", "clk2": "clk2",
                                            "vdd": "vdd_rx", "vss": "vss"}))

@@ -143,11 +143,16 @@ rd_burst                             in   read request outside training
 rdata[127:0], rvalid                 out  aligned read words
 dq_tx[31:0]                          out  four bits a DQ bit at 2 GHz to ser4
 oe, odt, pu[6:0], pd[5:0]            out  driver enable, ODT and ZQ codes
-cal, trim[53:0], zq_trim[5:0]        out  calibration mode and trims, six bits a
-                                          receiver, DQ0 to DQ7 then DQS
+cal, trim[53:0], zq_trim[5:0]        out  calibration mode and comparator trims,
+                                          six bits a receiver, DQ0 to DQ7 then DQS
+sampler_trim[79:0]                   out  sampler trims, five bits each, DQ bit b
+                                          rising at [10b+4:10b], falling at
+                                          [10b+9:10b+5]
 vref[5:0], delay[6:0], inv           out  read codes
 gate, div_rst                        out  strobe gate, div2 and FIFO restart
-zq_clk, zq_sel                       out  ZQ sampler clock (clk_core / 8), sel
+zq_clk, zq_sel, zq_chop              out  ZQ sampler clock (clk_core / 8), sel,
+                                          and the swap of the ZQ comparator's
+                                          inputs
 rclk, dq_rx[31:0]                    in   demux2 clock and outputs of eight bits
 zq_q, dqs_stat                       in   ZQ decision, dqs_buf static output
 rd_req, rd_pattern[1:0]              out  read request and pattern to the DRAM
@@ -158,8 +163,8 @@ busy, done                           out  sequencer status
 =================
 
 The register block (argent_dq_regs) sits on the bus of section 3.3 with a
-5-bit address. Fields not listed read as 0. The codes of addresses 4 to 8 can
-be written only while the sequencer is idle.
+5-bit address. Fields not listed read as 0. The codes of addresses 4 to 8 and
+17 to 19 can be written only while the sequencer is idle.
 
 ====  ====================  ==============  ============  ================================
 Addr  Field                 Bits            Reset         Meaning
@@ -180,8 +185,10 @@ Addr  Field                 Bits            Reset         Meaning
 1     state                 [7:4]           0             read only, sequencer state
 2     error                 [6:0]           0             flags of section 8.2; write 1
                                                           to clear
-3     trim_error            [9:0]           0             DQ0 to DQ7 [7:0], DQS [8], ZQ
-                                                          [9]; write 1 to clear
+3     trim_error            [25:0]          0             DQ0 to DQ7 [7:0], DQS [8], ZQ
+                                                          [9], rising and falling
+                                                          sampler of DQ bit b [10+2b]
+                                                          and [11+2b]; write 1 to clear
 4     pu, pd, zq_trim       [6:0], [13:8],  0             ZQ codes
                             [21:16]
 5     trim                  [29:0]          0             DQ0 to DQ4, six bits each
@@ -198,11 +205,14 @@ Addr  Field                 Bits            Reset         Meaning
 10    check_words           [15:12]         2             words checked at each point
 10    zq_settle             [23:16]         64            clk_core cycles a ZQ trial
                                                           settles
-11    vref_low, vref_high   [5:0], [13:8]   0, 63         Vref codes searched
+11    vref_low, vref_high   [5:0], [13:8]   14, 42        Vref codes searched
 12    eye_width             [7:0]           0             read only, widest window in
                                                           delay codes
 13    counts                [15:0],         0             read only, PRBS error counts,
                             [31:16]                       DQ0 and DQ1, up to address 16
+17    sampler_trim          [29:0]          0             DQ0 to DQ2, ten bits each
+18    sampler_trim          [29:0]          0             DQ3 to DQ5
+19    sampler_trim          [19:0]          0             DQ6 and DQ7
 ====  ====================  ==============  ============  ================================
 
 Eight settle words cover the FIFO's four entries, the word being gathered and
@@ -322,18 +332,31 @@ strobe and saw 0 spurious and 0 missing clock edges and 0 div2 errors.
 5.5  Receiver offsets and crossed corners
 -----------------------------------------
 
-The offset bench runs outside CI (make offset) and has run at tt only, on 30
-seeds (runs/offset/tt.txt). The untrimmed sigma is 4.24 mV. After trim the
-worst DQ receiver keeps 10.96 mV against 10 mV, the worst strobe comparator
-6.62 mV against 3 mV, and the worst ZQ result is 14.85 % from 40 ohm against
-10 % (design failures, section 9). The rows stand in signoff/pending.
+The offset bench runs in CI at every corner on 30 named seeds, with every
+transistor of rx_comp, the samplers, dqs_buf, the legs and zq_sense drawn at
+15 mV sigma over the square root of its fins. The codes follow the logic's own
+loops on each seed's decks: each DQ comparator at the floor of the mean of its
+two samplers' flips, then each sampler at its own flip, the strobe comparator
+through dqs_buf, and the ZQ loop plain and chopped. The residual is judged at
+vcal and at both ends of the training window, through both samplers, with
+hysteresis. The table gives its figures from the CI run of commit 5af7dd7
+(runs/ci).
+
+=======================================  ========  =====  ======  =======  ======  =======
+Figure                                   Limit     tt     ss_hot  ss_cold  ff_hot  ff_cold
+=======================================  ========  =====  ======  =======  ======  =======
+Receiver offset after trim, worst, mV    ≤ 10      1.67   2.51    2.04     2.16    1.28
+Strobe comparator offset, worst, mV      ≤ 3       0.63   1.05    0.51     1.07    0.56
+Impedance error after ZQ, worst, %       ≤ 10      4.49   4.65    4.86     5.78    8.83
+Untrimmed offset sigma, mV               ≥ 0.5     4.37   4.82    4.19     4.74    4.17
+Seeds                                    ≥ 30      30     30      30       30      30
+=======================================  ========  =====  ======  =======  ======  =======
 
 At the eight crossings of supply and passive spread that the locked corners
 leave out (make crossed, runs/crossed), the legs, the Vref DAC and the
-hysteresis at vcal meet their bounds. With fast devices and the resistors at
-1.2 the comparator shows 6.1 mV of hysteresis at -40 °C and a 41.5 ps rise at
-125 °C, because its load resistors do not track the devices
-(crossed_comparator in signoff/pending).
+comparator meet their bounds. With fast devices and the resistors at 1.2 the
+comparator shows at most 4.5e-6 mV of hysteresis and rises in 16.1 to 25.0 ps
+(runs/crossed/comparator.txt).
 
 6  Model and IBIS agreement
 ===========================
@@ -345,9 +368,11 @@ The model (argent_dq/model.py) takes leg, ZQ node, Vref, comparator, sampler
 and strobe tables from block simulations at the same corner. It superposes
 pulse responses of the channel and its neighbours up to the comparator input,
 applies the comparator's large-signal transfer and pole, and samples at the
-sampler's decision instant. Its statistical eye at BER 1e-12 assumes 1 mV rms
-of noise at the comparator input, 1 ps rms of jitter and 10 mV peak of supply
-noise on the strobe path, stated and not simulated. The first four rows below
+sampler's decision instant. Its statistical eye at BER 1e-12 takes the
+comparator's input-referred noise from a .noise run of rx_comp at the corner
+(noise_mv, 1.10 to 1.77 mV rms over the corners in the CI run of commit 5af7dd7), and assumes
+1 ps rms of jitter and 10 mV peak of supply noise on the strobe path, which are
+stated and not simulated. The first four rows below
 compare its pattern eye with the lane on the same bits.
 
 ========================================  ===========  =====  ======  =======  ======  =======
@@ -434,25 +459,32 @@ Write           0.403  0.359   0.365    0.445   0.442
 --------------------
 
 After reset every code is 0, oe and odt are low, and div2 and the FIFO are held
-in reset. Software sets registers 9 to 11 and then writes start with the steps
-to run. The Vref window must be set to the codes whose Vref lies inside the
-comparator's full-gain window of 0.13 to 0.22 V, as the logic bench does,
-because the reset window is the whole DAC. The steps run in the order below.
+in reset. Software sets registers 9 and 10 and then writes start with the steps
+to run. The reset Vref window of register 11, codes 14 to 42, lies inside the
+comparator's full-gain window at every corner, with no hysteresis on the
+mismatch seeds of the offset bench. The steps run in the order below.
 
 1. The ZQ comparator is trimmed in cal with both inputs at VDDQ/4.
 2. The pull-up replica is calibrated against RZQ (sel low) until zq_half
-   crosses ref_quarter.
+   crosses ref_quarter, once with zq_chop low and once with the comparator's
+   inputs swapped (zq_chop high, decision inverted). pu is the floor of the
+   mean of the two codes.
 3. The pull-down replica is calibrated against a second pull-up replica at
-   that code (sel high). The codes go to every segment.
-4. The nine receiver comparators are trimmed together in cal through their
-   samplers on ck_cal. A DQ decision is the majority of one word, and the
+   that code (sel high), plain and chopped in the same way. The codes go to
+   every segment.
+4. The nine receiver comparators are trimmed together in cal on ck_cal, with
+   every sampler at code 0. A DQ comparator is searched once on its rising
+   sampler's slots and once on its falling sampler's, and takes the floor of
+   the mean of the two codes. A decision is the majority of one word, and the
    strobe comparator is read through dqs_buf's static output.
-5. The eye search requests PRBS31 and steps Vref over the window, the strobe
+5. With the comparator codes held, the sixteen rising and then the sixteen
+   falling samplers are trimmed to their own flips.
+6. The eye search requests PRBS31 and steps Vref over the window, the strobe
    polarity and the 7-bit delay, discarding settle_words and checking
    check_words at each point. A window counts only when both its edges lie
    inside one polarity's scan. The centre of the widest window common to the
    eight bits is kept.
-6. After a 64-cycle gap the marker word (0xB5C3) sets each bit's word
+7. After a 64-cycle gap the marker word (0xB5C3) sets each bit's word
    boundary.
 
 The sequence ends with done high, and pass high if no flag is set. Every code
@@ -478,9 +510,10 @@ Bit  Flag                Cause and codes left                         Scenario
                          0 and 127 (RZQ open or shorted). pu is set   rzq_short
                          to 0 and pd is not searched.
 2    Pull-down ends      The same for the pull-down. pd is set to 0.  none
-3    Receiver trim end   An offset lies beyond the trim range.        trim_beyond_range
-                         trim_error[8:0] marks the receivers, whose
-                         trims stay at the end code.
+3    Receiver trim end   An offset lies beyond the trim range.        trim_beyond_range,
+                         trim_error[8:0] marks the comparators and    sampler_beyond_range
+                         trim_error[25:10] the samplers, whose trims
+                         stay at the end code.
 4    Read time-out       No word arrives for timeout cycles in the    no_strobe
                          trim, the eye search or the marker search.
 5    No eye              No point of the eye search passes on all     none

@@ -465,7 +465,7 @@ shared by finger pairs (design failures, section 12.1).
 The landed slice (logic, model, pad, wire-load study, faults and IBIS) was read
 as a design review, with short single-corner decks on the leaf cells, and the
 lane was rerun on cases that its training never saw. Items E are in the
-design, items V in the benches, logic and documents. Most are not fixed yet.
+design, items V in the benches, logic and documents.
 
 .. list-table::
    :header-rows: 1
@@ -494,24 +494,33 @@ design, items V in the benches, logic and documents. Most are not fixed yet.
        and two samplers whose offsets differ by up to 8.6 mV, doubled by the
        comparator's low gain at ss_hot. The offset bench ran at tt only.
      - serious
-     - Not fixed. rx_comp keeps its one-fin trim sinks, the sampler has no
-       trim of its own, and the offset bench runs outside CI, at tt only
-       (design failures, sections 9.1 to 9.3).
-     - runs/offset/tt.txt. Open as argent_dq:spec:rx_offset,
-       argent_dq:spec:strobe_offset, argent_dq:spec:zq_mismatch,
-       review_rx_trim_dac and review_rx_two_samplers.
+     - Fixed in the design. rx_comp's trim is four binary elements and three
+       thermometer segments, each over a source resistor, monotonic on every
+       seed at every corner (design failures, section 9.1). Its units run in
+       weak to moderate inversion, not strong, and its LSB is just over 1 mV
+       when hot (review_e2_trim_units). Each sampler has
+       its own 5-bit trim, set at its own flip after the comparator's trim at
+       the mean of its two samplers' flips (section 9.2). The offset bench
+       runs in CI at every corner from DC sweeps and sampler-only decisions.
+     - rx_offset, strobe_offset, zq_mismatch, rx_offset_seeds and
+       rx_offset_mismatch_acts at every corner; runs/rx_comp_trim,
+       tests/test_trim.py, tests/test_offset.py and the logic bench's
+       sampler_split and sampler_beyond_range scenarios. The rows not met
+       stand in signoff/pending with their figures.
    * - E3
      - The comparator's loop gain does not track, and training can scan into
        hysteresis: at ff_cold with rscale 1.2 it shows 5.9 mV at 0.13 V and
        25.4 mV at 0.113 V (DAC code 0). The reset Vref window is the whole
        DAC.
      - serious
-     - Not fixed. RL does not track the devices, the reset window of
-       register 11 is still codes 0 to 63, and the hysteresis deck goes no
-       lower than 0.13 V. The logic bench sets the window itself, and the datasheet
-       (section 8.1) tells software to do the same.
-     - comparator_hysteresis at 0.13 V; runs/crossed. Open as
-       crossed_comparator and review_e3_reset_window.
+     - Fixed. rx_comp's loads are resistors in parallel with triode NMOS on
+       the tail's bias node, which track the devices (design failures,
+       section 10.1). The reset window of register 11 is codes 14 to 42, 0.14
+       to 0.22 V over the supply range, because mismatched seeds still held
+       several mV of hysteresis at 0.13 V when cold (section 9.6). The
+       comparator deck judges hysteresis at 0.13 V, 0.17 V, 0.22 V and vcal.
+     - comparator_hysteresis; the offset bench's residual at both ends of the
+       window; runs/crossed/comparator.txt; tests/test_comparator_deck.py.
    * - E4
      - The ODT is not linear at the read's high level, where half of the read
        bits sit, and return loss is judged where it passes: 13.02 dB at
@@ -547,33 +556,38 @@ design, items V in the benches, logic and documents. Most are not fixed yet.
        ZQ slip the flag is 0x2 and every code 0, yet the model bench passes
        model_read_eye_height at three corners.
      - serious
-     - Not fixed for the lane and the model bench: logic.training_codes
-       refuses only the time-out and no-marker flags, and no code_error row
-       exists. The pad and ibis benches refuse a ZQ run with any flag.
-     - tests/test_pad.py test_zq_codes_refused covers the ZQ runs. The lane
-       and model have no test yet. Open as review_v1_code_error.
+     - Fixed. The lane and model benches print code_error (the error word,
+       with the trim error word from bit 8), and the pad and ibis benches do
+       the same for their ZQ runs, while every figure is still printed.
+     - lane_code_error, model_code_error, pad_code_error and ibis_code_error;
+       tests/test_lane.py and tests/test_pad.py. The fault
+       zq_quarter_extra_zero now fails driver_pullup on the pad bench with
+       code_error 2 at tt.
    * - V2
      - logic.reset_checked_bits is a constant: the testbench prints the
        literal 292, so logic_reset_checked cannot fail.
      - minor
-     - Not fixed. logic/tb/argent_dq_tb.sv still prints 292.
-     - No test. Open as review_v2_reset_count.
+     - Fixed. The testbench counts the bits that the reset test examined
+       (373 with the sampler trims).
+     - logic_reset_checked; tests/test_logic.py compares the count with the
+       output widths of the top's source.
    * - V3
      - The model's noise is assumed, not simulated: 1 mV rms at the
        comparator input against 1.35 mV input-referred from a .noise run of
        rx_comp at tt, and the 1 ps rms of jitter has no simulation behind it.
      - minor
-     - Not fixed. The model still takes the stated 1 mV and 1 ps, and prints
-       both with the margin.
-     - model_read_margin (stretch), which misses. Open as model_read_margin.
+     - Fixed for the noise. The model bench runs .noise on rx_comp at each
+       corner and prints noise_mv (design failures, section 7.5). The jitter
+       stays an assumption and is printed as jitter_assumed_ps.
+     - model_read_margin (stretch); tests/test_model.py.
    * - V4
      - The eye search's top-end guard is never exercised: deleting the guard
        at the top code of the delay scan leaves every scenario passing.
      - minor
-     - Not fixed. No scenario has a widest window cut at code 127. The planted
-       fault search_top_end_check removes the code search's end check, which
-       is another guard.
-     - No test. Open as review_v4_top_guard.
+     - Fixed. The short_line_top scenario cuts the widest window at delay code
+       127 with code 0 failing on the next scan. With the guard deleted it
+       counts 105 codes against 84.
+     - logic_bench; the planted fault eye_top_end_guard.
    * - V5
      - The strobe delay table is a three-parameter fit through exactly three
        codes, whose residual is zero by construction, and the held-out code is

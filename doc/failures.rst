@@ -379,6 +379,22 @@ Fix: a 12 UI lead before the edges are read. The delay from three codes then
 interpolates to within 0.33 to 0.84 ps of transistor runs at code 71 and at
 inv=1 over the corners.
 
+7.5  Model noise assumed
+------------------------
+
+Cause: the model took 1 mV rms at the comparator input by assumption, where a
+.noise run of rx_comp at tt with two sampler loads gave 1.35 mV.
+
+Fix: the model bench runs .noise on rx_comp at each corner, with vref_dac at
+the trained code, both samplers and the pad through 20 ohm, integrates the
+output from 1 MHz to 100 GHz and refers it to the input by the run's
+low-frequency gain. The first deck needed 1 Gohm shunts at ss_cold, and with
+them its 1 Gohm bias filter halved the pad's bias (0.088 V against 0.176 V),
+which latched rx_comp to a gain of 0.55. A 1 kohm filter and a check that the
+pad sits within 0.1 mV of Vref fixed it. On the cells of commit c7a1c94 at tt
+the noise was 1.263 mV and the model's read margin moved from 0.1995 to
+0.1915 UI. The 1 ps rms of jitter is still an assumption, printed as one.
+
 8  Lane on the logic's codes
 ============================
 
@@ -404,47 +420,59 @@ the samplers really use.
 9  Receiver offsets after trim
 ==============================
 
-These figures come from the offset bench at tt on 30 named seeds
-(runs/offset/tt.txt). The rows stand in signoff/pending.
+The causes below were found on the offset bench at tt on 30 named seeds
+(runs/offset/tt.txt, the bench as it stood before section 9.6).
 
-9.1  Gaps in the trim DAC (open)
---------------------------------
+9.1  Gaps in the trim DAC (fixed)
+---------------------------------
 
-Cause: the trim sinks of rx_comp are one to 32 fins at about 1 uA a fin, in weak
-inversion, so a one-fin unit has about 45 % current sigma. Seed 4102 shows a
-20 mV jump of the output between codes -1 and 0 against a normal step of 2.7 mV,
-one bit weighs 2.9 steps instead of 2, and the curve goes backwards between
-codes 7 and 8. The trim then lands several mV off. The strobe comparator keeps
-up to 6.62 mV after trim against 3 mV, and the ZQ comparator up to about 5 mV.
+Cause: the trim sinks of rx_comp were one to 32 fins at about 1 uA a fin, in
+weak inversion, so a one-fin unit had about 45 % current sigma. Seed 4102
+showed a 20 mV jump of the output between codes -1 and 0 against a normal
+step of 2.7 mV, one bit weighed 2.9 steps instead of 2, and the curve went
+backwards between codes 7 and 8.
 
-Fix: not made. Larger trim units on their own bias, or thermometer-coded upper
-bits, are the candidates. Both touch the sink bias node vn, which every sink
-shares.
+Fix: four binary elements of weight 1 to 8 and three thermometer segments of
+weight 16, decoded inside the cell. Each element is a two-high stack of 2 fins
+a unit over a source resistor of 215 kohm divided by its weight, with about
+0.2 V across it, so the resistors set the matching. The units still run in
+weak to moderate inversion, since strong inversion at about 1 uA a unit would
+need about ten stacked fins. Every seed was monotonic at every corner (30
+seeds at tt, four at each other corner), the worst step was 0.69 to 1.56 LSB,
+and the LSB was 0.54 to 0.83 mV at tt and the cold corners and 0.97 to
+1.05 mV at ss_hot and ff_hot, where the input pair's gm falls while the DAC
+current follows the tail (runs/rx_comp_trim).
 
-9.2  One trim for two samplers (open)
--------------------------------------
+9.2  One trim for two samplers (fixed)
+--------------------------------------
 
-Cause: the input-referred offsets of the rising and falling samplers differ by up
-to 8.6 mV on one seed (seed 4102 at tt: +10.96 mV through the rising sampler and
-+2.33 mV through the falling one). The trim loop lands on the first sampler's
-flip, so the other keeps the whole difference, and the worst residual is
-10.96 mV against 10 mV.
+Cause: the input-referred offsets of the rising and falling samplers differed
+by up to 8.6 mV on one seed (seed 4102 at tt: +10.96 mV through the rising
+sampler and +2.33 mV through the falling one). The trim loop landed on the
+first sampler's flip, so the other kept the whole difference.
 
-Fix: not made. Trimming to each sampler's flip and taking the mean code halves
-the residual. Larger devices in the sampler's latch and reset, or more gain in
-the comparator, reduce the difference itself.
+Fix: each sampler has its own 5-bit trim, steered resistor currents into its
+integration nodes, and the logic trims each comparator to the floor of the
+mean of its two samplers' flips, then each sampler to its own flip. The input
+pair grew from 8 to 12 fins and the PMOS cross pair from 4 to 12, because the
+cross pair gave 7.2 mV of the sampler's 10.4 mV offset sigma. In the logic
+bench, samplers 8 mV apart on every bit end 12 to 594 uV from their flips
+(scenario sampler_split).
 
-9.3  ZQ more sensitive to offset than budgeted (open)
------------------------------------------------------
+9.3  ZQ more sensitive to offset than budgeted (fixed in the logic)
+-------------------------------------------------------------------
 
-Cause: with no mismatch at tt, zq_half moves only 0.55 mV a pull-up code (1.7 %
-of impedance a code), because the NMOS pull-up acts as a source follower into
-RZQ. 1 mV of comparator offset therefore moves the pull-up by about 3 %, not the
-1.2 % of the plan. With the trim gaps of 9.1 the worst seed ends at 34.06 ohm,
-14.85 % from 40 ohm against 10 %.
+Cause: with no mismatch at tt, zq_half moves only 0.55 mV a pull-up code
+(1.7 % of impedance a code), because the NMOS pull-up acts as a source
+follower into RZQ. 1 mV of comparator offset therefore moved the pull-up by
+about 3 %, not the 1.2 % of the plan. With the trim gaps of 9.1 the worst seed
+ended at 34.06 ohm, 14.85 % from 40 ohm against 10 %.
 
-Fix: not made. It needs the trim DAC of 9.1, and either a ZQ comparison at a
-node with more slope or a second, finer ZQ step.
+Fix: zq_cal swaps the ZQ comparator's inputs under zq_chop, and the logic runs
+each search plain and chopped and takes the floor of the mean of the two
+codes. In the logic bench a residual of +3 mV or -3 mV after the trim moves
+the pull-up code by at most one code, where the plain search alone lands 7
+codes high and 5 codes low (scenario zq_chop).
 
 9.4  Operating points in calibration
 ------------------------------------
@@ -459,6 +487,76 @@ fails is read through the samplers, a failed transient is retried from the other
 side of the threshold, and every deck carries 1 Gohm shunts. The transients
 start 10 mV off the dqs_buf threshold.
 
+The rewritten bench of 9.6 takes no operating point from scratch in cal, since
+each one fell back to gmin stepping and some at ss_cold failed after about
+37,000 iterations. Each calibration point is reached from code 0's solution by
+a 21-point DC sweep of the trim bits, and every sweep starts in cal at code 0
+and releases cal by continuation. All 30 seeds then ran at ss_cold.
+
+9.5  Sampler trim step at the hot corners (open)
+------------------------------------------------
+
+Cause: the sampler's trim currents are set by resistors, while the input
+pair's gm falls with heat, so the step is about 1.8 times larger hot than
+cold. Sized for 4 sigma of range at ss_cold (7.06 mV sigma at the sampler's
+input), the step is 3.45 to 3.98 mV at the sampler's input at ss_hot, 1.72 mV
+at the comparator's input with its gain of 2.31, against an aim of 1 mV. It
+adds at most half a step to the residual.
+
+Candidates tried first, in scratch decks of the sampler alone: 1-fin PMOS
+varactors on the integration nodes (1.25 to 2.42 mV a fin, a range of only
+13 to 18 mV at ss_hot, and not monotonic at code -1 to 0 when steered),
+metal capacitors with NMOS switches (about 5 mV a fin for the switch alone),
+injection from a 1-fin PMOS on the tail (flat over the corners, but it needs
+about a thirteenth of a fin), and resistors from the tail (1.4 times hot to
+cold, but the switch nodes' wire load broke the binary weights). A trim
+current taken from a copy of the tail, which follows the input pair's gm, is
+the next candidate.
+
+9.6  Hysteresis at the bottom of the training window
+----------------------------------------------------
+
+The bench was rewritten to run in CI at every corner, from short decks only:
+DC sweeps of the mismatched rx_comp for its trim and residual, one clock pulse
+of the mismatched sampler alone for each decision, driven at the comparator's
+measured output levels, and DC points of the legs and zq_sense for the ZQ
+loop. The codes follow the logic's loops on each seed, and a test holds each
+Python search equal to argent_dq_search in Icarus.
+
+Cause: on its first runs, with the training window at 0.130 to 0.22 V, seed
+4109 at ss_cold turned at +6.18 mV going up and -10.69 mV going down at
+0.130 V, 16.9 mV of hysteresis against 0.1 mV at vcal, so worst_mv was
+10.69 mV against 10 mV. At ff_cold the sweep at 0.130 V did not converge
+across the comparator's jump on seed 4124, seed 4109 reached the end of the
+25 mV sweep there, and seeds 4115 and 4118 held -19.19 and -17.69 mV
+(runs/offset, section 1). rx_comp
+with no mismatch shows no hysteresis down to 0.113 V, but a mismatched input
+and feedback pair near the bottom of the window pushes the loop gain past one
+when cold.
+
+Fix: the reset window is codes 14 to 42, 0.141 to 0.197 V at 0.665 V and
+0.156 to 0.218 V at 0.735 V, and the bench judges the residual at those
+codes' levels at the corner's supply. Seed 4109 at ss_cold then keeps
++2.04 mV at the bottom of the window (runs/offset, section 2).
+
+9.7  Sparse solver returned garbage without a warning
+-----------------------------------------------------
+
+Cause: KLU returned node voltages near 1e24 along a whole zq_cal pull-down
+sweep (seed 4102 at tt) and a dqs_buf sweep (seed 4107 at ff_hot), with no
+warning in the log.
+
+Fix: those sweeps use ngspice's own sparse solver, and every sweep is checked
+to stay within twice VDD.
+
+9.8  Sampler decision left unresolved
+-------------------------------------
+
+Cause: at ss_hot, seed 4108 left q at 0.375 V 220 ps after the clock edge.
+
+Fix: an unresolved decision is taken again with a 1 ns clock. It happened on 1
+of 2220 decisions at ss_hot.
+
 10  Crossed corners
 ===================
 
@@ -467,20 +565,26 @@ specification's ranges (make crossed, recorded in runs/crossed): slow devices at
 0.735 V cold and hot, fast devices at 0.665 V hot and cold, and the passives at
 0.8 with slow devices and 1.2 with fast ones.
 
-10.1  Comparator with fast devices and high resistors (open)
-------------------------------------------------------------
+10.1  Comparator with fast devices and high resistors (fixed)
+-------------------------------------------------------------
 
-Cause: at ff, -40 °C, 0.735 V with rscale 1.2, the comparator shows 6.1 mV of
-hysteresis at the 0.13 V bottom of the Vref window, against 1 mV. At ff, 125 °C,
-0.735 V with rscale 1.2 its rise at 0.13 V is 41.5 ps against 35 ps (23.0 ps at
-the locked ff_hot), and the deck stops on its guard. Putting each resistor of
-rx_comp back to 0.8 in turn showed that only RL removes the hysteresis, so the
-loads that do not track the devices are the cause. The locked corners never
-pair fast devices with high resistors.
+Cause: at ff, -40 °C, 0.735 V with rscale 1.2, the comparator showed 6.1 mV of
+hysteresis at the 0.13 V bottom of the Vref window, against 1 mV. At ff,
+125 °C, 0.735 V with rscale 1.2 its rise at 0.13 V was 41.5 ps against 35 ps.
+Putting each resistor of rx_comp back to 0.8 in turn showed that only RL
+removed the hysteresis, so the loads that do not track the devices were the
+cause.
 
-Fix: not made. A load that tracks the devices, or a smaller RL with the output
-common mode held by the sinks, is the candidate. The case stands in
-signoff/pending.
+Fix: each load is 1 kohm in parallel with a 3-fin triode NMOS gated by the
+tail's bias node, which conducts more with fast devices, heat and a high
+supply and keeps the feedback pair's gain times the load below one. Four
+candidates failed first, each in scratch DC sweeps and the comparator deck: an
+NMOS gate on a divider at 0.65 VDD (no hysteresis, but a 37.4 ps rise at
+ss_hot and 0.13 V), a 6-fin NMOS on the bias node (gain 2.2 at ss_hot), 4 fins
+with 1.3 kohm (bistable at ss_cold, 19 mV) and a divider at 0.57 VDD
+(bistable at several corners). At the crossings the comparator now shows at
+most 4.5e-6 mV of hysteresis and rises in 16.1 to 25.0 ps
+(runs/crossed/comparator.txt).
 
 10.2  Strobe duty cycle at the crossings
 ----------------------------------------
@@ -492,9 +596,10 @@ locked fast corners, and the passives move it by at most 1.1 ps.
 10.3  Offset bench at the crossings
 -----------------------------------
 
-On five seeds, the offset bench found no operating point for seed 4102 at
-ss_cold with 0.735 V and for seed 4104 in the ZQ driver deck at ss_cold with
-rscale 0.8. Elsewhere it misses its rows where the locked corners already do
+On five seeds, the offset bench as it stood before 9.6 found no operating
+point for seed 4102 at ss_cold with 0.735 V and for seed 4104 in the ZQ driver
+deck at ss_cold with rscale 0.8. The rewritten bench has not been run at the
+crossings. Elsewhere it misses its rows where the locked corners already do
 (9.1 to 9.3). The cause of the -40 °C operating-point failures was not found.
 
 Every other block meets its rows at all eight crossings: the legs (39.6 to 40.4
@@ -557,6 +662,17 @@ fault (about 50) and the strobe bench (22.7) come to about 200 CPU minutes
 before the pad, logic and comparator benches and the other faults. The row
 ci_cpu_budget stays in signoff/pending with its best figure, 242.4 CPU minutes.
 
+Attempt 4: detailed routing on eight threads (section 13.5), with the flow
+starting last in the order of the rows. The CI run of commit 5af7dd7, the
+first with the offset bench at every corner, the sampler trims and the
+tracking comparator, took 112 minutes of wall time and 699.3 CPU minutes.
+The spec check alone took 85.7 minutes: the lanes took 45 to 51 CPU minutes a
+corner against 23 to 31 before, the model bench 12 to 13.5 against 4.5 to 5.4,
+and the offset bench 8 to 17 a corner, so the flow started 57 minutes into the
+sign-off. The fault check then ran vref_top_decimal's model runs one corner
+after another. The rows ci_cpu_budget and ci_wall_time stay in
+signoff/pending.
+
 11.2  Strobe table read whole periods long at ss_cold
 -----------------------------------------------------
 
@@ -618,6 +734,21 @@ edges), because model.read_eye_mv_wire2x and write_eye_mv_wire2x read no
 strobe or sampler table. A scratch `signoff sim` of the model bench at ss_cold
 with cwire at twice its value then printed every figure (read eye 321.5 mV at
 2x and 318.2 mV at 4x).
+
+11.5  Offset bench cost (open)
+------------------------------
+
+Cause: the rewritten offset bench took 472 to 797 CPU seconds a corner (15.7
+to 24.9 a seed) on a shared machine, and 500 to 1002 ngspice CPU seconds in
+the CI run of 5af7dd7, against about 5 CPU minutes a corner.
+About 45 % goes on the comparator's calibration points, whose sweeps start
+with gmin stepping on a singular node of the off devices, about 35 % on the
+74 sampler decisions a seed, and the rest on the residual sweeps and the ZQ
+loop. The bench it replaced took 117 s a seed and 3506 s a corner.
+
+Fix: none yet. One continuation sweep through all 64 trim codes in place of
+about 25 starts from code 0, flips at the vcal level only, and a 7-decision
+flip search are the candidates.
 
 12  Driver pull-up rework
 =========================
@@ -722,8 +853,12 @@ a full routing pass of about 40 CPU minutes and 6.8 GB. One flow run is about
 as costly as two lanes, so the layout fault, which reruns the whole flow, runs
 only with --release.
 
-Fix: none yet. Fewer routing layers, a larger global-route layer adjustment
-and a smaller logic are the candidates.
+Fix: detailed routing now runs on eight threads and the stages before it on
+four, which shortens the flow's wall time but not its CPU time. The routed
+database of the CI run of 5974751 came out byte for byte the same on eight
+threads (runs/flow, section 4). Fewer routing layers, a larger global-route
+layer adjustment, a lower utilisation and a smaller logic are the candidates
+for the CPU time; none was tried, because each trial costs a whole flow run.
 
 14  Read at 10 Gb/s
 ===================

@@ -2,8 +2,9 @@
 * dq_rx.spice : DQ receiver, comparator to demultiplexer
 * =============================================================================
 
-.subckt dq_rx pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] clk clkb rst
-+ q[3] q[2] q[1] q[0] rclk vdd vss
+.subckt dq_rx pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ rtrim[4] rtrim[3] rtrim[2] rtrim[1] rtrim[0] ftrim[4] ftrim[3] ftrim[2] ftrim[1] ftrim[0]
++ clk clkb rst q[3] q[2] q[1] q[0] rclk vdd vss
 
 * Each net between cells carries one more {cwire} for the route, beside the
 * load that the driving cell puts on its own output.
@@ -13,9 +14,9 @@ Xcomp pad vref vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] outp out
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 
-* samplers on both strobe edges
-Xrise outp outn clk even even_b vdd vss sampler
-Xfall outp outn clkb odd odd_b vdd vss sampler
+* samplers on both strobe edges, each with its own trim
+Xrise outp outn clk rtrim[4] rtrim[3] rtrim[2] rtrim[1] rtrim[0] even even_b vdd vss sampler
+Xfall outp outn clkb ftrim[4] ftrim[3] ftrim[2] ftrim[1] ftrim[0] odd odd_b vdd vss sampler
 Cw_even even vss {cwire}
 Cw_even_b even_b vss {cwire}
 Cw_odd odd vss {cwire}

@@ -2,7 +2,7 @@
 * zq_cal.spice : ZQ loop, comparator and replica driver segments
 * =============================================================================
 
-.subckt zq_cal zq vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] zq_clk sel
+.subckt zq_cal zq vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] zq_clk sel chop
 + pu[6] pu[5] pu[4] pu[3] pu[2] pu[1] pu[0] pd[5] pd[4] pd[3] pd[2] pd[1] pd[0]
 + zq_q vddq vdd vss
 
@@ -10,7 +10,8 @@
 * sees half the zq pin, which the pull-up replica drives against RZQ. With sel
 * high it sees half of mid, where a second pull-up replica at the same pu code
 * works against the pull-down replica. zq_q is high when the selected node is
-* above VDDQ/2. Each net between cells carries one more {cwire} for the route.
+* above VDDQ/2. chop high swaps the comparator's inputs, so zq_q then reads the
+* opposite way. Each net between cells carries one more {cwire} for the route.
 
 * -----------------------------------------------------------------------------
 * Pull-up replica against RZQ
@@ -82,15 +83,34 @@ Cw_selb        selb        vss {cwire}
 Cw_ref_quarter ref_quarter vss {cwire}
 
 * -----------------------------------------------------------------------------
+* Chopper
+* -----------------------------------------------------------------------------
+* The chop switches also carry no DC current and sit in series with the select
+* switches, so they take the same 8 fins and settle inside the dividers' time.
+
+Nchop_zq_p  zq_in       chopb cmp_inp vss nmos_lvt l=20e-9 nfin=8
+Nchop_ref_n ref_quarter chopb cmp_inn vss nmos_lvt l=20e-9 nfin=8
+Nchop_ref_p ref_quarter chop  cmp_inp vss nmos_lvt l=20e-9 nfin=8
+Nchop_zq_n  zq_in       chop  cmp_inn vss nmos_lvt l=20e-9 nfin=8
+Nchopb_p    chopb       chop  vdd     vdd pmos_lvt l=20e-9 nfin=2
+Nchopb_n    chopb       chop  vss     vss nmos_lvt l=20e-9 nfin=1
+
+Cw_cmp_inp cmp_inp vss {cwire}
+Cw_cmp_inn cmp_inn vss {cwire}
+Cw_chopb   chopb   vss {cwire}
+
+* -----------------------------------------------------------------------------
 * Comparator and sampler
 * -----------------------------------------------------------------------------
 
-Xcomp zq_in ref_quarter vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
+Xcomp cmp_inp cmp_inn vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
 + cmp_p cmp_n vdd vss rx_comp
 Cw_cmp_p cmp_p vss {cwire}
 Cw_cmp_n cmp_n vss {cwire}
 
-Xsample cmp_p cmp_n zq_clk zq_q zq_qb vdd vss sampler
+* The ZQ sampler's own trim stays at code 0, because the comparator's trim
+* and the chopped search take out its offset.
+Xsample cmp_p cmp_n zq_clk vss vss vss vss vss zq_q zq_qb vdd vss sampler
 Cw_zq_qb zq_qb vss {cwire}
 
 .ends zq_cal

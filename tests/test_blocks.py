@@ -144,6 +144,82 @@ def test_decision_boundary_refuses_a_wide_mix():
 
 
 # -----------------------------------------------------------------------------
+# Sampler trim
+# -----------------------------------------------------------------------------
+
+PERIOD = 2 * UI
+
+
+def servo_wave(flips, dither=0.05e-3, settle=True):
+    """Servo and q of a run whose servo dithers about each code's flip, one
+    reversal a period, after a linear walk from the code before."""
+    starts, lengths = blocks.trim_segments(PERIOD)
+    time = np.arange(0.0, starts[-1] + lengths[-1] + 1e-12, 0.5e-12)
+    servo = np.zeros(time.size)
+    q = np.zeros(time.size)
+    previous = 0.0
+    for index, (start, length) in enumerate(zip(starts, lengths)):
+        inside = (time >= start) & (time <= start + length)
+        cycle = np.floor((time[inside] - start) / PERIOD)
+        walk = np.clip(cycle / 3, 0, 1)
+        sign = np.where(cycle % 2 == 0, 1.0, -1.0)
+        servo[inside] = previous + walk * (flips[index] - previous) + walk * sign * dither
+        q[inside] = np.where(sign > 0, VDD, 0.0)
+        if not settle and index == len(flips) - 1:
+            q[inside] = VDD
+        previous = flips[index]
+    return time, servo, q
+
+
+def test_trim_order_and_patterns():
+    order = blocks.trim_order()
+    assert order[0] == -16 and order[-1] == 15 and len(order) == 32
+    table = blocks.by_pattern(np.array(order, dtype=float) * 1e-3)
+    assert table[0] == 0.0
+    assert table[15] == pytest.approx(15e-3)
+    assert table[16] == pytest.approx(-16e-3)
+    assert table[31] == pytest.approx(-1e-3)
+
+
+def test_servo_gear_decays_within_each_segment():
+    points = blocks.servo_gear(PERIOD)
+    starts, lengths = blocks.trim_segments(PERIOD)
+    first, decay = blocks.SERVO_GEAR_FIRST
+    assert max(value for when, value in points if when < starts[0] + PERIOD) == 0.0
+    assert [value for when, value in points if when == starts[0] + PERIOD] == [pytest.approx(first)]
+    end_first = [value for when, value in points if abs(when - starts[1]) < 1e-15]
+    assert end_first[0] == pytest.approx(first * np.exp(-(blocks.SERVO_FIRST - 1) / decay))
+    step, decay = blocks.SERVO_GEAR_STEP
+    held = [value for when, value in points if starts[1] < when < starts[1] + PERIOD]
+    assert held == [pytest.approx(end_first[0])]
+    after = [value for when, value in points if abs(when - (starts[1] + PERIOD)) < 1e-15]
+    assert after == [pytest.approx(step)]
+    times = [when for when, _ in points]
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("slope", [1.3e-3, -0.7e-3])
+def test_servo_flips_known_answer(slope):
+    flips = 0.4e-3 + slope * np.array(blocks.trim_order())
+    time, servo, q = servo_wave(flips)
+    found = blocks.servo_flips(time, servo, q, PERIOD, VDD)
+    assert found == pytest.approx(flips, abs=2e-6)
+
+
+def test_servo_flips_refuse_an_unsettled_code():
+    time, servo, q = servo_wave(np.zeros(32), settle=False)
+    with pytest.raises(SpiceError, match="did not settle"):
+        blocks.servo_flips(time, servo, q, PERIOD, VDD)
+
+
+def test_servo_flips_refuse_a_short_run():
+    time, servo, q = servo_wave(np.zeros(32))
+    keep = time < time[-1] - PERIOD
+    with pytest.raises(SpiceError, match="ends before"):
+        blocks.servo_flips(time[keep], servo[keep], q[keep], PERIOD, VDD)
+
+
+# -----------------------------------------------------------------------------
 # Strobe path
 # -----------------------------------------------------------------------------
 

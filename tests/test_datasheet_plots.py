@@ -136,7 +136,7 @@ def saved_run(tmp_path, margin_ui=None):
         "corner": "tt", "ui": UI, "offsets": offsets.tolist(),
         "rates": model.bathtub(window, offsets).tolist(), "window": window,
         "figures": {"read_margin_ui": margin if margin_ui is None else margin_ui,
-                    "noise_rms_mv": 1.0, "jitter_rms_ps": 1.0, "supply_noise_mv": 10.0,
+                    "noise_mv": 1.35, "jitter_assumed_ps": 1.0, "supply_noise_mv": 10.0,
                     "supply_jitter_ps": 3.0, "window_1e12_ui": 0.4},
         "codes": dict(codes(), zq_trim=33, pu=70, pd=18, error=0,
                       trim=[0, 1, 63, 2, 0, 0, 5, 60, 0]),

@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import lane  # noqa: E402
-from argent_dq import deck, measure, spice  # noqa: E402
+from argent_dq import deck, logic, measure, spice  # noqa: E402
 from argent_dq.spice import SpiceError  # noqa: E402
 
 UI = lane.UI
@@ -172,7 +172,8 @@ def test_read_pattern_places_each_probe_mid_bit():
 
 
 def test_check_codes_refuses_missing_and_out_of_range():
-    codes = {"pu": 80, "pd": 30, "vref": 20, "delay": 64, "inv": 0, "trim": [32] * 9}
+    codes = {"pu": 80, "pd": 30, "vref": 20, "delay": 64, "inv": 0, "trim": [32] * 9,
+             "sampler_trim": list(range(16))}
     lane.check_codes(codes)
     for name, value in (("pu", 128), ("delay", -1), ("inv", 2)):
         with pytest.raises(SpiceError):
@@ -181,6 +182,16 @@ def test_check_codes_refuses_missing_and_out_of_range():
         lane.check_codes({key: value for key, value in codes.items() if key != "vref"})
     with pytest.raises(SpiceError):
         lane.check_codes({**codes, "trim": [0] * 8})
+    for trims in (None, [0] * 15, [0] * 15 + [32]):
+        with pytest.raises(SpiceError):
+            lane.check_codes({**codes, "sampler_trim": trims})
+
+
+def test_sampler_trims_pick_each_bit_rising_then_falling():
+    codes = {"sampler_trim": [3 * index for index in range(8)] + [31 - index for index in range(8)]}
+    assert lane.sampler_trims(codes, 0) == (0, 3)
+    assert lane.sampler_trims(codes, 3) == (18, 21)
+    assert lane.sampler_trims(codes, 7) == (25, 24)
 
 
 # -----------------------------------------------------------------------------
@@ -393,3 +404,47 @@ def test_doubled_wire_doubles_only_cwire():
     assert spice.corner_value(doubled, "cscale") == pytest.approx(1.0)
     with pytest.raises(SpiceError):
         lane.doubled_wire("* tt\n.param vdd=0.7\n")
+
+
+# -----------------------------------------------------------------------------
+# Training error words
+# -----------------------------------------------------------------------------
+
+def trained(**changes):
+    codes = {"zq_trim": 33, "pu": 70, "pd": 18, "vref": 25, "delay": 60, "inv": 0,
+             "trim": [0, 1, 63, 2, 0, 0, 5, 60, 4], "lag": [0] * 8, "error": 0, "trim_error": 0}
+    codes.update(changes)
+    return codes
+
+
+def test_code_error_is_zero_after_a_clean_training():
+    assert lane.code_figures(trained())["code_error"] == 0
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"error": 0x2}, 0x2),
+    ({"error": 0x20}, 0x20),
+    ({"trim_error": 0x108}, 0x108 << 8),
+    ({"error": 0x8, "trim_error": 0x1}, 0x108),
+])
+def test_code_error_holds_every_flag(changes, expected):
+    assert lane.code_figures(trained(**changes))["code_error"] == expected
+
+
+@pytest.mark.parametrize("changes", [{"error": None}, {"trim_error": None}, {"error": 256},
+                                     {"trim_error": -1}, {"error": 1.5}])
+def test_code_error_refuses_a_missing_or_garbled_word(changes):
+    codes = trained(**changes)
+    codes = {key: value for key, value in codes.items() if value is not None}
+    with pytest.raises(logic.LogicError):
+        lane.code_figures(codes)
+
+
+def test_training_with_a_flag_keeps_its_codes_and_words():
+    # No eye (0x20) and two receivers' trims at their end codes
+    flagged = (Path(__file__).resolve().parent / "cases/training_no_eye.txt").read_text()
+    codes = logic.training_codes(flagged)
+    assert (codes["error"], codes["trim_error"]) == (32, 3)
+    assert logic.code_error(codes) == 32 | 3 << 8
+    with pytest.raises(logic.LogicError, match="trim_error"):
+        logic.training_codes(flagged.replace("code trim_error = 3\n", ""))

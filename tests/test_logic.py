@@ -2,6 +2,7 @@
 # test_logic.py : Icarus runner, parsing and PRBS words of the logic
 # =============================================================================
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from argent_dq import logic  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "cases/logic_tables"
+TOP = Path(__file__).resolve().parent.parent / "logic/rtl/argent_dq_logic.sv"
+SAMPLER_CODES = [3, 30, 0, 31, 16, 15, 1, 2, 4, 5, 6, 7, 8, 9, 10, 11]
 
 CODES = """scenario train
 code zq_trim = 61
@@ -27,6 +30,22 @@ code trim5 = 6
 code trim6 = 7
 code trim7 = 8
 code trim8 = 40
+code sampler_trim0 = 3
+code sampler_trim1 = 30
+code sampler_trim2 = 0
+code sampler_trim3 = 31
+code sampler_trim4 = 16
+code sampler_trim5 = 15
+code sampler_trim6 = 1
+code sampler_trim7 = 2
+code sampler_trim8 = 4
+code sampler_trim9 = 5
+code sampler_trim10 = 6
+code sampler_trim11 = 7
+code sampler_trim12 = 8
+code sampler_trim13 = 9
+code sampler_trim14 = 10
+code sampler_trim15 = 11
 code vref = 23
 code delay = 74
 code inv = 1
@@ -62,6 +81,7 @@ def test_codes_parsed():
     codes = logic.training_codes(CODES)
     assert codes["pu"] == 37 and codes["pd"] == 17 and codes["zq_trim"] == 61
     assert codes["trim"] == [1, 2, 3, 4, 5, 6, 7, 8, 40]
+    assert codes["sampler_trim"] == SAMPLER_CODES
     assert codes["lag"] == [6, 5, 6, 6, 6, 6, 6, 0]
     assert (codes["vref"], codes["delay"], codes["inv"], codes["error"]) == (23, 74, 1, 0)
 
@@ -81,6 +101,13 @@ def test_garbled_code_fails(line):
 def test_code_out_of_range_fails():
     with pytest.raises(logic.LogicError, match="delay"):
         logic.codes_from(CODES.replace("code delay = 74", "code delay = 128"))
+
+
+def test_sampler_code_checked():
+    with pytest.raises(logic.LogicError, match="sampler_trim5"):
+        logic.codes_from(CODES.replace("code sampler_trim5 = 15", "code sampler_trim5 = 32"))
+    with pytest.raises(logic.LogicError, match="sampler_trim15"):
+        logic.codes_from(CODES.replace("code sampler_trim15 = 11\n", ""))
 
 
 @pytest.mark.parametrize("flags", [16, 64, 80])
@@ -210,11 +237,34 @@ def test_trim_search_bad_input(tmp_path, decisions):
         logic.trim_search(decisions, tmp_path)
 
 
+def sampler_decisions(signed_code):
+    return [int((pattern - 32 if pattern >= 16 else pattern) < signed_code) for pattern in range(32)]
+
+
+@pytest.mark.parametrize("signed_code", [3, -9, 15, -15])
+def test_sampler_search_both_signs(tmp_path, signed_code):
+    needs_icarus()
+    assert logic.sampler_trim_search(sampler_decisions(signed_code), tmp_path) == signed_code % 32
+
+
+def test_sampler_search_end_codes(tmp_path):
+    needs_icarus()
+    assert logic.sampler_trim_search([1] * 32, tmp_path) == 15
+    assert logic.sampler_trim_search([0] * 32, tmp_path) == 16
+
+
+@pytest.mark.parametrize("decisions", [[1] * 31, [1] * 31 + [2], [1] * 64])
+def test_sampler_search_bad_input(tmp_path, decisions):
+    with pytest.raises(logic.LogicError):
+        logic.sampler_trim_search(decisions, tmp_path)
+
+
 # -----------------------------------------------------------------------------
 # Scenarios on the synthetic tables
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["offsets_negative", "rzq_open"])
+@pytest.mark.parametrize("name", ["offsets_negative", "rzq_open", "sampler_split",
+                                  "sampler_beyond_range", "zq_chop"])
 def test_short_scenarios(tmp_path, name):
     needs_icarus()
     text = logic.run_scenario(name, TABLES, tmp_path)
@@ -223,10 +273,17 @@ def test_short_scenarios(tmp_path, name):
     assert result["failures"] == 0, result["misses"]
 
 
+def output_bits():
+    """Width of every output port of the top, read from its source."""
+    ports = re.findall(r"^\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", TOP.read_text(), re.M)
+    return sum(int(high) - int(low) + 1 if high else 1 for high, low, _ in ports)
+
+
 def test_reset_scenario(tmp_path):
     needs_icarus()
     text = logic.run_scenario("reset", TABLES, tmp_path)
-    assert logic.reset_figures(text) == {"reset_unknown_bits": 0, "reset_checked_bits": 292}
+    assert logic.reset_figures(text) == {"reset_unknown_bits": 0,
+                                         "reset_checked_bits": output_bits()}
 
 
 def test_missing_tables_fail(tmp_path):

@@ -3,12 +3,14 @@
 # =============================================================================
 
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.special import erfc
 
-from argent_dq import deck, measure, model, tables
+from argent_dq import deck, measure, model, noise, spice, tables
 
 UI = 125e-12
 DT = model.DT
@@ -195,7 +197,7 @@ def test_timing_margin_of_a_closed_window():
 # 15 - 7.034 - 3 = 4.966 ps is the worse.
 KNOWN_WINDOW = {"ui": UI, "low": 40e-12, "high": 90e-12, "supply": 3e-12,
                 "jitter": model.Q_BER * model.JITTER_RMS + 3e-12,
-                "instants": [70e-12, 180e-12]}
+                "instants": [70e-12, 180e-12], "noise_rms": 1.35e-3}
 OFFSETS = np.arange(-1250, 1251) * 0.05e-12
 
 
@@ -210,8 +212,11 @@ def test_bathtub_tail_has_the_known_values():
 
 def test_bathtub_crossing_is_the_reported_margin(monkeypatch):
     monkeypatch.setattr(model, "statistical_window", lambda state, codes: dict(KNOWN_WINDOW))
-    reported = model.statistical_margin(None, {})["read_margin_ui"]
+    figures = model.statistical_margin(None, {})
+    reported = figures["read_margin_ui"]
     assert reported * UI == pytest.approx(4.966e-12, abs=1e-16)
+    assert figures["noise_mv"] == pytest.approx(1.35)
+    assert figures["jitter_assumed_ps"] == pytest.approx(1.0)
     crossing = model.bathtub_margin(OFFSETS, model.bathtub(KNOWN_WINDOW, OFFSETS))
     assert crossing / UI == pytest.approx(reported, abs=0.01e-12 / UI)
 
@@ -405,3 +410,108 @@ def test_write_path_carries_the_measured_swing():
     pad = 0.35 * (driver + 1 / 40) / (driver + 1 / 50)
     assert write["rise"][-1] == pytest.approx(pad * 40 / 50, rel=1e-3)
     assert write["fall"][-1] == pytest.approx(-pad * 40 / 50, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Comparator noise
+# -----------------------------------------------------------------------------
+
+FLAT = Path(__file__).resolve().parent / "cases/noise/flat.txt"
+FLAT_RMS = 1e-8 * np.sqrt(100e9 - 1e6)      # 10 nV/rtHz from 1 MHz to 100 GHz
+
+
+def test_flat_density_integrates_to_its_known_rms():
+    freq, output, referred = noise.read_spectrum(FLAT)
+    assert noise.integrated_rms(freq, output) == pytest.approx(FLAT_RMS, rel=1e-3)
+    assert noise.integrated_rms(freq, 2 * output) == pytest.approx(2 * FLAT_RMS, rel=1e-3)
+    inside = noise.integrated_rms(freq, output, (1e9, 10e9))
+    assert inside == pytest.approx(1e-8 * np.sqrt(9e9), rel=1e-3)
+
+
+def test_flat_density_is_referred_by_its_gain():
+    found = noise.referred_noise(*noise.read_spectrum(FLAT))
+    assert found["gain"] == pytest.approx(5.0)
+    assert found["input_rms"] == pytest.approx(FLAT_RMS / 5, rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    freq, output, _ = noise.read_spectrum(FLAT)
+    with pytest.raises(noise.NoiseError, match="cover"):
+        noise.integrated_rms(freq[:-10], output[:-10])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: [],
+    lambda lines: lines[:2],
+    lambda lines: ["frequency onoise inoise"] + lines,
+    lambda lines: [" ".join(line.split()[:3]) for line in lines],
+    lambda lines: lines[:5] + [lines[5].replace("1.000000000000e-08", "nan")] + lines[6:],
+    lambda lines: lines[:5] + [lines[5].replace("1.000000000000e-08", "0.0")] + lines[6:],
+    lambda lines: lines[::-1],
+])
+def test_garbled_spectrum_fails(tmp_path, garble):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("\n".join(garble(FLAT.read_text().splitlines())) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(path)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(noise.NoiseError, match="no noise spectrum"):
+        noise.read_spectrum(tmp_path / "spectrum.txt")
+
+
+STANDIN = """.subckt vref_dac code[5] code[4] code[3] code[2] code[1] code[0] vref vcal vddq vss
+.ends
+.subckt rx_comp inp inn vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] outp outn vdd vss
+.ends
+.subckt sampler inp inn clk trim[4] trim[3] trim[2] trim[1] trim[0] q qb vdd vss
+.ends
+"""
+HEADER = "* tt\n.param vdd=0.7\n.param cwire=0.15e-15\n"
+
+
+def test_noise_deck_has_no_klu_and_ties_the_sampler_trim():
+    text = noise.noise_deck(HEADER, STANDIN, 25, 3, "/tmp/spectrum.txt")
+    assert "klu" not in text.lower()
+    assert re.search(r"^noise v\(outp,outn\) vpad dec 20 1e\+06 1e\+11$", text, re.M)
+    assert re.search(r"^Xrise outp outn vdd vss vss vss vss vss rise_q", text, re.M)
+    assert re.search(r"^Xcomp inp vref vcal vss vss vss vss vss vdd vdd outp", text, re.M)
+    with pytest.raises(noise.NoiseError, match="KLU"):
+        noise.noise_deck(HEADER + ".option klu\n", STANDIN, 25, 3, "/tmp/spectrum.txt")
+
+
+def fake_run(tmp_path, monkeypatch, log, spectrum=FLAT):
+    def run(text, folder, name, timeout):
+        target = re.search(r"^wrdata (\S+) onoise_spectrum", text, re.M).group(1)
+        if spectrum is not None:
+            Path(target).write_text(spectrum.read_text())
+        return log
+    monkeypatch.setattr(spice, "run", run)
+    return noise.comparator_noise(HEADER, STANDIN, tmp_path, 25)
+
+
+def test_noise_run_agrees_with_the_simulator_total(tmp_path, monkeypatch):
+    found = fake_run(tmp_path, monkeypatch, f"bias_error = 1e-6\nonoise_total = {FLAT_RMS:.6e}\n")
+    assert found["input_rms"] == pytest.approx(FLAT_RMS / 5, rel=1e-3)
+    assert (found["vref_code"], found["band"]) == (25, noise.BAND)
+
+
+@pytest.mark.parametrize("log, spectrum, match", [
+    ("bias_error = 0\ninoise_total = 1e-4\n", FLAT, "onoise_total"),
+    (f"onoise_total = {FLAT_RMS:.6e}\n", FLAT, "bias_error"),
+    (f"bias_error = 0\nonoise_total = {2 * FLAT_RMS:.6e}\n", FLAT, "total"),
+    (f"bias_error = 0\nonoise_total = {FLAT_RMS:.6e}\n", None, "no noise spectrum"),
+    (f"bias_error = -0.088\nonoise_total = {FLAT_RMS:.6e}\n", FLAT, "from Vref"),
+])
+def test_noise_run_with_a_missing_or_disagreeing_output_fails(tmp_path, monkeypatch, log,
+                                                              spectrum, match):
+    with pytest.raises(spice.SpiceError, match=match):
+        fake_run(tmp_path, monkeypatch, log, spectrum)
+
+
+@pytest.mark.parametrize("found", [None, {}, {"input_rms": float("nan")}, {"input_rms": 0.0}])
+def test_model_refuses_a_missing_or_garbled_noise(found):
+    tables = {} if found is None else {"noise": found}
+    with pytest.raises(model.ModelError):
+        model.noise_rms({"tables": tables})

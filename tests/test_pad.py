@@ -293,3 +293,48 @@ def test_zq_codes_refused(old, new, match):
         text = text.replace("failures = 0", "failures = 1")
     with pytest.raises(logic.LogicError, match=match):
         logic.zq_codes(text)
+
+
+# The ZQ slip: the pull-up search ends with its end-code flag (0x2), and both
+# table checks miss with the pass check.
+ZQ_FLAGGED = (ZQ_TEXT.replace("code pu = 45", "code pu = 0").replace("code pd = 23", "code pd = 0")
+              .replace("code error = 0", "code error = 2\ncode trim_error = 0")
+              .replace("check pass ok", "check pass MISS error flags 2")
+              .replace("check zq_pullup ok", "check zq_pullup MISS pu 0, tables give -1")
+              .replace("check zq_pulldown ok", "check zq_pulldown MISS pd 0, tables give -1")
+              .replace("failures = 0", "failures = 3"))
+
+
+def test_flagged_zq_run_keeps_its_codes_and_error():
+    codes = logic.zq_flagged(ZQ_FLAGGED)
+    assert codes == {"zq_trim": 3, "pu": 0, "pd": 0, "error": 2, "trim_error": 0}
+    assert logic.code_error(codes) == 2
+    with pytest.raises(logic.LogicError, match="error flags"):
+        logic.zq_codes(ZQ_FLAGGED)
+
+
+def test_clean_zq_run_has_no_code_error():
+    text = ZQ_TEXT.replace("code error = 0", "code error = 0\ncode trim_error = 0")
+    codes = logic.zq_flagged(text)
+    assert (codes["pu"], codes["pd"], logic.code_error(codes)) == (45, 23, 0)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("code trim_error = 0\n", "", "trim_error"),
+    ("code error = 2", "code error = 0", "zq_pullup"),
+    ("code pu = 0", "code pu = 128", "pu"),
+    ("scenario zq end\n", "", "end"),
+])
+def test_flagged_zq_run_refuses_a_garbled_or_unflagged_miss(old, new, match):
+    with pytest.raises(logic.LogicError, match=match):
+        logic.zq_flagged(ZQ_FLAGGED.replace(old, new))
+
+
+def test_flagged_zq_run_on_the_tables_matches_the_strict_one(tmp_path):
+    needed = tmp_path / "tables"
+    needed.mkdir()
+    for name in pad.ZQ_FILES:
+        (needed / f"{name}.mem").write_text((LOGIC_TABLES / f"{name}.mem").read_text())
+    strict = logic.zq_calibrate(needed, tmp_path / "strict")
+    flagged = logic.zq_calibrate_flagged(needed, tmp_path / "flagged")
+    assert flagged == dict(strict, error=0, trim_error=0)

@@ -32,6 +32,7 @@ module argent_dq_logic (
     // Receivers, strobe path and ZQ
     output logic         cal,
     output logic [53:0]  trim,
+    output logic [79:0]  sampler_trim,
     output logic [5:0]   zq_trim,
     output logic [5:0]   vref,
     output logic [6:0]   delay,
@@ -40,6 +41,7 @@ module argent_dq_logic (
     output logic         div_rst,
     output logic         zq_clk,
     output logic         zq_sel,
+    output logic         zq_chop,
     input  logic         rclk,
     input  logic [31:0]  dq_rx,
     input  logic         zq_q,
@@ -75,7 +77,8 @@ module argent_dq_logic (
     logic [7:0]   gate_delay, zq_settle, error, eye_width, clear_error;
     logic [5:0]   vref_low, vref_high;
     logic         load_zq, load_trim_low, load_trim_high, load_read, load_lag;
-    logic [9:0]   trim_error, clear_trim_error;
+    logic [2:0]   load_sampler;
+    logic [25:0]  trim_error, clear_trim_error;
     logic [31:0]  lag, found_lag;
     logic [127:0] counts;
     logic         zq_decision, dqs_decision;
@@ -95,12 +98,12 @@ module argent_dq_logic (
         .settle_words (settle_words), .check_words (check_words), .zq_settle (zq_settle),
         .vref_low (vref_low), .vref_high (vref_high),
         .load_zq (load_zq), .load_trim_low (load_trim_low), .load_trim_high (load_trim_high),
-        .load_read (load_read), .load_lag (load_lag), .clear_error (clear_error),
-        .clear_trim_error (clear_trim_error),
+        .load_read (load_read), .load_lag (load_lag), .load_sampler (load_sampler),
+        .clear_error (clear_error), .clear_trim_error (clear_trim_error),
         .busy (busy), .done (done), .state_code (state_code), .error (error),
         .trim_error (trim_error), .pu (pu), .pd (pd), .zq_trim (zq_trim), .trim (trim),
-        .vref (vref), .delay (delay), .inv (inv), .lag (lag), .eye_width (eye_width),
-        .counts (counts)
+        .sampler_trim (sampler_trim), .vref (vref), .delay (delay), .inv (inv), .lag (lag),
+        .eye_width (eye_width), .counts (counts)
     );
 
     argent_dq_train train (
@@ -113,10 +116,12 @@ module argent_dq_logic (
         .check_valid (checked), .check_error (check_error),
         .found (found), .found_lag (found_lag),
         .load_zq (load_zq), .load_trim_low (load_trim_low), .load_trim_high (load_trim_high),
-        .load_read (load_read), .load_lag (load_lag), .load_data (reg_write_data),
-        .clear_error (clear_error), .clear_trim_error (clear_trim_error),
-        .pu (pu), .pd (pd), .zq_trim (zq_trim), .trim (trim), .vref (vref), .delay (delay),
-        .inv (inv), .lag (lag), .cal (cal), .zq_sel (zq_sel), .rd_req (train_rd_req),
+        .load_read (load_read), .load_lag (load_lag), .load_sampler (load_sampler),
+        .load_data (reg_write_data), .clear_error (clear_error),
+        .clear_trim_error (clear_trim_error),
+        .pu (pu), .pd (pd), .zq_trim (zq_trim), .trim (trim), .sampler_trim (sampler_trim),
+        .vref (vref), .delay (delay), .inv (inv), .lag (lag), .cal (cal), .zq_sel (zq_sel),
+        .zq_chop (zq_chop), .rd_req (train_rd_req),
         .rd_pattern (train_pattern), .search (search), .training (training),
         .busy (busy), .done (done), .error (error), .trim_error (trim_error),
         .eye_width (eye_width), .state_code (state_code)

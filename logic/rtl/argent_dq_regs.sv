@@ -35,19 +35,21 @@ module argent_dq_regs (
     output logic         load_trim_high,
     output logic         load_read,
     output logic         load_lag,
+    output logic [2:0]   load_sampler,
     output logic [7:0]   clear_error,
-    output logic [9:0]   clear_trim_error,
+    output logic [25:0]  clear_trim_error,
 
     // Status and codes
     input  logic         busy,
     input  logic         done,
     input  logic [3:0]   state_code,
     input  logic [7:0]   error,
-    input  logic [9:0]   trim_error,
+    input  logic [25:0]  trim_error,
     input  logic [6:0]   pu,
     input  logic [5:0]   pd,
     input  logic [5:0]   zq_trim,
     input  logic [53:0]  trim,
+    input  logic [79:0]  sampler_trim,
     input  logic [5:0]   vref,
     input  logic [6:0]   delay,
     input  logic         inv,
@@ -74,6 +76,15 @@ module argent_dq_regs (
     localparam logic [4:0] VREF_RANGE = 5'd11;
     localparam logic [4:0] EYE        = 5'd12;
     localparam logic [4:0] COUNT_0    = 5'd13;
+    localparam logic [4:0] SAMPLER_0  = 5'd17;
+    localparam logic [4:0] SAMPLER_1  = 5'd18;
+    localparam logic [4:0] SAMPLER_2  = 5'd19;
+
+    // Vref codes that training searches from reset, 0.14 to 0.22 V over the
+    // supply range. A mismatched rx_comp can hold several mV of hysteresis
+    // at 0.13 V when cold, and its tail leaves saturation above 0.22 V.
+    localparam logic [5:0] VREF_WINDOW_LOW  = 6'd14;
+    localparam logic [5:0] VREF_WINDOW_HIGH = 6'd42;
 
     logic pass;
 
@@ -101,8 +112,8 @@ module argent_dq_regs (
             settle_words <= 4'd8;
             check_words  <= 4'd2;
             zq_settle    <= 8'd64;
-            vref_low     <= 6'd0;
-            vref_high    <= 6'd63;
+            vref_low     <= VREF_WINDOW_LOW;
+            vref_high    <= VREF_WINDOW_HIGH;
         end else begin
             start        <= write && address == CONTROL && write_data[0];
             clear_counts <= write && address == CONTROL && write_data[12];
@@ -140,8 +151,10 @@ module argent_dq_regs (
     assign load_trim_high   = write && address == TRIM_HIGH;
     assign load_read        = write && address == READ;
     assign load_lag         = write && address == LAG;
+    assign load_sampler     = {write && address == SAMPLER_2, write && address == SAMPLER_1,
+                               write && address == SAMPLER_0};
     assign clear_error      = (write && address == ERROR) ? write_data[7:0] : 8'd0;
-    assign clear_trim_error = (write && address == TRIM_ERROR) ? write_data[9:0] : 10'd0;
+    assign clear_trim_error = (write && address == TRIM_ERROR) ? write_data[25:0] : 26'd0;
 
     // -------------------------------------------------------------------------
     // Reads
@@ -156,7 +169,7 @@ module argent_dq_regs (
                                           polarity, steps, 1'b0};
                 STATUS:     read_data <= {24'd0, state_code, 1'b0, pass, done, busy};
                 ERROR:      read_data <= {24'd0, error};
-                TRIM_ERROR: read_data <= {22'd0, trim_error};
+                TRIM_ERROR: read_data <= {6'd0, trim_error};
                 ZQ:         read_data <= {10'd0, zq_trim, 2'd0, pd, 1'b0, pu};
                 TRIM_LOW:   read_data <= {2'd0, trim[29:0]};
                 TRIM_HIGH:  read_data <= {8'd0, trim[53:30]};
@@ -168,6 +181,9 @@ module argent_dq_regs (
                 EYE:        read_data <= {24'd0, eye_width};
                 5'd13, 5'd14, 5'd15, 5'd16:
                             read_data <= counts[(address - COUNT_0) * 32 +: 32];
+                SAMPLER_0:  read_data <= {2'd0, sampler_trim[29:0]};
+                SAMPLER_1:  read_data <= {2'd0, sampler_trim[59:30]};
+                SAMPLER_2:  read_data <= {12'd0, sampler_trim[79:60]};
                 default:    read_data <= '0;
             endcase
         end

@@ -34,15 +34,17 @@ module argent_dq_train (
     input  logic         load_trim_high,
     input  logic         load_read,
     input  logic         load_lag,
+    input  logic [2:0]   load_sampler,
     input  logic [31:0]  load_data,
     input  logic [7:0]   clear_error,
-    input  logic [9:0]   clear_trim_error,
+    input  logic [25:0]  clear_trim_error,
 
     // Codes
     output logic [6:0]   pu,
     output logic [5:0]   pd,
     output logic [5:0]   zq_trim,
     output logic [53:0]  trim,
+    output logic [79:0]  sampler_trim,
     output logic [5:0]   vref,
     output logic [6:0]   delay,
     output logic         inv,
@@ -51,6 +53,7 @@ module argent_dq_train (
     // Mode and status
     output logic         cal,
     output logic         zq_sel,
+    output logic         zq_chop,
     output logic         rd_req,
     output logic [1:0]   rd_pattern,
     output logic         search,
@@ -58,7 +61,7 @@ module argent_dq_train (
     output logic         busy,
     output logic         done,
     output logic [7:0]   error,
-    output logic [9:0]   trim_error,
+    output logic [25:0]  trim_error,
     output logic [7:0]   eye_width,
     output logic [3:0]   state_code
 );
@@ -94,7 +97,8 @@ module argent_dq_train (
     } state_t;
 
     state_t      state;
-    logic [1:0]  zq_phase;
+    logic [2:0]  zq_phase;
+    logic [1:0]  trim_phase;
     logic [15:0] count;
     logic [15:0] waiting;
     logic [3:0]  words;
@@ -106,14 +110,18 @@ module argent_dq_train (
     // Searches
     // -------------------------------------------------------------------------
 
-    logic       zq_trim_start, pu_start, pd_start, rx_start;
-    logic       zq_trim_sample, pu_sample, pd_sample, rx_sample;
-    logic [5:0] zq_trim_code, pd_code;
-    logic [6:0] pu_code;
-    logic       zq_trim_busy, pu_busy, pd_busy;
-    logic       zq_trim_fail, pu_fail, pd_fail;
+    logic        zq_trim_start, pu_start, pd_start, rx_start, dqs_start;
+    logic        zq_trim_sample, pu_sample, pd_sample, rx_sample;
+    logic [5:0]  zq_trim_code, pd_code;
+    logic [6:0]  pu_code, zq_first;
+    logic        zq_trim_busy, pu_busy, pd_busy;
+    logic        zq_trim_fail, pu_fail, pd_fail;
     logic [53:0] rx_code;
     logic [8:0]  rx_busy, rx_fail, rx_decision;
+    logic [47:0] rise_code, comparator_mean;
+    logic [15:0] sampler_decision, sampler_flags;
+    logic [79:0] sampler_next;
+    logic        sampler_pass, falling_pass;
 
     argent_dq_search #(.WIDTH(6), .SIGNED(1'b1)) zq_trim_search (
         .clk (clk), .rst (rst), .start (zq_trim_start), .sample (zq_trim_sample),
@@ -122,32 +130,74 @@ module argent_dq_train (
     );
 
     // The ZQ node rises with the pull-up code, so its decision is inverted.
+    // zq_chop swaps the comparator's inputs and inverts the decision again.
     argent_dq_search #(.WIDTH(7), .SIGNED(1'b0)) pu_search (
         .clk (clk), .rst (rst), .start (pu_start), .sample (pu_sample),
-        .decision (zq_decision), .invert (1'b1),
+        .decision (zq_decision), .invert (!zq_chop),
         .code (pu_code), .busy (pu_busy), .error (pu_fail)
     );
 
     argent_dq_search #(.WIDTH(6), .SIGNED(1'b0)) pd_search (
         .clk (clk), .rst (rst), .start (pd_start), .sample (pd_sample),
-        .decision (zq_decision), .invert (1'b0),
+        .decision (zq_decision), .invert (zq_chop),
         .code (pd_code), .busy (pd_busy), .error (pd_fail)
     );
 
-    // Majority of each DQ word in cal, where every bit reads the same level
+    // Majority of each sampler's slots in cal, where every slot reads the
+    // same level. The rising sampler fills the even bits of a lane's word.
     for (genvar b = 0; b < 8; b++) begin : majority
-        assign rx_decision[b] = $countones(rx_word[b*16 +: 16]) >= 8;
+        logic [7:0] rise_bits, fall_bits;
+        for (genvar i = 0; i < 8; i++) begin : slots
+            assign rise_bits[i] = rx_word[b*16 + 2*i];
+            assign fall_bits[i] = rx_word[b*16 + 2*i + 1];
+        end
+        assign sampler_decision[2*b]     = $countones(rise_bits) >= 4;
+        assign sampler_decision[2*b + 1] = $countones(fall_bits) >= 4;
+        assign rx_decision[b]            = sampler_decision[2*b + trim_phase[0]];
     end
 
     assign rx_decision[8] = dqs_decision;
 
+    // Comparators on the rising flip, then on the falling flip, then the
+    // rising and the falling samplers, all on the same searches
+    logic [8:0] rx_starts;
+
+    assign rx_starts = {dqs_start, {8{rx_start}}};
+
     for (genvar k = 0; k < 9; k++) begin : rx_searches
         argent_dq_search #(.WIDTH(6), .SIGNED(1'b1)) rx_search (
-            .clk (clk), .rst (rst), .start (rx_start), .sample (rx_sample),
+            .clk (clk), .rst (rst), .start (rx_starts[k]), .sample (rx_sample),
             .decision (rx_decision[k]), .invert (1'b0),
             .code (rx_code[k*6 +: 6]), .busy (rx_busy[k]), .error (rx_fail[k])
         );
     end
+
+    // Mean of both flips, rounded down: floor((a + b) / 2)
+    for (genvar b = 0; b < 8; b++) begin : means
+        logic [6:0] sum;
+        assign sum                      = {rise_code[b*6 + 5], rise_code[b*6 +: 6]}
+                                        + {rx_code[b*6 + 5], rx_code[b*6 +: 6]};
+        assign comparator_mean[b*6 +: 6] = sum[6:1];
+    end
+
+    // A sampler code spans two search codes, so a sampler pass settles on an
+    // even code, twice the sampler's, and its end codes are the sampler's.
+    assign sampler_pass = trim_phase[1];
+    assign falling_pass = trim_phase == 2'd3;
+
+    for (genvar b = 0; b < 8; b++) begin : samplers
+        assign sampler_next[b*10 +: 10] = falling_pass ? {rx_code[b*6 + 1 +: 5], sampler_trim[b*10 +: 5]}
+                                                       : {sampler_trim[b*10 + 5 +: 5], rx_code[b*6 + 1 +: 5]};
+        assign sampler_flags[2*b]       = trim_error[10 + 2*b] || (!falling_pass && rx_fail[b]);
+        assign sampler_flags[2*b + 1]   = falling_pass && rx_fail[b];
+    end
+
+    // ZQ codes of the two chop states, rounded down
+    logic [7:0] pu_sum;
+    logic [6:0] pd_sum;
+
+    assign pu_sum = {1'b0, zq_first} + {1'b0, pu_code};
+    assign pd_sum = {1'b0, zq_first[5:0]} + {1'b0, pd_code};
 
     // -------------------------------------------------------------------------
     // Eye search
@@ -182,21 +232,33 @@ module argent_dq_train (
         return FINISH;
     endfunction
 
+    // ZQ phases: comparator trim, pull-up plain and chopped, pull-down plain
+    // and chopped. Trim phases: comparators on the rising samplers, on the
+    // falling samplers, then the samplers themselves.
+    logic zq_due, trim_due;
+
+    assign zq_due   = state == ZQ_SETTLE && count == {8'd0, zq_settle};
+    assign trim_due = state == TRIM_SETTLE && rx_valid && words == settle_words;
+
     always_comb begin
-        zq_trim_start  = state == ZQ_START && zq_phase == 2'd0;
-        pu_start       = state == ZQ_START && zq_phase == 2'd1;
-        pd_start       = state == ZQ_START && zq_phase == 2'd2;
-        zq_trim_sample = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd0;
-        pu_sample      = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd1;
-        pd_sample      = state == ZQ_SETTLE && count == {8'd0, zq_settle} && zq_phase == 2'd2;
+        zq_trim_start  = state == ZQ_START && zq_phase == 3'd0;
+        pu_start       = state == ZQ_START && (zq_phase == 3'd1 || zq_phase == 3'd2);
+        pd_start       = state == ZQ_START && (zq_phase == 3'd3 || zq_phase == 3'd4);
+        zq_trim_sample = zq_due && zq_phase == 3'd0;
+        pu_sample      = zq_due && (zq_phase == 3'd1 || zq_phase == 3'd2);
+        pd_sample      = zq_due && (zq_phase == 3'd3 || zq_phase == 3'd4);
         rx_start       = state == TRIM_START;
-        rx_sample      = state == TRIM_SETTLE && rx_valid && words == settle_words;
+        dqs_start      = state == TRIM_START && trim_phase == 2'd0;
+        rx_sample      = trim_due;
     end
 
     always_ff @(posedge clk) begin
         if (rst) begin
             state         <= IDLE;
             zq_phase      <= '0;
+            trim_phase    <= '0;
+            zq_first      <= '0;
+            rise_code     <= '0;
             count         <= '0;
             waiting       <= '0;
             words         <= '0;
@@ -204,12 +266,14 @@ module argent_dq_train (
             pd            <= '0;
             zq_trim       <= '0;
             trim          <= '0;
+            sampler_trim  <= '0;
             vref          <= '0;
             delay         <= '0;
             inv           <= 1'b0;
             lag           <= '0;
             cal           <= 1'b0;
             zq_sel        <= 1'b0;
+            zq_chop       <= 1'b0;
             rd_req        <= 1'b0;
             rd_pattern    <= PATTERN_PRBS31;
             search        <= 1'b0;
@@ -245,6 +309,12 @@ module argent_dq_train (
                         trim[29:0] <= load_data[29:0];
                     if (load_trim_high)
                         trim[53:30] <= load_data[23:0];
+                    if (load_sampler[0])
+                        sampler_trim[29:0] <= load_data[29:0];
+                    if (load_sampler[1])
+                        sampler_trim[59:30] <= load_data[29:0];
+                    if (load_sampler[2])
+                        sampler_trim[79:60] <= load_data[19:0];
                     if (load_read) begin
                         vref  <= load_data[5:0];
                         delay <= load_data[14:8];
@@ -257,6 +327,7 @@ module argent_dq_train (
                         error      <= '0;
                         trim_error <= '0;
                         zq_phase   <= '0;
+                        trim_phase <= '0;
                         if (steps[0])
                             state <= ZQ_START;
                         else
@@ -266,17 +337,18 @@ module argent_dq_train (
 
                 // ZQ: comparator trim at VDDQ/4, pull-up, then pull-down
                 ZQ_START: begin
-                    cal    <= zq_phase == 2'd0;
-                    zq_sel <= zq_phase == 2'd2;
-                    count  <= '0;
-                    state  <= ZQ_SETTLE;
+                    cal     <= zq_phase == 3'd0;
+                    zq_sel  <= zq_phase == 3'd3 || zq_phase == 3'd4;
+                    zq_chop <= zq_phase == 3'd2 || zq_phase == 3'd4;
+                    count   <= '0;
+                    state   <= ZQ_SETTLE;
                 end
 
                 ZQ_SETTLE: begin
                     case (zq_phase)
-                        2'd0:    zq_trim <= zq_trim_code;
-                        2'd1:    pu      <= pu_code;
-                        default: pd      <= pd_code;
+                        3'd0:       zq_trim <= zq_trim_code;
+                        3'd1, 3'd2: pu      <= pu_code;
+                        default:    pd      <= pd_code;
                     endcase
                     count <= count + 1'b1;
                     if (count == {8'd0, zq_settle})
@@ -286,7 +358,7 @@ module argent_dq_train (
                 ZQ_NEXT: begin
                     count <= '0;
                     case (zq_phase)
-                        2'd0: begin
+                        3'd0: begin
                             zq_trim <= zq_trim_code;
                             if (zq_trim_busy)
                                 state <= ZQ_SETTLE;
@@ -295,11 +367,11 @@ module argent_dq_train (
                                 trim_error[9]       <= 1'b1;
                                 state               <= FINISH;
                             end else begin
-                                zq_phase <= 2'd1;
+                                zq_phase <= 3'd1;
                                 state    <= ZQ_START;
                             end
                         end
-                        2'd1: begin
+                        3'd1, 3'd2: begin
                             pu <= pu_code;
                             if (pu_busy)
                                 state <= ZQ_SETTLE;
@@ -308,7 +380,10 @@ module argent_dq_train (
                                 error[ZQ_PU_ENDS] <= 1'b1;
                                 state             <= FINISH;
                             end else begin
-                                zq_phase <= 2'd2;
+                                if (zq_phase == 3'd2)
+                                    pu <= pu_sum[7:1];
+                                zq_first <= pu_code;
+                                zq_phase <= zq_phase + 1'b1;
                                 state    <= ZQ_START;
                             end
                         end
@@ -320,9 +395,15 @@ module argent_dq_train (
                                 pd                <= '0;
                                 error[ZQ_PD_ENDS] <= 1'b1;
                                 state             <= FINISH;
+                            end else if (zq_phase == 3'd3) begin
+                                zq_first <= {1'b0, pd_code};
+                                zq_phase <= 3'd4;
+                                state    <= ZQ_START;
                             end else begin
-                                zq_sel <= 1'b0;
-                                state  <= step_after(0);
+                                pd      <= pd_sum[6:1];
+                                zq_sel  <= 1'b0;
+                                zq_chop <= 1'b0;
+                                state   <= step_after(0);
                             end
                         end
                     endcase
@@ -333,11 +414,16 @@ module argent_dq_train (
                     cal     <= 1'b1;
                     words   <= '0;
                     waiting <= '0;
+                    if (trim_phase == 2'd0)
+                        sampler_trim <= '0;
                     state   <= TRIM_SETTLE;
                 end
 
                 TRIM_SETTLE: begin
-                    trim    <= rx_code;
+                    if (sampler_pass)
+                        sampler_trim <= sampler_next;
+                    else
+                        trim <= rx_code;
                     waiting <= rx_valid ? 16'd0 : waiting + 1'b1;
                     if (rx_valid) begin
                         words <= words + 1'b1;
@@ -351,17 +437,40 @@ module argent_dq_train (
                 end
 
                 TRIM_NEXT: begin
-                    trim  <= rx_code;
                     words <= '0;
-                    if (rx_busy != 9'd0)
-                        state <= TRIM_SETTLE;
-                    else if (rx_fail != 9'd0) begin
-                        trim_error[8:0]    <= rx_fail;
-                        error[RX_TRIM_END] <= 1'b1;
-                        state              <= FINISH;
+                    if (sampler_pass) begin
+                        sampler_trim <= sampler_next;
+                        if (rx_busy != 9'd0)
+                            state <= TRIM_SETTLE;
+                        else begin
+                            trim_error[25:10] <= sampler_flags;
+                            if (!falling_pass) begin
+                                trim_phase <= 2'd3;
+                                state      <= TRIM_START;
+                            end else if (sampler_flags != 16'd0) begin
+                                error[RX_TRIM_END] <= 1'b1;
+                                state              <= FINISH;
+                            end else begin
+                                cal   <= 1'b0;
+                                state <= step_after(1);
+                            end
+                        end
                     end else begin
-                        cal   <= 1'b0;
-                        state <= step_after(1);
+                        trim <= rx_code;
+                        if (rx_busy != 9'd0)
+                            state <= TRIM_SETTLE;
+                        else if (rx_fail != 9'd0) begin
+                            trim_error[8:0]    <= rx_fail;
+                            error[RX_TRIM_END] <= 1'b1;
+                            state              <= FINISH;
+                        end else begin
+                            if (trim_phase == 2'd0)
+                                rise_code <= rx_code[47:0];
+                            else
+                                trim[47:0] <= comparator_mean;
+                            trim_phase <= trim_phase + 1'b1;
+                            state      <= TRIM_START;
+                        end
                     end
                 end
 
@@ -522,6 +631,7 @@ module argent_dq_train (
                 FINISH: begin
                     cal      <= 1'b0;
                     zq_sel   <= 1'b0;
+                    zq_chop  <= 1'b0;
                     rd_req   <= 1'b0;
                     search   <= 1'b0;
                     training <= 1'b0;

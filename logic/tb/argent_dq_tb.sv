@@ -28,13 +28,14 @@ module argent_dq_tb;
     // Model tables
     // -------------------------------------------------------------------------
 
-    integer meta        [0:3];
-    integer vref_uv     [0:63];
-    integer zq_pu_node  [0:383];
-    integer zq_pd_node  [0:8191];
-    integer trim_shift  [0:63];
-    integer sample_time [0:511];
-    integer eye_window  [0:2895];
+    integer meta          [0:3];
+    integer vref_uv       [0:63];
+    integer zq_pu_node    [0:383];
+    integer zq_pd_node    [0:8191];
+    integer trim_shift    [0:63];
+    integer sampler_shift [0:63];
+    integer sample_time   [0:511];
+    integer eye_window    [0:2895];
 
     string folder;
     string scenario;
@@ -93,6 +94,9 @@ module argent_dq_tb;
         load("vref_uv.mem", 64, good);
         ok &= good;
         foreach (vref_uv[i]) vref_uv[i] = buffer[i];
+        load("sampler_shift_uv.mem", 64, good);
+        ok &= good;
+        foreach (sampler_shift[i]) sampler_shift[i] = buffer[i];
         load("sample_time_fs.mem", 512, good);
         ok &= good;
         foreach (sample_time[i]) sample_time[i] = buffer[i];
@@ -134,10 +138,11 @@ module argent_dq_tb;
     logic [127:0] rdata;
     logic         rvalid;
     logic [31:0]  dq_tx;
-    logic         oe, odt, cal, inv, gate, div_rst, zq_clk, zq_sel, rd_req, busy, done;
+    logic         oe, odt, cal, inv, gate, div_rst, zq_clk, zq_sel, zq_chop, rd_req, busy, done;
     logic [6:0]   pu, delay;
     logic [5:0]   pd, zq_trim, vref;
     logic [53:0]  trim;
+    logic [79:0]  sampler_trim;
     logic [1:0]   rd_pattern;
     logic         rclk = 1'b0;
     wire  [31:0]  dq_rx;
@@ -151,6 +156,8 @@ module argent_dq_tb;
     // -------------------------------------------------------------------------
 
     integer raw_uv [0:9];          // DQ0..DQ7, DQS, ZQ; positive raises the threshold
+    integer sampler_raw_uv [0:15]; // 2b rising, 2b + 1 falling, referred to the comparator input
+    integer zq_left_uv   = 0;      // ZQ comparator offset that its trim in cal does not see
     int     rzq          = 0;      // 0: 240 ohm, 1: open, 2: shorted
     bit     no_strobe    = 1'b0;
     bit     div2_start   = 1'b0;
@@ -203,12 +210,28 @@ module argent_dq_tb;
         return residual(k) < 0;
     endfunction
 
+    // Samplers: index 2b rising and 2b + 1 falling of DQ bit b
+    function int sampler_pattern(input int s);
+        return (sampler_trim >> (5 * s)) & 5'h1f;
+    endfunction
+
+    function integer sampler_residual_at(input int s, input int pattern, input int own_pattern);
+        return raw_uv[s / 2] + trim_shift[pattern & 63] + sampler_raw_uv[s]
+               + sampler_shift[(s % 2) * 32 + (own_pattern & 31)];
+    endfunction
+
+    function integer sampler_residual(input int s);
+        return sampler_residual_at(s, trim_pattern(s / 2), sampler_pattern(s));
+    endfunction
+
+    // zq_chop high puts ref_quarter on inp and the ZQ node on inn
     function bit zq_decision_now();
-        integer node;
+        integer node, offset;
         if (cal)
             return cal_decision(9);
-        node = zq_sel ? zq_pd_node[pu * 64 + pd] : zq_pu_node[rzq * 128 + pu];
-        return node - meta[3] > residual(9);
+        node   = zq_sel ? zq_pd_node[pu * 64 + pd] : zq_pu_node[rzq * 128 + pu];
+        offset = residual(9) + zq_left_uv;
+        return zq_chop ? meta[3] - node > offset : node - meta[3] > offset;
     endfunction
 
     always @(posedge zq_clk)
@@ -229,11 +252,11 @@ module argent_dq_tb;
     // Pass and lag of one bit and sampler at a setting, as {pass, lag}
     function logic [32:0] timing(input int bit_index, input int sampler,
                                            input int vref_code, input int inv_code,
-                                           input int delay_code, input int trim_code);
+                                           input int delay_code);
         integer level, lo, hi, lag;
         longint t, offset;
         real    pad;
-        pad   = (vref_uv[vref_code] + residual_at(bit_index, trim_code) - 100000) / 1000.0;
+        pad   = (vref_uv[vref_code] + sampler_residual(2 * bit_index + sampler) - 100000) / 1000.0;
         level = $rtoi(pad + 0.5 + 1000.0) - 1000;
         if (level < 0 || level > 180)
             return '0;
@@ -258,7 +281,7 @@ module argent_dq_tb;
     int          groups;
     bit          cache_dirty = 1'b1;
 
-    always @(vref or delay or inv or trim)
+    always @(vref or delay or inv or trim or sampler_trim)
         cache_dirty = 1'b1;
 
     task refresh_cache();
@@ -270,7 +293,7 @@ module argent_dq_tb;
         for (int s = 0; s < 2; s++) begin
             cache_fail[s] = '0;
             for (int b = 0; b < 8; b++) begin
-                result           = timing(b, s, vref, inv, delay, trim_pattern(b));
+                result           = timing(b, s, vref, inv, delay);
                 cache_fail[s][b] = !result[32];
                 cache_lag[b][s]  = result[31:0];
                 if (cache_lag[b][s] > cache_most)
@@ -296,8 +319,8 @@ module argent_dq_tb;
     function bit common_pass(input int vref_code, input int inv_code, input int delay_code);
         logic [32:0] rise, fall;
         for (int b = 0; b < 8; b++) begin
-            rise = timing(b, 0, vref_code, inv_code, delay_code, trim_pattern(b));
-            fall = timing(b, 1, vref_code, inv_code, delay_code, trim_pattern(b));
+            rise = timing(b, 0, vref_code, inv_code, delay_code);
+            fall = timing(b, 1, vref_code, inv_code, delay_code);
             if (!rise[32] || !fall[32] || rise[31:0] != fall[31:0])
                 return 1'b0;
         end
@@ -512,12 +535,14 @@ module argent_dq_tb;
         end
     endtask
 
+    // On ck_cal the rising sampler decides on a rising edge, the falling one
+    // on a falling edge, each through the comparator held at vcal
     task cal_edge(input bit rising);
         logic [7:0] bits;
         if (rising)
             clk_rise();
         for (int b = 0; b < 8; b++)
-            bits[b] = cal_decision(b);
+            bits[b] = sampler_residual(2 * b + (rising ? 0 : 1)) < 0;
         data_run = 0;
         push_slot(bits);
     endtask
@@ -647,19 +672,17 @@ module argent_dq_tb;
 
     int vref_first, vref_last;
 
-    // Read training keeps Vref inside the comparator's full-gain window
+    // Read training searches the Vref window that the logic holds from reset
     task automatic configure(input logic [31:0] control);
-        vref_first = 63;
-        vref_last  = 0;
-        for (int code = 63; code >= 0; code--)
-            if (vref_uv[code] >= 130000)
-                vref_first = code;
-        for (int code = 0; code < 64; code++)
-            if (vref_uv[code] <= 220000)
-                vref_last = code;
+        logic [31:0] window;
+        read_register(11, window);
+        vref_first = window[5:0];
+        vref_last  = window[13:8];
+        if (scenario != "zq")
+            $display("reset Vref window: codes %0d to %0d, %0d to %0d uV", vref_first, vref_last,
+                     vref_uv[vref_first], vref_uv[vref_last]);
         write_register(9, {16'd256, 16'd1024});
         write_register(10, {8'd0, 8'd64, 4'd2, 4'd8, 8'(GATE_DELAY)});
-        write_register(11, {18'd0, 6'(vref_last), 2'd0, 6'(vref_first)});
         write_register(0, control);
     endtask
 
@@ -684,6 +707,8 @@ module argent_dq_tb;
 
     logic [31:0] status_word, error_word, trim_error_word, lag_word, eye_word;
     logic [31:0] zq_word, trim_low_word, trim_high_word, read_word;
+    logic [31:0] sampler_word;
+    logic [95:0] sampler_words;
 
     task automatic read_codes(input bit print);
         read_register(1, status_word);
@@ -695,19 +720,26 @@ module argent_dq_tb;
         read_register(7, read_word);
         read_register(8, lag_word);
         read_register(12, eye_word);
+        for (int k = 0; k < 3; k++) begin
+            read_register(17 + k, sampler_word);
+            sampler_words[k*32 +: 32] = sampler_word;
+        end
         if (print) begin
             $display("code zq_trim = %0d", zq_word[21:16]);
             $display("code pu = %0d", zq_word[6:0]);
             $display("code pd = %0d", zq_word[13:8]);
             for (int k = 0; k < 9; k++)
                 $display("code trim%0d = %0d", k, ({trim_high_word[23:0], trim_low_word[29:0]} >> (6 * k)) & 6'h3f);
+            for (int k = 0; k < 16; k++)
+                $display("code sampler_trim%0d = %0d", k,
+                         ({sampler_words[83:64], sampler_words[61:32], sampler_words[29:0]} >> (5 * k)) & 5'h1f);
             $display("code vref = %0d", read_word[5:0]);
             $display("code delay = %0d", read_word[14:8]);
             $display("code inv = %0d", read_word[16]);
             for (int b = 0; b < 8; b++)
                 $display("code lag%0d = %0d", b, (lag_word >> (4 * b)) & 4'hf);
             $display("code error = %0d", error_word[7:0]);
-            $display("code trim_error = %0d", trim_error_word[9:0]);
+            $display("code trim_error = %0d", trim_error_word[25:0]);
             $display("code eye_width = %0d", eye_word[7:0]);
         end
     endtask
@@ -716,35 +748,103 @@ module argent_dq_tb;
     // Checks against the tables
     // -------------------------------------------------------------------------
 
+    function automatic int signed_of(input int pattern, input int width);
+        return pattern >= (1 << (width - 1)) ? pattern - (1 << width) : pattern;
+    endfunction
+
+    // Lowest comparator code at which sampler s reads 0 with its own code at 0
+    function automatic int comparator_flip(input int s);
+        for (int code = -32; code < 32; code++)
+            if (sampler_residual_at(s, code & 63, 0) >= 0)
+                return code;
+        return 32;
+    endfunction
+
+    // DQ comparators at the mean of their samplers' flips, the strobe at its flip
     task automatic check_trims(input int first, input int last, input int skip);
         for (int k = first; k <= last; k++) begin
-            int pattern, signed_code, below;
+            int pattern, signed_code, below, rise, fall, mean;
             integer at_code, at_below;
             if (k == skip)
                 continue;
             pattern     = trim_pattern(k);
-            signed_code = pattern >= 32 ? pattern - 64 : pattern;
-            below       = (signed_code - 1) & 63;
-            at_code     = residual_at(k, pattern);
-            at_below    = residual_at(k, below);
-            check($sformatf("trim_%0d_brackets", k),
-                  signed_code > -32 && at_code >= 0 && at_below < 0,
-                  $sformatf("code %0d leaves %0d uV, code below leaves %0d uV (raw %0d uV)",
-                            signed_code, at_code, at_below, raw_uv[k]));
+            signed_code = signed_of(pattern, 6);
+            if (k < 8) begin
+                rise = comparator_flip(2 * k);
+                fall = comparator_flip(2 * k + 1);
+                mean = (rise + fall) >>> 1;
+                check($sformatf("trim_%0d_mean", k), signed_code == mean,
+                      $sformatf("code %0d, flips at %0d and %0d give %0d (raw %0d uV)",
+                                signed_code, rise, fall, mean, raw_uv[k]));
+            end else begin
+                below    = (signed_code - 1) & 63;
+                at_code  = residual_at(k, pattern);
+                at_below = residual_at(k, below);
+                check($sformatf("trim_%0d_brackets", k),
+                      signed_code > -32 && at_code >= 0 && at_below < 0,
+                      $sformatf("code %0d leaves %0d uV, code below leaves %0d uV (raw %0d uV)",
+                                signed_code, at_code, at_below, raw_uv[k]));
+            end
         end
+    endtask
+
+    // Each sampler at its own flip with its comparator code held. The
+    // residual must lie in [0, SAMPLER_BOUND_UV), one step of a 1 mV trim.
+    localparam int SAMPLER_BOUND_UV = 1000;
+
+    task automatic check_sampler_trims(input int skip_bit);
+        for (int s = 0; s < 16; s++) begin
+            int own, comparator;
+            integer at_code, at_below;
+            if (s / 2 == skip_bit)
+                continue;
+            own        = signed_of(sampler_pattern(s), 5);
+            comparator = trim_pattern(s / 2);
+            at_code    = sampler_residual_at(s, comparator, own & 31);
+            at_below   = sampler_residual_at(s, comparator, (own - 1) & 31);
+            check($sformatf("sampler_%0d_brackets", s),
+                  own > -16 && at_code >= 0 && at_below < 0 && at_code < SAMPLER_BOUND_UV,
+                  $sformatf("code %0d leaves %0d uV, code below leaves %0d uV (raw %0d uV)",
+                            own, at_code, at_below, sampler_raw_uv[s]));
+        end
+    endtask
+
+    // ZQ codes the chopped loop must reach, as the mean of the plain and the
+    // chopped search, and the plain search alone for comparison
+    function automatic int pullup_flip(input integer offset, input bit chopped);
+        for (int code = 0; code < 128; code++)
+            if (chopped ? zq_pu_node[rzq * 128 + code] - meta[3] >= -offset
+                        : zq_pu_node[rzq * 128 + code] - meta[3] > offset)
+                return code;
+        return -1;
+    endfunction
+
+    function automatic int pulldown_flip(input int pullup_code, input integer offset, input bit chopped);
+        for (int code = 0; code < 64; code++)
+            if (chopped ? zq_pd_node[pullup_code * 64 + code] - meta[3] < -offset
+                        : zq_pd_node[pullup_code * 64 + code] - meta[3] <= offset)
+                return code;
+        return -1;
+    endfunction
+
+    task automatic expected_zq(input integer offset, output int expect_pu, output int expect_pd);
+        int plain, chopped;
+        expect_pu = -1;
+        expect_pd = -1;
+        plain     = pullup_flip(offset, 1'b0);
+        chopped   = pullup_flip(offset, 1'b1);
+        if (plain < 0 || chopped < 0)
+            return;
+        expect_pu = (plain + chopped) >> 1;
+        plain     = pulldown_flip(expect_pu, offset, 1'b0);
+        chopped   = pulldown_flip(expect_pu, offset, 1'b1);
+        if (plain >= 0 && chopped >= 0)
+            expect_pd = (plain + chopped) >> 1;
     endtask
 
     task automatic check_zq();
         int expect_pu, expect_pd;
-        expect_pu = -1;
-        for (int code = 127; code >= 0; code--)
-            if (zq_pu_node[rzq * 128 + code] - meta[3] > residual(9))
-                expect_pu = code;
-        expect_pd = -1;
-        if (expect_pu >= 0)
-            for (int code = 63; code >= 0; code--)
-                if (!(zq_pd_node[expect_pu * 64 + code] - meta[3] > residual(9)))
-                    expect_pd = code;
+        expected_zq(residual(9) + zq_left_uv, expect_pu, expect_pd);
         check("zq_pullup", pu == expect_pu,
               $sformatf("pu %0d, tables give %0d", pu, expect_pu));
         check("zq_pulldown", pd == expect_pd,
@@ -752,22 +852,30 @@ module argent_dq_tb;
     endtask
 
     // Widest common window from the tables, by the rule the logic follows
+    // open_start counts a run from code 0, and open_end a run through code
+    // 127 that the next scan's code 0 closes, as the logic would without its
+    // guards at the ends of the scan
     task automatic expected_eye(input int polarity, output int best_width, output int best_vref,
                                 output int best_inv, output int best_delay,
-                                input bit open_start = 1'b0);
+                                input bit open_start = 1'b0, input bit open_end = 1'b0);
         int run, counts;
         bit pass, previous;
         best_width = 0;
         best_vref  = -1;
         best_delay = -1;
         best_inv   = -1;
+        run        = 0;
+        counts     = 0;
+        previous   = 1'b0;
         for (int v = vref_first; v <= vref_last; v++)
             for (int i = 0; i < 2; i++) begin
                 if ((polarity == 1 && i == 1) || (polarity == 2 && i == 0))
                     continue;
-                run      = 0;
-                counts   = 0;
-                previous = 1'b0;
+                if (!open_end) begin
+                    run      = 0;
+                    counts   = 0;
+                    previous = 1'b0;
+                end
                 for (int c = 0; c < 128; c++) begin
                     pass = common_pass(v, i, c);
                     if (pass) begin
@@ -958,28 +1066,43 @@ module argent_dq_tb;
     // Reset test
     // -------------------------------------------------------------------------
 
+    localparam int OUTPUT_BITS = $bits({reg_read_data, rdata, rvalid, dq_tx, oe, odt, pu, pd, cal,
+                                        trim, sampler_trim, zq_trim, vref, delay, inv, gate,
+                                        div_rst, zq_clk, zq_sel, zq_chop, rd_req, rd_pattern,
+                                        busy, done});
+
     task automatic reset_test();
-        logic [291:0] outputs;
-        int unknown_bits;
-        bit bad [0:291];
-        foreach (bad[i]) bad[i] = 1'b0;
+        logic [OUTPUT_BITS-1:0] outputs;
+        int unknown_bits, checked_bits;
+        bit bad [0:OUTPUT_BITS-1];
+        bit seen [0:OUTPUT_BITS-1];
+        foreach (bad[i]) begin
+            bad[i]  = 1'b0;
+            seen[i] = 1'b0;
+        end
         rst_n = 1'b0;
         wait_cycles(8);
         for (int pass = 0; pass < 2; pass++) begin
-            outputs = {reg_read_data, rdata, rvalid, dq_tx, oe, odt, pu, pd, cal, trim, zq_trim,
-                       vref, delay, inv, gate, div_rst, zq_clk, zq_sel, rd_req, rd_pattern, busy,
-                       done};
-            for (int i = 0; i < 292; i++)
+            outputs = {reg_read_data, rdata, rvalid, dq_tx, oe, odt, pu, pd, cal, trim, sampler_trim,
+                       zq_trim, vref, delay, inv, gate, div_rst, zq_clk, zq_sel, zq_chop, rd_req,
+                       rd_pattern, busy, done};
+            for (int i = 0; i < OUTPUT_BITS; i++) begin
+                seen[i] = 1'b1;
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     bad[i] = 1'b1;
+            end
             @(negedge clk_core);
             rst_n = 1'b1;
             wait_cycles(4);
         end
         unknown_bits = 0;
-        foreach (bad[i]) unknown_bits += bad[i];
+        checked_bits = 0;
+        foreach (bad[i]) begin
+            unknown_bits += bad[i];
+            checked_bits += seen[i];
+        end
         $display("reset_unknown_bits = %0d", unknown_bits);
-        $display("reset_checked_bits = %0d", 292);
+        $display("reset_checked_bits = %0d", checked_bits);
         check("reset_known", unknown_bits == 0, $sformatf("%0d output bits unknown", unknown_bits));
     endtask
 
@@ -993,30 +1116,44 @@ module argent_dq_tb;
 
     // A line of just over 1 UI, with the widest window cut by the start of the
     // scan, as a delay line at the fast end of its range would give. Only
-    // narrower windows then lie whole inside one polarity's scan.
-    task automatic short_line();
+    // narrower windows then lie whole inside one polarity's scan. With
+    // at_top the line spans the window and half the gap to the next one, the
+    // widest window runs 5 codes past code 127, and code 0 of the next scan
+    // lands in the gap and fails.
+    task automatic short_line(input bit at_top = 1'b0);
         int     width, best_vref, best_inv, best_delay, first;
-        longint range, start, stop, scale_ppm, step, target, origin;
+        longint range, start, stop, scale_ppm, step, target, origin, base;
         expected_eye(0, width, best_vref, best_inv, best_delay);
         first = best_delay - (width - 1) / 2;
         range = sample_time[127] - sample_time[0];
         start = sample_time[first];
         stop  = sample_time[first + width - 1];
-        target    = meta[1] + (stop - start) / 2;
+        if (at_top) begin
+            start = sample_time[best_inv * 256 + first];
+            stop  = sample_time[best_inv * 256 + first + width - 1];
+        end
+        target    = at_top ? (meta[1] + stop - start) / 2 : meta[1] + (stop - start) / 2;
         scale_ppm = target * 1000000 / range;
         step      = target / 127;
         origin    = sample_time[0];
+        base      = at_top ? stop - 5 * step - target : start + 5 * step;
         for (int i = 0; i < 512; i++)
-            sample_time[i] = start + 5 * step + (longint'(sample_time[i]) - origin) * scale_ppm / 1000000;
-        $display("short line: range %0d fs, window of %0d codes moved to start 5 codes before code 0",
-                 sample_time[127] - sample_time[0], width);
+            sample_time[i] = base + (longint'(sample_time[i]) - origin) * scale_ppm / 1000000;
+        if (at_top)
+            $display("short line: range %0d fs, window of %0d codes moved to end 5 codes after code 127",
+                     sample_time[127] - sample_time[0], width);
+        else
+            $display("short line: range %0d fs, window of %0d codes moved to start 5 codes before code 0",
+                     sample_time[127] - sample_time[0], width);
     endtask
 
     task automatic scenario_run();
         bit finished;
-        integer most_down, most_up;
-        most_down = -trim_shift[32];
-        most_up   = trim_shift[31];
+        integer most_down, most_up, sampler_down, sampler_up;
+        most_down    = -trim_shift[32];
+        most_up      = trim_shift[31];
+        sampler_down = -(sampler_shift[16] < sampler_shift[48] ? sampler_shift[48] : sampler_shift[16]);
+        sampler_up   = sampler_shift[15] < sampler_shift[47] ? sampler_shift[15] : sampler_shift[47];
 
 
             if (scenario == "zq") begin
@@ -1036,10 +1173,11 @@ module argent_dq_tb;
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("pass", status_word[2] && error_word[7:0] == 0 && trim_error_word[9:0] == 0,
-                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[9:0]));
+                check("pass", status_word[2] && error_word[7:0] == 0 && trim_error_word[25:0] == 0,
+                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
                 check_zq();
                 check_trims(0, 9, -1);
+                check_sampler_trims(-1);
                 check_eye(0);
                 check_ordinary("ordinary_words");
                 check_write("write_prbs7", 2'd1);
@@ -1051,15 +1189,118 @@ module argent_dq_tb;
                       $sformatf("%0d gate openings, %0d outside a driven preamble", gate_openings, gate_violations));
             end else if (scenario == "offsets_positive" || scenario == "offsets_negative") begin
 
+                // Sampler offsets of one sign stay within a quarter of the
+                // comparator's range, so both flips of a bit stay inside it.
                 for (int k = 0; k < 10; k++)
-                    raw_uv[k] = scenario == "offsets_positive" ? draw(most_down / 10, most_down * 8 / 10)
-                                                              : -draw(most_up / 10, most_up * 8 / 10);
+                    raw_uv[k] = scenario == "offsets_positive" ? draw(most_down / 10, most_down * 6 / 10)
+                                                              : -draw(most_up / 10, most_up * 6 / 10);
+                for (int s = 0; s < 16; s++)
+                    sampler_raw_uv[s] = scenario == "offsets_positive"
+                                        ? draw(sampler_down / 10, sampler_down * 8 / 10)
+                                        : -draw(sampler_up / 10, sampler_up * 8 / 10);
                 run_sequence(4'h3, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
                 check("pass", status_word[2], $sformatf("error flags %0h", error_word[7:0]));
                 check_trims(0, 9, -1);
+                check_sampler_trims(-1);
                 check_zq();
+            end else if (scenario == "sampler_split") begin
+                logic [53:0] first_trim;
+                logic [79:0] first_sampler_trim;
+
+                // Rising and falling samplers 8 mV apart on every bit, in
+                // alternating order, about a drawn comparator offset
+                for (int k = 0; k < 10; k++)
+                    raw_uv[k] = draw(-most_down / 4, most_down / 4);
+                for (int b = 0; b < 8; b++) begin
+                    sampler_raw_uv[2 * b]     = draw(-2000, 2000);
+                    sampler_raw_uv[2 * b + 1] = sampler_raw_uv[2 * b] + (b % 2 ? -8000 : 8000);
+                end
+                run_sequence(4'h3, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("pass", status_word[2] && trim_error_word[25:0] == 0,
+                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check_trims(0, 8, -1);
+                check_sampler_trims(-1);
+                for (int s = 0; s < 16; s++)
+                    $display("sampler %0d: raw %0d uV, %0d uV after the comparator trim, %0d uV after its own",
+                             s, raw_uv[s / 2] + sampler_raw_uv[s],
+                             sampler_residual_at(s, trim_pattern(s / 2), 0), sampler_residual(s));
+
+                // A second run starts the comparators from sampler code 0
+                // again and must land on the same codes.
+                first_trim         = trim;
+                first_sampler_trim = sampler_trim;
+                run_sequence(4'h2, 2'd0, finished);
+                read_codes(1'b0);
+                check("trims_repeat", finished && status_word[2] && trim == first_trim
+                                      && sampler_trim == first_sampler_trim,
+                      $sformatf("second run moved comparator codes %h to %h, sampler codes %h to %h",
+                                first_trim, trim, first_sampler_trim, sampler_trim));
+
+                // Sampler codes written from the bus while idle
+                write_register(17, 32'h2aaa_5555);
+                write_register(18, 32'h1234_5678);
+                write_register(19, 32'h000f_edcb);
+                read_codes(1'b0);
+                check("sampler_trim_load", sampler_trim == 80'hfedcb_48d159e2_aaa5555
+                                           && sampler_words == {32'h000f_edcb, 32'h1234_5678, 32'h2aaa_5555},
+                      $sformatf("port %h, registers %h", sampler_trim, sampler_words));
+            end else if (scenario == "sampler_beyond_range") begin
+
+                // The falling sampler of DQ5 sits three sampler ranges below
+                // the rising one. The comparator takes the mean of both flips,
+                // so each sampler is left 1.5 ranges off and both must flag.
+                sampler_raw_uv[11] = -3 * sampler_up;
+                raw_uv[5]          = 3 * sampler_up / 2;
+                run_sequence(4'hf, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[25:0] == 26'h3 << 20,
+                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check("no_success", !status_word[2], "status reports success");
+                check("end_codes", sampler_pattern(10) == 16 && sampler_pattern(11) == 15,
+                      $sformatf("DQ5 rising pattern %0d, falling pattern %0d",
+                                sampler_pattern(10), sampler_pattern(11)));
+                check_trims(0, 8, -1);
+                check_sampler_trims(5);
+                check("no_read_training", bursts == 0, $sformatf("%0d bursts after a failed trim", bursts));
+            end else if (scenario == "zq_chop") begin
+                int plain_pu [0:2];
+                int plain_pd [0:2];
+                int found_pu [0:2];
+                int found_pd [0:2];
+                integer offsets [0:2];
+
+                // Offsets left after the trim at VDDQ/4, seen only in the ZQ comparison
+                offsets = '{0, 3000, -3000};
+                for (int n = 0; n < 3; n++) begin
+                    zq_left_uv  = offsets[n];
+                    run_sequence(4'h1, 2'd0, finished);
+                    read_codes(1'b1);
+                    check($sformatf("finished_%0d", n), finished && status_word[2],
+                          $sformatf("error flags %0h", error_word[7:0]));
+                    check_zq();
+                    found_pu[n] = pu;
+                    found_pd[n] = pd;
+                    plain_pu[n] = pullup_flip(residual(9) + zq_left_uv, 1'b0);
+                    plain_pd[n] = plain_pu[n] < 0 ? -1 : pulldown_flip(plain_pu[n], residual(9) + zq_left_uv, 1'b0);
+                    $display("zq offset %0d uV: chopped pu %0d pd %0d, plain search alone pu %0d pd %0d",
+                             offsets[n], pu, pd, plain_pu[n], plain_pd[n]);
+                end
+                for (int n = 1; n < 3; n++) begin
+                    check($sformatf("chopped_within_one_code_%0d", n),
+                          found_pu[n] - found_pu[0] <= 1 && found_pu[0] - found_pu[n] <= 1
+                          && found_pd[n] - found_pd[0] <= 1 && found_pd[0] - found_pd[n] <= 1,
+                          $sformatf("pu %0d pd %0d against %0d and %0d with no offset",
+                                    found_pu[n], found_pd[n], found_pu[0], found_pd[0]));
+                    check($sformatf("plain_moves_%0d", n),
+                          plain_pu[n] - plain_pu[0] > 1 || plain_pu[0] - plain_pu[n] > 1,
+                          $sformatf("plain pu %0d against %0d, the offset does not test the chop",
+                                    plain_pu[n], plain_pu[0]));
+                end
             end else if (scenario == "rzq_open" || scenario == "rzq_short") begin
 
                 rzq = scenario == "rzq_open" ? 1 : 2;
@@ -1077,8 +1318,8 @@ module argent_dq_tb;
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[9:0] == 10'h108,
-                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[9:0]));
+                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[25:0] == 26'h108,
+                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
                 check("no_success", !status_word[2], "status reports success");
                 check("end_codes", trim_pattern(3) == 32 && trim_pattern(8) == 31,
                       $sformatf("DQ3 pattern %0d, DQS pattern %0d", trim_pattern(3), trim_pattern(8)));
@@ -1093,6 +1334,20 @@ module argent_dq_tb;
                          width, open_width);
                 check("scan_start_run_is_widest", open_width > width && width > 0,
                       $sformatf("whole windows %0d codes, run from code 0 %0d codes", width, open_width));
+                run_sequence(4'h7, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("pass", status_word[2], $sformatf("error flags %0h", error_word[7:0]));
+                check_eye(0);
+            end else if (scenario == "short_line_top") begin
+                int width, best_vref, best_inv, best_delay, open_width, open_vref, open_inv, open_delay;
+                short_line(1'b1);
+                expected_eye(0, width, best_vref, best_inv, best_delay);
+                expected_eye(0, open_width, open_vref, open_inv, open_delay, 1'b0, 1'b1);
+                $display("short line: whole windows give %0d codes, a run through code 127 would give %0d",
+                         width, open_width);
+                check("scan_end_run_is_widest", open_width > width && width > 0,
+                      $sformatf("whole windows %0d codes, run through code 127 %0d codes", width, open_width));
                 run_sequence(4'h7, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
@@ -1168,6 +1423,7 @@ module argent_dq_tb;
             end
         end
         foreach (raw_uv[k]) raw_uv[k] = 0;
+        foreach (sampler_raw_uv[s]) sampler_raw_uv[s] = 0;
         if (scenario == "zq")
             load_zq_tables(ok);
         else

@@ -67,7 +67,7 @@ Routp outp vss 1e6
 Routn outn vss 1e6
 .ends rx_comp
 
-.subckt sampler inp inn clk q qb vdd vss
+.subckt sampler inp inn clk trim[4] trim[3] trim[2] trim[1] trim[0] q qb vdd vss
 Rq q vss 1e6
 Rqb qb vss 1e6
 .ends sampler

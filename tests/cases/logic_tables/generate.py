@@ -40,6 +40,10 @@ def tables():
         signed = pattern - 64 if pattern >= 32 else pattern
         trim.append(round(1_500 * signed - 4 * signed * abs(signed)))
 
+    # Sampler trims: 0.6 mV a signed step from +0.32 mV, the falling sampler 20 uV lower
+    sampler = [320 - 20 * side + 600 * (pattern - 32 if pattern >= 16 else pattern)
+               for side in range(2) for pattern in range(32)]
+
     # Sampler decision instant: 1.2 ps a code, 3 ps of duty-cycle split
     sample = [400_000 + 1_200 * code + 3_000 * sampler - 2_000 * inv
               for inv in range(2) for sampler in range(2) for code in range(128)]
@@ -63,6 +67,7 @@ def tables():
         "zq_pu_node_uv": zq_pu,
         "zq_pd_node_uv": zq_pd,
         "trim_shift_uv": trim,
+        "sampler_shift_uv": sampler,
         "sample_time_fs": sample,
         "eye_window_fs": window,
         "bit_skew_fs": skew,

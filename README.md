@@ -11,7 +11,7 @@ pull-down legs stay on as ODT, and a positive-feedback comparator with a series
 summation node (SEN) compares the pad with Vref. Two StrongARM samplers, clocked
 on both edges of the strobe through an identical comparator, a buffer, a gated
 clock select and a 7-bit delay line, feed a 1:2 demultiplexer. SystemVerilog logic
-calibrates ZQ and the comparator trims and trains Vref and the strobe delay, on a
+calibrates ZQ and the comparator and sampler trims and trains Vref and the strobe delay, on a
 statistical-eye model whose tables come from block simulations at each corner.
 
 ```
@@ -27,6 +27,13 @@ statistical-eye model whose tables come from block simulations at each corner.
 ```
 
 ## Results
+
+The clean-clone CI run of commit 5af7dd7 (runs/ci), the first with the sampler
+trims, the tracking comparator and the offset bench at every corner, ended with
+SIGNOFF OPEN and exit 0 in 112 minutes and 699.3 CPU minutes: 53 of 54 rows
+met, strobe_duty missed and pending, and four of five faults caught. Its
+offset figures are in doc/datasheet.rst, section 5.5. The tables below are
+still those of the CI run of commit 5974751, before those changes.
 
 The tables give the figures at each corner from the clean-clone CI run of commit
 5974751 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
@@ -88,11 +95,11 @@ The codes that the logic found:
 | Delay code, inversion | 101, 0 | 78, 1 | 49, 0 | 55, 0 | 89, 0 |
 | DQ0 and DQS trim | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 
-The strobe's duty-cycle distortion misses at every corner, and the offset bench,
-which runs outside CI (`make offset`, runs/offset), misses its rows at tt. Of the
-four planted faults, three are caught. The fourth, vref_top_decimal, stops the
-model bench at the two hot corners before it prints a figure, so it stands in
-signoff/pending as a listed miss. The IBIS file (ibis/argent_dq.ibs, make
+The strobe's duty-cycle distortion misses at every corner. The offset bench
+runs in CI at every corner and meets its rows (runs/offset). Of the five
+planted faults, four are caught. The fifth, vref_top_decimal, stops the model
+bench before it prints a figure, so it stands in signoff/pending as a listed
+miss. The IBIS file (ibis/argent_dq.ibs, make
 ibis) agrees with the transistors within 2 % in eye height and width at tt,
 ss_hot and ff_cold. The logic goes through the stock OpenROAD flow on asap7
 with 2.48 ps of setup slack at the slow Liberty, 15.38 ps of hold slack at the
@@ -129,7 +136,7 @@ minutes.
 | `make lane` | `signoff sim signoff/argent_dq.toml lane --corner tt` |
 | `make logic` | `signoff sim signoff/argent_dq.toml logic --corner tt` |
 | `make logic-synth` | generic Yosys synthesis of the logic, cell count in build/logic/synth.log |
-| `make offset` | the offset bench at every corner, recorded in runs/offset |
+| `make offset` | the offset bench at every corner, as CI runs it, recorded in runs/offset |
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in runs/crossed |
 | `make wire2x` | every bench at every corner with cwire doubled, recorded against the 1x figures in runs/wire2x |
 | `make ibis` | the IBIS file from transistor decks at tt, ss_hot and ff_cold into build/ibis; ibis/argent_dq.ibs is its committed copy |

@@ -61,35 +61,31 @@ for six segments. Full code stays at or below 33.4 ohm (ss_cold_rc) and the
 base alone at or above 60.5 ohm (ff_cold_lv). The pull-up code at ss_cold_rc
 is 103 of 127. Vref spans 113.1 to 239.5 mV at the low supply and 125.0 to
 264.7 mV at the high supply, in steps of 2.0 to 2.2 mV. Hysteresis at vcal is
-at most 0.018 mV.
+at most 0.018 mV. The hysteresis file holds the run of the rx_comp with
+resistor loads, before the loads that track the devices. Its rerun with the
+present cell was stopped for time, and the comparator file below covers vcal
+and both ends of the training window with the present cell.
 
-The comparator misses at two crossings, both with fast devices and the passive
-spread at 1.2. The table gives the figures at the bottom of the Vref window
-(0.13 V), where the loop gain is highest.
+The comparator meets its rows at every crossing with the present rx_comp
+(device-tracking loads and the segmented trim DAC, working tree of
+2026-12-21). The deck now sweeps hysteresis at 0.17 V, at both ends of the
+training window (0.13 and 0.22 V) and at vcal, and takes the worst. The table
+gives the crossings where the previous rx_comp missed, and the slowest
+supply crossing.
 
-| Crossing   | Rise (ps) | Fall (ps) | Hysteresis (mV) | Result |
-|------------|-----------|-----------|-----------------|--------|
-| ff_cold    | 16.7      | 20.7      | 0.000002        | locked corner, for reference |
-| ff_cold_rc | 19.2      | 27.1      | 6.1             | misses comparator_hysteresis (1 mV) |
-| ff_hot     | 23.0      | 27.4      | 0.00000004      | locked corner, for reference |
-| ff_hot_rc  | 41.5      | 58.0      | 0.000015        | misses comparator_rise (35 ps), and the deck prints no figure |
+| Crossing   | Rise 0.13 V (ps) | Fall 0.13 V (ps) | Hysteresis, worst level (mV) | Previous rx_comp |
+|------------|------------------|------------------|------------------------------|------------------|
+| ff_cold_rc | 16.4             | 19.5             | 1.1e-7                       | 6.1 mV of hysteresis at 0.13 V |
+| ff_hot_rc  | 24.1             | 29.1             | 2.9e-7                       | rise 41.5 ps, deck stopped on its guard |
+| ss_hot_hv  | 25.0             | 27.9             | 4.9e-7                       | met |
 
-At ff_hot_rc the slowest output crossing at 0.13 V comes 62.9 ps after the
-input crossing, past the deck's guard of half a UI (62.5 ps), so the deck
-withholds its eye-closure figure and ngspice stops on it before the print
-line. The figures above are read from the deck's own echo lines in its log.
-
-The cause is the load resistors of rx_comp. With rscale at 1.2, RL is 1104
-ohm in place of 920, and with fast devices the cross-fed pair's loop gain
-then passes one near an input common mode of 0.13 V. Three runs at ff_cold_rc
-each put one resistor of rx_comp back at 0.8 times its value. With RL at 0.8
-the hysteresis at 0.13 V is gone (below 0.001 mV, rise 14.3 ps). With Rx at
-0.8 the DC sweep of 4 mV either way finds no crossing at 0.13 V, and with Rb
-at 0.8 it finds none at any of the three levels, so the comparator stays
-latched there. The locked corners never pair fast devices with high
-resistors, which is why the design's hysteresis margin was not seen to run
-out. The fix belongs to rx_comp, for example an RL that tracks the devices, a
-smaller RL with a lower output common mode, or a larger Rx margin at ff.
+The rise over the eight crossings is 16.1 to 25.0 ps, and the hysteresis at
+most 4.5e-6 mV. The previous misses came from the load resistors, which
+followed the passive spread and not the devices: with rscale at 1.2 and fast
+devices, the cross-fed pair's loop gain passed one near 0.13 V. The loads are
+now a resistor in parallel with a triode NMOS whose gate sits on the tail
+bias, which conducts more with fast devices, heat and high supply
+(cells/rx_comp/rx_comp.rst).
 
 The strobe path misses strobe_duty at every crossing, as it does at every
 locked corner. The table lists the worst duty-cycle distortion over the

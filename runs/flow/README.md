@@ -72,3 +72,36 @@ detailed routing took 7.6 CPU minutes. The worst setup path at the slow
 corner runs from fifo.gather[1] to the capture enable of fifo.partial, at
 2 GHz. An earlier run of the same settings on the working tree, ended by hand
 at its slack step, gave the same slack and violations.
+
+## 4 Detailed routing on eight threads
+
+argent_dq/flow.py runs the stages up to global routing on config.mk's four
+threads and detailed routing on eight, since the flow runs last in CI with the
+machine otherwise idle. The database of global routing (5_1_grt.odb) from the
+CI run of commit 5974751 was routed again with the same configuration and
+NUM_CORES=8 (`make -C /opt/orfs/flow DESIGN_CONFIG=logic/flow/config.mk
+WORK_HOME=... FLOW_VARIANT=base NUM_CORES=8 route`), on a machine shared with
+transistor benches. Its four passes left 3827, 368, 116 and 0 violations, as
+the four-thread run did, its wire length per layer was the same, and
+5_2_route.odb was byte for byte equal to the four-thread one (cmp). Global
+placement keeps four threads, because its result can depend on the count.
+
+## 5 Run with the sampler trims
+
+`signoff sim signoff/argent_dq.toml flow` ran on the working tree of 21
+December 2026, with the logic's sampler trim loops, registers 17 to 19 and the
+chopped ZQ loop, and detailed routing on eight threads, on a machine shared
+with transistor benches. Its reset Vref window was codes 7 to 45; the window's
+reset constants changed afterwards.
+
+| Figure                            | Value     | Corner |
+|-----------------------------------|-----------|--------|
+| flow.setup_slack_ps               | 10.03 ps  | slow   |
+| flow.hold_slack_ps                | 14.54 ps  | fast   |
+| flow.route_violations             | 0         |        |
+| Instances, taps and fillers apart | 21,798    |        |
+| CPU minutes                       | 114.9     |        |
+| Wall minutes                      | 43.0      |        |
+
+Detailed routing took 102.9 CPU minutes and 30.7 wall minutes on the loaded
+machine.
