@@ -339,7 +339,7 @@ loops on each seed's decks: each DQ comparator at the floor of the mean of its
 two samplers' flips, then each sampler at its own flip, the strobe comparator
 through dqs_buf, and the ZQ loop plain and chopped. The residual is judged at
 vcal and at both ends of the training window, through both samplers, with
-hysteresis. The table gives its figures from the CI run of commit 5af7dd7
+hysteresis. The table gives its figures from the CI run of commit 95c1f4c
 (runs/ci).
 
 =======================================  ========  =====  ======  =======  ======  =======
@@ -370,7 +370,7 @@ pulse responses of the channel and its neighbours up to the comparator input,
 applies the comparator's large-signal transfer and pole, and samples at the
 sampler's decision instant. Its statistical eye at BER 1e-12 takes the
 comparator's input-referred noise from a .noise run of rx_comp at the corner
-(noise_mv, 1.10 to 1.77 mV rms over the corners in the CI run of commit 5af7dd7), and assumes
+(noise_mv, 1.10 to 1.77 mV rms over the corners in the CI run of commit 95c1f4c), and assumes
 1 ps rms of jitter and 10 mV peak of supply noise on the strobe path, which are
 stated and not simulated. The first four rows below
 compare its pattern eye with the lane on the same bits.

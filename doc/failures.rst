@@ -663,7 +663,7 @@ before the pad, logic and comparator benches and the other faults. The row
 ci_cpu_budget stays in signoff/pending with its best figure, 242.4 CPU minutes.
 
 Attempt 4: detailed routing on eight threads (section 13.5), with the flow
-starting last in the order of the rows. The CI run of commit 5af7dd7, the
+starting last in the order of the rows. The CI run of commit 95c1f4c, the
 first with the offset bench at every corner, the sampler trims and the
 tracking comparator, took 112 minutes of wall time and 699.3 CPU minutes.
 The spec check alone took 85.7 minutes: the lanes took 45 to 51 CPU minutes a
@@ -740,7 +740,7 @@ with cwire at twice its value then printed every figure (read eye 321.5 mV at
 
 Cause: the rewritten offset bench took 472 to 797 CPU seconds a corner (15.7
 to 24.9 a seed) on a shared machine, and 500 to 1002 ngspice CPU seconds in
-the CI run of 5af7dd7, against about 5 CPU minutes a corner.
+the CI run of 95c1f4c, against about 5 CPU minutes a corner.
 About 45 % goes on the comparator's calibration points, whose sweeps start
 with gmin stepping on a singular node of the off devices, about 35 % on the
 74 sampler decisions a seed, and the rest on the residual sweeps and the ZQ

@@ -28,7 +28,7 @@ statistical-eye model whose tables come from block simulations at each corner.
 
 ## Results
 
-The clean-clone CI run of commit 5af7dd7 (runs/ci), the first with the sampler
+The clean-clone CI run of commit 95c1f4c (runs/ci), the first with the sampler
 trims, the tracking comparator and the offset bench at every corner, ended with
 SIGNOFF OPEN and exit 0 in 112 minutes and 699.3 CPU minutes: 53 of 54 rows
 met, strobe_duty missed and pending, and four of five faults caught. Its

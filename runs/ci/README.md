@@ -1,11 +1,12 @@
-# CI run of commit 5af7dd7
+# CI run of commit 95c1f4c
 
-`bash .ci/run` ran in a clean clone of commit 5af7dd7 with shared/ beside it,
+`bash .ci/run` ran in a clean clone of the sources of commit 95c1f4c with shared/ beside it,
 an empty HOME and CI=true, on the 8-core machine of this workplace, with no
 other job on the machine. The build wrote the IBIS file, which signoff's
 rebuilt check found equal to the committed one, the tests passed (512), and
 `signoff run -j 8 signoff/argent_dq.toml` ended with SIGNOFF OPEN, every failure on the pending list, and exit 0.
-table.md and values.csv are signoff's own table and figures from that run.
+The run was made on these sources while they stood as an earlier commit that
+did not land; 95c1f4c holds the same sources with no other change.
 
 CI took 112 minutes of wall time and 699.3 CPU minutes, against an aim of 60
 minutes, a bound of 90 and a CPU budget of 180. The fault check caught four of the five faults it planted and missed vref_top_decimal, a listed miss in signoff/pending; the layout fault runs only in a release run.
@@ -25,7 +26,7 @@ seconds of each bench run, from the file times in its run folder.
 
 The spec check took 5144 s and the fault check 1264 s. The only row missed is
 strobe_duty (15.16 ps at ss_hot), which stands in signoff/pending.
-figures_5af7dd7.txt holds the worst figure of every row from signoff's
-report.json, and bench_times_5af7dd7.txt the wall seconds of each bench run,
+figures_95c1f4c.txt holds the worst figure of every row from signoff's
+report.json, and bench_times_95c1f4c.txt the wall seconds of each bench run,
 as .ci/run printed them. table.md and values.csv are signoff's per-corner
 table and figures of the earlier CI run of commit 5974751.

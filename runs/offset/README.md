@@ -76,9 +76,9 @@ ended without a flag, with at most 0.80 mV at the bottom of the window (seed
 4125), 0.38 mV at the strobe comparator and 38.60 ohm. The ff_cold corner was
 not rerun whole.
 
-## 3 CI run of commit 5af7dd7
+## 3 CI run of commit 95c1f4c
 
-In the clean-clone CI run of commit 5af7dd7 (runs/ci) the bench ran as the
+In the clean-clone CI run of commit 95c1f4c (runs/ci) the bench ran as the
 command bench offset at every corner, with the window at codes 14 to 42 and
 the dqs_buf sweep's retry, and met all five rows. The figures are below, with
 the ngspice CPU time that the bench printed; the whole machine was busy with
