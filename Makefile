@@ -94,6 +94,29 @@ lane_10g: deps netlist channel
 	$(PYTHON) -m argent_dq.lane_10g $(LANE_10G_CORNERS:%=--corner %) --jobs $(LANE_10G_JOBS)
 
 # -----------------------------------------------------------------------------
+# Lane with the supply drooped after training, recorded under runs/lane_droop
+# -----------------------------------------------------------------------------
+
+# The blocks, model and training run at LANE_DROOP_TRAIN volts and the
+# transistor read and write at the corner's own supply. signoff sim passes no
+# option to a bench, so the bench runs here as make offset runs its own.
+LANE_DROOP_CORNER := ss_hot
+LANE_DROOP_TRAIN  := 0.680
+LANE_DROOP_RECORD := runs/lane_droop/$(LANE_DROOP_CORNER).txt
+LANE_DROOP_BENCH  := bench/lane.py --corner $(LANE_DROOP_CORNER) \
+                     --train-vdd $(LANE_DROOP_TRAIN) --folder build/lane_droop/$(LANE_DROOP_CORNER)
+
+.PHONY: lane_droop
+lane_droop: deps netlist channel
+	@mkdir -p $(dir $(LANE_DROOP_RECORD))
+	@{ echo "Command: make lane_droop"; echo "Bench: $(PYTHON) $(LANE_DROOP_BENCH)"; \
+	   echo "Commit: $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- . ':!runs' 2>/dev/null || echo ' with uncommitted changes')"; \
+	   echo; } > $(LANE_DROOP_RECORD).part
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) $(LANE_DROOP_BENCH) >> $(LANE_DROOP_RECORD).part 2>&1; \
+	status=$$?; [ $$status -eq 0 ] || echo "lane bench failed, exit $$status" >> $(LANE_DROOP_RECORD).part; \
+	mv $(LANE_DROOP_RECORD).part $(LANE_DROOP_RECORD); exit $$status
+
+# -----------------------------------------------------------------------------
 # Wire-load study, recorded under runs/wire2x
 # -----------------------------------------------------------------------------
 

@@ -40,6 +40,8 @@ CLOCK_ROUTE  = 40e-15      # F
 # Vref
 VREF_CHECK = (0, 37, 63)
 VREF_TOLERANCE = 50e-6     # V, tree output against its tap
+VREF_SPAN = (0.17, 0.36)   # taps 0 and 63 as fractions of the supply
+VREF_SPAN_TOLERANCE = 0.005
 
 # Leg and ZQ solves
 GRID_STEP   = 4e-3         # V, pad voltage grid of the finger curves
@@ -233,6 +235,10 @@ def vref_table(bench):
     table = np.array([values[f"tap_{code}"] for code in range(64)])
     if np.any(np.diff(table) <= 0):
         raise SpiceError("vref_dac is not monotonic")
+    span = (table[0] / bench.vdd, table[-1] / bench.vdd)
+    if any(abs(found - wanted) > VREF_SPAN_TOLERANCE for found, wanted in zip(span, VREF_SPAN)):
+        raise SpiceError(f"vref_dac spans {span[0]:.3f} to {span[1]:.3f} of the supply,"
+                         f" {VREF_SPAN[0]} to {VREF_SPAN[1]} expected")
     for code in VREF_CHECK:
         if abs(values[f"vref_{code}"] - table[code]) > VREF_TOLERANCE:
             raise SpiceError(f"vref_dac code {code}: output {values[f'vref_{code}']:.5f} V, "
@@ -1390,10 +1396,11 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
     if static is not None and static["vdd"] != bench.vdd:
         raise SpiceError("DC tables of another supply cannot be reused")
 
-    # One worker beside the main thread, so two simulations run at most
+    # The string is checked first, since every later table reads it. One worker
+    # beside the main thread, so two simulations run at most.
+    vref = vref_table(bench) if static is None else static["vref"]
     with ThreadPoolExecutor(max_workers=1) as pool:
         if static is None:
-            vref_job = pool.submit(vref_table, bench)
             curves = leg_curves(bench)
             nodes = zq_nodes(curves)
             codes = nearest_codes(curves, bench.vdd)
@@ -1403,10 +1410,9 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
         strobe_job = pool.submit(strobe_path, bench, code) if timing else None
         if static is None:
             zq_errors = zq_check(bench, nodes)
-            vref = vref_job.result()
             dc = comparator_dc(bench, vref["vcal"])
         else:
-            zq_errors, vref, dc = static["zq_errors"], static["vref"], static["dc"]
+            zq_errors, dc = static["zq_errors"], static["dc"]
         trim_job = pool.submit(sampler_trim, bench, dc) if static is None else None
         step = comparator_step(bench, dc)
         decision = sampler_decision(bench, dc) if timing else None

@@ -152,8 +152,12 @@ def odt_pad(ports, name, pad, pu, pd, supply="vddq"):
 def serialiser_drive(vdd, bits, start, ui, edge, source_ohm, launch):
     """ser4's four quarter-rate clocks and four data streams, each through its source.
 
-    Bit k of `bits` leaves the pad at start + k ui, so stream j carries bits j,
-    j + 4 and so on, and changes `launch` after the start of its 4 ui period.
+    Stream j carries bits j, j + 4 and so on. The four streams change together,
+    `launch` after the start of each 4 ui period, and the first period starts at
+    start - 4 ui, so bits 4m to 4m + 3 are presented from start + (4m - 4) ui +
+    launch. Bit k reaches the pad later than start + k ui by the latency of ser4
+    and the driver, about 5 ui at 8 Gb/s with a launch of 3 ui, so a bench that
+    needs the pad's timing measures it there.
     """
     period = 4 * ui
     groups = len(bits) // 4

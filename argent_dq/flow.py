@@ -2,6 +2,9 @@
 # flow.py : stock ORFS run of the logic and its reports
 # =============================================================================
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -19,11 +22,14 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 STAGES = ("synth", "floorplan", "place", "cts", "grt")
 
-# Detailed routing runs on eight threads, since it comes last in CI with the
-# machine otherwise idle. Its database came out the same on four and eight
-# (runs/flow), while global placement's can depend on the count, so the stages
-# before it keep config.mk's four.
+# Detailed routing runs on eight threads. Its database came out the same on
+# four and eight (runs/flow), while global placement's can depend on the
+# count, so the stages before it keep config.mk's four.
 ROUTE_THREADS = 8
+
+# Inputs of the flow in the project, and the record of a finished run
+FLOW_INPUTS = ("logic/rtl", "logic/flow")
+STAMP = "inputs.json"
 
 SLACK_LINE = re.compile(r"^slack (?P<name>[a-z_]+) = (?P<value>\S+)\s*$", re.MULTILINE)
 VIOLATION_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (?P<count>\d+)\.?\s*$",
@@ -174,6 +180,18 @@ def run(work):
 
     cpu_seconds = children_cpu_seconds() - started_cpu
     wall_seconds = time.monotonic() - started_wall
+    result = collect(work, by_corner)
+    result.update(cpu_minutes=cpu_seconds / 60.0, wall_minutes=wall_seconds / 60.0)
+    return result
+
+
+def collect(work, by_corner=None):
+    """Slack, violations and step times of a finished run in work."""
+    work = Path(work).resolve()
+    paths = folders(work)
+    if by_corner is None:
+        by_corner = {corner: read_slack(work / f"slack_{corner}.log", corner)
+                     for corner in CORNERS}
 
     steps = {}
     for log_path in sorted(paths["logs"].glob("[1-6]_*.log")):
@@ -189,8 +207,69 @@ def run(work):
         "worst": worst_slack(by_corner),
         "route_violations": read_route_violations(paths["logs"] / "5_2_route.log"),
         "instances": by_corner["slow"]["instances"],
-        "cpu_minutes": cpu_seconds / 60.0,
-        "wall_minutes": wall_seconds / 60.0,
         "steps": steps,
         "work": work,
     }
+
+
+# -----------------------------------------------------------------------------
+# One run for each set of inputs
+# -----------------------------------------------------------------------------
+
+def inputs_digest(root=ROOT, flow_home=None):
+    """SHA-256 over every file of the flow's inputs in the project, the flow's own
+    code and the ORFS installation it runs."""
+    flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    root = Path(root)
+    files = [path for folder in FLOW_INPUTS for path in sorted((root / folder).rglob("*"))
+             if path.is_file()]
+    if not files:
+        raise FlowError(f"no flow inputs under {root}")
+    digest = hashlib.sha256()
+    for path in files + [root / "argent_dq/flow.py"]:
+        digest.update(str(path.relative_to(root)).encode() + b"\0")
+        digest.update(path.read_bytes())
+    digest.update(f"{Path(flow_home).resolve()} {ROUTE_THREADS}".encode())
+    return digest.hexdigest()
+
+
+def recorded_run(work, digest):
+    """CPU and wall minutes of a finished run of these inputs in work, or None."""
+    stamp = Path(work) / STAMP
+    try:
+        record = json.loads(stamp.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict) or record.get("digest") != digest:
+        return None
+    try:
+        return float(record["cpu_minutes"]), float(record["wall_minutes"])
+    except (KeyError, TypeError, ValueError):
+        return None
+
+
+def run_once(work, root=ROOT, runner=None):
+    """The flow's figures for the present inputs.
+
+    A run of the same inputs that finished in work is read again; otherwise the
+    flow runs from clean. A lock beside work makes a second caller wait for a
+    run in progress, so CI can start the flow while the benches start.
+    """
+    runner = runner or run
+    work = Path(work).resolve()
+    work.parent.mkdir(parents=True, exist_ok=True)
+    with open(work.parent / f"{work.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        digest = inputs_digest(root)
+        recorded = recorded_run(work, digest)
+        if recorded is not None:
+            result = collect(work)
+            result.update(cpu_minutes=recorded[0], wall_minutes=recorded[1], reused=True,
+                          digest=digest)
+            return result
+        result = runner(work)
+        (Path(work) / STAMP).write_text(json.dumps(
+            {"digest": digest, "cpu_minutes": result["cpu_minutes"],
+             "wall_minutes": result["wall_minutes"]}))
+        result.update(reused=False, digest=digest)
+        return result

@@ -278,6 +278,39 @@ def reset_figures(text):
     return values
 
 
+# -----------------------------------------------------------------------------
+# Synthesis
+# -----------------------------------------------------------------------------
+
+CELLS_LINE = re.compile(r"^\s+(\d+) cells$", re.M)
+
+
+def synth_cells(text):
+    """Cell count of the top in a Yosys stat log; a log without one raises."""
+    counts = CELLS_LINE.findall(text)
+    if not counts or "End of script" not in text:
+        raise LogicError("Yosys log holds no finished stat of the top")
+    return int(counts[-1])
+
+
+def synthesise(folder):
+    """Generic Yosys synthesis of the RTL, as make logic-synth runs it; the cell count."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = " ".join(str(path) for path in sorted(RTL.glob("*.sv")))
+    script = (f"read_slang -D SYNTHESIS {sources} --top argent_dq_logic; "
+              "synth -top argent_dq_logic; stat")
+    try:
+        done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
+    except OSError as exc:
+        raise LogicError(f"yosys did not run: {exc}") from exc
+    text = done.stdout + done.stderr
+    (folder / "synth.log").write_text(text)
+    if done.returncode != 0:
+        raise LogicError(f"yosys exit {done.returncode}; see {folder / 'synth.log'}")
+    return synth_cells(text)
+
+
 def run_all(tables_folder, work_folder, names=SCENARIOS, jobs=2):
     """Every scenario and the reset test; results in scenario order."""
     work_folder = Path(work_folder)

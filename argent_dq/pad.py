@@ -2,11 +2,12 @@
 # pad.py : DQ pad impedance, return loss and C_comp
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
 
-from argent_dq import blocks, deck, legs, spice, tables
+from argent_dq import blocks, channel, deck, legs, spice, tables
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -18,6 +19,8 @@ C_COMP_BAND = (1.0e9, 4.0e9)    # Hz
 AC_POINTS   = 79                # linear over RETURN_BAND, 50 MHz apart
 READ_LEVEL  = blocks.ODT_LEVEL  # V, pad bias of the read, the eye centre
 BAND_SLACK  = 1e-6              # relative, a band edge may sit this far off a point
+BIAS_POINTS = 4                 # evenly spaced from 0 V to the read's high level
+DROOP       = 10e-3             # V, supply step of the drift figures
 
 ZQ_FILES = ("meta", "zq_pu_node_uv", "zq_pd_node_uv", "trim_shift_uv")
 
@@ -106,6 +109,86 @@ def driver_impedance(header_text, netlist_text, folder, pu, pd):
     found = spice.measures(log, ["ipu", "ipd"])
     return {"pu": driver_ohm("pu", vdd, vdd / 2, found["ipu"]),
             "pd": driver_ohm("pd", vdd, vdd / 2, found["ipd"])}
+
+
+# -----------------------------------------------------------------------------
+# Supply drift after ZQ
+# -----------------------------------------------------------------------------
+
+def supply_header(header_text, vdd):
+    """The corner header with its supply moved to vdd, models and temperature kept."""
+    pattern = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.M | re.I)
+    if len(pattern.findall(header_text)) != 1:
+        raise PadError("the header must set vdd exactly once")
+    return pattern.sub(f".param vdd={vdd:.6g}", header_text)
+
+
+def drift_pct(ohm, drooped_ohm):
+    """Impedance change in percent when the supply falls by DROOP, codes held."""
+    if not (np.isfinite(ohm) and np.isfinite(drooped_ohm)) or ohm <= 0 or drooped_ohm <= 0:
+        raise PadError(f"drift of {ohm} to {drooped_ohm} ohm")
+    return 100 * (drooped_ohm / ohm - 1)
+
+
+# -----------------------------------------------------------------------------
+# ODT over the read swing
+# -----------------------------------------------------------------------------
+
+def channel_dc_ohm():
+    """Series resistance of the DQ line at DC, the open stub left out."""
+    return sum(section.r_dc * section.length for section in channel.SECTIONS if not section.stub)
+
+
+def odt_current(curves, code):
+    """Current that six ODT segments at pd `code` draw from the pad, on the leg curves' grid."""
+    if not 0 <= int(code) < 1 << legs.PD_BITS:
+        raise PadError(f"pd code {code} out of range")
+    return legs.SEGMENTS * blocks.finger_sum(curves["pd"], int(code))
+
+
+def read_high_level(grid, current, vdd, source_ohm):
+    """Pad voltage of a read's high bit at DC: the DRAM driver at vdd behind
+    source_ohm into the ODT whose current against pad voltage is `current`."""
+    grid = np.asarray(grid, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if grid.shape != current.shape or grid.size < 3 or np.any(np.diff(grid) <= 0):
+        raise PadError("ODT curve and grid do not match")
+    if grid[0] > 0 or source_ohm <= 0 or not np.all(np.isfinite(current)):
+        raise PadError("no DC solution for the read's high level")
+    excess = (vdd - grid) / source_ohm - current
+    if excess[-1] > 0:
+        raise PadError(f"the ODT curve ends at {grid[-1]:.4g} V below the read's high level")
+    return float(blocks.crossing(grid, excess)[0])
+
+
+def incremental_ohm(grid, current, level):
+    """Small-signal resistance dV/dI of a current curve at `level`."""
+    grid = np.asarray(grid, dtype=float)
+    if not grid[0] <= level <= grid[-1]:
+        raise PadError(f"{level:.4g} V lies outside the curve")
+    slope = float(np.interp(level, grid, np.gradient(np.asarray(current, dtype=float), grid)))
+    if not np.isfinite(slope) or slope <= 0:
+        raise PadError(f"the ODT conducts no more current above {level:.4g} V")
+    return 1 / slope
+
+
+def bias_points(high, count=BIAS_POINTS):
+    """Pad levels of the return loss sweep, 0 V to the read's high level, and the eye centre."""
+    if not READ_LEVEL < high:
+        raise PadError(f"the read's high level {high:.4g} V lies below the eye centre")
+    # Keyed by whole millivolts, the figure names' unit, so no two points share a name
+    levels = {round(float(level) * 1e3): float(level)
+              for level in np.round(np.linspace(0.0, high, count), 4)}
+    levels[round(READ_LEVEL * 1e3)] = READ_LEVEL
+    return sorted(levels.values())
+
+
+def worst_loss(losses):
+    """The bias level, return loss and frequency of the worst of {level: (dB, Hz)}."""
+    if not losses:
+        raise PadError("no return loss to judge")
+    level = min(losses, key=lambda key: losses[key][0])
+    return level, losses[level][0], losses[level][1]
 
 
 # -----------------------------------------------------------------------------

@@ -9,10 +9,12 @@
 * -----------------------------------------------------------------------------
 * Supply, calibration level and input pattern
 * -----------------------------------------------------------------------------
-* Four comparators run side by side, each with its own reference, input and
-* samplers: at the trained Vref, at the bottom and top of the training window,
-* and at vcal. The pattern source carries the 40 mVpp data and, in the DC
-* sweeps, the input offset. Each input sits on its own level through 100 ohm.
+* Three comparators run side by side, each with its own reference, input and
+* samplers: at the trained Vref and at the bottom and top of the training
+* window. The trained comparator is swept once more with its reference and
+* input at vcal. The pattern source carries the 40 mVpp data, and in the DC
+* sweeps Bsweep adds the input offset. Each input sits on its own level
+* through 100 ohm.
 
 Vdd      vdd      0        {vdd}
 Vcal_src vcal_src 0        {vdd/4}
@@ -29,14 +31,21 @@ Rtrim    trim_lo  0        100
 * Eight zeros, eight ones and eight zeros give the settled step for the rise,
 * then 40 bits of isolated ones and zeros after long runs give the worst
 * crossing spread. Edges are 30 ps at 8 Gb/s, and there are 20 transitions.
-Vpattern pattern  0        PWL(
-+ 0p -20m 1500p -20m 1530p 20m 2500p 20m 2530p -20m 3500p -20m
-+ 3530p 20m 3625p 20m 3655p -20m 3750p -20m 3780p 20m 4000p 20m
-+ 4030p -20m 4250p -20m 4280p 20m 4625p 20m 4655p -20m 5250p -20m
-+ 5280p 20m 5375p 20m 5405p -20m 6000p -20m 6030p 20m 6625p 20m
-+ 6655p -20m 6750p -20m 6780p 20m 7375p 20m 7405p -20m 7500p -20m
-+ 7530p 20m 7625p 20m 7655p -20m 7750p -20m 7780p 20m 7875p 20m
-+ 7905p -20m 8125p -20m 8155p 20m 8375p 20m 8405p -20m 9000p -20m )
+* The pattern's DC value is 0 for the sweeps, and the transient starts from
+* its first level.
+Vpattern wave     0        DC 0 PWL(
++ 0p -20m 1000p -20m 1030p 20m 2000p 20m 2030p -20m 3000p -20m
++ 3030p 20m 3125p 20m 3155p -20m 3250p -20m 3280p 20m 3500p 20m
++ 3530p -20m 3750p -20m 3780p 20m 4125p 20m 4155p -20m 4750p -20m
++ 4780p 20m 4875p 20m 4905p -20m 5500p -20m 5530p 20m 6125p 20m
++ 6155p -20m 6250p -20m 6280p 20m 6875p 20m 6905p -20m 7000p -20m
++ 7030p 20m 7125p 20m 7155p -20m 7250p -20m 7280p 20m 7375p 20m
++ 7405p -20m 7625p -20m 7655p 20m 7875p 20m 7905p -20m 8500p -20m )
+
+* Sweep offset, 20 uV a step within 2 mV of the centre and 100 uV beyond.
+* A switching point inside 2 mV keeps the resolution of a uniform sweep.
+Vsweep   sweep    0        0
+Bsweep   pattern  wave     V = pwl(v(sweep), -180, -10e-3, -100, -2e-3, 100, 2e-3, 180, 10e-3)
 
 * 4 GHz strobe for the samplers, as in a read
 Vclk     clk_src  0        PULSE(0 {vdd} 100p 30p 30p 95p 250p)
@@ -93,31 +102,6 @@ Cq_odd_b    odd_b    0 1f
 Cq_odd_b_b  odd_b_b  0 1f
 
 * -----------------------------------------------------------------------------
-* Comparator at vcal
-* -----------------------------------------------------------------------------
-* Vref comes through the source resistance and decoupling of a vref_dac tap.
-
-Vref_c  vref_c_src 0             {vdd/4}
-Rref_c  vref_c_src vref_c        8k
-Cref_c  vref_c     0             {250f*cscale}
-Vlvl_c  in_c       pattern       {vdd/4}
-Rin_c   in_c       inp_c         100
-
-Xcomp_c inp_c vref_c vcal cal trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
-+ outp_c outn_c vdd 0 rx_comp
-Cw_outp_c outp_c 0 {cwire}
-Cw_outn_c outn_c 0 {cwire}
-
-Rclk_c  clk_src  clk_c  100
-Rclkb_c clkb_src clkb_c 100
-Xrise_c outp_c outn_c clk_c  0 0 0 0 0 even_c even_b_c vdd 0 sampler
-Xfall_c outp_c outn_c clkb_c 0 0 0 0 0 odd_c  odd_b_c  vdd 0 sampler
-Cq_even_c   even_c   0 1f
-Cq_even_b_c even_b_c 0 1f
-Cq_odd_c    odd_c    0 1f
-Cq_odd_b_c  odd_b_c  0 1f
-
-* -----------------------------------------------------------------------------
 * Comparator at the top of the window
 * -----------------------------------------------------------------------------
 * Vref comes through the source resistance and decoupling of a vref_dac tap.
@@ -150,56 +134,75 @@ option klu
 * Hysteresis, DC sweeps up and down
 * -----------------------------------------------------------------------------
 * Each sweep starts from its own operating point and follows its branch, so a
-* loop gain above one would show as two switching points. The pattern source
-* carries the offset. A missing crossing leaves its vector undefined, and the
-* let that uses it stops the run.
+* loop gain above one would show as two switching points.
 
-dc vpattern -10m 10m 20u
+dc vsweep -180 180 1
 let dv_a = v(inp_a) - v(vref_a)
 meas dc up_a find dv_a when v(outp_a)=v(outn_a) cross=1
 let dv_b = v(inp_b) - v(vref_b)
 meas dc up_b find dv_b when v(outp_b)=v(outn_b) cross=1
-let dv_c = v(inp_c) - v(vref_c)
-meas dc up_c find dv_c when v(outp_c)=v(outn_c) cross=1
 let dv_d = v(inp_d) - v(vref_d)
 meas dc up_d find dv_d when v(outp_d)=v(outn_d) cross=1
-dc vpattern 10m -10m -20u
+dc vsweep 180 -180 -1
 let dv_a = v(inp_a) - v(vref_a)
 meas dc down_a find dv_a when v(outp_a)=v(outn_a) cross=1
 let dv_b = v(inp_b) - v(vref_b)
 meas dc down_b find dv_b when v(outp_b)=v(outn_b) cross=1
-let dv_c = v(inp_c) - v(vref_c)
-meas dc down_c find dv_c when v(outp_c)=v(outn_c) cross=1
 let dv_d = v(inp_d) - v(vref_d)
 meas dc down_d find dv_d when v(outp_d)=v(outn_d) cross=1
-let hysteresis = vector(4)
-let hysteresis[0] = abs(dc1.up_a - down_a) * 1000
-let hysteresis[1] = abs(dc1.up_b - down_b) * 1000
-let hysteresis[2] = abs(dc1.up_c - down_c) * 1000
-let hysteresis[3] = abs(dc1.up_d - down_d) * 1000
+
+* vcal on the trained comparator, then back to the trained Vref. Vectors
+* belong to one plot, so the levels travel in variables. Each level is read
+* back from its source node, because a failed alter only warns.
+let trained = v(vref_a_src)[0]
+let vcal_level = v(vcal_src)[0]
+set trained = "$&trained"
+set vcal_level = "$&vcal_level"
+alter vref_a dc = $vcal_level
+alter vlvl_a dc = $vcal_level
+dc vsweep -180 180 1
+let at_vcal = abs(v(vref_a_src)[0] - $vcal_level) lt 1e-6
+let dv_c = v(inp_a) - v(vref_a)
+meas dc up_c find dv_c when v(outp_a)=v(outn_a) cross=1
+dc vsweep 180 -180 -1
+let dv_c = v(inp_a) - v(vref_a)
+meas dc down_c find dv_c when v(outp_a)=v(outn_a) cross=1
+alter vref_a dc = $trained
+alter vlvl_a dc = $trained
+
+* ngspice goes on after a let that names a missing measure and keeps the
+* entry it had, so every entry starts at 1000 mV and a sweep without its
+* crossing fails the row.
+let hysteresis = vector(4) * 0 + 1000
+let hysteresis[0] = abs(dc1.up_a - dc2.down_a) * 1000
+let hysteresis[1] = abs(dc1.up_b - dc2.down_b) * 1000
+let hysteresis[2] = abs(dc3.up_c - dc4.down_c) * 1000
+let hysteresis[3] = abs(dc1.up_d - dc2.down_d) * 1000
 echo hysteresis at 0.17 V, 0.13 V, vcal and 0.22 V: $&hysteresis mV
 
 * -----------------------------------------------------------------------------
 * Rise and crossing spread
 * -----------------------------------------------------------------------------
 
-tran 1p 9n 0 2p
-let rise = vector(3)
-let fall = vector(3)
+tran 1p 8.2n 0 2p
+let at_trained = abs(v(vref_a_src)[0] - $trained) lt 1e-6
+* A step without its 20 or 80 % crossing keeps 1000 ps, as above.
+let rise = vector(3) * 0 + 1000
+let fall = vector(3) * 0 + 1000
 let spread = vector(3)
 let paired = 1
 
 * 0.17 V: settled levels, then 20 and 80 % of the step
 let d_a = v(outp_a) - v(outn_a)
 let di_a = v(inp_a) - v(vref_a)
-meas tran low_a  avg d_a from=1.0n to=1.5n
-meas tran high_a avg d_a from=2.0n to=2.5n
+meas tran low_a  avg d_a from=0.5n to=1.0n
+meas tran high_a avg d_a from=1.5n to=2.0n
 let th20_a = low_a + 0.2 * (high_a - low_a)
 let th80_a = low_a + 0.8 * (high_a - low_a)
-meas tran r20_a when d_a=$&th20_a rise=1 td=1.4n
-meas tran r80_a when d_a=$&th80_a rise=1 td=1.4n
-meas tran f80_a when d_a=$&th80_a fall=1 td=2.4n
-meas tran f20_a when d_a=$&th20_a fall=1 td=2.4n
+meas tran r20_a when d_a=$&th20_a rise=1 td=0.9n
+meas tran r80_a when d_a=$&th80_a rise=1 td=0.9n
+meas tran f80_a when d_a=$&th80_a fall=1 td=1.9n
+meas tran f20_a when d_a=$&th20_a fall=1 td=1.9n
 let rise[0] = (r80_a - r20_a) * 1e12
 let fall[0] = (f20_a - f80_a) * 1e12
 
@@ -208,8 +211,8 @@ let delays_a = vector(20)
 let n = 0
 while n lt 20
   let count = n + 1
-  meas tran t_in  when di_a=0 cross=$&count td=1.0n
-  meas tran t_out when d_a=0  cross=$&count td=1.0n
+  meas tran t_in  when di_a=0 cross=$&count td=0.5n
+  meas tran t_out when d_a=0  cross=$&count td=0.5n
   let delays_a[n] = t_out - t_in
   unlet t_in
   unlet t_out
@@ -232,14 +235,14 @@ end
 * 0.13 V: settled levels, then 20 and 80 % of the step
 let d_b = v(outp_b) - v(outn_b)
 let di_b = v(inp_b) - v(vref_b)
-meas tran low_b  avg d_b from=1.0n to=1.5n
-meas tran high_b avg d_b from=2.0n to=2.5n
+meas tran low_b  avg d_b from=0.5n to=1.0n
+meas tran high_b avg d_b from=1.5n to=2.0n
 let th20_b = low_b + 0.2 * (high_b - low_b)
 let th80_b = low_b + 0.8 * (high_b - low_b)
-meas tran r20_b when d_b=$&th20_b rise=1 td=1.4n
-meas tran r80_b when d_b=$&th80_b rise=1 td=1.4n
-meas tran f80_b when d_b=$&th80_b fall=1 td=2.4n
-meas tran f20_b when d_b=$&th20_b fall=1 td=2.4n
+meas tran r20_b when d_b=$&th20_b rise=1 td=0.9n
+meas tran r80_b when d_b=$&th80_b rise=1 td=0.9n
+meas tran f80_b when d_b=$&th80_b fall=1 td=1.9n
+meas tran f20_b when d_b=$&th20_b fall=1 td=1.9n
 let rise[1] = (r80_b - r20_b) * 1e12
 let fall[1] = (f20_b - f80_b) * 1e12
 
@@ -248,8 +251,8 @@ let delays_b = vector(20)
 let n = 0
 while n lt 20
   let count = n + 1
-  meas tran t_in  when di_b=0 cross=$&count td=1.0n
-  meas tran t_out when d_b=0  cross=$&count td=1.0n
+  meas tran t_in  when di_b=0 cross=$&count td=0.5n
+  meas tran t_out when d_b=0  cross=$&count td=0.5n
   let delays_b[n] = t_out - t_in
   unlet t_in
   unlet t_out
@@ -272,14 +275,14 @@ end
 * 0.22 V: settled levels, then 20 and 80 % of the step
 let d_d = v(outp_d) - v(outn_d)
 let di_d = v(inp_d) - v(vref_d)
-meas tran low_d  avg d_d from=1.0n to=1.5n
-meas tran high_d avg d_d from=2.0n to=2.5n
+meas tran low_d  avg d_d from=0.5n to=1.0n
+meas tran high_d avg d_d from=1.5n to=2.0n
 let th20_d = low_d + 0.2 * (high_d - low_d)
 let th80_d = low_d + 0.8 * (high_d - low_d)
-meas tran r20_d when d_d=$&th20_d rise=1 td=1.4n
-meas tran r80_d when d_d=$&th80_d rise=1 td=1.4n
-meas tran f80_d when d_d=$&th80_d fall=1 td=2.4n
-meas tran f20_d when d_d=$&th20_d fall=1 td=2.4n
+meas tran r20_d when d_d=$&th20_d rise=1 td=0.9n
+meas tran r80_d when d_d=$&th80_d rise=1 td=0.9n
+meas tran f80_d when d_d=$&th80_d fall=1 td=1.9n
+meas tran f20_d when d_d=$&th20_d fall=1 td=1.9n
 let rise[2] = (r80_d - r20_d) * 1e12
 let fall[2] = (f20_d - f80_d) * 1e12
 
@@ -288,8 +291,8 @@ let delays_d = vector(20)
 let n = 0
 while n lt 20
   let count = n + 1
-  meas tran t_in  when di_d=0 cross=$&count td=1.0n
-  meas tran t_out when d_d=0  cross=$&count td=1.0n
+  meas tran t_in  when di_d=0 cross=$&count td=0.5n
+  meas tran t_out when d_d=0  cross=$&count td=0.5n
   let delays_d[n] = t_out - t_in
   unlet t_in
   unlet t_out
@@ -316,8 +319,16 @@ end
 
 echo rise at 0.17 V, 0.13 V and 0.22 V: $&rise ps, fall $&fall ps
 let rise_ps          = vecmax(rise)
-let hysteresis_mv    = vecmax(dc2.hysteresis)
-print rise_ps hysteresis_mv
+let hysteresis_mv    = vecmax(dc4.hysteresis)
+
+* Both figures are withdrawn when the trained comparator missed vcal or its
+* way back, so a failed move can never pass.
+if dc3.at_vcal and at_trained
+  print rise_ps hysteresis_mv
+else
+  echo figures withdrawn: the trained comparator missed vcal or the way back
+  let paired = 0
+end
 
 * The spread is printed only when every crossing paired, so that a slow or
 * glitching comparator still prints the rows that it misses.

@@ -13,19 +13,26 @@ from argent_dq import flow  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Stock ORFS flow of the logic from clean")
+    parser = argparse.ArgumentParser(description="Stock ORFS flow of the logic, once for each set "
+                                     "of inputs")
     parser.add_argument("--work", type=Path, default=Path("build/flow"),
                         help="work folder, relative to the current directory")
     arguments = parser.parse_args()
 
     try:
-        result = flow.run(arguments.work)
+        result = flow.run_once(arguments.work)
     except (flow.FlowError, OSError) as exc:
         print(f"flow failed: {exc}", file=sys.stderr)
         return 1
 
     # Steps and corners
     print(f"work folder: {result['work']}")
+    if result["reused"]:
+        print(f"a flow run of the same inputs (digest {result['digest'][:16]}) had finished in"
+              " this folder, so its reports are read again; its CPU and wall minutes are"
+              " that run's")
+    else:
+        print(f"flow run from clean on inputs of digest {result['digest'][:16]}")
     for step, (cpu, wall) in result["steps"].items():
         print(f"  step {step:<28} {cpu / 60.0:7.2f} CPU min {wall / 60.0:7.2f} wall min")
     for corner, figures in result["slack"].items():

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from argent_dq import deck, legs, logic, measure, rates, spice  # noqa: E402
+from argent_dq import trained as corner_training  # noqa: E402
 from argent_dq.spice import SpiceError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -66,6 +67,12 @@ PROBE_OFFSETS = 8           # per sampler and edge
 PREAMBLE_BITS = 32
 PREAMBLE_SKIP = 8
 WRITE_SPARE   = 6
+
+# The write neighbours switch in phase with the victim at the controller pads,
+# which is within a few ps of the phase, modulo a UI, that the model gives them.
+# The victim's pad delay comes from a preamble run with quiet neighbours,
+# because ser4 and the driver put bit k on the pad some 5 UI after its slot.
+AGGRESSOR_PHASE = 0.0       # s, neighbours' mid-swing crossings after the victim's
 
 # Demux outputs are read as the logic's flip-flops would take them. Values are
 # the largest setup_rising and hold_rising entries of DFFHQNx1_ASAP7_75t_R in
@@ -331,13 +338,10 @@ def read_run(lane, codes, pattern):
 # Write
 # -----------------------------------------------------------------------------
 
-def write_run(lane, codes, pattern):
-    stage("write")
-    dq = pattern["bits"]
-    low, high = aggressors(dq.size)
-    end = START + (dq.size + 4) * lane.ui
+def write_deck(lane, codes, bits, aggressor_bits, aggressor_start):
+    end = START + (bits.size + 4) * lane.ui
     body = lane.supplies(["vddq", "vdd_rx"])
-    body += deck.serialiser_drive(lane.vdd, dq, START, lane.ui, CLOCK_EDGE, BENCH_OHM,
+    body += deck.serialiser_drive(lane.vdd, bits, START, lane.ui, CLOCK_EDGE, BENCH_OHM,
                                   SER_LAUNCH_UI * lane.ui)
     body.append(deck.transmitter(lane.ports, "pad_dq", codes["pu"], codes["pd"]))
     body.append(lane.x("pad_dq", "pad_esd", {"pad": "pad_dq", "vss": "vss"}))
@@ -349,20 +353,51 @@ def write_run(lane, codes, pattern):
     body += [lane.x("comp", "rx_comp", comp), f"Rvcal vdd_rx vcal {3000 * 3}",
              "Rvcal_low vcal vss 3000", "Cvcal vcal vss 2p"]
 
-    body += write_far_end(lane, (low, high))
-    wave = lane.run("write", "* write lane", body, end, ["v(d_dq)", "v(pad_dq)", "i(vvddq)"])
+    body += write_far_end(lane, aggressor_bits, aggressor_start)
+    return body, end
+
+
+WRITE_VECTORS = ["v(d_dq)", "v(pad_dq)", "i(vvddq)", "v(c_n1)", "v(c_n2)"]
+
+
+def write_run(lane, codes, pattern, aggressor_start=START):
+    stage("write")
+    bits = pattern["bits"]
+    body, end = write_deck(lane, codes, bits, aggressors(bits.size), aggressor_start)
+    wave = lane.run("write", "* write lane", body, end, WRITE_VECTORS)
     stage("write done")
     return wave
 
 
-def write_far_end(lane, aggressor_bits):
-    """The channel, the neighbours driven from the controller end, and the DRAM
-    pads with their write terminations."""
+def write_pad_delay(lane, codes, pattern):
+    """Time from START to the victim's bit 0 at its pad, from the preamble alone with
+    the neighbours held low."""
+    stage("write pad delay")
+    preamble = np.asarray(pattern["bits"][:pattern["compared_start"]])
+    bits = np.concatenate([preamble, np.zeros(4 + (-preamble.size) % 4, np.int8)])
+    quiet = (np.zeros(bits.size, np.int8),) * 2
+    body, end = write_deck(lane, codes, bits, quiet, START)
+    time, data = lane.run("write_delay", "* write pad delay", body, end, ["v(pad_dq)"])
+    return pad_crossing(time, data[:, 0], preamble, pattern["ui"], START) - START
+
+
+def lane_write(lane, codes, pattern):
+    """The write with its neighbours in phase with the victim at the pads, and the
+    victim's pad delay from its own preamble run."""
+    delay = write_pad_delay(lane, codes, pattern)
+    # Each source ramp starts half an edge early, to centre it on the target instant.
+    start = START + delay + AGGRESSOR_PHASE - DRAM_EDGE / 2
+    return write_run(lane, codes, pattern, start), delay
+
+
+def write_far_end(lane, aggressor_bits, aggressor_start=START):
+    """The channel, the neighbours driven from the controller end from
+    `aggressor_start`, and the DRAM pads with their write terminations."""
     body = [lane.x("ch", "dq_channel", {"c_dq": "pad_dq", "c_n1": "c_n1", "c_n2": "c_n2",
                                         "d_dq": "d_dq", "d_n1": "d_n1", "d_n2": "d_n2"})]
     for neighbour, stream in zip(("n1", "n2"), aggressor_bits):
-        body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, lane.ui, START, 0.0,
-                          lane.vdd, DRAM_EDGE),
+        body += [deck.pwl(f"ctl_{neighbour}", f"src_{neighbour}", stream, lane.ui,
+                          aggressor_start, 0.0, lane.vdd, DRAM_EDGE),
                  f"Rctl_{neighbour} src_{neighbour} c_{neighbour} {SOURCE_OHM}",
                  f"Cpad_{neighbour} c_{neighbour} 0 {NEIGHBOUR_PAD}",
                  f"Rterm_{neighbour} d_{neighbour} 0 {SOURCE_OHM}",
@@ -603,6 +638,65 @@ def write_figures(lane, wave, pattern):
                                               COMPARED) * 1e12}
 
 
+def pad_crossing(time, volts, bits, ui, start):
+    """Time at which bit 0 of `bits` crosses the middle of the swing after `start`,
+    the median over every transition of the bits, each matched to one crossing."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    bits = np.asarray(bits).astype(int)
+    running = time > start
+    if np.count_nonzero(running) < 2:
+        raise measure.MeasureError("the waveform ends before the bits start")
+    middle = 0.5 * (volts[running].max() + volts[running].min())
+    coarse = measure.delay_estimate(time, volts, bits, ui, start, middle)
+
+    # Transitions from the low level, bit 0 included
+    previous = np.concatenate([[0], bits[:-1]])
+    changes = np.nonzero(bits != previous)[0]
+    changes = changes[coarse + changes * ui + ui / 2 < time[-1]]
+    if changes.size < 4:
+        raise measure.MeasureError(f"{changes.size} transitions inside the waveform are too few"
+                                   " to time a pad")
+    found = {"rise": measure.crossings(time, volts, middle, "rise"),
+             "fall": measure.crossings(time, volts, middle, "fall")}
+    offsets = []
+    for index in changes:
+        expected = coarse + index * ui
+        edge = "rise" if bits[index] else "fall"
+        near = found[edge][np.abs(found[edge] - expected) < ui / 2]
+        if near.size != 1:
+            raise measure.MeasureError(f"bit {index}: {near.size} {edge} crossings within"
+                                       " half a UI of its transition")
+        offsets.append(near[0] - index * ui)
+    return float(np.median(offsets))
+
+
+def settled_level(wave, column, start):
+    """Median of one waveform column from `start` to the end of the run."""
+    time, data = wave
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("the waveform ends before the level is taken")
+    return float(np.median(data[window, column]))
+
+
+def aggressor_figures(wave, pattern, delay):
+    """Victim's pad delay and each neighbour's phase against it, from the write run."""
+    time, data = wave
+    ui = pattern["ui"]
+    bits = pattern["bits"]
+    victim = pad_crossing(time, data[:, 1], bits, ui, START)
+    figures = {"write_pad_delay_ps": delay * 1e12,
+               "write_run_pad_delay_ps": (victim - START) * 1e12}
+    phases = []
+    for column, (name, stream) in enumerate(zip(("n1", "n2"), aggressors(bits.size)), 3):
+        phase = pad_crossing(time, data[:, column], stream, ui, START) - victim
+        figures[f"write_phase_{name}_ps"] = phase * 1e12
+        phases.append(phase)
+    figures["write_phase_ps"] = measure.worst_magnitude(phases) * 1e12
+    return figures
+
+
 # -----------------------------------------------------------------------------
 # Stages
 # -----------------------------------------------------------------------------
@@ -622,6 +716,15 @@ def doubled_wire(header_text):
     value = spice.corner_value(header_text, "cwire")
     pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)[^\s]+", re.M | re.I)
     return pattern.sub(lambda match: f"{match.group(1)}{2 * value:.6g}", header_text)
+
+
+def supply_set(header_text, vdd):
+    """The corner header with its supply replaced, other parameters kept."""
+    if not vdd > 0:
+        raise SpiceError(f"supply {vdd} V is not positive")
+    spice.corner_value(header_text, "vdd")
+    pattern = re.compile(r"^(\.param\s+vdd\s*=\s*)[^\s]+", re.M | re.I)
+    return pattern.sub(lambda match: f"{match.group(1)}{vdd:.6g}", header_text)
 
 
 def train_on_model(folder, header_text, netlist_text, rate=None):
@@ -669,14 +772,27 @@ def main():
                         help="data rate in Gb/s, for the block benches, the model and the lane")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
+    parser.add_argument("--train-vdd", type=float,
+                        help="supply in V for the blocks, model and training; the transistor"
+                             " read and write stay at the corner's")
     args = parser.parse_args()
+    if args.train_vdd is not None and args.model:
+        parser.error("--train-vdd needs the transistor lane, not --model")
     from argent_dq import blocks, model
 
     rate = rates.rate(args.rate)
     folder = Path(args.folder).resolve()
     header_text = spice.header(args.corner)
     netlist_text = spice.cells_netlist()
-    state, codes = train_on_model(folder, header_text, netlist_text, rate)
+    train_header = header_text
+    if args.train_vdd is not None:
+        train_header = supply_set(header_text, args.train_vdd)
+    state, codes, store, reused = corner_training.once(
+        folder, train_header, netlist_text, rate.gbps,
+        lambda work: train_on_model(work, train_header, netlist_text, rate))
+    if reused:
+        stage(f"blocks, model and training of this corner read from {store}, where the"
+              " other bench of the corner left them")
 
     read = read_pattern(rate.ui)
     write = write_pattern(rate.ui)
@@ -713,16 +829,26 @@ def main():
 
     lane = Lane(folder, header_text, netlist_text, rate)
     vref_level = read_mem(folder / "tables/vref_uv.mem", 64)[int(codes["vref"])] * 1e-6
+    failures = []
     if args.read_only:
         read_wave, write_wave = read_run(lane, codes, read), None
     else:
+        # A failed write leaves its figures unprinted, so the read's still show.
         with ThreadPoolExecutor(max_workers=2) as pool:
-            write_job = pool.submit(write_run, lane, codes, write)
+            write_job = pool.submit(lane_write, lane, codes, write)
             read_wave = read_run(lane, codes, read)
-            write_wave = write_job.result()
+            try:
+                write_wave, pad_delay = write_job.result()
+            except (measure.MeasureError, SpiceError) as exc:
+                write_wave = None
+                failures.append(f"write: {exc}")
 
+    # The table's Vref was measured at the training supply, so a drooped run
+    # slices its pad at the DAC output it simulated.
+    if args.train_vdd is not None:
+        vref_level = settled_level(read_wave, READ_VECTORS.index("v(vref)"),
+                                   START + read["compared_start"] * read["ui"])
     figures, context = read_figures(lane, read_wave, read, vref_level)
-    failures = []
     if context is None:
         failures.append("no marker word in the read data, so the probes can't be placed")
     else:
@@ -733,6 +859,10 @@ def main():
     agreement = (("read_height", "read_eye_mv"), ("read_width", "read_eye_ui"))
     if write_wave is not None:
         figures.update(write_figures(lane, write_wave, write))
+        try:
+            figures.update(aggressor_figures(write_wave, write, pad_delay))
+        except measure.MeasureError as exc:
+            failures.append(f"write neighbours' phase: {exc}")
         agreement += (("write_height", "write_eye_mv"), ("write_width", "write_eye_ui"))
     for name, key in agreement:
         try:
@@ -747,10 +877,18 @@ def main():
     figures["rate_gbps"] = rate.gbps
     figures["ui_ps"] = rate.ui * 1e12
     figures["cpu_minutes"] = spice.cpu_minutes()
-    runs = "read" if write_wave is None else "read and write"
+    runs = "read" if args.read_only else "read and write"
+    trained = "the model"
+    if args.train_vdd is not None:
+        trained = (f"the model with blocks measured at {args.train_vdd:g} V; the transistor"
+                   f" runs at the corner's {lane.vdd:g} V, Vref as simulated")
     print(f"lane at {args.corner}, {rate.gbps} Gb/s: transistor {runs} of schematic netlists with"
-          f" wire loads, codes from the logic trained on the model; demux read against"
+          f" wire loads, codes from the logic trained on {trained}; demux read against"
           f" {LOGIC_FLOP}")
+    if write_wave is not None:
+        print("write neighbours switch in phase with the victim at the controller pads, from"
+              " its pad delay in a preamble run; write_phase_ps is the largest neighbour"
+              " offset measured in the write run")
     spice.show(figures)
     if failures:
         raise measure.MeasureError("; ".join(failures))

@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from argent_dq import logic, spice  # noqa: E402
 
+# Four Icarus runs at once: the fault check runs this bench twice side by
+# side at its end, when the other cores are mostly idle.
+LOGIC_JOBS = 4
+
 
 def model_tables(folder):
     """Block measurements at tt, the model and its tables, all made in this run."""
@@ -44,8 +48,10 @@ def main():
     try:
         tables_folder = arguments.tables.resolve() if arguments.tables else model_tables(folder)
         measured = cpu_seconds()
-        results, reset, texts = logic.run_all(tables_folder, folder / "icarus")
+        results, reset, texts = logic.run_all(tables_folder, folder / "icarus", jobs=LOGIC_JOBS)
         codes = logic.codes_from(texts["normal"])
+        simulated = cpu_seconds()
+        cells = logic.synthesise(folder / "synth")
     except Exception as exc:  # every failure of a stage must fail the bench
         print(f"logic bench failed: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
@@ -63,13 +69,14 @@ def main():
     print("codes of the normal run: " + ", ".join(
         f"{name} {value}" for name, value in codes.items()))
     print(f"tables: {tables_folder}")
-    print(f"CPU: {measured - started:.0f} s for the tables, {cpu_seconds() - measured:.0f} s "
-          f"for Icarus in {folder / 'icarus'}")
+    print(f"CPU: {measured - started:.0f} s for the tables, {simulated - measured:.0f} s "
+          f"for Icarus in {folder / 'icarus'}, {cpu_seconds() - simulated:.0f} s for Yosys")
 
     print(f"failures = {failures}")
     print(f"scenarios = {len(results)}")
     print(f"reset_unknown_bits = {reset['reset_unknown_bits']}")
     print(f"reset_checked_bits = {reset['reset_checked_bits']}")
+    print(f"cells = {cells}")
     return 0
 
 

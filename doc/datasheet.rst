@@ -263,15 +263,19 @@ in a transient, so error rates come only from the model (section 6.1).
 -------------------
 
 A segment's pull-up has a base of 70 fins and binary fingers of 4 to 280
-fins, and its pull-down a base of 24 fins and six binary fingers of one fin a
-weight, each finger with its series resistor on the pad side. One segment at
+fins, and its pull-down a base of 36 fins and six fingers of 1 to 40 fins,
+each a fin or two above the sum below it, with 12000 ohm x fin in series on
+the pad side. One segment at
 DC (runs/r6_pullup_span) gives 210.7 ohm at full code at ss_cold and 518.4 ohm
 for the base alone at ff_hot, so the pull-up spans 8.9 times.
 
 The pad bench runs the logic's ZQ step and takes the six segments' impedance
-as V/I with the pad at VDDQ/2. Return loss (worst from 0.1 to 4 GHz, against
-40 ohm) and C_comp come from an AC run of the read pad with ODT on, biased at
-the 0.175 V eye centre. The CI record keeps no codes, so the codes below are
+as V/I with the pad at VDDQ/2. Return loss is the worst from 0.1 to 4 GHz
+against 40 ohm over AC runs of the read pad with ODT on, biased from 0 V to the
+read's high level (a DC solve of the DRAM driver into the ODT), and C_comp
+comes from the run at the 0.175 V eye centre. The table is that of the CI
+run named in section 5, before the pull-down of section 4.7 of the design
+failures, which the next CI run replaces. The CI record keeps no codes, so the codes below are
 those whose impedance in runs/r6_pullup_span equals each CI figure.
 
 =============================  ========  =====  ======  =======  ======  =======
@@ -284,9 +288,9 @@ Return loss with ODT, dB       ≥ 12      13.80  12.95   13.02    14.49   14.60
 C_comp at the DQ pad, fF       ≥ 160     424    472     465      390     384
 =============================  ========  =====  ======  =======  ======  =======
 
-Note that neither leg is linear. The ODT nears saturation as the pad rises,
-so at the read's high level the return loss falls below 12 dB (design
-failures, section 4.7). Six pull-up segments have 6.1 to 12.5 ohm of
+The ODT stays within 41.5 to 43.2 ohm of incremental resistance at the read's
+high level (pad bench on the working tree of 2026-12-21, design failures,
+section 4.7). Six pull-up segments have 6.1 to 12.5 ohm of
 incremental resistance at VDDQ/2 against 40 ohm of V/I (runs/pullup_review,
 incremental.py), so a driver holding a high level reflects.
 
@@ -597,8 +601,8 @@ pad bench's C_comp at the same corners.
 =============  ========  ============  =============
 C_comp, fF     typ (tt)  min (ss_hot)  max (ff_cold)
 =============  ========  ============  =============
-argent_dq_drv  407.9     447.3         372.3
-argent_dq_odt  424.1     472.0         384.1
+argent_dq_drv  400.0     436.8         369.1
+argent_dq_odt  408.3     447.5         376.9
 =============  ========  ============  =============
 
 11  Simulation cost

@@ -482,12 +482,14 @@ design, items V in the benches, logic and documents.
        15 mV droop after ZQ leaves 36 to 44 ohm. Every bench runs ZQ and
        measures at one static VDD.
      - serious
-     - Not fixed. The pad bench does not print the drift of the legs yet, and
-       no candidate is recorded. More series resistance costs pad capacitance
-       that the return-loss budget does not leave, so the remedy is a
-       periodic ZQ update (Q3) or a gate rail above VDD, each an architecture
-       change with its own review.
-     - No test or run. Open as review_e1_supply_drift.
+     - Measured, not fixed. The pad bench re-measures both legs 10 mV below
+       the corner's supply with the codes of a ZQ run at the corner's
+       supply. The candidates are recorded with their figures (design
+       failures, section 4.8). More series resistance buys about a tenth of
+       the drift for the pad capacitance left, and a gate rail above VDD is
+       an architecture change for the next round.
+     - pad.pullup_drift_pct and pad.pulldown_drift_pct at every corner;
+       tests/test_pad.py. Open as review_e1_supply_drift.
    * - E2
      - The receiver offset after trim misses for two causes that one trim
        cannot fix: weak-inversion trim sinks with gaps at the major carries,
@@ -526,18 +528,29 @@ design, items V in the benches, logic and documents.
        bits sit, and return loss is judged where it passes: 13.02 dB at
        0.175 V but 9.96 dB at 0.30 V at ss_cold.
      - serious
-     - Not fixed. The pull-down's series resistor is still a third of the
-       leg, and return_loss is judged at the eye centre (design failures,
-       section 4.7).
-     - return_loss at 0.175 V. Open as pad_high_level.
+     - Fixed. Each pull-down finger carries 12000 ohm x fin in series, about
+       two thirds of the leg, on a wider device, and six segments show 41.5
+       to 43.2 ohm of incremental resistance at the read's high level. The
+       pad bench takes the high level from a DC solve of the DRAM driver
+       into the ODT and judges return loss as the worst over 0.1 to 4 GHz
+       and over bias points from 0 V to that level (design failures, section
+       4.7). The lane's read eye at ss_cold narrowed with it, and the model's
+       read width then misses the lane's by 20.21 % against 20 %.
+     - return_loss over the read swing at every corner; tests/test_pad.py.
+       The model's read width at ss_cold is open as
+       argent_dq:spec:model_read_width.
    * - E5
      - The strobe's duty-cycle distortion is mismatch, 4.5 to 16.4 ps over
        four seeds, and no trim corrects it. Sizing alone would need about 26
        times the fins, and four seeds understate the tail.
      - serious
-     - Not fixed. The duty trim in clk_buf is a trial patch without its logic
-       loop or model table (runs/d5_duty_trim), and strobe_duty is still
-       judged over four seeds at no trim.
+     - Not fixed in the product. A varactor duty trim in clk_buf with its
+       model table, per-sampler checkers and window trackers, the loop of
+       read training and a strobe bench over twelve seeds at the trained
+       code met the row at tt and ss_hot (2.82 and 2.85 ps), but added 316 ps
+       to the strobe path and 60 % to its supply sensitivity, and its bench
+       cost about seven times its aim (design failures, sections 6.4 and 15).
+       It is kept as a patch in runs/duty_trim_varactor.
      - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
        review_d5_duty_trim.
    * - E6
@@ -548,9 +561,16 @@ design, items V in the benches, logic and documents.
      - serious
      - Not fixed. By the plan it is an architecture change with its own
        review in a later round: a shorter fixed strobe path, a matched delay
-       in the DQ path, or retraining that tracks drift.
-     - No lane run with a droop is recorded in the project. Open as
-       review_d4_strobe_supply.
+       in the DQ path, or retraining that tracks drift. The lane bench can
+       train above the supply it runs at (make lane_droop). At ss_hot,
+       trained at 0.680 V and run at 0.665 V, both samplers moved 11.2 to
+       11.4 ps late (0.74 to 0.76 ps/mV) against a run with no droop, to
+       6.9 ps (rising) and 6.5 ps (falling) from the eye centre, with 0
+       read and 0 write errors of 254 bits and 14.1 mV less read eye.
+       Extrapolated, the 10 ps row is reached at about 19 mV of droop.
+     - The lane run with a droop and its control run at ss_hot
+       (runs/lane_droop), on the sources of 95c1f4c with the droop option.
+       Open as review_d4_strobe_supply.
    * - V1
      - Training that ends with an error flag still feeds every bench: with the
        ZQ slip the flag is 0x2 and every code 0, yet the model bench passes
@@ -620,9 +640,21 @@ design, items V in the benches, logic and documents.
        pad about 5 UI plus 16 to 39 ps later, and a docstring says bit k
        leaves the pad at start + k UI.
      - minor
-     - Not fixed. argent_dq/deck.py serialiser_drive keeps that docstring,
-       and the write neighbours start on the start grid.
-     - No test. Open as review_v8_write_phase.
+     - Fixed. The lane's write first runs its preamble with the neighbours
+       held low and takes the victim's mid-swing crossing at its pad. The
+       neighbours then switch in phase with that crossing at the controller
+       pads, within a few ps of the model's phase modulo a UI, and the write
+       run prints their measured phase (write_phase_ps). The serialiser drive's docstring
+       states the grid of its streams and leaves the pad's timing to be
+       measured. The ibis bench keeps the start grid in both of its write
+       decks, so its comparison is unchanged. At ss_hot the victim reaches
+       its pad 682.9 ps after the grid and the neighbours follow it by
+       5.1 ps. The write eye there is 163.0 mV and model_write_height
+       14.6 %, against 174.6 mV and 7.7 % with the start grid in the CI run
+       of commit 5974751. The other corners have not run with this phase.
+     - tests/test_lane.py (pad crossing, neighbour phase in both orders,
+       neighbour start, serialiser streams); the control lane run at ss_hot
+       and the run with a droop (runs/lane_droop).
 
 7  Review of the plan for the repairs
 =====================================

@@ -195,22 +195,108 @@ codes gives 13.02 dB at ss_cold and 12.95 dB at ss_hot at the read eye centre,
 with 465 and 472 fF of C_comp. The layout is not drawn, so the junction areas
 are not extracted.
 
-4.7  Return loss at the high level of a read (open)
----------------------------------------------------
+4.7  Return loss at the high level of a read
+--------------------------------------------
 
-Cause: the pull-down's series resistor is a third of the leg, so the ODT
-transistor nears saturation when the pad rises. At VDDQ/2 the six pull-down
-segments have 57 to 68 ohm of incremental resistance against 40 ohm of V/I
-(a scratch small-signal deck of the six segments at the five corners, codes of
-the R6 record).
-The pad bench biased at VDDQ/2 gives 8.73 dB at ss_cold, 9.15 dB at ss_hot,
-9.97 dB at tt and 11.44 to 11.46 dB at the fast corners, against 12 dB. At the
-eye centre (0.175 V) and at 0 V it stays above 12.6 dB at every corner.
+Cause: the pull-down's series resistor was a third of the leg (3840 ohm x fin),
+so the ODT transistor nears saturation as the pad rises. In a read the pad's
+high level is 0.31 to 0.35 V, and there six segments had 54 to 62 ohm of
+incremental resistance against 40 ohm of V/I. The row was judged at the read
+eye centre (0.175 V) alone, where it was met, while half of the read bits sit
+at the high level.
 
-Fix: none yet. The specification's row is judged at the read eye centre, where
-it is met. A larger share of series resistance in the pull-down would linearise
-the ODT at the cost of more fins on the pad (findings E4 and Q4 of the design
-review).
+Scratch DC decks of one pull-down finger at full gate drive, scaled to 40 ohm
+of V/I at VDDQ/2 for six segments, gave the incremental resistance at the
+read's high level against the resistor's ohm-fin figure (not recorded).
+
+=================  ===============  ==============
+Ohm x fin          ss_cold, ohm     ss_hot, ohm
+=================  ===============  ==============
+3840 (first)       63.3             61.3
+6000               52.0             52.1
+8000               46.9             47.5
+10000              44.4             45.0
+11000              43.6             44.1
+12000 (built)      42.9             43.4
+=================  ===============  ==============
+
+About 60 % of the leg in the resistor (10000 ohm x fin) still misses 44 ohm
+at ss_hot, so 12000 ohm x fin was taken, about two thirds of the leg at
+VDDQ/2. The transistor was widened to match, to a base of 36 fins and fingers
+of 1, 3, 5, 10, 20 and 40 fins, which keeps full code at 216 ohm or less at
+ss_hot and the base at 264 ohm or more at ff_cold.
+
+Fix: the new split, and the pad bench judges return loss as the worst over
+bias points from 0 V to the read's high level. Both designs were run through
+the same pad bench on the working tree of 2026-12-21, the first one with its
+earlier drv_leg netlist in place of the new one (bench/pad.py directly), the
+new one with signoff sim at each corner. Return loss is the worst over the
+read swing, which falls at the high level in every case.
+
+=======  ==========  ===========================  ===========================
+Corner   High, mV    First: ODT ohm, dB, C fF     New: ODT ohm, dB, C fF
+=======  ==========  ===========================  ===========================
+tt       331 / 335   57.3   10.63   424.1         42.4   13.71   408.3
+ss_hot   316 / 318   61.1    9.59   470.2         43.2   12.84   447.5
+ss_cold  313 / 317   61.7    9.46   465.0         42.4   13.00   443.4
+ff_hot   348 / 349   53.9   11.76   390.9         41.5   14.51   378.0
+ff_cold  350 / 350   54.5   11.70   383.5         41.5   14.54   376.9
+=======  ==========  ===========================  ===========================
+
+The high level is given for the first and the new design, and the ODT figure
+is six segments' dV/dI there. C_comp fell by 7 to 23 fF although the
+pull-down's pad-side strips grew from 44 to 59 fins a segment, because the
+drains of the fingers that are on sit behind a larger share of resistance.
+
+The lane at ss_cold with the new pull-down (signoff sim on a copy of commit
+794c3b1 with only drv_leg changed, 50.8 CPU minutes) read and wrote 254 bits
+with no error, but its read eye narrowed from 0.789 to 0.734 UI while the
+model's stayed at 0.883 UI, so model_read_width reads 20.21 % against 20 %
+and stands in signoff/pending. The sampling instant lay 9.70 ps from the eye
+centre against 10 ps. The cause is not found yet. The model takes the ODT's
+admittance at one bias, while the new legs put more of the read's swing
+across the resistors.
+
+4.8  Pull-up impedance follows the supply (open)
+------------------------------------------------
+
+Cause: the pull-up is a set of NMOS source followers whose gates the
+predriver drives to VDD, so their gate drive is VDD less the pad and a
+threshold, about 0.33 V at ss_cold, and their current follows the supply.
+With the ZQ codes held from the corner's supply, 10 mV less supply moves the
+pull-up and the pull-down as below (pad bench, signoff sim at each corner on
+the working tree of 2026-12-21, pad at half the lowered supply).
+
+==========================  =====  ======  =======  ======  =======
+Drift for -10 mV, %         tt     ss_hot  ss_cold  ff_hot  ff_cold
+==========================  =====  ======  =======  ======  =======
+Pull-up                     5.15   4.39    8.91     3.03    5.21
+Pull-down                   0.33   0.49    0.41     0.28    0.20
+==========================  =====  ======  =======  ======  =======
+
+The drift grows as the supply falls (design review, "Review of the calibrated
+slice", finding E1), so from 39.8 ohm after ZQ at ss_cold a droop of 15 mV
+leaves the pull-up near 45 ohm, beyond 44 ohm.
+
+Candidates:
+
+1. More series resistance in the pull-up costs about 19 fF of pad for each
+   tenth of the drift removed (design review, "Review of the plan for the
+   repairs", finding Q4). After the pull-down change of section 4.7 the
+   read pad stays 24.5 fF under 472 fF at ss_hot, room for about a tenth of
+   the drift, while holding 44 ohm through a 15 mV droop at ss_cold needs
+   about a quarter of it removed.
+2. A gate rail below VDD, regulated so that it does not follow the supply,
+   lowers the gate drive at every corner. Full code has 2.5 % of margin
+   against 216 ohm at ss_cold, so the ZQ loop would lose 240 ohm there.
+3. A gate rail above VDD (section 12.1) restores the gate drive and the span,
+   but it needs a charge pump above the 0.665 V supply of the slow corners. It
+   is an architecture change and is not made in this round.
+4. A periodic ZQ update tracks slow drift but needs the sequencer changes of
+   finding Q3 of the same review, and it does not follow a fast droop.
+
+Fix: none yet. The pad bench prints pullup_drift_pct and pulldown_drift_pct
+at every corner.
 
 5  Lane bench
 =============
@@ -322,9 +408,129 @@ Attempts:
    falling sampler's shift against duty code and a strobe bench within its CPU
    budget are not built yet.
 
-strobe_duty stands in signoff/pending with the figures of attempt 1 until the
-trim lands with its loop. In the CI run of commit 51fd719 (runs/ci) the row
-reads 4.9 to 15.2 ps over the five corners.
+The trim of attempt 4 reaches only about 30 ps either way, short of what the
+loop of read training tried with section 6.4 needs. That loop steps the duty
+code at a fixed delay code D, where the rising sampler is centred, while the
+falling sampler passes, and takes the floor of the mean of the two last
+passing codes. The delay is then centred again on the codes where both
+samplers pass. strobe_duty stands in signoff/pending. In the CI run of commit
+51fd719 (runs/ci), with no trim, the row read 4.9 to 15.2 ps over the five
+corners.
+
+6.4  Duty trim range and step
+-----------------------------
+
+The duty trim of clk_buf must reach the falling sampler's window edges from
+its window centre in read training, half an eye of about 45 ps plus up to 16 ps
+of distortion, so it needs at least 70 ps either way of clkb at every corner,
+with steps of 1.7 ps or less and no step that goes backwards.
+
+Cause: the trial of section 6.3 (attempt 4) changes the strength of the pull-up
+on one node, so its delay saturates. At ss_hot it reached -32.5 ps at +63 and
++29.8 ps at -64 on mm_birch. Loads ahead of the keepers are pulled back by
+them. A skew of 30 ps between in and inb left 3.4 ps between clk and clkb at
+tt, and 60 ps left 22 ps (scratch runs of clk_buf behind two dly_stages).
+
+Attempts, all with NMOS varactors on a chain of trim inverters behind the
+second keepers, every bit spread evenly over the trim nodes (scratch runs of
+clk_buf behind two dly_stages, no mismatch):
+
+1. Seven trim nodes on 3/2 inverters, one fin a unit a node. The step was
+   1.1 ps at tt, but the range was +65.4 ps at -63 and -70.5 ps at +63, and at
+   ss_hot the clkb pulses closed at code -64, with 127 fins on a node.
+2. Thirteen nodes on 6/4 inverters and a last node on 11/8 with four fins a
+   unit. At ss_hot the range was +76.6 and -78.6 ps with steps of 1.2 to
+   1.3 ps, and at ff_cold +66.2 and -67.2 ps, short of 70 ps.
+3. Fifteen nodes on 6/4 inverters and the 11/8 node, kept. At ff_cold the range
+   was +77.0 and -76.7 ps with steps of 1.1 to 1.3 ps, and at ss_hot +89.5 and
+   -89.6 ps with steps of about 1.4 ps.
+
+With the bit 6 decode inverter at 16/12 fins clkb took three strobe periods to
+settle after a change of bit 6. At 48/36 fins it settles in two, and the
+benches hold a code three periods more when bit 6 changes.
+
+Attempt 3 was built into clk_buf with its model table, the logic's loop
+(section 15) and a strobe bench that finds each seed's duty code with the
+loop on its own duty table and judges dcd_ps at that code. The figures below
+come from `signoff sim signoff/argent_dq.toml strobe --corner tt` on a working
+tree of 2026-12-21 that held them, with twelve seeds and eight eye positions a
+seed and screened code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15
+
+   * - Figure at tt
+     - Value
+   * - dcd_ps at the trained code
+     - 2.82
+   * - dcd_screen_ps, duty 0
+     - 10.40
+   * - Largest duty step (ps)
+     - 1.45
+   * - Duty range, +63 and -64 (ps)
+     - -78.9, +79.0
+   * - Duty steps that go backwards
+     - 0
+   * - delay_ps, code 64
+     - 825.7
+   * - vdd_ps_per_mv
+     - -1.18
+   * - delay_table_error_ps (bound 2 ps)
+     - 0.68
+   * - Bench CPU (s)
+     - 1992
+
+At ss_hot, with the bench as it now stands (same command, --corner ss_hot),
+dcd_ps is 2.85 ps at the trained code against 19.24 ps at duty 0 (mm_maple at
+code 127). The worst seed is mm_birch at delay code 127 and duty code +7, whose
+whole path reads 2.85 ps with +3 mV of comparator offset and 0.10 ps with
+-3 mV. The largest duty step over the nominal table and the twelve seeds is
+1.62 ps, the range at least +88.0 and -88.2 ps, and no step goes backwards.
+delay_ps is 1073.5 ps at code 64, vdd_ps_per_mv -1.71, delay_table_error_ps
+0.49 ps, and the bench took 2292 CPU seconds. ss_cold, ff_hot and ff_cold were
+not run with the strobe bench.
+
+The tt run read each duty code one strobe period after its change. The first
+ss_hot run then showed steps of up to 4.1 ps in the nominal table, because the
+trim chain and output stages take about two periods there and the edge read
+had entered the trim before the change. The bench now holds a code four
+periods and reads two periods after the change, and the tt figures above
+predate that. The first ss_hot run also stopped at the delay sweep, since the
+clock half at code 127 (1.1 ns at ss_hot) outgrew the bench's first guess of
+0.9 ns.
+
+The strobe gate bench with the trim (`signoff sim signoff/argent_dq.toml
+strobe_gate --corner ss_cold`, same tree) counts 0 spurious, 0 missing and 0
+div2 errors, with the path at 1043.6 ps at code 127. Its run now goes 2.5 ns
+past the last strobe edge in place of 1.5 ns, so the longer path delivers
+every edge before the end.
+
+At tt the worst seed is mm_aspen at delay code 0 and duty code -1. Its clock
+half leaves 2.27 ps after training and its whole path 2.82 ps with 3 mV of
+comparator offset, so the row passes with 0.18 ps to spare. The residual is the
+rising sampler's own distance from its window centre on the delay grid, up to
+half a delay step, and a duty step, since the loop centres only the falling
+sampler at the delay code D.
+
+The trim costs the path delay and the supply sensitivity. The 16 trim
+inverters with the varactors of code 0, half of them off, add about 280 ps to
+the clock half: 664 ps at code 0 against 384 ps, and 825.7 ps for the whole
+path at code 64 against 510 ps at tt. The path then moves -1.18 ps/mV against
+-0.74 ps/mV (section 6.2). The bench takes 1992 CPU seconds at tt against an
+aim of about 300. Each seed's clock half runs 47 strobe periods (two screened
+delay codes and eight duty codes), and the trim adds 212 transistors to the 296
+of the clock half.
+
+Fix: none landed. The trim meets the row at tt and ss_hot, but it adds 316 ps
+to the strobe path and 60 % to its supply sensitivity, which the review
+findings on the strobe supply and on a droop after training (D4, E6) cannot
+take, and its bench costs about seven times its aim, which CI's bound of 90
+minutes cannot take. The cell, the tables, the loop and the bench are kept
+as a patch in runs/duty_trim_varactor with the figures above. A trim with
+the reach of attempt 3 and the path of attempt 4 needs a loop that finds the
+falling window's edges near them, at delay codes close to each edge, rather
+than from the window centre.
 
 7  Block measurements and model
 ===============================
@@ -746,9 +952,119 @@ with gmin stepping on a singular node of the off devices, about 35 % on the
 74 sampler decisions a seed, and the rest on the residual sweeps and the ZQ
 loop. The bench it replaced took 117 s a seed and 3506 s a corner.
 
-Fix: none yet. One continuation sweep through all 64 trim codes in place of
-about 25 starts from code 0, flips at the vcal level only, and a 7-decision
-flip search are the candidates.
+Attempt 1: a scratch profile on the working tree of 21 December 2026 read each
+ngspice's CPU time around every command. At tt (seeds 4101 and 4102, 26 CPU s
+a seed) the 148 sampler decisions took 41 %, the 47 calibration points 33 %
+and the residual sweeps 17 %. A calibration point costs about 0.37 s, most of
+it the gmin stepping at the start of its sweep, and a decision about 0.14 s,
+of which the 220 ps transient is about 55 ms; the operating point ahead of it
+fell back to gmin stepping in 20 of 29 decisions. At ss_cold seed 4109 took
+62 CPU s, 26 s of them in a residual sweep that failed to converge at the
+comparator's switching point at the bottom of the window, before its retry in
+fifths of the step took 7.7 s.
+
+Attempt 2: one DC sweep through all 64 trim codes in Gray order, so that one
+bit moves at a time, in place of a sweep from code 0 for each code read
+(scratch deck of seed 4101 at tt). Nearly every step fell back to gmin
+stepping, even at a tenth of a code a step, and the 64 codes took 17 to 35 CPU
+s against about 4 s for the codes that the searches read. At a quarter of a
+code a step the sweep stopped at code 22. Rejected.
+
+Attempt 3: solver options on replayed sessions of seed 4101 at tt and seed
+4109 at ss_cold: true gmin stepping in 4 or 10 steps, source stepping, no
+first Newton attempt, 500 or 1000 Newton iterations for the decisions'
+operating points, a shunt of 1e-12 or 1e-15 S on every node, the sparse
+solver, and blend steps of a half and a fifth of the present one. The values
+agreed to 1e-7 V, and none saved more than the spread of the shared machine.
+Source stepping failed, and the finer blend steps left 16 or 17 fallbacks to
+gmin stepping in the nine sweeps of the DQ comparator at ss_cold.
+
+Attempt 4: residual sweeps in 0.25 mV steps within 3 mV of each level and
+0.5 mV beyond, 112 points in place of 100, so that a sharp switching point
+converges at the first try. Seed 4109 at ss_cold then took 33.5 CPU s, with
+its residual at the bottom of the window at +2.09 mV in place of +2.04 mV.
+Whole runs at tt and ss_cold, with the bench as it stands beside them on the
+same tree (runs/offset, section 4), gave 752 against 711 ngspice CPU s at tt
+and 926 against 977 s at ss_cold, because only one of the three sweeps that
+failed at ss_cold was in the DQ comparator's levels. Every figure agreed to
+0.01 mV at tt, and the worst residual at ss_cold moved from 2.04 to 2.09 mV.
+Not kept, since it saves nothing over the corners.
+
+Fix: none yet. The calibration points and the decisions are each bound by an
+operating point that needs gmin stepping, so the bench stays at about 24 to 33
+ngspice CPU s a seed. Flips at the vcal level only and a 7-decision flip
+search would save about 15 of the 74 decisions a seed (about 2 CPU s), but
+both change what the residual measures and were not tried. The row
+offset_cpu stays in signoff/pending.
+
+11.6  Comparator deck cost
+--------------------------
+
+Cause: the comparator deck took 173 to 290 s a corner in the CI run of
+95c1f4c, and the fault sampler_input_fins runs it at the five corners one
+after another, about 21 minutes of wall time. ngspice's accounting of the
+deck at tt on the working tree of 21 December 2026 put 35 s in the two DC
+sweeps of 1001 points and 125 s in the 9 ns transient (5002 time points,
+14857 Newton iterations, 91 % of the time in device evaluation).
+
+Attempts: scratch runs of the transient alone at tt on that tree, each
+compared with the deck's printed figures. The rise is the worst of the three
+levels, at 0.13 V.
+
+==========================================  ===========  ========  ==========
+Transient                                   Time points  Rise, ps  Outcome
+==========================================  ===========  ========  ==========
+as it stood                                 5002         20.525    reference
+largest step 3 ps                           not read     20.563    rejected
+largest step 4 ps                           2789         20.716    rejected
+printed vectors saved alone                 5002         20.525    no saving
+comparator at vcal left out                 5002         20.525    kept
+pattern 0.5 ns earlier, stop at 8.2 ns      4567         20.526    kept
+pattern 0.75 ns earlier, stop at 7.95 ns    4431         20.527    rejected
+==========================================  ===========  ========  ==========
+
+The last four rows leave out the comparator at vcal, which cuts the device
+evaluations by a quarter at the same time points. A larger step moves the
+rise, so the step stays at 2 ps. Saving fewer vectors left the Newton
+iterations as they were.
+
+Fix: the deck carries three comparators, at the trained Vref and at both ends
+of the training window. After their sweeps the trained comparator is swept
+again with its reference and input moved to vcal by alter, and it is moved
+back before the transient. Each move is read back from the source node, and
+both figures are withdrawn if either move is missed, because ngspice only
+warns about a failed alter. The DC sweeps take 20 uV steps within 2 mV of the
+centre and 100 uV beyond, 361 points in place of 1001, so a switching point
+within 2 mV keeps its former resolution. The pattern and the measurement
+windows start 0.5 ns earlier, two strobe periods, so data and strobe keep
+their phase, and the transient stops at 8.2 ns, 295 ps after the last input
+edge. A missing crossing now leaves 1000 mV or 1000 ps in its entry and fails
+its row, because ngspice also goes on after a let that names a missing
+measure (checked in a scratch deck with one DC and one rise measure broken).
+
+The table below compares the figures that `signoff sim
+signoff/argent_dq.toml comparator --corner CORNER` printed on the working
+tree of 21 December 2026 before and after the change, with the user and
+system time of each run on a shared machine (load average 11 to 16 for the
+runs after, not recorded for the runs before).
+
+======  ======  ========  ===============  ================  ======
+Corner  Deck    Rise, ps  Hysteresis, mV   Crossing spread,  CPU, s
+                                           ps
+======  ======  ========  ===============  ================  ======
+tt      before  20.525    5.11e-7          1.841             161.0
+tt      after   20.526    3.28e-7          1.841             101.5
+ss_hot  before  25.196    4.19e-7          1.810             157.0
+ss_hot  after   25.196    8.93e-7          1.810             103.1
+======  ======  ========  ===============  ================  ======
+
+Every rise, fall, swing and delay of the three levels agreed to 0.001 ps and
+4 uV, and the hysteresis stayed below 1e-6 mV at every level, which is the
+solver's noise. The cut is about 35 %, short of the half that was aimed at, and
+the transient of three comparators with their samplers is now most of the
+run. With the patch of sampler_input_fins applied to a copy of
+the tree, the deck printed a rise of 64.453 ps at tt against the 35 ps limit,
+so the fault is still caught.
 
 12  Driver pull-up rework
 =========================
@@ -880,3 +1196,28 @@ could be trained and run. The circuit is unchanged. A lost edge also steps
 div2 by one clock, so at 10 Gb/s the delay code must change only while the
 strobe is gated or the demultiplexer is restarted after it; this is not
 checked by any bench yet.
+
+15  Logic duty loop and size
+============================
+
+The logic's duty loop of section 6.4 was built and run on the logic tests'
+synthetic tables (tests/cases/logic_tables) in Icarus on a working tree of
+21 December 2026, and is kept with the trim in runs/duty_trim_varactor, not
+in the product. Each sampler got its own PRBS checker and window tracker, the
+checkers counted failed words, the FIFO wrote each rclk word straight to an
+entry, and the aligner made one marker compare at the first 1 after the idle
+zeros. The scenarios duty_late and duty_early, with a 16 ps error of each
+sign on the falling samplers, ended with spacing errors of 1.0 and 0.2 ps.
+
+Cause: three figures missed. Icarus took 619 CPU seconds for the scenarios
+against 316 before, from ten settle words, two more scenarios and a higher
+cost per simulated cycle. The generic Yosys synthesis fell from 13,933 to
+12,800 cells, but the stock flow's synthesis for asap7 grew from 19,672 to
+20,095 cells, because the checkers' history flops doubled from 256 to 512 and
+all 512 FIFO flops hung on dq_rx. The flow routed 22,207 instances with 1,095
+hold buffers, with setup slack of 83.96 ps and hold slack of 18.39 ps, and its
+detailed routing took 132.8 CPU minutes on a loaded machine.
+
+Fix: none landed, since the trim it serves did not land. The candidates are a
+31-bit history for each checker and FIFO entries that capture dq_rx through
+one rclk register, which would keep the hold buffers off the FIFO.

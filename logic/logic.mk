@@ -24,7 +24,7 @@ logic-synth: $(LOGIC_RTL)
 
 .PHONY: flow flow-plot
 
-# From clean every time, in build/flow, on four threads
+# From clean in build/flow, unless a finished run there had the same inputs
 flow: deps
 	signoff sim $(CONFIG) flow
 

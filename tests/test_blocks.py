@@ -327,6 +327,17 @@ def test_vref_table_on_transistors(tmp_path):
     assert table["vcal"] == pytest.approx(VDD / 4, abs=1e-3)
 
 
+def test_vref_table_refuses_a_string_off_its_span(tmp_path):
+    """The top resistor a decade low moves every tap up, and the table stops."""
+    if not blocks.CHANNEL.exists():
+        pytest.skip("channel netlist not built")
+    netlist = spice.cells_netlist(["vref_dac"])
+    assert "2559.68" in netlist
+    bench = blocks.Bench(spice.header("tt"), netlist.replace("2559.68", "255.968"), tmp_path)
+    with pytest.raises(SpiceError, match="spans"):
+        blocks.vref_table(bench)
+
+
 def test_inverted_anchor_crosses_the_samplers():
     anchor = blocks.ANCHOR_CODE
     clock = {(0, anchor): np.array([470e-12, 480e-12]), (1, anchor): np.array([475e-12, 472e-12])}

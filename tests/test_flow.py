@@ -108,3 +108,99 @@ def test_step_cpu_known_answer():
 def test_step_cpu_garbled_fails():
     with pytest.raises(flow.FlowError):
         flow.parse_step_cpu("Elapsed time: CPU time: user sys\n")
+
+
+# -----------------------------------------------------------------------------
+# One run for each set of inputs
+# -----------------------------------------------------------------------------
+
+def project_copy(root):
+    """A project tree with the flow's inputs and a finished run's reports."""
+    for name in ("logic/rtl/top.sv", "logic/flow/config.mk", "argent_dq/flow.py"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"{name}\n")
+    return root
+
+
+def finished_run(work):
+    """Reports of a clean run, copied from the cases."""
+    logs = flow.folders(work)["logs"]
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text((CASES / "route_clean.txt").read_text())
+    for corner in flow.CORNERS:
+        (work / f"slack_{corner}.log").write_text((CASES / f"{corner}_slack.txt").read_text())
+    return {"cpu_minutes": 96.5, "wall_minutes": 31.0}
+
+
+def test_digest_follows_each_input(tmp_path):
+    root = project_copy(tmp_path / "project")
+    first = flow.inputs_digest(root, "/opt/orfs/flow")
+    (root / "logic/rtl/top.sv").write_text("changed\n")
+    second = flow.inputs_digest(root, "/opt/orfs/flow")
+    (root / "logic/flow/config.mk").write_text("changed\n")
+    third = flow.inputs_digest(root, "/opt/orfs/flow")
+    assert len({first, second, third, flow.inputs_digest(root, "/elsewhere")}) == 4
+
+
+def test_digest_without_inputs_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.inputs_digest(tmp_path, "/opt/orfs/flow")
+
+
+def test_second_call_reads_the_first_run(tmp_path):
+    root = project_copy(tmp_path / "project")
+    work = tmp_path / "build/flow"
+    calls = []
+
+    def runner(folder):
+        calls.append(folder)
+        figures = finished_run(folder)
+        result = flow.collect(folder)
+        result.update(figures)
+        return result
+
+    first = flow.run_once(work, root, runner)
+    second = flow.run_once(work, root, runner)
+    assert len(calls) == 1
+    assert (first["reused"], second["reused"]) == (False, True)
+    assert second["worst"] == first["worst"]
+    assert second["cpu_minutes"] == 96.5 and second["wall_minutes"] == 31.0
+
+
+@pytest.mark.parametrize("stamp", ["changed", "garbled", "missing"])
+def test_stale_or_bad_stamp_runs_again(tmp_path, stamp):
+    root = project_copy(tmp_path / "project")
+    work = tmp_path / "build/flow"
+    calls = []
+
+    def runner(folder):
+        calls.append(folder)
+        result = flow.collect(folder) if (folder / "slack_slow.log").exists() else None
+        if result is None:
+            finished_run(folder)
+            result = flow.collect(folder)
+        result.update(cpu_minutes=1.0, wall_minutes=1.0)
+        return result
+
+    flow.run_once(work, root, runner)
+    if stamp == "changed":
+        (root / "logic/rtl/top.sv").write_text("changed\n")
+    elif stamp == "garbled":
+        (work / flow.STAMP).write_text("{not json")
+    else:
+        (work / flow.STAMP).unlink()
+    result = flow.run_once(work, root, runner)
+    assert len(calls) == 2 and not result["reused"]
+
+
+def test_failed_run_leaves_no_stamp(tmp_path):
+    root = project_copy(tmp_path / "project")
+    work = tmp_path / "build/flow"
+
+    def runner(folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        raise flow.FlowError("route failed")
+
+    with pytest.raises(flow.FlowError):
+        flow.run_once(work, root, runner)
+    assert not (work / flow.STAMP).exists()

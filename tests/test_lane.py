@@ -330,6 +330,155 @@ def test_write_counts_only_bits_inside_the_waveform():
 
 
 # -----------------------------------------------------------------------------
+# Write neighbours' phase
+# -----------------------------------------------------------------------------
+
+PAD_EDGE = 30e-12
+
+
+def pad_wave(bits, delay, end_bits=None, low=0.0, high=0.35):
+    """A pad carrying `bits` from START + delay, with its mid-swing crossings half an edge later."""
+    count = len(bits) + 8 if end_bits is None else end_bits
+    time = np.arange(0.0, lane.START + count * UI, STEP)
+    changes = deck.grid_changes(bits, lane.START, UI)
+    return time, ramp_wave(time, changes, low, high, PAD_EDGE, delay)
+
+
+@pytest.mark.parametrize("delay", [5 * UI + 16e-12, 5 * UI + 39e-12, 2 * UI + 3e-12])
+def test_pad_crossing_known_delay(delay):
+    bits = measure.prbs31(64, lane.SEED_PREAMBLE)
+    time, volts = pad_wave(bits, delay)
+    found = lane.pad_crossing(time, volts, bits, UI, lane.START)
+    assert found == pytest.approx(lane.START + delay + PAD_EDGE / 2, abs=0.2e-12)
+
+
+def test_pad_crossing_ignores_bits_past_the_run():
+    bits = measure.prbs7(200, lane.SEED_DQ)
+    time, volts = pad_wave(bits, 5 * UI + 16e-12, end_bits=120)
+    found = lane.pad_crossing(time, volts, bits, UI, lane.START)
+    assert found == pytest.approx(lane.START + 5 * UI + 16e-12 + PAD_EDGE / 2, abs=0.2e-12)
+
+
+def test_pad_crossing_refuses_a_garbled_or_flat_pad():
+    bits = measure.prbs31(64, lane.SEED_PREAMBLE)
+    time, volts = pad_wave(bits, 5 * UI)
+    garbled = bits.copy()
+    garbled[20:23] ^= 1
+    with pytest.raises(measure.MeasureError):
+        lane.pad_crossing(time, volts, garbled, UI, lane.START)
+    with pytest.raises(measure.MeasureError):
+        lane.pad_crossing(time, np.full(time.size, 0.1), bits, UI, lane.START)
+    with pytest.raises(measure.MeasureError):
+        lane.pad_crossing(time[time < lane.START], volts[time < lane.START], bits, UI,
+                          lane.START)
+
+
+def synthetic_neighbours(victim_delay, phases):
+    """Write run columns: the victim's pad from START + victim_delay, and each
+    neighbour's pad `phase` after it."""
+    pattern = lane.write_pattern()
+    bits = pattern["bits"]
+    time, pad = pad_wave(bits, victim_delay, end_bits=bits.size + 4)
+    data = np.zeros((time.size, 5))
+    data[:, 1] = pad
+    for column, stream, phase in zip((3, 4), lane.aggressors(bits.size), phases):
+        data[:, column] = ramp_wave(time, deck.grid_changes(stream, lane.START, UI), 0.0, VDD / 2,
+                                    PAD_EDGE, victim_delay + phase)
+    return (time, data), pattern
+
+
+@pytest.mark.parametrize("phases", [(10e-12, -20e-12), (-20e-12, 10e-12)])
+def test_aggressor_figures_keep_each_sign_and_the_worst(phases):
+    wave, pattern = synthetic_neighbours(5 * UI + 16e-12, phases)
+    figures = lane.aggressor_figures(wave, pattern, 5 * UI + 20e-12)
+    assert figures["write_phase_n1_ps"] == pytest.approx(phases[0] * 1e12, abs=0.3)
+    assert figures["write_phase_n2_ps"] == pytest.approx(phases[1] * 1e12, abs=0.3)
+    assert figures["write_phase_ps"] == pytest.approx(20.0, abs=0.3)
+    assert figures["write_run_pad_delay_ps"] == pytest.approx((5 * UI + 31e-12) * 1e12, abs=0.3)
+    assert figures["write_pad_delay_ps"] == pytest.approx((5 * UI + 20e-12) * 1e12)
+
+
+def test_aggressor_figures_refuse_a_quiet_neighbour():
+    wave, pattern = synthetic_neighbours(5 * UI, (0.0, 0.0))
+    wave[1][:, 4] = 0.0
+    with pytest.raises(measure.MeasureError):
+        lane.aggressor_figures(wave, pattern, 5 * UI)
+
+
+def test_lane_write_starts_the_neighbours_at_the_victims_pad(monkeypatch):
+    """The preamble run has quiet neighbours on START; the write's start half an
+    edge ahead of the victim's mid-swing crossing at its pad."""
+    delay = 5 * UI + 16e-12
+    decks = []
+
+    def fake_deck(work, codes, bits, aggressor_bits, aggressor_start):
+        decks.append((np.array(bits), aggressor_bits, aggressor_start))
+        return [], lane.START + (len(bits) + 4) * UI
+
+    def fake_run(name, title, body, end, vectors):
+        bits = decks[-1][0]
+        time, volts = pad_wave(bits, delay - PAD_EDGE / 2, end_bits=len(bits) + 4)
+        return time, np.column_stack([volts] * len(vectors))
+
+    monkeypatch.setattr(lane, "write_deck", fake_deck)
+    work = SimpleNamespace(ui=UI, vdd=VDD, run=fake_run)
+    pattern = lane.write_pattern()
+    wave, found = lane.lane_write(work, {}, pattern)
+    assert found == pytest.approx(delay, abs=0.2e-12)
+    (preamble, quiet, first), (bits, neighbours, start) = decks
+    assert np.array_equal(preamble[:lane.PREAMBLE_BITS], pattern["bits"][:lane.PREAMBLE_BITS])
+    assert preamble.size % 4 == 0 and not preamble[lane.PREAMBLE_BITS:].any()
+    assert first == lane.START and not any(stream.any() for stream in quiet)
+    assert np.array_equal(bits, pattern["bits"])
+    assert all(np.array_equal(mine, theirs)
+               for mine, theirs in zip(neighbours, lane.aggressors(bits.size)))
+    assert start == pytest.approx(lane.START + delay + lane.AGGRESSOR_PHASE
+                                  - lane.DRAM_EDGE / 2, abs=0.2e-12)
+
+
+def test_write_deck_moves_only_the_neighbours():
+    ports = {"dq_channel": ["c_dq", "c_n1", "c_n2", "d_dq", "d_n1", "d_n2"]}
+    work = SimpleNamespace(ui=UI, vdd=VDD,
+                           x=lambda name, subckt, nets: deck.instance(name, subckt, ports, nets))
+    streams = lane.aggressors(16)
+    early = lane.write_far_end(work, streams)
+    late = lane.write_far_end(work, streams, lane.START + 650e-12)
+    first = [deck.grid_changes(stream, lane.START, UI)[0][0] for stream in streams]
+    for text, shift in ((early, 0.0), (late, 650e-12)):
+        sources = [line for line in text if line.startswith("Vctl_")]
+        assert len(sources) == 2
+        for source, when in zip(sources, first):
+            assert f"{when + shift:.5e} 0 " in source
+
+
+# -----------------------------------------------------------------------------
+# Supply after training
+# -----------------------------------------------------------------------------
+
+def test_supply_set_changes_only_vdd():
+    header = "* ss_hot\n.temp 125\n.param vdd=0.665\n.param cwire=1.5e-16\n.param rscale=1.2\n"
+    raised = lane.supply_set(header, 0.680)
+    assert spice.corner_value(raised, "vdd") == pytest.approx(0.680)
+    assert spice.corner_value(raised, "cwire") == pytest.approx(1.5e-16)
+    assert spice.corner_value(raised, "rscale") == pytest.approx(1.2)
+    assert raised.count(".param") == header.count(".param")
+    assert spice.corner_value(lane.supply_set(header, 0.650), "vdd") == pytest.approx(0.650)
+    with pytest.raises(SpiceError):
+        lane.supply_set("* tt\n.param cwire=1.5e-16\n", 0.680)
+    with pytest.raises(SpiceError):
+        lane.supply_set(header, 0.0)
+
+
+def test_settled_level_takes_the_run_after_its_start():
+    time = np.linspace(0.0, 4e-9, 4001)
+    data = np.column_stack([np.zeros(time.size), np.where(time < 1e-9, 0.0, 0.171)])
+    assert lane.settled_level((time, data), 1, 1.5e-9) == pytest.approx(0.171)
+    assert lane.settled_level((time, data), 1, 0.0) == pytest.approx(0.171)
+    with pytest.raises(measure.MeasureError):
+        lane.settled_level((time, data), 1, 5e-9)
+
+
+# -----------------------------------------------------------------------------
 # Small figures
 # -----------------------------------------------------------------------------
 
@@ -381,6 +530,22 @@ def test_pwl_changes_refuse_overlapping_edges():
         deck.pwl_changes("a", "n", [(1e-9, 1), (1.02e-9, 0)], 0.0, 0.7, 40e-12, 3e-9)
     with pytest.raises(SpiceError):
         deck.pwl_changes("a", "n", [(1e-9, 2)], 0.0, 0.7, 40e-12, 3e-9)
+
+
+def test_serialiser_streams_change_together_per_group():
+    # Bits 4m to 4m + 3 are held from start + (4m - 4) ui + launch
+    bits = np.array([1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0])
+    start, launch = 1.5e-9, 3 * UI
+    lines = deck.serialiser_drive(VDD, bits, start, UI, 30e-12, 100.0, launch)
+    for lane_bit in range(4):
+        source = next(line for line in lines if line.startswith(f"Vd{lane_bit} "))
+        words = [word for word in source.split("PWL(")[1].split() if word not in ("+", ")")]
+        times = [float(word) for word in words[::2]]
+        changes = times[1:-1:2]
+        stream = bits[lane_bit::4]
+        expected = [start + (4 * group - 4) * UI + launch for group in range(stream.size)
+                    if stream[group] != (stream[group - 1] if group else 0)]
+        assert changes == pytest.approx(expected, abs=1e-15)
 
 
 def test_deck_writer_runs_in_a_relative_folder(tmp_path, monkeypatch):

@@ -155,3 +155,20 @@ def test_pad_side_diffusions_are_shared():
             assert device["pad"] <= 2 / 3 * device["fins"] + 1e-9, name
         assert device["pad"] <= device["supply"] + 1e-9, name
         assert device["supply"] <= device["fins"] + 1e-9, name
+
+
+RESISTOR = re.compile(r"^R(up|dn)(\d)\s+\S+\s+\S+\s+\{([0-9./]+)\*rscale\}", re.M)
+
+
+def test_series_resistor_scales_inversely_with_fins():
+    # One ohm-fin figure a leg keeps the finger weights and the ODT linearity equal at every code
+    text = spice.cells_netlist(["drv_leg"])
+    devices = leg_devices()
+    found = RESISTOR.findall(text)
+    assert len(found) == 15, f"{len(found)} series resistors found in drv_leg, 15 expected"
+    products = {"up": set(), "dn": set()}
+    for kind, index, value in found:
+        parts = [float(part) for part in value.split("/")]
+        ohm = parts[0] / parts[1] if len(parts) == 2 else parts[0]
+        products[kind].add(round(ohm * devices[f"N{kind}{index}"]["fins"], 6))
+    assert products == {"up": {1152.0}, "dn": {12000.0}}

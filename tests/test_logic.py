@@ -299,3 +299,34 @@ def test_garbled_table_fails(tmp_path):
     (tables / "trim_shift_uv.mem").write_text("12\nabc\n" * 32)
     with pytest.raises(logic.LogicError, match="table error"):
         logic.run_scenario("rzq_open", tables, tmp_path / "run")
+
+
+# -----------------------------------------------------------------------------
+# Cell count
+# -----------------------------------------------------------------------------
+
+STAT = """
+=== argent_dq_logic ===
+
+        +----------Local Count, excluding submodules.
+        |
+     9951 wires
+       39 ports
+    13220 cells
+      601   $_ANDNOT_
+     3003   $_AND_
+
+End of script. Logfile hash: 1cf9d17b97, time: 18.85s
+"""
+
+
+def test_cell_count_parsed():
+    assert logic.synth_cells(STAT) == 13220
+    assert logic.synth_cells(STAT.replace("    13220 cells", "    6610 cells")) == 6610
+
+
+@pytest.mark.parametrize("text", ["", STAT.replace("    13220 cells\n", ""),
+                                  STAT.replace("End of script", "ERROR: no top")])
+def test_cell_count_missing_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.synth_cells(text)

@@ -139,6 +139,135 @@ def test_driver_ohm_refuses_the_wrong_direction(leg, current):
         pad.driver_ohm(leg, 0.7, 0.35, current)
 
 
+# -----------------------------------------------------------------------------
+# Supply drift
+# -----------------------------------------------------------------------------
+
+HEADER = "* ss_cold\n.include nokit.pm\n.temp -40\n.param vdd=0.665\n.param rscale=1.2\n"
+
+
+def test_supply_header_moves_vdd_alone():
+    text = pad.supply_header(HEADER, 0.655)
+    assert ".param vdd=0.655\n" in text and "0.665" not in text
+    assert text.replace(".param vdd=0.655", ".param vdd=0.665") == HEADER
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param vdd=0.665\n", ""),
+                                  HEADER + ".param vdd=0.7\n"])
+def test_supply_header_without_one_vdd_fails(text):
+    with pytest.raises(pad.PadError, match="exactly once"):
+        pad.supply_header(text, 0.655)
+
+
+def test_drift_in_percent_of_the_calibrated_ohms():
+    assert pad.drift_pct(40.0, 43.6) == pytest.approx(9.0)
+    assert pad.drift_pct(43.6, 40.0) == pytest.approx(-8.2569, abs=1e-4)
+    assert pad.drift_pct(40.0, 40.38) == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("ohm, drooped", [(0.0, 40.0), (40.0, -1.0), (40.0, float("nan"))])
+def test_drift_refuses_a_broken_measurement(ohm, drooped):
+    with pytest.raises(pad.PadError):
+        pad.drift_pct(ohm, drooped)
+
+
+# -----------------------------------------------------------------------------
+# ODT over the read swing
+# -----------------------------------------------------------------------------
+
+GRID = np.round(np.arange(0.0, 0.7 + 1e-9, 4e-3), 6)
+
+
+def soft_odt(volts, ohm=40.0, sag=0.2):
+    """ODT current v / R (1 - sag v): dV/dI rises with the pad, as a saturating device."""
+    return volts / ohm * (1 - sag * volts)
+
+
+def test_channel_dc_resistance_leaves_out_the_stub():
+    # 4 mm x 0.05 + 40 mm x 0.072 + 3 mm x 0.05 + 1 mm x 0.05, the 1 mm stub open at DC
+    assert pad.channel_dc_ohm() == pytest.approx(3.28)
+
+
+@pytest.mark.parametrize("ohm", [40.0, 20.0])
+def test_read_high_level_of_a_linear_odt(ohm):
+    level = pad.read_high_level(GRID, GRID / ohm, 0.7, 43.28)
+    assert level == pytest.approx(0.7 * ohm / (ohm + 43.28), rel=1e-6)
+
+
+def test_read_high_level_of_a_soft_odt():
+    # 0.7 - v = 43.28 v / 40 (1 - 0.2 v) is a quadratic in v
+    a, b, c = 0.2 * 43.28 / 40, -(1 + 43.28 / 40), 0.7
+    expected = (-b - np.sqrt(b * b - 4 * a * c)) / (2 * a)
+    level = pad.read_high_level(GRID, soft_odt(GRID), 0.7, 43.28)
+    assert level == pytest.approx(expected, abs=0.2e-3)
+    assert level > pad.read_high_level(GRID, GRID / 40.0, 0.7, 43.28)
+
+
+def test_read_high_level_refuses_a_short_or_mismatched_curve():
+    with pytest.raises(pad.PadError, match="below"):
+        pad.read_high_level(GRID[:50], GRID[:50] / 40.0, 0.7, 43.28)
+    with pytest.raises(pad.PadError, match="match"):
+        pad.read_high_level(GRID, GRID[:-1] / 40.0, 0.7, 43.28)
+    with pytest.raises(pad.PadError, match="DC solution"):
+        pad.read_high_level(GRID, GRID / 40.0, 0.7, 0.0)
+
+
+@pytest.mark.parametrize("level", [0.1, 0.3])
+def test_incremental_ohm_of_a_soft_odt(level):
+    expected = 1 / (1 / 40.0 * (1 - 2 * 0.2 * level))
+    assert pad.incremental_ohm(GRID, soft_odt(GRID), level) == pytest.approx(expected, rel=1e-4)
+    assert pad.incremental_ohm(GRID, GRID / 20.0, level) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_incremental_ohm_rises_where_the_odt_saturates():
+    low = pad.incremental_ohm(GRID, soft_odt(GRID, sag=1.0), 0.1)
+    high = pad.incremental_ohm(GRID, soft_odt(GRID, sag=1.0), 0.3)
+    assert low == pytest.approx(50.0, rel=1e-4) and high == pytest.approx(100.0, rel=1e-4)
+
+
+def test_incremental_ohm_refuses_a_flat_curve_or_a_level_outside():
+    with pytest.raises(pad.PadError, match="no more current"):
+        pad.incremental_ohm(GRID, np.full(GRID.size, 1e-3), 0.3)
+    with pytest.raises(pad.PadError, match="outside"):
+        pad.incremental_ohm(GRID, GRID / 40.0, 0.8)
+
+
+def test_odt_current_is_six_finger_sums():
+    base = GRID / 1000.0
+    curves = {"pd": np.array([base] + [base + GRID * (bit + 1) / 1e4 for bit in range(6)])}
+    # code 5 turns on bits 0 and 2, adding 1 and 3 units of 1e-4 S to the base
+    assert pad.odt_current(curves, 5) == pytest.approx(6 * GRID * (1e-3 + 4e-4), rel=1e-12)
+    with pytest.raises(pad.PadError, match="range"):
+        pad.odt_current(curves, 64)
+
+
+def test_bias_points_span_the_read_swing():
+    levels = pad.bias_points(0.318)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(0.318)
+    assert pad.READ_LEVEL in levels and len(levels) >= 3
+    assert levels == sorted(levels)
+    with pytest.raises(pad.PadError, match="below the eye centre"):
+        pad.bias_points(0.15)
+
+
+def test_bias_points_never_share_a_millivolt():
+    # 0.5252 / 3 lands within a millivolt of the eye centre, so the centre stands for it
+    levels = pad.bias_points(0.5252)
+    names = [round(level * 1e3) for level in levels]
+    assert len(names) == len(set(names)) == 4
+    assert pad.READ_LEVEL in levels and levels[-1] == pytest.approx(0.5252)
+
+
+def test_worst_loss_in_either_order():
+    first = {0.0: (13.3, 4e9), 0.175: (13.0, 4e9), 0.318: (11.9, 3.5e9)}
+    second = dict(reversed(list(first.items())))
+    for losses in (first, second):
+        assert pad.worst_loss(losses) == (0.318, 11.9, 3.5e9)
+    assert pad.worst_loss({0.318: (13.0, 4e9), 0.0: (12.5, 0.1e9)}) == (0.0, 12.5, 0.1e9)
+    with pytest.raises(pad.PadError):
+        pad.worst_loss({})
+
+
 def standin_header(vdd):
     return f"* stand-in\n.temp 25\n.param vdd={vdd}\n.param cwire=0.15f\n"
 

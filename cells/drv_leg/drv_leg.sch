@@ -6,7 +6,7 @@ S {}
 E {}
 T {drv_leg.sch : one 240 ohm driver segment} -400 -500 0 0 0.3 0.3 {}
 T {pull-up: NMOS followers, base plus seven binary fingers} -400 -420 0 0 0.25 0.25 {}
-T {pull-down: base plus six binary fingers} -400 180 0 0 0.25 0.25 {}
+T {pull-down: base plus six fingers, each a fin or two over the sum below} -400 180 0 0 0.25 0.25 {}
 C {devices/nfet_lvt.sym} 0 -280 0 0 {name=Nup0 l=20e-9 nfin=70
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
 asej=\{35*1.2e-15\} adej=\{40*1.2e-15\} psej=\{35*1.44e-7\} pdej=\{40*1.44e-7\}}
@@ -127,25 +127,25 @@ T {1152 ohm x fin / fins} 2280 -160 0 0 0.15 0.15 {}
 C {capa.sym} 2360 -150 0 0 {name=Cw_pus7 value=\{cwire\} m=1}
 C {lab_pin.sym} 2360 -180 0 0 {name=l63 lab=pus7}
 C {lab_pin.sym} 2360 -120 0 0 {name=l64 lab=vss}
-C {res.sym} 20 260 0 0 {name=Rdn0 value=\{160*rscale\} m=1}
+C {res.sym} 20 260 0 0 {name=Rdn0 value=\{12000/36*rscale\} m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l65 lab=pad}
 C {lab_pin.sym} 20 290 0 0 {name=l66 lab=pdd0}
-T {3840 ohm x fin: a third of the leg, linearises it} 40 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 0 400 0 0 {name=Ndn0 l=20e-9 nfin=24
+T {12000 ohm x fin / 36: about two thirds of the leg, keeps the ODT linear at the read's high level} 40 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 0 400 0 0 {name=Ndn0 l=20e-9 nfin=36
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{16*1.2e-15\} adej=\{12*1.2e-15\} psej=\{16*1.44e-7\} pdej=\{12*1.44e-7\}}
+asej=\{21*1.2e-15\} adej=\{18*1.2e-15\} psej=\{21*1.44e-7\} pdej=\{18*1.44e-7\}}
 C {lab_pin.sym} 20 370 0 1 {name=l67 lab=pdd0}
 C {lab_pin.sym} -20 400 0 0 {name=l68 lab=pdg[0]}
 C {lab_pin.sym} 20 430 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l70 lab=vss}
-T {24 fins, 6 fingers of 4, drains shared by pairs: base alone 264 ohm or more at ff_cold} 40 350 0 0 0.15 0.15 {}
+T {36 fins, 12 fingers of 3, drains shared by pairs: base alone 264 ohm or more at ff_cold, span 3 or more} 40 350 0 0 0.15 0.15 {}
 C {capa.sym} 120 400 0 0 {name=Cw_pdd0 value=\{cwire\} m=1}
 C {lab_pin.sym} 120 370 0 0 {name=l71 lab=pdd0}
 C {lab_pin.sym} 120 430 0 0 {name=l72 lab=vss}
-C {res.sym} 340 260 0 0 {name=Rdn1 value=\{3840*rscale\} m=1}
+C {res.sym} 340 260 0 0 {name=Rdn1 value=\{12000/1*rscale\} m=1}
 C {lab_pin.sym} 340 230 0 0 {name=l73 lab=pad}
 C {lab_pin.sym} 340 290 0 0 {name=l74 lab=pdd1}
-T {3840 ohm x fin / 1} 360 250 0 0 0.15 0.15 {}
+T {12000 ohm x fin / 1} 360 250 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 320 400 0 0 {name=Ndn1 l=20e-9 nfin=1
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
 asej=\{1*1.2e-15\} adej=\{1*1.2e-15\} psej=\{1*1.44e-7\} pdej=\{1*1.44e-7\}}
@@ -153,82 +153,82 @@ C {lab_pin.sym} 340 370 0 1 {name=l75 lab=pdd1}
 C {lab_pin.sym} 300 400 0 0 {name=l76 lab=pdg[1]}
 C {lab_pin.sym} 340 430 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 340 400 0 1 {name=l78 lab=vss}
-T {1 fin: weight 1 of 63, nothing to share} 360 350 0 0 0.15 0.15 {}
+T {1 fin: LSB, nothing to share} 360 350 0 0 0.15 0.15 {}
 C {capa.sym} 440 400 0 0 {name=Cw_pdd1 value=\{cwire\} m=1}
 C {lab_pin.sym} 440 370 0 0 {name=l79 lab=pdd1}
 C {lab_pin.sym} 440 430 0 0 {name=l80 lab=vss}
-C {res.sym} 660 260 0 0 {name=Rdn2 value=\{1920*rscale\} m=1}
+C {res.sym} 660 260 0 0 {name=Rdn2 value=\{12000/3*rscale\} m=1}
 C {lab_pin.sym} 660 230 0 0 {name=l81 lab=pad}
 C {lab_pin.sym} 660 290 0 0 {name=l82 lab=pdd2}
-T {3840 ohm x fin / 2} 680 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 640 400 0 0 {name=Ndn2 l=20e-9 nfin=2
+T {12000 ohm x fin / 3} 680 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 640 400 0 0 {name=Ndn2 l=20e-9 nfin=3
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{2*1.2e-15\} adej=\{1*1.2e-15\} psej=\{2*1.44e-7\} pdej=\{1*1.44e-7\}}
+asej=\{2*1.2e-15\} adej=\{2*1.2e-15\} psej=\{2*1.44e-7\} pdej=\{2*1.44e-7\}}
 C {lab_pin.sym} 660 370 0 1 {name=l83 lab=pdd2}
 C {lab_pin.sym} 620 400 0 0 {name=l84 lab=pdg[2]}
 C {lab_pin.sym} 660 430 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 660 400 0 1 {name=l86 lab=vss}
-T {2 fins, 2 fingers of 1, one shared drain} 680 350 0 0 0.15 0.15 {}
+T {3 fins, 3 fingers of 1, 2 drain strips: 2 fins over the finger below} 680 350 0 0 0.15 0.15 {}
 C {capa.sym} 760 400 0 0 {name=Cw_pdd2 value=\{cwire\} m=1}
 C {lab_pin.sym} 760 370 0 0 {name=l87 lab=pdd2}
 C {lab_pin.sym} 760 430 0 0 {name=l88 lab=vss}
-C {res.sym} 980 260 0 0 {name=Rdn3 value=\{960*rscale\} m=1}
+C {res.sym} 980 260 0 0 {name=Rdn3 value=\{12000/5*rscale\} m=1}
 C {lab_pin.sym} 980 230 0 0 {name=l89 lab=pad}
 C {lab_pin.sym} 980 290 0 0 {name=l90 lab=pdd3}
-T {3840 ohm x fin / 4} 1000 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 960 400 0 0 {name=Ndn3 l=20e-9 nfin=4
+T {12000 ohm x fin / 5} 1000 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 960 400 0 0 {name=Ndn3 l=20e-9 nfin=5
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{4*1.2e-15\} adej=\{2*1.2e-15\} psej=\{4*1.44e-7\} pdej=\{2*1.44e-7\}}
+asej=\{3*1.2e-15\} adej=\{3*1.2e-15\} psej=\{3*1.44e-7\} pdej=\{3*1.44e-7\}}
 C {lab_pin.sym} 980 370 0 1 {name=l91 lab=pdd3}
 C {lab_pin.sym} 940 400 0 0 {name=l92 lab=pdg[3]}
 C {lab_pin.sym} 980 430 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 980 400 0 1 {name=l94 lab=vss}
-T {4 fins, 2 fingers of 2, one shared drain} 1000 350 0 0 0.15 0.15 {}
+T {5 fins, 5 fingers of 1, 3 drain strips: 1 fin over the fingers below} 1000 350 0 0 0.15 0.15 {}
 C {capa.sym} 1080 400 0 0 {name=Cw_pdd3 value=\{cwire\} m=1}
 C {lab_pin.sym} 1080 370 0 0 {name=l95 lab=pdd3}
 C {lab_pin.sym} 1080 430 0 0 {name=l96 lab=vss}
-C {res.sym} 1300 260 0 0 {name=Rdn4 value=\{480*rscale\} m=1}
+C {res.sym} 1300 260 0 0 {name=Rdn4 value=\{12000/10*rscale\} m=1}
 C {lab_pin.sym} 1300 230 0 0 {name=l97 lab=pad}
 C {lab_pin.sym} 1300 290 0 0 {name=l98 lab=pdd4}
-T {3840 ohm x fin / 8} 1320 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1280 400 0 0 {name=Ndn4 l=20e-9 nfin=8
+T {12000 ohm x fin / 10} 1320 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1280 400 0 0 {name=Ndn4 l=20e-9 nfin=10
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{8*1.2e-15\} adej=\{4*1.2e-15\} psej=\{8*1.44e-7\} pdej=\{4*1.44e-7\}}
+asej=\{10*1.2e-15\} adej=\{5*1.2e-15\} psej=\{10*1.44e-7\} pdej=\{5*1.44e-7\}}
 C {lab_pin.sym} 1300 370 0 1 {name=l99 lab=pdd4}
 C {lab_pin.sym} 1260 400 0 0 {name=l100 lab=pdg[4]}
 C {lab_pin.sym} 1300 430 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1300 400 0 1 {name=l102 lab=vss}
-T {8 fins, 2 fingers of 4, one shared drain} 1320 350 0 0 0.15 0.15 {}
+T {10 fins, 2 fingers of 5, one shared drain: 1 fin over the fingers below} 1320 350 0 0 0.15 0.15 {}
 C {capa.sym} 1400 400 0 0 {name=Cw_pdd4 value=\{cwire\} m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l103 lab=pdd4}
 C {lab_pin.sym} 1400 430 0 0 {name=l104 lab=vss}
-C {res.sym} 1620 260 0 0 {name=Rdn5 value=\{240*rscale\} m=1}
+C {res.sym} 1620 260 0 0 {name=Rdn5 value=\{12000/20*rscale\} m=1}
 C {lab_pin.sym} 1620 230 0 0 {name=l105 lab=pad}
 C {lab_pin.sym} 1620 290 0 0 {name=l106 lab=pdd5}
-T {3840 ohm x fin / 16} 1640 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1600 400 0 0 {name=Ndn5 l=20e-9 nfin=16
+T {12000 ohm x fin / 20} 1640 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1600 400 0 0 {name=Ndn5 l=20e-9 nfin=20
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{12*1.2e-15\} adej=\{8*1.2e-15\} psej=\{12*1.44e-7\} pdej=\{8*1.44e-7\}}
+asej=\{15*1.2e-15\} adej=\{10*1.2e-15\} psej=\{15*1.44e-7\} pdej=\{10*1.44e-7\}}
 C {lab_pin.sym} 1620 370 0 1 {name=l107 lab=pdd5}
 C {lab_pin.sym} 1580 400 0 0 {name=l108 lab=pdg[5]}
 C {lab_pin.sym} 1620 430 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1620 400 0 1 {name=l110 lab=vss}
-T {16 fins, 4 fingers of 4, drains shared by pairs} 1640 350 0 0 0.15 0.15 {}
+T {20 fins, 4 fingers of 5, drains shared by pairs: 1 fin over the fingers below} 1640 350 0 0 0.15 0.15 {}
 C {capa.sym} 1720 400 0 0 {name=Cw_pdd5 value=\{cwire\} m=1}
 C {lab_pin.sym} 1720 370 0 0 {name=l111 lab=pdd5}
 C {lab_pin.sym} 1720 430 0 0 {name=l112 lab=vss}
-C {res.sym} 1940 260 0 0 {name=Rdn6 value=\{120*rscale\} m=1}
+C {res.sym} 1940 260 0 0 {name=Rdn6 value=\{12000/40*rscale\} m=1}
 C {lab_pin.sym} 1940 230 0 0 {name=l113 lab=pad}
 C {lab_pin.sym} 1940 290 0 0 {name=l114 lab=pdd6}
-T {3840 ohm x fin / 32} 1960 250 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1920 400 0 0 {name=Ndn6 l=20e-9 nfin=32
+T {12000 ohm x fin / 40} 1960 250 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1920 400 0 0 {name=Ndn6 l=20e-9 nfin=40
 format="@name @pinlist nmos_lvt l=@l nfin=@nfin asej=@asej adej=@adej psej=@psej pdej=@pdej"
-asej=\{20*1.2e-15\} adej=\{16*1.2e-15\} psej=\{20*1.44e-7\} pdej=\{16*1.44e-7\}}
+asej=\{25*1.2e-15\} adej=\{20*1.2e-15\} psej=\{25*1.44e-7\} pdej=\{20*1.44e-7\}}
 C {lab_pin.sym} 1940 370 0 1 {name=l115 lab=pdd6}
 C {lab_pin.sym} 1900 400 0 0 {name=l116 lab=pdg[6]}
 C {lab_pin.sym} 1940 430 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1940 400 0 1 {name=l118 lab=vss}
-T {32 fins, 8 fingers of 4, drains shared by pairs: full code 216 ohm or less at ss_hot} 1960 350 0 0 0.15 0.15 {}
+T {40 fins, 8 fingers of 5, drains shared by pairs: 1 fin over, full code 216 ohm or less at ss_hot} 1960 350 0 0 0.15 0.15 {}
 C {capa.sym} 2040 400 0 0 {name=Cw_pdd6 value=\{cwire\} m=1}
 C {lab_pin.sym} 2040 370 0 0 {name=l119 lab=pdd6}
 C {lab_pin.sym} 2040 430 0 0 {name=l120 lab=vss}

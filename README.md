@@ -140,7 +140,7 @@ minutes.
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in runs/crossed |
 | `make wire2x` | every bench at every corner with cwire doubled, recorded against the 1x figures in runs/wire2x |
 | `make ibis` | the IBIS file from transistor decks at tt, ss_hot and ff_cold into build/ibis; ibis/argent_dq.ibs is its committed copy |
-| `make flow` | `signoff sim signoff/argent_dq.toml flow`: the logic through the stock OpenROAD flow on asap7 from clean in build/flow, about 100 CPU minutes |
+| `make flow` | `signoff sim signoff/argent_dq.toml flow`: the logic through the stock OpenROAD flow on asap7 in build/flow, about 100 CPU minutes; a finished run of the same inputs there is read again |
 | `make flow-plot` | the routed logic from the last flow run into doc/plots/flow_routed.png |
 | `make lane_10g` | the transistor read at 10 Gb/s at ss_hot and ss_cold, with codes the logic trained on the model at that rate, recorded in runs/lane_10g |
 | `make plots` | the read bathtub and the training trace at tt into doc/plots |

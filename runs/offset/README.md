@@ -91,3 +91,31 @@ the lanes at the time.
 | ss_cold | 2.04 | 0.51 | 4.86 | 4.19 | 30 | 925 |
 | ff_hot | 2.16 | 1.07 | 5.78 | 4.74 | 30 | 500 |
 | ff_cold | 1.28 | 0.56 | 8.83 | 4.17 | 30 | 1002 |
+
+## 4 Cost runs on the working tree of 21 December 2026
+
+These runs measured the bench's cost at tt and at ss_cold, its slowest
+corner, before and after a trial of finer residual steps (design failures,
+section 11.5). The tree was commit 794c3b1 with uncommitted cell changes, among
+them drv_leg, so the pull-down codes and zq_error_pct differ from the CI run
+above. `build/venv/bin/python bench/offset.py --corner CORNER --folder
+FOLDER` ran the bench as it stands (logs cost_tt.txt and
+cost_ss_cold.txt). The trial, with 0.25 mV steps within 3 mV of each level and
+0.5 mV beyond, ran the same way (logs fine_tt.txt and fine_ss_cold.txt) and
+was not kept. Every run shared the 8-core machine with other work at a load
+average of 11 to 16, so the times are high by an unknown factor.
+
+| Corner | Bench | worst_mv | strobe_worst_mv | zq_error_pct | raw_sigma_mv | seeds | ngspice CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|
+| tt | as it stands | 1.67 | 0.63 | 4.49 | 4.37 | 30 | 711 | 790 |
+| tt | fine steps | 1.67 | 0.63 | 4.49 | 4.37 | 30 | 752 | 1068 |
+| ss_cold | as it stands | 2.04 | 0.51 | 3.51 | 4.19 | 30 | 977 | 1062 |
+| ss_cold | fine steps | 2.09 | 0.51 | 3.51 | 4.19 | 30 | 926 | 1254 |
+
+With the bench as it stands, three residual sweeps at ss_cold did not converge
+at the first step and were run again in fifths (seed 4109 for the DQ
+comparator, seeds 4113 and 4117 for the ZQ comparator), and none at tt. With
+the fine steps the one on seed 4109 converged at once, and its residual at the
+bottom of the window read +2.09 mV in place of +2.04 mV. Between the two
+benches the residuals of a seed moved by at most 0.01 mV at tt and 0.12 mV at
+ss_cold (seed 4104 at the bottom of the window, +1.23 and +1.35 mV).
