@@ -21,8 +21,14 @@ class TrainedError(RuntimeError):
     pass
 
 
+def without_comments(text):
+    """SPICE text less its comment lines, which signoff heads with the bench's name."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
 def digest(header_text, netlist_text, gbps, root=ROOT):
-    """SHA-256 over the corner header, the cells, the rate and every source file."""
+    """SHA-256 over the corner header, the cells, the rate and every source file,
+    comment lines aside."""
     root = Path(root)
     files = [path for folder in SOURCES for path in sorted((root / folder).rglob("*"))
              if path.is_file() and path.suffix in SOURCE_SUFFIXES
@@ -30,7 +36,7 @@ def digest(header_text, netlist_text, gbps, root=ROOT):
     if not files:
         raise TrainedError(f"no sources under {root}")
     hashed = hashlib.sha256()
-    for text in (header_text, netlist_text, str(gbps)):
+    for text in (without_comments(header_text), without_comments(netlist_text), str(gbps)):
         hashed.update(text.encode() + b"\0")
     for path in files:
         hashed.update(str(path.relative_to(root)).encode() + b"\0")

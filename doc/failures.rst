@@ -257,6 +257,13 @@ centre against 10 ps. The cause is not found yet. The model takes the ODT's
 admittance at one bias, while the new legs put more of the read's swing
 across the resistors.
 
+In the CI run of commit 0b251a2 the logic bench, on tables measured with the
+new pull-down at tt, missed one check of the zq_chop scenario: the chopped ZQ
+run ended at pd code 33 against 31 with no offset, where the check allows one
+code. The new fingers make some single-code steps two fins, against one fin
+for binary weights, but the cause is not confirmed. logic_bench stands in
+signoff/pending.
+
 4.8  Pull-up impedance follows the supply (open)
 ------------------------------------------------
 
@@ -878,6 +885,29 @@ and the offset bench 8 to 17 a corner, so the flow started 57 minutes into the
 sign-off. The fault check then ran vref_top_decimal's model runs one corner
 after another. The rows ci_cpu_budget and ci_wall_time stay in
 signoff/pending.
+
+Attempt 5: a profile of the lane at tt (signoff sim on the working tree of
+2026-12-21, lightly loaded machine) gave about 7.5 CPU minutes for the
+blocks, 1.5 for the training, 27 for the transistor read (18,859 time points
+over 54 ns) and 13 for the write. A 12 ns slice of that read deck took 324
+CPU seconds with a largest step of 4 ps and 317 s with 8 ps (4106 and 3893
+points), so the step is set by the truncation error and not by the limit.
+Four changes followed. The flow starts in the build and runs beside the
+tests and the sign-off, and the flow bench reads its reports when the digest
+of its inputs is unchanged (argent_dq/flow.py). The lane and the model bench
+of a corner share one run of the blocks, the model and the training
+(argent_dq/trained.py). The Vref table checks the string's span first, so the
+listed model fault stops in seconds a corner. The comparator deck is about a
+third cheaper (section 11.6). The CI run of commit 0b251a2 took 92 minutes
+and 660.4 CPU minutes, with the spec check at 4676 s and the fault check at
+520 s. The model bench did not read the lane's training there, because
+signoff heads each bench's cell netlist with the bench's name, and the key
+then took that comment line in; the key now leaves comment lines out. Two
+model bench runs at tt after that change (signoff sim, one after the other)
+printed the same figures in 10.9 and 1.94 CPU minutes, the second reading the
+first's training. The lanes took 57 to 66 minutes of wall time beside the flow's eight routing
+threads, so they set the end of the spec check. The rows ci_cpu_budget and
+ci_wall_time stay in signoff/pending.
 
 11.2  Strobe table read whole periods long at ss_cold
 -----------------------------------------------------

@@ -28,86 +28,80 @@ statistical-eye model whose tables come from block simulations at each corner.
 
 ## Results
 
-The clean-clone CI run of commit 95c1f4c (runs/ci), the first with the sampler
-trims, the tracking comparator and the offset bench at every corner, ended with
-SIGNOFF OPEN and exit 0 in 112 minutes and 699.3 CPU minutes: 53 of 54 rows
-met, strobe_duty missed and pending, and four of five faults caught. Its
-offset figures are in doc/datasheet.rst, section 5.5. The tables below are
-still those of the CI run of commit 5974751, before those changes.
-
-The tables give the figures at each corner from the clean-clone CI run of commit
-5974751 (`bash .ci/run`, recorded in runs/ci), on transistor simulation of the
-schematic netlists with wire loads. The verdict was SIGNOFF OPEN, with every
-failure on the pending list. The codes are the ones that the logic found on the
-model at each corner, read with the pad eyes from the lane's logs of that run,
-and the lane ran with them. Model rows are the model's figures. CI took 102 minutes of wall time and 547.5 CPU minutes, over its aim
-of 60 minutes, its bound of 90 and its CPU budget of 180 (signoff/pending).
-Most of it is the lane's transistor read and write and the flow's detailed
-routing.
+The tables give the figures at each corner from the clean-clone CI run of
+commit 0b251a2 (`bash .ci/run`, recorded in runs/ci), on transistor
+simulation of the schematic netlists with wire loads. That run ended with
+SIGNOFF FAIL: the offset bench at ss_cold passed its 30-minute time-out, now
+60 minutes, and the logic bench missed one check of its zq_chop scenario,
+which then left the two logic faults nothing to catch. Both now stand in
+signoff/pending with strobe_duty and model_read_width, the other rows it
+missed. The model rows are the model's figures. CI took 92 minutes of wall
+time and 660.4 CPU minutes, over its aim of 60 minutes, its bound of 90 and
+its CPU budget of 180 (signoff/pending). Most of it is the lanes' transistor
+reads and writes and the flow's detailed routing.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 read errors, pad to demux2 outputs | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 write errors at the DRAM pad | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
-| Read eye at the comparator output, mV differential | ≥ 120 | 351 | 306 | 331 | 407 | 415 |
-| Read eye width at the comparator output, UI | ≥ 0.55 | 0.75 | 0.80 | 0.79 | 0.86 | 0.84 |
-| Write eye at the DRAM pad, mV | ≥ 100 | 184 | 175 | 173 | 196 | 193 |
-| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.91 | 0.88 | 0.90 | 0.91 | 0.90 |
-| Sampling instant from the eye centre, ps (in-deck probes) | ≤ 10 | 1.2 | 6.6 | 8.5 | 4.5 | 7.4 |
-| Model read eye height error, % | ≤ 20 | 7.8 | 0.9 | 6.5 | 2.2 | 2.1 |
-| Model read eye width error, % | ≤ 20 | 1.0 | 9.7 | 9.9 | 1.8 | 4.7 |
-| Model write eye height error, % | ≤ 20 | 9.2 | 7.7 | 9.0 | 7.6 | 10.0 |
-| Model write eye width error, % | ≤ 20 | 3.4 | 0.9 | 4.3 | 2.6 | 1.7 |
-| Read eye at the pad at the trained Vref, mV |  | 127 | 151 | 155 | 172 | 177 |
-| Read eye width at the pad, UI |  | 0.75 | 0.84 | 0.85 | 0.85 | 0.87 |
-| Read energy, pJ/bit | stretch | 0.106 | 0.086 | 0.074 | 0.160 | 0.139 |
-| Write energy, pJ/bit | stretch | 0.403 | 0.359 | 0.365 | 0.445 | 0.442 |
-| Model read eye (model bench), mV | ≥ 120 | 378 | 303 | 352 | 416 | 424 |
-| Model read eye width (model bench), UI | ≥ 0.55 | 0.76 | 0.88 | 0.87 | 0.88 | 0.88 |
-| Model write eye (model bench), mV | ≥ 100 | 201 | 188 | 188 | 211 | 213 |
+| Read eye at the comparator output, mV differential | ≥ 120 | 354 | 293 | 346 | 372 | 398 |
+| Read eye width at the comparator output, UI | ≥ 0.55 | 0.80 | 0.79 | 0.73 | 0.84 | 0.78 |
+| Write eye at the DRAM pad, mV | ≥ 100 | 169 | 161 | 157 | 182 | 177 |
+| Write eye width at the DRAM pad, UI | ≥ 0.6 | 0.90 | 0.88 | 0.88 | 0.90 | 0.88 |
+| Sampling instant from the eye centre, ps (in-deck probes) | ≤ 10 | 2.0 | 4.8 | 9.7 | 2.1 | 7.0 |
+| Model read eye height error, % | ≤ 20 | 10.9 | 4.9 | 6.5 | 3.3 | 4.8 |
+| Model read eye width error, % | ≤ 20 | 1.0 | 10.9 | 20.2 | 3.7 | 13.0 |
+| Model write eye height error, % | ≤ 20 | 17.9 | 16.2 | 19.7 | 15.6 | 19.0 |
+| Model write eye width error, % | ≤ 20 | 1.7 | 0.0 | 2.7 | 0.9 | 0.0 |
+| Read energy, pJ/bit | stretch | 0.112 | 0.090 | 0.078 | 0.168 | 0.146 |
+| Write energy, pJ/bit | stretch | 0.403 | 0.359 | 0.367 | 0.445 | 0.443 |
+| Model read eye (model bench), mV | ≥ 120 | 393 | 307 | 368 | 385 | 417 |
+| Model read eye width (model bench), UI | ≥ 0.55 | 0.81 | 0.88 | 0.88 | 0.88 | 0.88 |
+| Model write eye (model bench), mV | ≥ 100 | 200 | 187 | 187 | 210 | 211 |
 | Model write eye width (model bench), UI | ≥ 0.6 | 0.88 | 0.88 | 0.86 | 0.89 | 0.88 |
-| Model read margin at BER 1e-12, UI (estimate) | stretch 0.3 | 0.20 | 0.25 | 0.24 | 0.29 | 0.30 |
-| Model read eye at twice the wire load, mV | stretch | 374 | 306 | 352 | 415 | 430 |
-| Model write eye at twice the wire load, mV | stretch | 200 | 187 | 187 | 211 | 212 |
-| Pull-up after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 38.5 | 38.4 | 38.6 | 38.3 | 38.6 |
-| Pull-down after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 39.5 | 39.3 | 39.5 | 38.7 | 38.7 |
-| Return loss with ODT, 0.1 to 4 GHz, pad at 0.175 V, dB | ≥ 12 | 13.8 | 13.0 | 13.0 | 14.5 | 14.6 |
-| Return loss with the pad at VDDQ/2, dB |  | 10.0 | 9.1 | 8.7 | 11.5 | 11.4 |
-| C_comp at the DQ pad, fF | ≥ 160 | 424 | 472 | 465 | 390 | 384 |
-| Comparator 20-80 % rise, ps | ≤ 35 | 20.9 | 24.5 | 19.1 | 23.0 | 16.7 |
-| Comparator hysteresis, mV | ≤ 1 | 2e-07 | 4e-07 | 2e-07 | 1e-07 | 2e-06 |
+| Model read margin at BER 1e-12, UI (estimate) | stretch 0.3 | 0.22 | 0.24 | 0.23 | 0.30 | 0.30 |
+| Model read eye at twice the wire load, mV | stretch | 384 | 304 | 372 | 388 | 417 |
+| Model write eye at twice the wire load, mV | stretch | 198 | 185 | 186 | 209 | 211 |
+| Pull-up after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 39.8 | 39.8 | 39.8 | 39.5 | 39.7 |
+| Pull-down after ZQ, pad at VDDQ/2, ohm | 36 to 44 | 39.8 | 39.8 | 39.6 | 39.2 | 39.5 |
+| Return loss with ODT, worst over 0.1 to 4 GHz and the read swing, dB | ≥ 12 | 13.7 | 12.8 | 13.0 | 14.5 | 14.5 |
+| C_comp at the DQ pad, fF | ≥ 160 | 408 | 447 | 443 | 378 | 377 |
+| Comparator 20-80 % rise, ps | ≤ 35 | 20.5 | 25.2 | 21.7 | 20.2 | 16.3 |
+| Comparator hysteresis, mV | ≤ 1 | 3e-07 | 9e-07 | 4e-06 | 4e-07 | 3e-06 |
 | Delay line range, UI | ≥ 1 | 1.57 | 1.72 | 1.54 | 1.67 | 1.52 |
 | Largest delay step, ps | ≤ 4 | 2.42 | 2.58 | 2.24 | 2.71 | 2.54 |
 | Delay steps backwards | 0 | 0 | 0 | 0 | 0 | 0 |
-| Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.2 | 15.2 | 8.9 | 5.2 | 4.9 |
-| Strobe path delay against VDD, ps/mV |  | -0.71 | -1.04 | -1.08 | -0.49 | -0.48 |
-| Logic setup slack after routing, slow and fast Liberty, ps | ≥ 0 | 2.48 | | | | |
-| Logic hold slack after routing, slow and fast Liberty, ps | ≥ 0 | 15.38 | | | | |
+| Duty-cycle distortion, worst seed, ps | ≤ 3 | 6.5 | 15.2 | 8.9 | 5.5 | 5.9 |
+| Logic setup slack after routing, slow and fast Liberty, ps | ≥ 0 | 15.49 | | | | |
+| Logic hold slack after routing, slow and fast Liberty, ps | ≥ 0 | 18.69 | | | | |
 | Router violations in the routed logic | 0 | 0 | | | | |
 
-The codes that the logic found:
+The codes that the logic found, read from the lane's logs of that run:
 
 | Code | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pu code | 47 | 64 | 114 | 20 | 28 |
-| pd code | 23 | 40 | 32 | 17 | 12 |
-| Vref code (mV) | 27 (176.1) | 18 (149.2) | 17 (147.2) | 18 (164.9) | 17 (162.7) |
-| Delay code, inversion | 101, 0 | 78, 1 | 49, 0 | 55, 0 | 89, 0 |
-| DQ0 and DQS trim | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| pu code | 45 | 61 | 110 | 19 | 27 |
+| pd code | 31 | 48 | 42 | 22 | 18 |
+| Vref code (mV) | 29 (180.3) | 24 (161.2) | 22 (157.2) | 22 (173.8) | 21 (171.6) |
+| Delay code, inversion | 99, 0 | 79, 1 | 48, 0 | 56, 0 | 89, 0 |
+| DQ0 and DQS trim | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
 
-The strobe's duty-cycle distortion misses at every corner. The offset bench
-runs in CI at every corner and meets its rows (runs/offset). Of the five
-planted faults, four are caught. The fifth, vref_top_decimal, stops the model
-bench before it prints a figure, so it stands in signoff/pending as a listed
-miss. The IBIS file (ibis/argent_dq.ibs, make
-ibis) agrees with the transistors within 2 % in eye height and width at tt,
-ss_hot and ff_cold. The logic goes through the stock OpenROAD flow on asap7
-with 2.48 ps of setup slack at the slow Liberty, 15.38 ps of hold slack at the
+The offset bench met its rows at tt, ss_hot, ff_hot and ff_cold in that run
+(worst residual 1.28 to 2.51 mV, strobe 0.56 to 1.07 mV, ZQ 4.49 to 7.92 %
+over 30 seeds) and ran out of time at ss_cold. The strobe's duty-cycle
+distortion misses at every corner, and a varactor duty trim that met it at
+tt and ss_hot is kept outside the product (runs/duty_trim_varactor). The pad
+bench judges return loss over the whole read swing and prints the legs'
+drift for 10 mV less supply. The IBIS file (ibis/argent_dq.ibs, make ibis)
+agrees with the transistors within 2 % in eye height and width at tt, ss_hot
+and ff_cold. The logic goes through the stock OpenROAD flow on asap7 with
+15.49 ps of setup slack at the slow Liberty, 18.69 ps of hold slack at the
 fast one and no router violation (`make flow`, runs/flow), and its layout
 fault runs only in a release run. The read at 10 Gb/s, a stretch target, read
 254 bits without error at ss_hot and ss_cold (`make lane_10g`,
-runs/lane_10g). doc/datasheet.rst gives the logic, flow, strobe gate, pad,
-channel, offset, wire-load, IBIS and 10 Gb/s figures.
+runs/lane_10g), and `make lane_droop` runs the lane with the supply drooped
+15 mV after training (runs/lane_droop). doc/datasheet.rst gives the logic,
+flow, strobe gate, pad, channel, offset, wire-load, IBIS and 10 Gb/s figures.
 
 Only a `SIGNOFF PASS` line from `signoff run` is signed off. Rows that are not met
 yet, and parts of the specification that are not built yet, are listed in
