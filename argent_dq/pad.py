@@ -2,7 +2,6 @@
 # pad.py : DQ pad impedance, return loss and C_comp
 # =============================================================================
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -117,10 +116,10 @@ def driver_impedance(header_text, netlist_text, folder, pu, pd):
 
 def supply_header(header_text, vdd):
     """The corner header with its supply moved to vdd, models and temperature kept."""
-    pattern = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.M | re.I)
-    if len(pattern.findall(header_text)) != 1:
-        raise PadError("the header must set vdd exactly once")
-    return pattern.sub(f".param vdd={vdd:.6g}", header_text)
+    try:
+        return spice.with_param(header_text, "vdd", vdd)
+    except spice.SpiceError as exc:
+        raise PadError(str(exc)) from None
 
 
 def drift_pct(ohm, drooped_ohm):

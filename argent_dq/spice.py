@@ -60,6 +60,14 @@ def corner_value(text, name):
     return float(match.group(1))
 
 
+def with_param(text, name, value):
+    """The header with the value of its one .param line for name replaced."""
+    pattern = re.compile(rf"^(\.param\s+{name}\s*=\s*)\S+", re.M | re.I)
+    if len(pattern.findall(text)) != 1:
+        raise SpiceError(f"the header must set {name} exactly once")
+    return pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", text)
+
+
 def cells_netlist(names=None):
     """Leaf-cell subcircuits: signoff's copy under signoff, else build/netlist."""
     given = os.environ.get("SIGNOFF_NETLIST")

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -713,18 +712,14 @@ def read_mem(path, count):
 
 def doubled_wire(header_text):
     """The corner header with the estimated wire load cwire doubled."""
-    value = spice.corner_value(header_text, "cwire")
-    pattern = re.compile(r"^(\.param\s+cwire\s*=\s*)[^\s]+", re.M | re.I)
-    return pattern.sub(lambda match: f"{match.group(1)}{2 * value:.6g}", header_text)
+    return spice.with_param(header_text, "cwire", 2 * spice.corner_value(header_text, "cwire"))
 
 
 def supply_set(header_text, vdd):
     """The corner header with its supply replaced, other parameters kept."""
     if not vdd > 0:
         raise SpiceError(f"supply {vdd} V is not positive")
-    spice.corner_value(header_text, "vdd")
-    pattern = re.compile(r"^(\.param\s+vdd\s*=\s*)[^\s]+", re.M | re.I)
-    return pattern.sub(lambda match: f"{match.group(1)}{vdd:.6g}", header_text)
+    return spice.with_param(header_text, "vdd", vdd)
 
 
 def train_on_model(folder, header_text, netlist_text, rate=None):
