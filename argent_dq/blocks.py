@@ -13,6 +13,7 @@ from scipy.signal import lfilter
 from argent_dq import deck, legs, rates, spice
 from argent_dq.measure import crossings, prbs7
 from argent_dq.spice import SpiceError
+from argent_dq.strobe import DUTY_BITS, duty_pattern, duty_table
 
 # -----------------------------------------------------------------------------
 # Bench constants
@@ -95,10 +96,11 @@ SERVO_AVERAGE    = 2             # closing periods averaged for the flip
 # clock half alone, from a bench clock, gives the change with code and the
 # inverted branch (inverted_anchor). Spans are in UI at 8 Gb/s, and a faster
 # rate holds each at least as long, in whole strobe periods (Bench).
-STROBE_SEGMENT_UI = 12      # the path beyond the pad takes about 5 UI at ss_cold
+STROBE_SEGMENT_UI = 16      # the clock half alone takes 8.8 UI at code 127 and ss_hot
+                            # with the duty trim, and the path beyond the pad more
 STROBE_LEAD_UI    = 16      # at ss_cold the path loses two periods and its delay
                             # settles to 1 ps by launch 14 UI
-CLOCK_SEGMENT_UI  = 10
+CLOCK_SEGMENT_UI  = 14
 CLOCK_LEAD_UI     = 4
 CLOCK_ADVANCE_UI  = 1       # codes change this far ahead of a segment, so that
                             # its first edge never meets a load still switching
@@ -111,6 +113,13 @@ CLOCK_CODES    = (0, 71, 112, 127)
 FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
+
+# Duty trim table: codes on both sides of every 16-code carry, interpolated between
+DUTY_TABLE_CODES = (-64, -49, -48, -33, -32, -17, -16, -1, 0, 15, 16, 31, 32, 47, 48, 63)
+DUTY_LEAD_UI     = 8        # after the clock lead, so the line at the anchor code has settled
+DUTY_HOLD_UI     = 8        # four strobe periods a code; clk_buf takes about two at ss_hot
+DUTY_SETTLE_UI   = 6        # three more when bit 6 changes
+DUTY_GUARD       = 30e-12   # s, a rise read this far ahead of the next change
 
 # dqs_rx ports beyond the data, strobe and code ports, high or low in a normal read
 STROBE_TIES = {"gate": True}
@@ -685,7 +694,8 @@ def _sampler_run(bench, name, offsets, levels):
     for net, points in clock_points.items():
         body += [pwl_points(f"ck_{net}", f"src_{net}", points), f"Rck_{net} src_{net} {net} {BENCH_OHM}"]
     body.append(bench.x("buf", "clk_buf", {"in": "in", "inb": "inb", "clk": "clk", "clkb": "clkb",
-                                            "vdd": "vdd", "vss": "vss"}))
+                                            "vdd": "vdd", "vss": "vss",
+                                            **deck.bus("duty", DUTY_BITS, 0)}))
     body += ["Cw_clk clk vss {cwire}", "Cw_clkb clkb vss {cwire}"]
 
     for sampler, clock_net in enumerate(("clk", "clkb")):
@@ -1081,6 +1091,7 @@ def strobe_run(bench, inv, segments, code):
             "stat": "stat", "vdd": "vdd_dqs", "vss": "vss"}
     nets.update(deck.bus("trim", 6, 0))
     nets.update(deck.bus_nets("code", width, "dc"))
+    nets.update(deck.bus("duty", DUTY_BITS, 0))
     nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
     unknown = [port for port in bench.ports["dqs_rx"] if port not in nets]
     if unknown:
@@ -1113,6 +1124,7 @@ def clock_run(bench, inv, codes):
             "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
             "vdd": "vdd_dqs", "vss": "vss"}
     nets.update(deck.bus_nets("code", bench.code_width, "dc"))
+    nets.update(deck.bus("duty", DUTY_BITS, 0))
     nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
     unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
     if unknown:
@@ -1126,6 +1138,85 @@ def clock_run(bench, inv, codes):
     steps = ["option klu", f"tran 2p {end} 0 4p uic", f"wrdata {name}.txt " + " ".join(vectors)]
     bench.run(name, "* clock half, bench clock to sampler clocks", body, steps, with_hier=True)
     return bench.wave(name, len(vectors))
+
+
+def duty_run(bench, codes):
+    """The clock half at the anchor delay code with the duty code stepping through
+    `codes`, each held DUTY_HOLD_UI; a change of bit 6 holds DUTY_SETTLE_UI more,
+    because its loads settle through the decode inverter in clk_buf."""
+    period = 2 * bench.ui
+    first = START + bench.clock_lead + DUTY_LEAD_UI * bench.ui
+    changes, when, previous = [], first, 0
+    for value in codes:
+        changes.append((when, value))
+        settle = DUTY_SETTLE_UI if (value < 0) != (previous < 0) else 0
+        when += (DUTY_HOLD_UI + settle) * bench.ui
+        previous = value
+    count = int(round((when - START) / bench.ui)) + 2
+    clock = (np.arange(count) % 2 == 0).astype(int)
+    body = bench.supplies(["vdd_dqs", "vdd_rx"])
+    for name, low, high in (("in", 0.0, bench.vdd), ("inb", bench.vdd, 0.0)):
+        body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, bench.ui, START, low, high,
+                          CLOCK_EDGE),
+                 f"R{name} src_{name} {name} {BENCH_OHM}", f"Cw_{name} {name} vss {{cwire}}"]
+    body += code_sources(bench, [(ANCHOR_CODE, 0.0)], bench.clock_lead, bench.clock_segment)
+    for bit in range(DUTY_BITS):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for moment, value in changes:
+            target = bench.vdd * (duty_pattern(value) >> bit & 1)
+            if target != level:
+                points += [(moment, level), (moment + CLOCK_EDGE, target)]
+                level = target
+        points.append((when + period, level))
+        body += [pwl_points(f"duty{bit}", f"src_duty{bit}", points),
+                 f"Rduty{bit} src_duty{bit} duty{bit} {BENCH_OHM}"]
+    nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss", "inv": "vss",
+            "clk": "clk", "clkb": "clkb", "vdd": "vdd_dqs", "vss": "vss"}
+    nets.update(deck.bus_nets("code", bench.code_width, "dc"))
+    nets.update(deck.bus_nets("duty", DUTY_BITS, "duty"))
+    nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
+    unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
+    if unknown:
+        raise SpiceError(f"dqs_clock has ports with no stated level: {unknown}")
+    body.append(bench.x("clock", "dqs_clock", nets))
+    body += bench.clock_loads("vdd_rx")
+
+    name = "duty"
+    vectors = ["v(clk)", "v(clkb)"]
+    steps = ["option klu", f"tran 2p {when + period} 0 4p uic",
+             f"wrdata {name}.txt " + " ".join(vectors)]
+    bench.run(name, "* clock half, duty trim stepping", body, steps, with_hier=True)
+    time, data = bench.wave(name, len(vectors))
+    return duty_shifts(time, data, bench.vdd, changes, when, bench.ui)
+
+
+def duty_shifts(time, data, vdd, changes, end, ui):
+    """Each sampler clock's rise under every duty code, as its delay from the bench
+    clock edge that made it less whole periods; the last rise that left clk_buf
+    two periods or more after the change and before the next one is read."""
+    period = 2 * ui
+    ends = [moment for moment, _ in changes[1:]] + [end]
+    measured = {}
+    for (begin, value), stop in zip(changes, ends):
+        pair = []
+        for sampler in range(2):
+            rises = crossings(time, data[:, sampler], vdd / 2, "rise")
+            chosen = rises[(rises >= begin + 2 * period) & (rises < stop - DUTY_GUARD)]
+            if chosen.size == 0:
+                raise SpiceError(f"duty code {value}: no {'clkb' if sampler else 'clk'} rise "
+                                 "under the code alone")
+            launch = START + sampler * ui
+            pair.append(float(np.mod(chosen[-1] - launch, period)))
+        measured[value] = tuple(pair)
+    reference = measured[0] if 0 in measured else None
+    if reference is None:
+        raise SpiceError("duty table without code 0")
+    # keep each sampler on the period of code 0, so no shift wraps past half a period
+    return {value: tuple(reference[sampler] + (np.mod(pair[sampler] - reference[sampler]
+                                                      + period / 2, period) - period / 2)
+                         for sampler in range(2))
+            for value, pair in measured.items()}
 
 
 def delay_line_level(code, bit):
@@ -1408,6 +1499,7 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
             curves, nodes, codes = static["curves"], static["nodes"], static["codes"]
         code = {"pu": codes["pu"], "pd": codes["pd"]}
         strobe_job = pool.submit(strobe_path, bench, code) if timing else None
+        duty_job = pool.submit(duty_run, bench, DUTY_TABLE_CODES) if timing else None
         if static is None:
             zq_errors = zq_check(bench, nodes)
             dc = comparator_dc(bench, vref["vcal"])
@@ -1419,6 +1511,7 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
         admittance = pad_admittance(bench, code)
         edges = driver_edges(bench, code)
         strobe = strobe_job.result() if timing else None
+        duty = duty_job.result() if timing else None
         trims = trim_job.result() if static is None else static["sampler_trim"]
 
     result = {
@@ -1451,6 +1544,8 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
                             "supply_ps_per_mv": strobe["supply_ps_per_mv"],
                             "composite_error": strobe["composite_error"],
                             "measured": strobe["measured"], "clock_half": strobe["clock_half"]}
+        result["duty"] = {"shift": duty_table(duty), "codes": list(DUTY_TABLE_CODES),
+                          "measured": {str(value): list(pair) for value, pair in duty.items()}}
     result["cpu_seconds"] = cpu_since(started)
     return result
 

@@ -20,10 +20,11 @@ TESTBENCHES = {
 
 SCENARIOS = ("normal", "short_line", "short_line_top", "polarity_normal", "polarity_inverted",
              "offsets_positive", "offsets_negative", "sampler_split", "sampler_beyond_range",
-             "zq_chop", "rzq_open", "rzq_short", "trim_beyond_range", "no_strobe")
+             "zq_chop", "rzq_open", "rzq_short", "trim_beyond_range", "no_strobe", "duty_late",
+             "duty_early")
 
 ERROR_FLAGS = {"zq_trim_end": 0, "zq_pullup_ends": 1, "zq_pulldown_ends": 2,
-               "rx_trim_end": 3, "read_timeout": 4, "no_eye": 5, "no_marker": 6}
+               "rx_trim_end": 3, "read_timeout": 4, "no_eye": 5, "no_marker": 6, "duty_edge": 7}
 TIMEOUT_FLAGS = (1 << ERROR_FLAGS["read_timeout"]) | (1 << ERROR_FLAGS["no_marker"])
 TRIM_ERROR_SHIFT = 8        # trim error word above the 8-bit error word in code_error
 
@@ -105,7 +106,7 @@ def parse_values(text, prefix="code"):
 def codes_from(text):
     """The codes dict of one training run; a missing code raises."""
     values = parse_values(text, "code")
-    names = (["zq_trim", "pu", "pd", "vref", "delay", "inv", "error", "trim_error"]
+    names = (["zq_trim", "pu", "pd", "vref", "delay", "inv", "duty", "error", "trim_error"]
              + [f"trim{k}" for k in range(9)] + [f"sampler_trim{k}" for k in range(16)]
              + [f"lag{k}" for k in range(8)])
     missing = [name for name in names if name not in values]
@@ -113,6 +114,8 @@ def codes_from(text):
         raise LogicError(f"training printed no code {', '.join(missing)}")
     ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "vref": 64, "delay": 128, "inv": 2,
               "error": 256, "trim_error": 1 << 32}
+    if not -64 <= values["duty"] < 64:
+        raise LogicError(f"code duty = {values['duty']} out of range -64..63")
     ranges.update({f"trim{k}": 64 for k in range(9)})
     ranges.update({f"sampler_trim{k}": 32 for k in range(16)})
     ranges.update({f"lag{k}": 16 for k in range(8)})
@@ -124,6 +127,7 @@ def codes_from(text):
         "trim": [values[f"trim{k}"] for k in range(9)],
         "sampler_trim": [values[f"sampler_trim{k}"] for k in range(16)],
         "vref": values["vref"], "delay": values["delay"], "inv": values["inv"],
+        "duty": values["duty"],
         "lag": [values[f"lag{k}"] for k in range(8)],
         "error": values["error"],
         "trim_error": values["trim_error"],

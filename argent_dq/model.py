@@ -413,6 +413,18 @@ def noise_rms(state):
     return value
 
 
+def duty_shift(state, codes):
+    """Shift of each sampler's decision instant at the trained duty code."""
+    found = state["tables"].get("duty")
+    table = None if not found else np.asarray(found.get("shift"), dtype=float)
+    if table is None or table.shape != (2, 128) or not np.all(np.isfinite(table)):
+        raise ModelError("block tables carry no duty shift table of shape (2, 128)")
+    duty = codes.get("duty")
+    if isinstance(duty, bool) or duty is None or int(duty) != duty or not -64 <= duty < 64:
+        raise ModelError(f"duty code {duty!r} outside -64..63")
+    return table[:, int(duty) + 64]
+
+
 def statistical_window(state, codes):
     """Decision window at BER 1e-12, the jitter taken off it and both samplers'
     decision instants, at the trained codes."""
@@ -432,7 +444,8 @@ def statistical_window(state, codes):
     supply = abs(state["tables"]["strobe"]["supply_ps_per_mv"]) * 1e-12 * SUPPLY_NOISE * 1e3
     jitter = Q_BER * JITTER_RMS + supply
     sample_time = state["tables"]["strobe"]["sample_time"]
-    instants = [float(sample_time[int(codes["inv"]), sampler, int(codes["delay"])])
+    shift = duty_shift(state, codes)
+    instants = [float(sample_time[int(codes["inv"]), sampler, int(codes["delay"])]) + shift[sampler]
                 for sampler in range(2)]
     return {"ui": ui, "low": low, "high": high, "supply": supply, "jitter": jitter,
             "instants": instants, "noise_rms": rms}

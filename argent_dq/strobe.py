@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+from . import duty as loop
 from .measure import MeasureError, crossings
 
 CODES = 128
@@ -190,3 +191,186 @@ def match_edges(source, response, delay, window):
         else:
             extra += 1
     return {"extra": extra, "missing": int(np.sum(~used))}
+
+
+# -----------------------------------------------------------------------------
+# Duty trim
+# -----------------------------------------------------------------------------
+
+DUTY_BITS  = 7
+DUTY_CODES = range(-(1 << (DUTY_BITS - 1)), 1 << (DUTY_BITS - 1))
+
+
+def duty_pattern(code):
+    """Bus pattern of a signed duty code, two's complement on duty[6:0]."""
+    if isinstance(code, bool) or int(code) != code or int(code) not in DUTY_CODES:
+        raise MeasureError(f"duty code {code} outside {DUTY_CODES.start}..{DUTY_CODES.stop - 1}")
+    return int(code) & ((1 << DUTY_BITS) - 1)
+
+
+def duty_bits(code):
+    """Bits of the duty bus for a signed code, bit 0 first."""
+    pattern = duty_pattern(code)
+    return [pattern >> bit & 1 for bit in range(DUTY_BITS)]
+
+
+def duty_table(measured):
+    """Shift of both samplers' instants at every duty code, relative to code 0.
+
+    measured maps a duty code to the (rising, falling) sampler instants there;
+    codes between two measured ones are interpolated. Returns an array of
+    shape (2, 128), index code + 64, in the unit of the input.
+    """
+    if not measured or any(code not in measured for code in (0, DUTY_CODES.start,
+                                                               DUTY_CODES.stop - 1)):
+        raise MeasureError("duty table needs codes 0, -64 and 63")
+    codes = sorted(measured)
+    for code in codes:
+        duty_pattern(code)
+    values = np.array([measured[code] for code in codes], dtype=float)
+    if values.shape != (len(codes), 2) or not np.all(np.isfinite(values)):
+        raise MeasureError("duty table values must be finite pairs")
+    values -= values[codes.index(0)]
+    every = np.arange(DUTY_CODES.start, DUTY_CODES.stop)
+    return np.stack([np.interp(every, codes, values[:, sampler]) for sampler in range(2)])
+
+
+def seed_table(nominal, deviations):
+    """Duty table of one mismatch seed: the nominal table plus the seed's own
+    deviation from it, measured at a few codes and interpolated between them.
+
+    deviations maps duty codes to the (rising, falling) deviation there and
+    must hold both ends and code 0, where it is zero. The codes should take
+    both sides of the carries of bits 5 and 6, since the weights of the lower
+    bits move by a tenth of a ps or less under mismatch.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (2, len(DUTY_CODES)) or not np.all(np.isfinite(nominal)):
+        raise MeasureError("nominal duty table must be finite, shape (2, 128)")
+    if any(code not in deviations for code in (0, DUTY_CODES.start, DUTY_CODES.stop - 1)):
+        raise MeasureError("seed deviations need codes 0, -64 and 63")
+    if np.any(np.asarray(deviations[0], dtype=float) != 0.0):
+        raise MeasureError("a seed deviation at code 0 must be zero")
+    codes = sorted(deviations)
+    for code in codes:
+        duty_pattern(code)
+    values = np.array([deviations[code] for code in codes], dtype=float)
+    if values.shape != (len(codes), 2) or not np.all(np.isfinite(values)):
+        raise MeasureError("seed deviations must be finite pairs")
+    every = np.arange(DUTY_CODES.start, DUTY_CODES.stop)
+    return nominal + np.stack([np.interp(every, codes, values[:, sampler])
+                               for sampler in range(2)])
+
+
+def duty_reversals(table):
+    """Steps of the falling sampler's shift that go the wrong way, against code.
+    A higher code brings clkb forward, so every step must be negative."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (2, len(DUTY_CODES)) or not np.all(np.isfinite(table)):
+        raise MeasureError("duty table must be finite, shape (2, 128)")
+    return int(np.sum(np.diff(table[1]) >= 0))
+
+
+def largest_duty_step(table):
+    table = np.asarray(table, dtype=float)
+    return float(np.max(np.abs(np.diff(table[1]))))
+
+
+# -----------------------------------------------------------------------------
+# Read training of the duty code
+# -----------------------------------------------------------------------------
+
+def passing(offsets, half):
+    return np.abs(np.asarray(offsets, dtype=float)) <= half
+
+
+def window_codes(offsets, half):
+    """First and last code of the passing run of a scan, or None when none pass."""
+    inside = np.flatnonzero(passing(offsets, half))
+    if inside.size == 0:
+        return None
+    return int(inside[0]), int(inside[-1])
+
+
+def train_duty(line, centre, half, skew, table):
+    """The read-training loop of the logic (duty.duty_loop) on one seed, with each
+    sampler's window an eye of half-width `half` centred on its ideal instant.
+
+    line: rising sampler instant at each delay code, 128 values
+    centre: centre of the rising sampler's window; the falling one's is half a
+    period later
+    skew: falling less rising instant, less half a period, at duty code 0
+    table: duty shift of (rising, falling) sampler at every duty code, (2, 128)
+
+    After the loop the delay is centred on the codes where both samplers pass.
+    Returns the codes, the flags raised and the instants' offsets from their
+    window centres.
+    """
+    line = np.asarray(line, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if line.shape != (128,) or table.shape != (2, len(DUTY_CODES)):
+        raise MeasureError("training needs 128 delays and a (2, 128) duty table")
+    if not (np.all(np.isfinite(line)) and np.all(np.isfinite(table))
+            and np.isfinite(centre) and np.isfinite(skew) and half > 0):
+        raise MeasureError("training inputs must be finite and the eye open")
+    rising = passing(line - centre, half)
+    _, eye = loop.window(rising)
+    if eye is None:
+        return {"flags": ["no rising window"]}
+
+    def falling(delay):
+        return passing(line[delay] - centre + skew + table[1] - table[0], half)
+
+    delay, result = loop.duty_loop(rising, eye, falling)
+    if delay is None:
+        return {"flags": ["rising sampler fails at the eye centre"]}
+    if result.flag:
+        if result.highest is None and result.lowest is None and not falling(delay)[64]:
+            flag = "falling sampler fails at duty 0"
+        elif result.highest is None:
+            flag = f"no falling window edge up to duty {DUTY_CODES.stop - 1:+d}"
+        else:
+            flag = f"no falling window edge down to duty {DUTY_CODES.start:+d}"
+        return {"flags": [flag], "delay": delay}
+    duty = result.duty
+
+    rise = line + table[0, duty + 64] - centre
+    fall = line + skew + table[1, duty + 64] - centre
+    both = passing(rise, half) & passing(fall, half)
+    if not np.any(both):
+        return {"flags": ["no delay code where both samplers pass"], "delay": delay}
+    codes = np.flatnonzero(both)
+    final = (int(codes[0]) + int(codes[-1])) // 2
+    return {"flags": [], "delay": delay, "low": result.lowest, "high": result.highest,
+            "duty": duty, "final": final,
+            "dcd": float(skew + table[1, duty + 64] - table[0, duty + 64]),
+            "offsets": (float(rise[final]), float(fall[final]))}
+
+
+def worst_training(line, half, skew, table, anchor, steps):
+    """train_duty with the rising window centre at `steps` positions across the
+    delay step above `anchor`; the position whose dcd is largest, and every flag."""
+    if steps < 1 or not 0 <= anchor < 127:
+        raise MeasureError("eye positions need at least one step inside the line")
+    line = np.asarray(line, dtype=float)
+    runs = []
+    for step in range(steps):
+        centre = line[anchor] + (line[anchor + 1] - line[anchor]) * step / steps
+        run = train_duty(line, centre, half, skew, table)
+        run["position"] = step
+        runs.append(run)
+    flags = [f"position {run['position']}: {flag}" for run in runs for flag in run["flags"]]
+    trained = [run for run in runs if not run["flags"]]
+    worst = max(trained, key=lambda run: abs(run["dcd"])) if trained else runs[0]
+    return worst, flags
+
+
+def held_out_error(table, measured, fitted):
+    """Largest error of a delay table at the measured codes it was not built from."""
+    held = [code for code in measured if code not in fitted]
+    if not held:
+        raise MeasureError("no held-out code")
+    values = [abs(float(table[code]) - float(measured[code])) for code in held]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("held-out delays that are not finite")
+    return float(max(values)), held

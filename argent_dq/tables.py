@@ -21,6 +21,7 @@ MEM_FILES = (
     ("trim_shift_uv", 64),
     ("sampler_shift_uv", 2 * 32),
     ("sample_time_fs", 2 * 2 * 128),
+    ("duty_shift_fs", 2 * 128),
     ("eye_window_fs", BITS * LEVELS * 2),
     ("bit_skew_fs", BITS),
 )
@@ -56,6 +57,7 @@ def contents(state, codes=None):
         "trim_shift_uv": np.asarray(tables["comparator"]["trim_threshold"]),
         "sampler_shift_uv": np.asarray(tables["sampler_trim"]["shift"]).reshape(-1),
         "sample_time_fs": np.asarray(tables["strobe"]["sample_time"]).reshape(-1),
+        "duty_shift_fs": np.asarray(tables["duty"]["shift"]).reshape(-1),
         "eye_window_fs": per_bit.reshape(-1),
         "bit_skew_fs": model.BIT_SKEW.copy(),
     }
@@ -131,6 +133,7 @@ def read(folder):
         result[name] = array
     result["eye_window"] = result["eye_window_fs"].reshape(BITS, LEVELS, 2)
     result["sample_time"] = result["sample_time_fs"].reshape(2, 2, 128)
+    result["duty_shift"] = result["duty_shift_fs"].reshape(2, 128)
     result["zq_pd_node"] = result["zq_pd_node_uv"].reshape(1 << legs.PU_BITS, 1 << legs.PD_BITS)
     result["sampler_shift"] = result["sampler_shift_uv"].reshape(2, 32)
     return result

@@ -317,6 +317,12 @@ def read_deck(lane, codes, pattern):
     lines = delay_lines(int(codes["delay"]), lane.code_width)
     strobe_nets.update({f"code[{bit}]": "vdd_dqs" if high else "vss"
                         for bit, high in lines.items()})
+    from argent_dq import strobe as duty_trim
+    try:
+        duty = duty_trim.duty_pattern(codes["duty"])
+    except (KeyError, TypeError, ValueError, measure.MeasureError) as exc:
+        raise SpiceError(f"duty code: {exc!r}") from exc
+    strobe_nets.update(deck.bus("duty", duty_trim.DUTY_BITS, duty, "vdd_dqs"))
     strobe_nets.update(STROBE_TIES)
     body.append(lane.x("dqs", "dqs_rx", strobe_nets))
     body += ["Cstat dqs_stat vss 1f",

@@ -46,10 +46,13 @@ SAMPLER_INPUT = (0.11, 0.09)  # V, data comparator output levels at the sampler 
 
 # Threshold offset of one fin; a device of n fins gets SIGMA_ONE_FIN / sqrt(n).
 SIGMA_ONE_FIN = 15e-3
-SEEDS = {"mm_alder": 11, "mm_birch": 23, "mm_cedar": 37, "mm_larch": 59}
+SEEDS = {"mm_alder": 11, "mm_birch": 23, "mm_cedar": 37, "mm_larch": 59, "mm_maple": 61,
+         "mm_rowan": 67, "mm_hazel": 71, "mm_aspen": 73, "mm_beech": 79, "mm_holly": 83,
+         "mm_elder": 89, "mm_spruce": 97}
 SCREEN_CODES = (0, 127)
 SCREEN_RISES = 3            # rises read at each screened code, for the duty cycle
-LONGEST      = 900e-12      # s, first guess at the clock half's delay at full code
+LONGEST      = 1300e-12     # s, first guess at the clock half's delay at full code;
+                            # 1.1 ns at ss_hot with the duty trim
 
 # Each code of a sweep holds for a segment of whole strobe periods. An edge is
 # read only when it entered the clock half a period or more after the code
@@ -62,6 +65,25 @@ WARM_PERIODS = 12           # strobe periods ahead of the first phase; from the 
                             # the path delay takes about ten to settle at ss_cold
 
 MISMATCH_CELLS = ("dly_stage", "clk_buf")
+
+# Duty trim. A duty code holds four periods and the last rise pair that left
+# clk_buf two periods or more after the change is read, since the trim chain
+# and output stages take about two periods at ss_hot; one period left clkb up
+# to 2.5 ps from its settled place. A change of bit 6 holds three periods more,
+# because its loads settle through the decode inverter, which moved clkb by up
+# to 9 ps in the two periods after the change at ss_hot.
+DUTY_HOLD     = 4           # strobe periods a duty code holds
+DUTY_SETTLE   = 3           # more periods when bit 6 changes, for its 1100 fins of loads
+DUTY_WARM     = 4           # periods after the delay segments, ahead of the first duty code
+DUTY_DELAY    = 127         # delay code of the duty tables
+DUTY_CODES    = (-64, -49, -48, -33, -32, -17, -16, -1, 0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63)
+SEED_CODES    = (0, 31, 32, 63, -64, -33, -32, -1)    # both sides of the bit 5 and 6 carries
+EYE_UI        = 0.72        # read eye of the model bench at the sampler, about 90 ps
+EYE_POSITIONS = 8           # eye centres across one delay step
+EYE_ANCHOR    = 64          # delay code next to the rising window centre
+ANCHOR_CODE   = 71          # delay table anchor on the whole path, as in the model tables
+FIT_CODES     = (0, 112, 127)
+TABLE_BOUND   = 2e-12       # s, delay table error allowed at a held-out code, half the step limit
 
 
 # -----------------------------------------------------------------------------
@@ -204,7 +226,8 @@ class Bench:
         return body
 
     def path_deck(self, title, code, periods, offset=(), supply=(), extra="", subckt="dqs_rx",
-                  gate=None, rst=None, header=None, vectors=None, sources=None, invert=False):
+                  gate=None, rst=None, header=None, vectors=None, sources=None, invert=False,
+                  duty=0):
         """Strobe pads with ODT, the whole strobe path and the lane's clock load."""
         vdd = self.vdd
         true, complement = sources or (strobe_points(START, periods, 0.0, vdd, DRAM_EDGE),
@@ -229,6 +252,7 @@ class Bench:
             body += [pwl_source("gate", "gate_src", gate), f"Rgate gate_src gate {BENCH_OHM}"]
             nets["gate"] = "gate"
         nets.update(deck.bus("trim", 6, 0))
+        nets.update(deck.bus("duty", measures.DUTY_BITS, measures.duty_pattern(duty), "vdd_dqs"))
         nets.update(self.code_nets(code))
         ports = deck.subckt_ports(self.cells + self.hier + extra)
         body.append(self.x("dqs", subckt, nets, ports))
@@ -237,8 +261,10 @@ class Bench:
                               "v(clkb)"]
         return self._text(title, header or self.header, body, extra), vectors
 
-    def clock_deck(self, title, schedule, periods, extra="", subckt="dqs_clock"):
-        """The clock half alone from a bench clock, with its code stepping on schedule."""
+    def clock_deck(self, title, schedule, periods, extra="", subckt="dqs_clock",
+                   duties=((0.0, 0),)):
+        """The clock half alone from a bench clock, with its delay and duty codes
+        stepping on their schedules."""
         vdd = self.vdd
         body = [pwl_source("vdd_dqs", "vdd_dqs", supply_points(vdd)), "Vvss vss 0 0",
                 pwl_source("in", "in_src", strobe_points(START, periods, 0.0, vdd, CLOCK_EDGE)),
@@ -256,6 +282,13 @@ class Bench:
                                 step_points(levels[0][1], levels[1:], CLOCK_EDGE)),
                      f"Rcode{bit} code{bit}_src code{bit} {BENCH_OHM}"]
             nets[f"code[{bit}]"] = f"code{bit}"
+        for bit in range(measures.DUTY_BITS):
+            levels = [(max(when, 0.0), vdd * measures.duty_bits(duty)[bit])
+                      for when, duty in duties]
+            body += [pwl_source(f"duty{bit}", f"duty{bit}_src",
+                                step_points(levels[0][1], levels[1:], CLOCK_EDGE)),
+                     f"Rduty{bit} duty{bit}_src duty{bit} {BENCH_OHM}"]
+            nets[f"duty[{bit}]"] = f"duty{bit}"
         ports = deck.subckt_ports(self.cells + self.hier + extra)
         body.append(self.x("clock", subckt, nets, ports))
         body += self.clock_loads(own_slice=False)
@@ -339,6 +372,105 @@ def clock_sweep(bench, codes, name, periods_each, extra="", subckt="dqs_clock"):
 
 
 # -----------------------------------------------------------------------------
+# Clock half: duty trim
+# -----------------------------------------------------------------------------
+
+def phase(edges, reference):
+    """Edge times less the bench clock edge of their own period, in (-PERIOD/2, PERIOD/2]
+    of `reference`."""
+    offset = np.mod(np.asarray(edges) - reference + PERIOD / 2, PERIOD) - PERIOD / 2
+    return offset + reference
+
+
+def duty_reads(clk, clkb, changes, end):
+    """The last clk rise that left clk_buf two periods or more after each duty
+    change, and the clkb rise after it, both before the next change."""
+    reads = {}
+    ends = [when for when, _ in changes[1:]] + [end]
+    for (begin, duty), stop in zip(changes, ends):
+        chosen = None
+        for rise in clk[(clk >= begin + 2 * PERIOD) & (clk < stop)]:
+            after = clkb[clkb > rise]
+            if after.size and after[0] < stop - EDGE_GUARD:
+                chosen = (rise, after[0])
+        if chosen is None:
+            raise MeasureError(f"no clk and clkb rise under duty code {duty} alone")
+        reads[duty] = chosen
+    return reads
+
+
+def duty_schedule(screen, duties):
+    """Delay code changes of the screen, duty code changes after it, their end, and
+    the strobe periods of the run."""
+    each = segment_periods(LONGEST, SCREEN_RISES)
+    segment = each * PERIOD
+    schedule = [(START + index * segment - UI - EDGE_GUARD - CODE_LEAD, code)
+                for index, code in enumerate(screen)]
+    first = START + (len(screen) * each + DUTY_WARM) * PERIOD + PERIOD / 4
+    changes, when, previous = [], first, 0
+    for duty in duties:
+        changes.append((when, duty))
+        settle = DUTY_SETTLE if (duty < 0) != (previous < 0) else 0
+        when += (DUTY_HOLD + settle) * PERIOD
+        previous = duty
+    return schedule, changes, when, int(np.ceil((when - START) / PERIOD)) + 1
+
+
+def duty_run(bench, name, screen, duties, extra="", subckt="dqs_clock"):
+    """Duty-cycle distortion at the screened delay codes with duty 0, then both
+    sampler clocks' edges at each duty code on the last delay code, one run.
+
+    Returns ({delay code: dcd}, {duty code: (clk, clkb)}) with each edge as its
+    delay from the bench clock edge that made it, less a whole number of periods.
+    """
+    schedule, changes, end, periods = duty_schedule(screen, duties)
+    text = bench.clock_deck(f"* clock half and duty trim, {name}", schedule, periods, extra,
+                            subckt, [(0.0, 0)] + changes)
+    time, data = bench.run(name, text, end + TAIL)
+    return duty_edges(time, data, bench.vdd, schedule, changes, end, name)
+
+
+def duty_edges(time, data, vdd, schedule, changes, end, name):
+    first = changes[0][0]
+    source = measures.rising_edges(time, data[:, 0], vdd / 2)
+    response = measures.rising_edges(time, data[:, 2], vdd / 2)
+    clkb = measures.rising_edges(time, data[:, 3], vdd / 2)
+    # A seed's clk can rise once as the supply settles, before any strobe edge
+    # has crossed the clock half (mm_birch at 612 ps, tt), so rises that early
+    # are not paired.
+    source = source[(source > START - CLOCK_EDGE) & (source < first)]
+    response = response[response > START + EDGE_GUARD]
+    if source.size < SCREEN_RISES or response.size < source.size:
+        raise MeasureError(f"{name}: {source.size} strobe rises against {response.size} clk rises")
+    screens = {}
+    for code, chosen in segment_delays(source, response[:source.size], schedule,
+                                       first - PERIOD):
+        rises = np.array([r for _, r in chosen])
+        if rises.size < SCREEN_RISES:
+            raise MeasureError(f"{name}: {rises.size} rises at delay code {code}")
+        screens[code] = measures.duty_distortion(rises, clkb, rises.size)
+        delay = np.mean([r - s for s, r in chosen])
+    if np.any(response[:source.size] - source <= 0):
+        raise MeasureError(f"{name}: a clk rise comes before the strobe edge that makes it")
+    reads = duty_reads(response, clkb, changes, end)
+    edges = {duty: (float(phase(rise - START, delay)), float(phase(fall - START - UI, delay)))
+             for duty, (rise, fall) in reads.items()}
+    return screens, edges
+
+
+def seed_duty(bench, tag, seed, nominal):
+    """Screen and duty table of one mismatch seed: its distortion at the screened
+    delay codes, and its deviation from the nominal table at SEED_CODES."""
+    extra = mismatch_hier(bench.hier, bench.cells, tag, seed)
+    screens, edges = duty_run(bench, tag, SCREEN_CODES, SEED_CODES, extra, f"dqs_clock_{tag}")
+    base = np.array(edges[0])
+    deviations = {code: np.array(edges[code]) - base - nominal[:, code + 64]
+                  for code in SEED_CODES}
+    return {"screens": screens, "table": measures.seed_table(nominal, deviations),
+            "deviations": deviations}
+
+
+# -----------------------------------------------------------------------------
 # Whole path
 # -----------------------------------------------------------------------------
 
@@ -356,7 +488,7 @@ def window_delays(source, response, reference, begin, stop):
     return np.array(delays)
 
 
-def path_phases(bench, name, code, phases, extra="", subckt="dqs_rx", header=None):
+def path_phases(bench, name, code, phases, extra="", subckt="dqs_rx", header=None, duty=0):
     """Run the whole path through phases of offset and supply, one strobe.
 
     phases: list of (label, offset volts at the pad, supply change volts); a
@@ -379,7 +511,7 @@ def path_phases(bench, name, code, phases, extra="", subckt="dqs_rx", header=Non
     periods = WARM_PERIODS + len(phases) * phase_periods
     end = START + periods * PERIOD + TAIL
     text = bench.path_deck(f"* strobe path, {name}", code, periods, offset, supply, extra,
-                           subckt, header=header)
+                           subckt, header=header, duty=duty)
     time, data = bench.run(name, text, end)
 
     vdd = bench.vdd
@@ -415,71 +547,117 @@ def path_phases(bench, name, code, phases, extra="", subckt="dqs_rx", header=Non
 # Figures
 # -----------------------------------------------------------------------------
 
+def line_table(sweep):
+    """Clock-half delay at every code, interpolated between the swept codes."""
+    codes = sorted(sweep)
+    return np.interp(np.arange(128), codes, [sweep[code]["delay"] for code in codes])
+
+
+def delay_table(sweep, anchor):
+    """The model's three-term table of the whole path's delay against code: the
+    clock half fitted on FIT_CODES, placed on the whole path at ANCHOR_CODE."""
+    terms = lambda code: np.array([1.0, code & 15, code >> 4])
+    values = [sweep[code]["delay"] for code in FIT_CODES]
+    coefficients, *_ = np.linalg.lstsq(np.array([terms(code) for code in FIT_CODES]),
+                                       np.array(values), rcond=None)
+    fitted = {code: float(terms(code) @ coefficients) for code in range(128)}
+    return {code: anchor + value - fitted[ANCHOR_CODE] for code, value in fitted.items()}
+
+
 def figures(folder, corner):
     began = os.times()
     bench = Bench(folder, corner)
     notes = {"odt_ohm": bench.odt_ohm}
+    half = EYE_UI * UI / 2
 
-    # mismatch screen, then the code sweep on the clock half
-    screens = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {tag: pool.submit(clock_sweep, bench, list(SCREEN_CODES), tag,
-                                 segment_periods(LONGEST, SCREEN_RISES),
-                                 mismatch_hier(bench.hier, bench.cells, tag, seed),
-                                 f"dqs_clock_{tag}")
-                for tag, seed in SEEDS.items()}
-        for tag, job in jobs.items():
-            screens[tag] = job.result()
-    if any(np.isnan(row["dcd"]) for table in screens.values() for row in table.values()):
-        raise MeasureError(f"fewer than {SCREEN_RISES} rises at a screened code")
-    longest = max(table[SCREEN_CODES[-1]]["delay"] for table in screens.values())
+    # nominal duty table and code sweep on the clock half
     codes = measures.step_codes()
-    half = len(codes) // 2
-    each = segment_periods(longest + 20e-12, 1)
+    middle = len(codes) // 2
+    each = segment_periods(LONGEST + 20e-12, 1)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(clock_sweep, bench, codes[:half + 1], "sweep_low", each),
-                pool.submit(clock_sweep, bench, codes[half:], "sweep_high", each)]
-        sweep = {}
-        for job in jobs:
-            sweep.update(job.result())
+        nominal_job = pool.submit(duty_run, bench, "duty_nominal", (DUTY_DELAY,), DUTY_CODES)
+        low = pool.submit(clock_sweep, bench, codes[:middle + 1], "sweep_low", each)
+        high = pool.submit(clock_sweep, bench, sorted(set(codes[middle:]) | {ANCHOR_CODE}),
+                           "sweep_high", each)
+        _, nominal_edges = nominal_job.result()
+        sweep = {**low.result(), **high.result()}
+    nominal_table = measures.duty_table(nominal_edges)
+    line = measures.line_figures([code for code in sweep if code != ANCHOR_CODE],
+                                 [row["delay"] for code, row in sweep.items()
+                                  if code != ANCHOR_CODE], UI)
 
-    line = measures.line_figures(list(sweep), [row["delay"] for row in sweep.values()], UI)
-    worst_tag, worst_code = max(((tag, code) for tag in screens for code in SCREEN_CODES),
-                                key=lambda key: abs(screens[key[0]][key[1]]["dcd"]))
-    screen_dcd = screens[worst_tag][worst_code]["dcd"]
+    # every seed: screen at duty 0 and its duty table, then the training loop
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {tag: pool.submit(seed_duty, bench, tag, seed, nominal_table)
+                for tag, seed in SEEDS.items()}
+        seeds = {tag: job.result() for tag, job in jobs.items()}
+    delays = line_table(sweep)
+    trained, flags = {}, []
+    for tag, row in seeds.items():
+        for code, skew in row["screens"].items():
+            worst, found = measures.worst_training(delays, half, skew, row["table"], EYE_ANCHOR,
+                                                   EYE_POSITIONS)
+            trained[(tag, code)] = worst
+            flags += [f"{tag} at delay code {code}, {flag}" for flag in found]
+    reversals = {tag: measures.duty_reversals(row["table"]) for tag, row in seeds.items()}
+    reversals["nominal"] = measures.duty_reversals(nominal_table)
+    if any(not run["flags"] for run in trained.values()):
+        worst_key = max((key for key, run in trained.items() if not run["flags"]),
+                        key=lambda key: abs(trained[key]["dcd"]))
+    else:
+        worst_key = next(iter(trained))
+    worst_tag, worst_code = worst_key
+    worst_duty = trained[worst_key].get("duty", 0)
 
-    # whole path: nominal with offsets and a droop, worst seed with offsets, temperature
+    # whole path: nominal with offsets and a droop, worst seed trained, anchor, temperature
     nominal_phases = [("zero", 0.0, 0.0), ("plus", OFFSET, 0.0), ("minus", -OFFSET, 0.0),
                       (None, 0.0, 0.0), ("droop", 0.0, VDD_STEP)]
-    worst_phases = [("plus", OFFSET, 0.0), ("minus", -OFFSET, 0.0)]
+    offsets = [("plus", OFFSET, 0.0), ("minus", -OFFSET, 0.0)]
     warm = bench.temp + (TEMP_STEP if bench.temp < 50 else -TEMP_STEP)
     extra = mismatch_hier(bench.hier, bench.cells, worst_tag, SEEDS[worst_tag])
     with ThreadPoolExecutor(max_workers=2) as pool:
         nominal = pool.submit(path_phases, bench, "path", FIXED_CODE, nominal_phases)
-        worst = pool.submit(path_phases, bench, "path_worst", worst_code, worst_phases, extra,
-                            f"dqs_rx_{worst_tag}")
+        worst = pool.submit(path_phases, bench, "path_worst", worst_code, offsets, extra,
+                            f"dqs_rx_{worst_tag}", duty=worst_duty)
+        anchor = pool.submit(path_phases, bench, "path_anchor", ANCHOR_CODE, [("zero", 0.0, 0.0)])
         heated = pool.submit(path_phases, bench, "path_temp", FIXED_CODE, [("zero", 0.0, 0.0)],
                              header=bench.header_at(warm))
-        nominal, worst, heated = nominal.result(), worst.result(), heated.result()
+        nominal, worst, anchor, heated = (nominal.result(), worst.result(), anchor.result(),
+                                          heated.result())
 
-    dcd = measures.worst_magnitude([row["dcd"] for row in worst.values()]
-                                   + [nominal["plus"]["dcd"], nominal["minus"]["dcd"]])
+    nominal_dcd = [nominal["plus"]["dcd"], nominal["minus"]["dcd"]]
+    dcd = measures.worst_magnitude([row["dcd"] for row in worst.values()] + nominal_dcd
+                                   + [run["dcd"] for run in trained.values() if not run["flags"]])
+    screen_dcd = measures.worst_magnitude([skew for row in seeds.values()
+                                           for skew in row["screens"].values()])
+    table = delay_table(sweep, anchor["zero"]["delay"])
+    composite = {code: anchor["zero"]["delay"] + row["delay"] - sweep[ANCHOR_CODE]["delay"]
+                 for code, row in sweep.items()}
+    composite[FIXED_CODE] = nominal["zero"]["delay"]
+    table_error, held = measures.held_out_error(table, composite, FIT_CODES + (ANCHOR_CODE,))
     base = nominal["zero"]
     drift = measures.sensitivity(base["delay"], nominal["droop"]["delay"], VDD_STEP * 1e3)
     beyond = measures.sensitivity(base["delay"] - base["comparator"],
                                   nominal["droop"]["delay"] - nominal["droop"]["comparator"],
                                   VDD_STEP * 1e3)
     heat = measures.sensitivity(base["delay"], heated["zero"]["delay"], warm - bench.temp)
+    tables = [nominal_table] + [row["table"] for row in seeds.values()]
 
     rows = {
         "range_ui": line["range_ui"],
         "step_ps": line["step"] * 1e12,
         "reversals": line["reversals"],
-        "dcd_ps": abs(dcd) * 1e12,
+        "dcd_ps": float("inf") if flags else abs(dcd) * 1e12,
         "dcd_signed_ps": dcd * 1e12,
         "dcd_screen_ps": abs(screen_dcd) * 1e12,
-        "dcd_nominal_ps": max(abs(nominal["plus"]["dcd"]), abs(nominal["minus"]["dcd"])) * 1e12,
+        "dcd_nominal_ps": max(abs(value) for value in nominal_dcd) * 1e12,
+        "duty_flags": len(flags),
+        "duty_step_ps": max(measures.largest_duty_step(table) for table in tables) * 1e12,
+        "duty_reversals": sum(reversals.values()),
+        "duty_range_up_ps": min(-table[1, -1] for table in tables) * 1e12,
+        "duty_range_down_ps": min(table[1, 0] for table in tables) * 1e12,
         "delay_ps": base["delay"] * 1e12,
+        "delay_table_error_ps": table_error * 1e12,
         "line_code0_ps": sweep[0]["delay"] * 1e12,
         "line_code127_ps": sweep[127]["delay"] * 1e12,
         "vdd_ps_per_mv": drift * 1e12,
@@ -487,8 +665,10 @@ def figures(folder, corner):
         "temp_ps_per_c": heat * 1e12,
         "cpu_s": _children_cpu(began),
     }
-    notes.update(worst_seed=worst_tag, worst_code=worst_code, sweep=sweep, screens=screens,
-                 nominal=nominal, worst=worst, heated=heated, warm=warm)
+    notes.update(worst_seed=worst_tag, worst_code=worst_code, worst_duty=worst_duty, sweep=sweep,
+                 seeds=seeds, trained=trained, flags=flags, nominal_table=nominal_table,
+                 nominal=nominal, worst=worst, heated=heated, warm=warm, half=half, held=held,
+                 reversals=reversals)
     return rows, notes
 
 
@@ -511,13 +691,39 @@ def main():
         return 1
 
     print(f"strobe at {args.corner}: transistor simulation of schematic netlists with wire loads")
-    print(f"worst mismatch seed {notes['worst_seed']} at code {notes['worst_code']}, "
-          f"ODT {notes['odt_ohm']:.1f} ohm, temperature step to {notes['warm']:g} C")
+    print(f"worst mismatch seed {notes['worst_seed']} at delay code {notes['worst_code']} and "
+          f"duty code {notes['worst_duty']:+d}, ODT {notes['odt_ohm']:.1f} ohm, temperature step "
+          f"to {notes['warm']:g} C")
     for code, row in sorted(notes["sweep"].items()):
         print(f"  code {code:3d}: clock half {row['delay'] * 1e12:8.2f} ps")
-    for tag, table in notes["screens"].items():
-        print(f"  {tag}: " + ", ".join(f"code {code} dcd {row['dcd'] * 1e12:.2f} ps"
-                                       for code, row in table.items()))
+    table = notes["nominal_table"]
+    print(f"duty trim at delay code {DUTY_DELAY}, no mismatch: clkb moves "
+          f"{table[1, 0] * 1e12:+.2f} ps at -64 and {table[1, -1] * 1e12:+.2f} ps at +63, clk "
+          f"{np.max(np.abs(table[0])) * 1e12:.2f} ps at most")
+    print(f"read training with eyes of {EYE_UI:g} UI ({2 * notes['half'] * 1e12:.1f} ps), the "
+          f"rising window centre at {EYE_POSITIONS} places from delay code {EYE_ANCHOR} to "
+          f"{EYE_ANCHOR + 1}; worst place of each seed and screened code:")
+    for (tag, code), run in notes["trained"].items():
+        skew = notes["seeds"][tag]["screens"][code]
+        if run["flags"]:
+            print(f"  {tag} delay code {code}: duty 0 dcd {skew * 1e12:+.2f} ps, training flagged")
+            continue
+        rise, fall = run["offsets"]
+        print(f"  {tag} delay code {code}: duty 0 dcd {skew * 1e12:+.2f} ps; window edges "
+              f"{run['low']:+d} and {run['high']:+d}, trained duty {run['duty']:+d}, dcd "
+              f"{run['dcd'] * 1e12:+.2f} ps; delay {run['delay']} then {run['final']}, sampling "
+              f"instants {rise * 1e12:+.2f} and {fall * 1e12:+.2f} ps from their window centres")
+    for flag in notes["flags"]:
+        print(f"  training flag: {flag}")
+    for label, row in notes["worst"].items():
+        print(f"  whole path of {notes['worst_seed']} at its trained codes, offset {label}: dcd "
+              f"{row['dcd'] * 1e12:+.2f} ps")
+    print("duty steps that go the wrong way: " + ", ".join(f"{tag} {count}" for tag, count
+                                                           in notes["reversals"].items()))
+    print(f"delay table error at the held-out codes {', '.join(map(str, sorted(notes['held'])))}: "
+          f"{rows['delay_table_error_ps']:.2f} ps against a bound of {TABLE_BOUND * 1e12:.1f} ps "
+          f"(whole path at {FIXED_CODE}, clock half on the whole path at {ANCHOR_CODE} elsewhere)")
+    print(f"cpu {rows['cpu_s']:.0f} s in ngspice")
     for name, value in rows.items():
         print(f"{name} = {value:.6g}")
     return 0

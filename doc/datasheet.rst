@@ -124,9 +124,11 @@ Off            0, 0      none
 
 The logic (logic/rtl, top argent_dq_logic) serves eight DQ bits and one
 strobe. Core words of 16 bits at 500 MHz pass a 16:8 stage at 1 GHz and an 8:4
-stage at 2 GHz. Read data cross from rclk to the core clock through a
-four-entry FIFO with Gray pointers. Each bit has a PRBS7 and PRBS31 generator
-and checker. The ports are listed below.
+stage at 2 GHz. Read data cross from rclk to the core clock through a FIFO
+of four core words with Gray pointers, each rclk word written to an entry of
+its own. Each bit has a PRBS7 and PRBS31 generator, and each of its two
+samplers has its own checker, since each sampler's half-rate stream obeys the
+same recurrence as the full-rate pattern. The ports are listed below.
 
 ===================================  ===  ===========================================
 Port                                 Dir  Function
@@ -149,6 +151,9 @@ sampler_trim[79:0]                   out  sampler trims, five bits each, DQ bit 
                                           rising at [10b+4:10b], falling at
                                           [10b+9:10b+5]
 vref[5:0], delay[6:0], inv           out  read codes
+duty[6:0]                            out  strobe duty trim, two's complement
+                                          (-64 to 63), moves the falling
+                                          sampler's clock against the rising one's
 gate, div_rst                        out  strobe gate, div2 and FIFO restart
 zq_clk, zq_sel, zq_chop              out  ZQ sampler clock (clk_core / 8), sel,
                                           and the swap of the ZQ comparator's
@@ -183,7 +188,7 @@ Addr  Field                 Bits            Reset         Meaning
 1     busy, done, pass      [0], [1], [2]   0             read only; pass is done with no
                                                           flag in addresses 2 and 3
 1     state                 [7:4]           0             read only, sequencer state
-2     error                 [6:0]           0             flags of section 8.2; write 1
+2     error                 [7:0]           0             flags of section 8.2; write 1
                                                           to clear
 3     trim_error            [25:0]          0             DQ0 to DQ7 [7:0], DQS [8], ZQ
                                                           [9], rising and falling
@@ -195,29 +200,32 @@ Addr  Field                 Bits            Reset         Meaning
 6     trim                  [23:0]          0             DQ5 to DQ7 and DQS
 7     vref, delay, inv      [5:0], [14:8],  0             read codes
                             [16]
+7     duty                  [30:24]         0             duty trim, two's complement
 8     lag                   [31:0]          0             word boundary, four bits a DQ
                                                           bit
 9     timeout               [15:0]          1024          clk_core cycles without data
 9     marker_limit          [31:16]         256           words searched for the marker
 10    gate_delay            [7:0]           12            clk_core cycles from a read
                                                           request to the gate opening
-10    settle_words          [11:8]          8             words discarded at each point
+10    settle_words          [11:8]          10            words discarded at each point
 10    check_words           [15:12]         2             words checked at each point
 10    zq_settle             [23:16]         64            clk_core cycles a ZQ trial
                                                           settles
 11    vref_low, vref_high   [5:0], [13:8]   14, 42        Vref codes searched
-12    eye_width             [7:0]           0             read only, widest window in
-                                                          delay codes
-13    counts                [15:0],         0             read only, PRBS error counts,
-                            [31:16]                       DQ0 and DQ1, up to address 16
+12    eye_width             [7:0]           0             read only, widest window of
+                                                          the eye search in delay codes
+13    counts                [15:0],         0             read only, failed PRBS words,
+                            [31:16]                       DQ0 and DQ1, up to address 16;
+                                                          a word fails when either
+                                                          sampler's check fails
 17    sampler_trim          [29:0]          0             DQ0 to DQ2, ten bits each
 18    sampler_trim          [29:0]          0             DQ3 to DQ5
 19    sampler_trim          [19:0]          0             DQ6 and DQ7
 ====  ====================  ==============  ============  ================================
 
-Eight settle words cover the FIFO's four entries, the word being gathered and
-the checker's own stage and history, so a checked word never holds a bit from
-before a code change.
+Ten settle words cover the FIFO's four core words, the word being gathered,
+the checker's own stage and its four words of history, so a checked word never
+holds a bit from before a code change. A PRBS word count saturates at 65535.
 
 5  Electrical characteristics
 =============================
@@ -484,12 +492,25 @@ mismatch seeds of the offset bench. The steps run in the order below.
 5. With the comparator codes held, the sixteen rising and then the sixteen
    falling samplers are trimmed to their own flips.
 6. The eye search requests PRBS31 and steps Vref over the window, the strobe
-   polarity and the 7-bit delay, discarding settle_words and checking
-   check_words at each point. A window counts only when both its edges lie
-   inside one polarity's scan. The centre of the widest window common to the
-   eight bits is kept.
-7. After a 64-cycle gap the marker word (0xB5C3) sets each bit's word
-   boundary.
+   polarity and the 7-bit delay at duty code 0, discarding settle_words and
+   checking check_words at each point. A point passes when both samplers of
+   all eight bits pass. A window counts only when both its edges lie inside
+   one polarity's scan. The Vref code and polarity of the widest window are
+   kept, and its width goes to register 12.
+7. At that Vref and polarity the delay is scanned again on the rising
+   samplers alone. Their run of passing codes that holds the eye search's
+   centre, clipped to the scan, spans lo to hi, and the delay is set to
+   D = floor((lo + hi) / 2).
+8. At delay D the duty code steps up from 0, one code at a time, while the
+   falling samplers of all eight bits pass, up to +63. The last passing code
+   is k_hi. It then steps down from -1 to -64 in the same way, giving k_lo.
+   The duty code is floor((k_lo + k_hi) / 2).
+9. At the final duty code the delay is scanned once more on both samplers.
+   The run of passing codes that holds the eye search's centre, clipped to
+   the scan, sets the final delay to the floor of its mean end code.
+10. After a 64-cycle gap the marker word (0xB5C3) sets each bit's word
+    boundary. The marker follows at least 64 idle zeros, and the first 1
+    after them marks its place.
 
 The sequence ends with done high, and pass high if no flag is set. Every code
 search checks both end codes first, bisects only when they differ, and settles
@@ -521,9 +542,16 @@ Bit  Flag                Cause and codes left                         Scenario
 4    Read time-out       No word arrives for timeout cycles in the    no_strobe
                          trim, the eye search or the marker search.
 5    No eye              No point of the eye search passes on all     none
-                         eight bits.
+                         eight bits, or the eye search's centre
+                         fails at the final duty code. The delay is
+                         left at that centre.
 6    No marker           The marker is not found in marker_limit      none
                          words.
+7    Duty edge           The rising samplers fail at the eye          none
+                         search's centre, the falling samplers fail
+                         at duty code 0, or they still pass at +63
+                         or at -64. duty is left at 0 and the delay
+                         at the eye search's centre.
 ===  ==================  ===========================================  =================
 
 9  Wire-load study

@@ -3,6 +3,7 @@
 * =============================================================================
 
 .subckt dqs_rx dqs_t dqs_c vcal cal trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] ck_cal inv gate
++ duty[6] duty[5] duty[4] duty[3] duty[2] duty[1] duty[0]
 + code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
 + clk clkb stat vdd vss
 
@@ -30,6 +31,7 @@ Cw_stat_b stat_b vss {cwire}
 * the levels of a strobe resting in its preamble. cal overrides it.
 
 Xclock stat stat_b ck_cal cal inv gate
++ duty[6] duty[5] duty[4] duty[3] duty[2] duty[1] duty[0]
 + code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
 + clk clkb vdd vss dqs_clock
 
@@ -40,6 +42,7 @@ Xclock stat stat_b ck_cal cal inv gate
 * =============================================================================
 
 .subckt dqs_clock in inb ck_cal cal inv gate
++ duty[6] duty[5] duty[4] duty[3] duty[2] duty[1] duty[0]
 + code[10] code[9] code[8] code[7] code[6] code[5] code[4] code[3] code[2] code[1] code[0]
 + clk clkb vdd vss
 
@@ -98,7 +101,10 @@ Cw_dly_c  dly_c  vss {cwire}
 * Clock driver
 * -----------------------------------------------------------------------------
 
-Xdrv   dly_t dly_c clk clkb vdd vss clk_buf
+* duty[6:0] is the signed duty trim of clk_buf, two's complement and 0 before
+* read training. A positive code brings clkb forward against clk.
+
+Xdrv   dly_t dly_c duty[6] duty[5] duty[4] duty[3] duty[2] duty[1] duty[0] clk clkb vdd vss clk_buf
 Cw_clk    clk    vss {cwire}
 Cw_clkb   clkb   vss {cwire}
 

@@ -426,3 +426,69 @@ def test_strobe_delays_skip_edges_that_meet_the_next_code_change():
     assert result[0, 0] == pytest.approx(late + 5e-12, abs=0.1e-12)
     with pytest.raises(SpiceError):
         blocks.strobe_delays(FakeBench(), 0, [(0, 0.0)] * 2, wave, advance=2 * UI)
+
+
+# -----------------------------------------------------------------------------
+# Duty trim table
+# -----------------------------------------------------------------------------
+
+def clock_wave(time, rises, high, vdd=0.7, edge=10e-12):
+    """Square wave with the given rising mid-edge times, each high for `high`."""
+    volts = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + edge / 2) / edge, 0.0, 1.0)
+        down = np.clip((time - rise - high + edge / 2) / edge, 0.0, 1.0)
+        volts += up - down
+    return vdd * volts
+
+
+def duty_waves(shifts, ui=125e-12, delay=610e-12):
+    """clk and clkb of a clock half whose clkb moves by shifts[code] under each
+    code of a schedule that holds every code four periods."""
+    period = 2 * ui
+    first = blocks.START + 10 * period + period / 4
+    changes = [(first + index * 4 * period, code) for index, code in enumerate(shifts)]
+    end = first + len(shifts) * 4 * period
+    launches = blocks.START + period * np.arange(int((end - blocks.START) / period) + 4)
+    clk = launches + delay
+    clkb = []
+    for launch in launches:
+        edge = launch + ui + delay
+        active = [code for when, code in changes if when <= edge]
+        clkb.append(edge + (shifts[active[-1]] if active else 0.0))
+    time = np.arange(0.0, end + 2e-9, 0.5e-12)
+    data = np.stack([clock_wave(time, clk, ui), clock_wave(time, np.array(clkb), ui)], axis=1)
+    return time, data, changes, end
+
+
+def test_duty_shifts_known_answer():
+    shifts = {-64: 70e-12, -1: 1.3e-12, 0: 0.0, 1: -1.2e-12, 63: -75e-12}
+    time, data, changes, end = duty_waves(shifts)
+    measured = blocks.duty_shifts(time, data, 0.7, changes, end, 125e-12)
+    for code, shift in shifts.items():
+        assert measured[code][1] - measured[0][1] == pytest.approx(shift, abs=0.05e-12)
+        assert measured[code][0] == pytest.approx(measured[0][0], abs=0.05e-12)
+    table = blocks.duty_table(measured)
+    assert table[1, 0] == pytest.approx(70e-12, abs=0.05e-12)
+    assert table[1, 127] == pytest.approx(-75e-12, abs=0.05e-12)
+
+
+def test_duty_shifts_keep_the_clocks_apart():
+    shifts = {-64: 70e-12, 0: 0.0, 63: -75e-12}
+    time, data, changes, end = duty_waves(shifts)
+    swapped = data[:, ::-1]
+    measured = blocks.duty_shifts(time, swapped, 0.7, changes, end, 125e-12)
+    assert measured[63][0] - measured[0][0] == pytest.approx(-75e-12, abs=0.05e-12)
+    assert measured[63][1] == pytest.approx(measured[0][1], abs=0.05e-12)
+
+
+def test_duty_shifts_refuse_a_missing_clock_or_code_zero():
+    shifts = {-64: 70e-12, 0: 0.0, 63: -75e-12}
+    time, data, changes, end = duty_waves(shifts)
+    dead = data.copy()
+    dead[:, 1] = 0.0
+    with pytest.raises(SpiceError):
+        blocks.duty_shifts(time, dead, 0.7, changes, end, 125e-12)
+    with pytest.raises(SpiceError):
+        blocks.duty_shifts(time, data, 0.7, [change for change in changes if change[1] != 0],
+                           end, 125e-12)

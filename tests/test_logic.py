@@ -49,6 +49,7 @@ code sampler_trim15 = 11
 code vref = 23
 code delay = 74
 code inv = 1
+code duty = -3
 code lag0 = 6
 code lag1 = 5
 code lag2 = 6
@@ -84,6 +85,20 @@ def test_codes_parsed():
     assert codes["sampler_trim"] == SAMPLER_CODES
     assert codes["lag"] == [6, 5, 6, 6, 6, 6, 6, 0]
     assert (codes["vref"], codes["delay"], codes["inv"], codes["error"]) == (23, 74, 1, 0)
+    assert codes["duty"] == -3
+
+
+@pytest.mark.parametrize("value", ["-65", "64", "-3.5"])
+def test_duty_code_checked(value):
+    with pytest.raises(logic.LogicError, match="duty"):
+        logic.codes_from(CODES.replace("code duty = -3", f"code duty = {value}"))
+    with pytest.raises(logic.LogicError, match="duty"):
+        logic.codes_from(CODES.replace("code duty = -3\n", ""))
+
+
+def test_duty_edge_flag_in_code_error():
+    codes = logic.codes_from(CODES.replace("code error = 0", "code error = 128"))
+    assert logic.code_error(codes) == 1 << logic.ERROR_FLAGS["duty_edge"] == 128
 
 
 def test_missing_code_fails():
@@ -203,10 +218,43 @@ def test_prbs_period():
     assert bits[:64] != bits[1:65]
 
 
-def test_one_flip_counts_three(prbs_text):
-    values = logic.parse_values(prbs_text.replace("prbs7_errors", "count prbs7_errors")
-                                .replace("prbs31_errors", "count prbs31_errors"), "count")
-    assert values == {"prbs7_errors": 3, "prbs31_errors": 3}
+def test_one_flip_fails_words_of_its_own_sampler(prbs_text):
+    text = re.sub(r"^(prbs\S+ = )", r"count \1", prbs_text, flags=re.M)
+    values = logic.parse_values(text, "count")
+    assert values == {"prbs7_errors": 2, "prbs31_errors": 3,
+                      "prbs7_rising_words": 2, "prbs7_falling_words": 0,
+                      "prbs31_rising_words": 0, "prbs31_falling_words": 3}
+
+
+# -----------------------------------------------------------------------------
+# Cell count
+# -----------------------------------------------------------------------------
+
+STAT = """
+=== argent_dq_logic ===
+
+        +----------Local Count, excluding submodules.
+        |
+     9951 wires
+       39 ports
+    13220 cells
+      601   $_ANDNOT_
+     3003   $_AND_
+
+End of script. Logfile hash: 1cf9d17b97, time: 18.85s
+"""
+
+
+def test_cell_count_parsed():
+    assert logic.synth_cells(STAT) == 13220
+    assert logic.synth_cells(STAT.replace("    13220 cells", "    6610 cells")) == 6610
+
+
+@pytest.mark.parametrize("text", ["", STAT.replace("    13220 cells\n", ""),
+                                  STAT.replace("End of script", "ERROR: no top")])
+def test_cell_count_missing_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.synth_cells(text)
 
 
 # -----------------------------------------------------------------------------
@@ -299,34 +347,3 @@ def test_garbled_table_fails(tmp_path):
     (tables / "trim_shift_uv.mem").write_text("12\nabc\n" * 32)
     with pytest.raises(logic.LogicError, match="table error"):
         logic.run_scenario("rzq_open", tables, tmp_path / "run")
-
-
-# -----------------------------------------------------------------------------
-# Cell count
-# -----------------------------------------------------------------------------
-
-STAT = """
-=== argent_dq_logic ===
-
-        +----------Local Count, excluding submodules.
-        |
-     9951 wires
-       39 ports
-    13220 cells
-      601   $_ANDNOT_
-     3003   $_AND_
-
-End of script. Logfile hash: 1cf9d17b97, time: 18.85s
-"""
-
-
-def test_cell_count_parsed():
-    assert logic.synth_cells(STAT) == 13220
-    assert logic.synth_cells(STAT.replace("    13220 cells", "    6610 cells")) == 6610
-
-
-@pytest.mark.parametrize("text", ["", STAT.replace("    13220 cells\n", ""),
-                                  STAT.replace("End of script", "ERROR: no top")])
-def test_cell_count_missing_fails(text):
-    with pytest.raises(logic.LogicError):
-        logic.synth_cells(text)

@@ -515,3 +515,48 @@ def test_model_refuses_a_missing_or_garbled_noise(found):
     tables = {} if found is None else {"noise": found}
     with pytest.raises(model.ModelError):
         model.noise_rms({"tables": tables})
+
+
+# -----------------------------------------------------------------------------
+# Duty trim
+# -----------------------------------------------------------------------------
+
+def test_duty_shift_table_round_trip_order(tmp_path):
+    values = sample_contents()
+    shift = np.stack([np.zeros(128), -1.2e-12 * np.arange(-64, 64)])
+    values["duty_shift_fs"] = shift.reshape(-1)
+    tables.write_contents(values, tmp_path)
+    lines = (tmp_path / "duty_shift_fs.mem").read_text().split()
+    assert len(lines) == 256
+    assert int(lines[128 + 0]) == 76800 and int(lines[128 + 64 + 10]) == -12000
+    assert int(lines[5]) == 0
+    back = tables.read(tmp_path)
+    assert back["duty_shift"][1, 64 - 64] == pytest.approx(76.8e-12)
+    (tmp_path / "duty_shift_fs.mem").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(tables.TableError):
+        tables.read(tmp_path)
+
+
+def duty_state(shift):
+    return {"tables": {"duty": {"shift": shift}}}
+
+
+def test_duty_shift_takes_the_trained_code_for_each_sampler():
+    shift = np.stack([0.1e-12 * np.arange(-64, 64), -1.2e-12 * np.arange(-64, 64)])
+    rise, fall = model.duty_shift(duty_state(shift), {"duty": 5})
+    assert rise == pytest.approx(0.5e-12) and fall == pytest.approx(-6e-12)
+    rise, fall = model.duty_shift(duty_state(shift), {"duty": -64})
+    assert fall == pytest.approx(76.8e-12)
+
+
+def test_duty_shift_refuses_a_missing_or_garbled_input():
+    shift = np.zeros((2, 128))
+    for codes in ({}, {"duty": 64}, {"duty": -65}, {"duty": 1.5}, {"duty": True}):
+        with pytest.raises(model.ModelError):
+            model.duty_shift(duty_state(shift), codes)
+    with pytest.raises(model.ModelError):
+        model.duty_shift({"tables": {}}, {"duty": 0})
+    with pytest.raises(model.ModelError):
+        model.duty_shift(duty_state(np.zeros((2, 127))), {"duty": 0})
+    with pytest.raises(model.ModelError):
+        model.duty_shift(duty_state(np.full((2, 128), np.nan)), {"duty": 0})

@@ -314,7 +314,7 @@ def test_mismatch_hier_gives_every_stage_its_own_cell():
     names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
     assert len(names) == len(set(names)) == 19
     assert "dqs_rx_mm_test" in names and "dqs_clock_mm_test" in names
-    assert text.count("delvtrand=") == 16 * 3 + 2
+    assert text.count("delvtrand=") == 16 * 3 + 3
 
 
 # -----------------------------------------------------------------------------
@@ -416,3 +416,160 @@ def test_window_delays_pick_the_edge_near_the_reference():
         bench.window_delays(source, np.append(response, source[2] + 570e-12), 565e-12, 0.0, 2e-9)
     with pytest.raises(MeasureError):
         bench.window_delays(source, response, 565e-12, 0.0, 0.3e-9)
+
+
+# -----------------------------------------------------------------------------
+# Duty trim and its training
+# -----------------------------------------------------------------------------
+
+def linear_duty(step=1.2e-12, rising=0.0):
+    codes = np.arange(-64, 64)
+    return np.stack([rising * codes, -step * codes])
+
+
+def test_duty_pattern_is_twos_complement():
+    assert [strobe.duty_pattern(code) for code in (0, 5, 63, -1, -64)] == [0, 5, 63, 127, 64]
+    assert strobe.duty_bits(-64) == [0, 0, 0, 0, 0, 0, 1]
+    for code in (64, -65, 2.5, None):
+        with pytest.raises((MeasureError, TypeError)):
+            strobe.duty_pattern(code)
+
+
+def test_duty_table_interpolates_relative_to_code_zero():
+    measured = {-64: (1e-12, 80e-12), 0: (1e-12, 2e-12), 63: (1e-12, -61e-12)}
+    table = strobe.duty_table(measured)
+    assert table.shape == (2, 128)
+    assert table[1, 64] == 0.0 and table[0].max() == 0.0
+    assert table[1, 0] == pytest.approx(78e-12)
+    assert table[1, 64 + 21] == pytest.approx(-21e-12)
+    assert table[1, 64 - 32] == pytest.approx(39e-12)
+    del measured[63]
+    with pytest.raises(MeasureError):
+        strobe.duty_table(measured)
+    with pytest.raises(MeasureError):
+        strobe.duty_table({-64: (0.0, 1.0), 0: (0.0, np.nan), 63: (0.0, 0.0)})
+
+
+def test_seed_table_interpolates_the_deviation():
+    nominal = linear_duty()
+    deviations = {0: (0.0, 0.0), -64: (0.0, 2e-12), -1: (0.0, 1e-12), 63: (0.5e-12, -3e-12)}
+    table = strobe.seed_table(nominal, deviations)
+    assert table[1, 0] - nominal[1, 0] == pytest.approx(2e-12)
+    assert table[1, 64 - 1] - nominal[1, 64 - 1] == pytest.approx(1e-12)
+    assert table[1, 64 - 32] - nominal[1, 64 - 32] == pytest.approx(1.5e-12, rel=0.02)
+    assert table[1, 64] == nominal[1, 64]
+    assert table[0, 127] == pytest.approx(0.5e-12)
+    assert strobe.largest_duty_step(table) == pytest.approx(2.2e-12)
+    for bad in ({0: (0.0, 0.0), 63: (0.0, 0.0)}, {**deviations, 0: (0.0, 1e-12)},
+                {**deviations, 64: (0.0, 0.0)}, {**deviations, 5: (0.0, np.nan)}):
+        with pytest.raises(MeasureError):
+            strobe.seed_table(nominal, bad)
+
+
+def test_duty_reversals_and_step_catch_a_wrong_sign_and_a_carry():
+    table = linear_duty()
+    assert strobe.duty_reversals(table) == 0
+    assert strobe.largest_duty_step(table) == pytest.approx(1.2e-12)
+    assert strobe.duty_reversals(-table) == 127
+    table[1, 64:] += 3e-12
+    assert strobe.duty_reversals(table) == 1
+    assert strobe.largest_duty_step(table) == pytest.approx(1.8e-12)
+
+
+def test_train_duty_known_answer():
+    line = 1.5e-12 * np.arange(128)
+    run = strobe.train_duty(line, line[64], 45e-12, 10e-12, linear_duty())
+    assert run["flags"] == []
+    assert (run["delay"], run["low"], run["high"], run["duty"]) == (64, -29, 45, 8)
+    assert run["dcd"] == pytest.approx(0.4e-12)
+    assert run["final"] == 63
+    assert run["offsets"][0] == pytest.approx(-1.5e-12)
+    assert run["offsets"][1] == pytest.approx(-1.1e-12)
+
+
+def test_train_duty_settles_with_either_sign_of_skew_and_table():
+    line = 1.5e-12 * np.arange(128)
+    for skew in (10e-12, -10e-12):
+        for table in (linear_duty(), -linear_duty()):
+            run = strobe.train_duty(line, line[64], 45e-12, skew, table)
+            assert abs(run["dcd"]) <= 1.2e-12
+    run = strobe.train_duty(line, line[64], 45e-12, -10e-12, linear_duty())
+    assert (run["low"], run["high"], run["duty"]) == (-45, 29, -8)
+    assert run["dcd"] == pytest.approx(-0.4e-12)
+
+
+def test_train_duty_doubled_step_halves_the_code():
+    line = 1.5e-12 * np.arange(128)
+    run = strobe.train_duty(line, line[64], 45e-12, 10e-12, linear_duty(2.4e-12))
+    assert run["duty"] == 4
+
+
+def test_train_duty_flags_a_missing_edge_or_a_failed_start():
+    line = 1.5e-12 * np.arange(128)
+    run = strobe.train_duty(line, line[64], 60e-12, 0.0, linear_duty(0.5e-12))
+    assert run["flags"] == ["no falling window edge up to duty +63"]
+    run = strobe.train_duty(line, line[64], 45e-12, -30e-12, linear_duty(0.5e-12))
+    assert run["flags"] == ["no falling window edge down to duty -64"]
+    run = strobe.train_duty(line, line[64], 45e-12, 60e-12, linear_duty())
+    assert run["flags"] == ["falling sampler fails at duty 0"]
+    with pytest.raises(MeasureError):
+        strobe.train_duty(line[:100], line[64], 45e-12, 0.0, linear_duty())
+    with pytest.raises(MeasureError):
+        strobe.train_duty(line, np.nan, 45e-12, 0.0, linear_duty())
+
+
+def test_worst_training_takes_the_largest_dcd_over_positions():
+    line = 1.5e-12 * np.arange(128)
+    worst, flags = strobe.worst_training(line, 45e-12, 10e-12, linear_duty(), 64, 8)
+    assert flags == []
+    runs = [strobe.train_duty(line, line[64] + 1.5e-12 * step / 8, 45e-12, 10e-12, linear_duty())
+            for step in range(8)]
+    assert abs(worst["dcd"]) == pytest.approx(max(abs(run["dcd"]) for run in runs))
+    assert len({round(run["dcd"] * 1e15) for run in runs}) > 1
+    _, flags = strobe.worst_training(line, 60e-12, 0.0, linear_duty(0.5e-12), 64, 8)
+    assert len(flags) == 8
+
+
+def test_held_out_error_reads_only_codes_outside_the_fit():
+    table = {0: 1.0, 64: 5.0, 127: 9.0}
+    measured = {0: 3.0, 64: 5.5, 127: 8.0}
+    assert strobe.held_out_error(table, measured, (0, 127)) == (pytest.approx(0.5), [64])
+    assert strobe.held_out_error(table, {64: 4.0, 127: 9.0}, (127,))[0] == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        strobe.held_out_error(table, measured, (0, 64, 127))
+
+
+def test_duty_reads_take_the_last_settled_pair_under_each_code():
+    import strobe as bench
+    clk = 0.6e-9 + PERIOD * np.arange(20)
+    changes = [(1.0e-9, 0), (2.0e-9, 5), (3.0e-9, -3)]
+    clkb = clk + PERIOD / 2
+    clkb[clk > 2.0e-9] -= 6e-12
+    clkb[clk > 3.0e-9] += 10e-12
+    reads = bench.duty_reads(clk, clkb, changes, 4.0e-9)
+    assert reads[0][0] == pytest.approx(clk[4]) and reads[5][0] == pytest.approx(clk[9])
+    assert reads[5][1] - reads[5][0] - PERIOD / 2 == pytest.approx(-6e-12)
+    assert reads[-3][1] - reads[-3][0] - PERIOD / 2 == pytest.approx(4e-12)
+    with pytest.raises(MeasureError):
+        bench.duty_reads(clk, clkb[:9], changes, 4.0e-9)
+
+
+def test_phase_keeps_edges_near_the_reference():
+    import strobe as bench
+    edges = np.array([0.61e-9, 0.86e-9 + 3e-12, 1.11e-9 - 4e-12])
+    assert bench.phase(edges, 0.61e-9) == pytest.approx([0.61e-9, 0.613e-9, 0.606e-9])
+
+
+def test_delay_table_places_the_fit_on_the_anchor():
+    import strobe as bench
+    delay = {code: 300e-12 + 1.5e-12 * (code & 15) + 24e-12 * (code >> 4)
+             for code in (0, 16, 64, 71, 112, 127)}
+    sweep = {code: {"delay": value} for code, value in delay.items()}
+    table = bench.delay_table(sweep, 700e-12)
+    assert table[bench.ANCHOR_CODE] == pytest.approx(700e-12)
+    assert table[64] - table[71] == pytest.approx(delay[64] - delay[71])
+    measured = {code: 700e-12 + value - delay[71] for code, value in delay.items()}
+    measured[64] += 2.5e-12
+    error, held = strobe.held_out_error(table, measured, bench.FIT_CODES + (bench.ANCHOR_CODE,))
+    assert sorted(held) == [16, 64]
+    assert error == pytest.approx(2.5e-12)

@@ -46,7 +46,7 @@ set_max_delay $core_period -from [get_clocks clk_core] -to [get_clocks rclk]
 set core_inputs [get_ports {reg_address* reg_write reg_write_data* wdata* wr_burst rd_burst}]
 set decision_inputs [get_ports {zq_q dqs_stat}]
 set core_outputs [get_ports {reg_read_data* rdata* rvalid busy done}]
-set analog_outputs [get_ports {oe odt pu* pd* cal trim* sampler_trim* zq_trim* vref* delay* inv gate div_rst zq_clk zq_sel zq_chop rd_req rd_pattern*}]
+set analog_outputs [get_ports {oe odt pu* pd* cal trim* sampler_trim* zq_trim* vref* delay* inv duty* gate div_rst zq_clk zq_sel zq_chop rd_req rd_pattern*}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 

@@ -37,6 +37,7 @@ module argent_dq_logic (
     output logic [5:0]   vref,
     output logic [6:0]   delay,
     output logic         inv,
+    output logic [6:0]   duty,
     output logic         gate,
     output logic         div_rst,
     output logic         zq_clk,
@@ -84,7 +85,8 @@ module argent_dq_logic (
     logic         zq_decision, dqs_decision;
     logic         fifo_valid, checked, search, training;
     logic [127:0] fifo_word;
-    logic [7:0]   check_error, found;
+    logic [15:0]  check_error;
+    logic [7:0]   found;
     logic         train_rd_req;
     logic [1:0]   train_pattern;
 
@@ -102,8 +104,8 @@ module argent_dq_logic (
         .clear_error (clear_error), .clear_trim_error (clear_trim_error),
         .busy (busy), .done (done), .state_code (state_code), .error (error),
         .trim_error (trim_error), .pu (pu), .pd (pd), .zq_trim (zq_trim), .trim (trim),
-        .sampler_trim (sampler_trim), .vref (vref), .delay (delay), .inv (inv), .lag (lag),
-        .eye_width (eye_width), .counts (counts)
+        .sampler_trim (sampler_trim), .vref (vref), .delay (delay), .inv (inv), .duty (duty),
+        .lag (lag), .eye_width (eye_width), .counts (counts)
     );
 
     argent_dq_train train (
@@ -120,7 +122,7 @@ module argent_dq_logic (
         .load_data (reg_write_data), .clear_error (clear_error),
         .clear_trim_error (clear_trim_error),
         .pu (pu), .pd (pd), .zq_trim (zq_trim), .trim (trim), .sampler_trim (sampler_trim),
-        .vref (vref), .delay (delay), .inv (inv), .lag (lag), .cal (cal), .zq_sel (zq_sel),
+        .vref (vref), .delay (delay), .inv (inv), .duty (duty), .lag (lag), .cal (cal), .zq_sel (zq_sel),
         .zq_chop (zq_chop), .rd_req (train_rd_req),
         .rd_pattern (train_pattern), .search (search), .training (training),
         .busy (busy), .done (done), .error (error), .trim_error (trim_error),
@@ -219,22 +221,23 @@ module argent_dq_logic (
         .dq_rx (dq_rx), .word (fifo_word), .valid (fifo_valid)
     );
 
-    // Error counts start four words into a burst, past the preamble bits
+    // Error counts start six words into a burst, so that neither a checked
+    // word nor its four words of history hold a preamble bit
     always_ff @(posedge clk_core) begin
         if (rst_core || div_rst)
             restart_words <= '0;
-        else if (fifo_valid && restart_words != 3'd4)
+        else if (fifo_valid && restart_words != 3'd6)
             restart_words <= restart_words + 1'b1;
     end
 
-    assign count_enable = restart_words == 3'd4 && !training;
+    assign count_enable = restart_words == 3'd6 && !training;
 
     for (genvar b = 0; b < 8; b++) begin : checkers
         argent_dq_prbs_check check (
             .clk (clk_core), .rst (rst_core), .valid (fifo_valid),
             .prbs31 (training || check_prbs31), .count_enable (count_enable),
             .clear (clear_counts), .word (fifo_word[b*16 +: 16]),
-            .checked (checked_bits[b]), .error (check_error[b]),
+            .checked (checked_bits[b]), .error ({check_error[8 + b], check_error[b]}),
             .count (counts[b*16 +: 16])
         );
     end

@@ -53,6 +53,7 @@ module argent_dq_regs (
     input  logic [5:0]   vref,
     input  logic [6:0]   delay,
     input  logic         inv,
+    input  logic [6:0]   duty,
     input  logic [31:0]  lag,
     input  logic [7:0]   eye_width,
     input  logic [127:0] counts
@@ -94,8 +95,8 @@ module argent_dq_regs (
     // Writes
     // -------------------------------------------------------------------------
 
-    // Eight settle words cover the FIFO's four entries, the word being
-    // gathered, the checker's own stage and its two words of history, so a
+    // Ten settle words cover the FIFO's four entries, the word being
+    // gathered, the checker's own stage and its four words of history, so a
     // checked word never holds a bit from before a code change.
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -109,7 +110,7 @@ module argent_dq_regs (
             timeout      <= 16'd1024;
             marker_limit <= 16'd256;
             gate_delay   <= 8'd12;
-            settle_words <= 4'd8;
+            settle_words <= 4'd10;
             check_words  <= 4'd2;
             zq_settle    <= 8'd64;
             vref_low     <= VREF_WINDOW_LOW;
@@ -173,7 +174,7 @@ module argent_dq_regs (
                 ZQ:         read_data <= {10'd0, zq_trim, 2'd0, pd, 1'b0, pu};
                 TRIM_LOW:   read_data <= {2'd0, trim[29:0]};
                 TRIM_HIGH:  read_data <= {8'd0, trim[53:30]};
-                READ:       read_data <= {15'd0, inv, 1'b0, delay, 2'd0, vref};
+                READ:       read_data <= {1'b0, duty, 7'd0, inv, 1'b0, delay, 2'd0, vref};
                 LAG:        read_data <= lag;
                 LIMITS:     read_data <= {marker_limit, timeout};
                 TIMING:     read_data <= {8'd0, zq_settle, check_words, settle_words, gate_delay};

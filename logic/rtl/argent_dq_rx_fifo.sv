@@ -4,7 +4,7 @@
 
 // restart holds the rclk side in reset without a clock. It is released only
 // while div2 is still held, so the first rclk edge always comes after the
-// release, and the gathering phase and both pointers start from zero.
+// release, and the write slot and both pointers start from zero.
 
 module argent_dq_rx_fifo (
     input  logic         rclk,
@@ -18,50 +18,43 @@ module argent_dq_rx_fifo (
 
     logic         rclk_rst;
     logic         core_rst;
-    logic [1:0]   gather;
-    logic [95:0]  partial;
-    logic [127:0] memory [4];
+    logic [15:0]  write_slot;
+    logic [31:0]  memory [16];
     logic [2:0]   write_pointer;
-    logic [3:0]   write_slot;
     logic [2:0]   write_gray;
     logic [2:0]   write_gray_core;
     logic [2:0]   read_pointer;
     logic [2:0]   read_gray;
     logic [127:0] raw;
+    logic         last_quarter;
 
     assign rclk_rst = rst_core | restart;
     assign core_rst = rst_core | restart;
 
-    // Gather four rclk words into one core word, in arrival order
+    // Each rclk word goes to its own entry, four entries to a core word. The
+    // slot is a one-hot ring, so every write enable comes straight from a
+    // flop, because decoding a counter into the enables misses 2 GHz at the
+    // slow corner.
+    assign last_quarter = write_slot[3] | write_slot[7] | write_slot[11] | write_slot[15];
+
     always_ff @(posedge rclk or posedge rclk_rst) begin
         if (rclk_rst) begin
-            gather        <= '0;
-            partial       <= '0;
+            write_slot    <= 16'd1;
             write_pointer <= '0;
             write_gray    <= '0;
-            write_slot    <= '0;
         end else begin
-            gather <= gather + 1'b1;
-            for (int slot = 0; slot < 4; slot++)
-                write_slot[slot] <= gather == 2'd2 && write_pointer[1:0] == 2'(slot);
-            case (gather)
-                2'd0: partial[31:0]  <= dq_rx;
-                2'd1: partial[63:32] <= dq_rx;
-                2'd2: partial[95:64] <= dq_rx;
-                default: begin
-                    write_pointer <= write_pointer + 1'b1;
-                    write_gray    <= (write_pointer + 1'b1) ^ ((write_pointer + 1'b1) >> 1);
-                end
-            endcase
+            write_slot <= {write_slot[14:0], write_slot[15]};
+            if (last_quarter) begin
+                write_pointer <= write_pointer + 1'b1;
+                write_gray    <= (write_pointer + 1'b1) ^ ((write_pointer + 1'b1) >> 1);
+            end
         end
     end
 
-    // The slot enable is decoded one rclk cycle early, because decoding
-    // gather and the pointer into 128 enables misses 2 GHz at the slow corner.
     always_ff @(posedge rclk) begin
-        for (int slot = 0; slot < 4; slot++)
+        for (int slot = 0; slot < 16; slot++)
             if (write_slot[slot])
-                memory[slot] <= {dq_rx, partial};
+                memory[slot] <= dq_rx;
     end
 
     // Core side
@@ -82,7 +75,8 @@ module argent_dq_rx_fifo (
         end else if (write_gray_core != read_gray) begin
             read_pointer <= read_pointer + 1'b1;
             valid        <= 1'b1;
-            raw          <= memory[read_pointer[1:0]];
+            raw          <= {memory[{read_pointer[1:0], 2'd3}], memory[{read_pointer[1:0], 2'd2}],
+                             memory[{read_pointer[1:0], 2'd1}], memory[{read_pointer[1:0], 2'd0}]};
         end else begin
             valid <= 1'b0;
         end

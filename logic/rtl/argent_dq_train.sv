@@ -24,7 +24,7 @@ module argent_dq_train (
     input  logic         rx_valid,
     input  logic [127:0] rx_word,
     input  logic         check_valid,
-    input  logic [7:0]   check_error,
+    input  logic [15:0]  check_error,
     input  logic [7:0]   found,
     input  logic [31:0]  found_lag,
 
@@ -48,6 +48,7 @@ module argent_dq_train (
     output logic [5:0]   vref,
     output logic [6:0]   delay,
     output logic         inv,
+    output logic [6:0]   duty,
     output logic [31:0]  lag,
 
     // Mode and status
@@ -77,6 +78,7 @@ module argent_dq_train (
     localparam int READ_TIMEOUT  = 4;
     localparam int NO_EYE        = 5;
     localparam int NO_MARKER     = 6;
+    localparam int DUTY_EDGE     = 7;
 
     localparam logic [1:0] PATTERN_PRBS31 = 2'd0;
     localparam logic [1:0] PATTERN_MARKER = 2'd1;
@@ -121,7 +123,7 @@ module argent_dq_train (
     logic [47:0] rise_code, comparator_mean;
     logic [15:0] sampler_decision, sampler_flags;
     logic [79:0] sampler_next;
-    logic        sampler_pass, falling_pass;
+    logic        sampler_pass, falling_trim;
 
     argent_dq_search #(.WIDTH(6), .SIGNED(1'b1)) zq_trim_search (
         .clk (clk), .rst (rst), .start (zq_trim_start), .sample (zq_trim_sample),
@@ -183,13 +185,13 @@ module argent_dq_train (
     // A sampler code spans two search codes, so a sampler pass settles on an
     // even code, twice the sampler's, and its end codes are the sampler's.
     assign sampler_pass = trim_phase[1];
-    assign falling_pass = trim_phase == 2'd3;
+    assign falling_trim = trim_phase == 2'd3;
 
     for (genvar b = 0; b < 8; b++) begin : samplers
-        assign sampler_next[b*10 +: 10] = falling_pass ? {rx_code[b*6 + 1 +: 5], sampler_trim[b*10 +: 5]}
+        assign sampler_next[b*10 +: 10] = falling_trim ? {rx_code[b*6 + 1 +: 5], sampler_trim[b*10 +: 5]}
                                                        : {sampler_trim[b*10 + 5 +: 5], rx_code[b*6 + 1 +: 5]};
-        assign sampler_flags[2*b]       = trim_error[10 + 2*b] || (!falling_pass && rx_fail[b]);
-        assign sampler_flags[2*b + 1]   = falling_pass && rx_fail[b];
+        assign sampler_flags[2*b]       = trim_error[10 + 2*b] || (!falling_trim && rx_fail[b]);
+        assign sampler_flags[2*b + 1]   = falling_trim && rx_fail[b];
     end
 
     // ZQ codes of the two chop states, rounded down
@@ -203,23 +205,55 @@ module argent_dq_train (
     // Eye search
     // -------------------------------------------------------------------------
 
-    logic [5:0] eye_vref;
-    logic [6:0] eye_delay;
-    logic       eye_inv;
-    logic [7:0] failing;
-    logic       point_pass;
-    logic       previous_pass;
-    logic       run_counts;
-    logic [7:0] run_length;
-    logic [5:0] best_vref;
-    logic [6:0] best_delay;
-    logic       best_inv;
-    logic       last_inv;
-    logic       last_point;
+    // Loops on the read burst: the eye search over Vref, polarity and delay,
+    // the rising samplers' run about its centre at duty code 0, the duty
+    // search, and the common run about that centre at the final duty code.
+    // Runs about the centre are clipped to the scan, because a duty code can
+    // move a window that the eye search saw whole onto code 127.
+    typedef enum logic [1:0] {EYE, RISING, DUTY, CENTRE} loop_t;
 
-    assign point_pass = failing == 8'd0;
-    assign last_inv   = (polarity != 2'd0) || eye_inv;
-    assign last_point = (eye_delay == 7'd127) && last_inv && (eye_vref >= vref_high);
+    loop_t       loop;
+    logic [5:0]  eye_vref;
+    logic [6:0]  eye_delay;
+    logic        eye_inv;
+    logic [15:0] failing;
+    logic        point_pass;
+    logic        rising_pass;
+    logic        falling_pass;
+    logic [5:0]  best_vref;
+    logic [6:0]  best_delay;
+    logic        best_inv;
+    logic        last_inv;
+    logic        last_point;
+    logic        window_clear, window_evaluate, window_improved, window_around;
+    logic [7:0]  window_width;
+    logic [6:0]  window_centre, around_centre;
+    logic        duty_start, duty_sample, duty_busy, duty_fail;
+    logic [6:0]  duty_code;
+
+    // Rising samplers in the low byte of failing, falling ones in the high byte
+    assign rising_pass  = failing[7:0] == 8'd0;
+    assign falling_pass = failing[15:8] == 8'd0;
+    assign point_pass   = rising_pass && falling_pass;
+    assign last_inv     = (polarity != 2'd0) || eye_inv;
+    assign last_point   = (eye_delay == 7'd127) && last_inv && (eye_vref >= vref_high);
+
+    assign window_clear    = state == EYE_START || (state == EYE_END && (loop == EYE || loop == DUTY));
+    assign window_evaluate = state == EYE_EVAL && loop != DUTY;
+    assign duty_start      = state == EYE_END && loop == RISING;
+    assign duty_sample     = state == EYE_EVAL && loop == DUTY;
+
+    argent_dq_window window (
+        .clk (clk), .rst (rst), .clear (window_clear), .evaluate (window_evaluate),
+        .pass (loop == RISING ? rising_pass : point_pass), .code (eye_delay),
+        .target (best_delay), .improved (window_improved), .width (window_width),
+        .centre (window_centre), .around (window_around), .around_centre (around_centre)
+    );
+
+    argent_dq_duty duty_search (
+        .clk (clk), .rst (rst), .start (duty_start), .sample (duty_sample),
+        .pass (falling_pass), .code (duty_code), .busy (duty_busy), .error (duty_fail)
+    );
 
     // -------------------------------------------------------------------------
     // Sequence
@@ -270,6 +304,7 @@ module argent_dq_train (
             vref          <= '0;
             delay         <= '0;
             inv           <= 1'b0;
+            duty          <= '0;
             lag           <= '0;
             cal           <= 1'b0;
             zq_sel        <= 1'b0;
@@ -286,9 +321,7 @@ module argent_dq_train (
             eye_delay     <= '0;
             eye_inv       <= 1'b0;
             failing       <= '0;
-            previous_pass <= 1'b0;
-            run_counts    <= 1'b0;
-            run_length    <= '0;
+            loop          <= EYE;
             best_vref     <= '0;
             best_delay    <= '0;
             best_inv      <= 1'b0;
@@ -319,6 +352,7 @@ module argent_dq_train (
                         vref  <= load_data[5:0];
                         delay <= load_data[14:8];
                         inv   <= load_data[16];
+                        duty  <= load_data[30:24];
                     end
                     if (load_lag)
                         lag <= load_data;
@@ -444,7 +478,7 @@ module argent_dq_train (
                             state <= TRIM_SETTLE;
                         else begin
                             trim_error[25:10] <= sampler_flags;
-                            if (!falling_pass) begin
+                            if (!falling_trim) begin
                                 trim_phase <= 2'd3;
                                 state      <= TRIM_START;
                             end else if (sampler_flags != 16'd0) begin
@@ -487,6 +521,8 @@ module argent_dq_train (
                     vref       <= vref_low;
                     inv        <= polarity == 2'd2;
                     delay      <= '0;
+                    duty       <= '0;
+                    loop       <= EYE;
                     words      <= '0;
                     waiting    <= '0;
                     failing    <= '0;
@@ -522,71 +558,108 @@ module argent_dq_train (
                     end
                 end
 
-                // A window counts only when both of its edges lie inside one scan
                 EYE_EVAL: begin
-                    if (point_pass) begin
-                        if (eye_delay == 7'd0) begin
-                            run_counts <= 1'b0;
-                            run_length <= 8'd1;
-                        end else if (!previous_pass) begin
-                            run_counts <= 1'b1;
-                            run_length <= 8'd1;
-                        end else begin
-                            run_length <= run_length + 1'b1;
-                        end
-                    end else begin
-                        if (previous_pass && run_counts && run_length > eye_width) begin
-                            eye_width  <= run_length;
-                            best_vref  <= eye_vref;
-                            best_inv   <= eye_inv;
-                            best_delay <= eye_delay - run_length[6:0] + ((run_length[6:0] - 1'b1) >> 1);
-                        end
-                        run_counts <= 1'b0;
-                        run_length <= '0;
-                    end
-                    previous_pass <= point_pass && eye_delay != 7'd127;
-                    failing       <= '0;
-                    words         <= '0;
-
-                    if (last_point) begin
-                        state <= EYE_END;
-                    end else begin
-                        if (eye_delay != 7'd127) begin
-                            eye_delay <= eye_delay + 1'b1;
-                            delay     <= eye_delay + 1'b1;
-                        end else begin
-                            eye_delay <= '0;
-                            delay     <= '0;
-                            if (!last_inv) begin
-                                eye_inv <= 1'b1;
-                                inv     <= 1'b1;
+                    failing <= '0;
+                    words   <= '0;
+                    case (loop)
+                        EYE: begin
+                            if (window_improved) begin
+                                best_vref <= eye_vref;
+                                best_inv  <= eye_inv;
+                            end
+                            if (last_point) begin
+                                state <= EYE_END;
                             end else begin
-                                eye_inv  <= polarity == 2'd2;
-                                inv      <= polarity == 2'd2;
-                                eye_vref <= eye_vref + 1'b1;
-                                vref     <= eye_vref + 1'b1;
+                                if (eye_delay != 7'd127) begin
+                                    eye_delay <= eye_delay + 1'b1;
+                                    delay     <= eye_delay + 1'b1;
+                                end else begin
+                                    eye_delay <= '0;
+                                    delay     <= '0;
+                                    if (!last_inv) begin
+                                        eye_inv <= 1'b1;
+                                        inv     <= 1'b1;
+                                    end else begin
+                                        eye_inv  <= polarity == 2'd2;
+                                        inv      <= polarity == 2'd2;
+                                        eye_vref <= eye_vref + 1'b1;
+                                        vref     <= eye_vref + 1'b1;
+                                    end
+                                end
+                                state <= EYE_SETTLE;
                             end
                         end
-                        state <= EYE_SETTLE;
-                    end
+                        DUTY:
+                            state <= EYE_END;
+                        default:
+                            if (eye_delay == 7'd127) begin
+                                state <= EYE_END;
+                            end else begin
+                                eye_delay <= eye_delay + 1'b1;
+                                delay     <= eye_delay + 1'b1;
+                                state     <= EYE_SETTLE;
+                            end
+                    endcase
                 end
 
+                // A failed duty loop leaves the eye search's codes at duty code 0
                 EYE_END: begin
-                    rd_req   <= 1'b0;
-                    training <= 1'b0;
-                    count    <= '0;
-                    if (eye_width == 8'd0) begin
-                        error[NO_EYE] <= 1'b1;
-                        state         <= FINISH;
-                    end else begin
-                        vref  <= best_vref;
-                        delay <= best_delay;
-                        inv   <= best_inv;
-                        if (steps[3])
-                            state <= GAP;
-                        else
-                            state <= FINISH;
-                    end
+                    eye_delay <= '0;
+                    case (loop)
+                        EYE:
+                            if (window_width == 8'd0) begin
+                                error[NO_EYE] <= 1'b1;
+                                state         <= FINISH;
+                            end else begin
+                                eye_width  <= window_width;
+                                best_delay <= window_centre;
+                                vref       <= best_vref;
+                                inv        <= best_inv;
+                                delay      <= '0;
+                                loop       <= RISING;
+                                state      <= EYE_SETTLE;
+                            end
+                        RISING:
+                            if (!window_around) begin
+                                delay            <= best_delay;
+                                error[DUTY_EDGE] <= 1'b1;
+                                state            <= FINISH;
+                            end else begin
+                                delay <= around_centre;
+                                loop  <= DUTY;
+                                state <= EYE_SETTLE;
+                            end
+                        DUTY: begin
+                            duty <= duty_code;
+                            if (duty_busy) begin
+                                state <= EYE_SETTLE;
+                            end else if (duty_fail) begin
+                                delay            <= best_delay;
+                                error[DUTY_EDGE] <= 1'b1;
+                                state            <= FINISH;
+                            end else begin
+                                delay <= '0;
+                                loop  <= CENTRE;
+                                state <= EYE_SETTLE;
+                            end
+                        end
+                        default: begin
+                            rd_req   <= 1'b0;
+                            training <= 1'b0;
+                            count    <= '0;
+                            if (!window_around) begin
+                                delay         <= best_delay;
+                                error[NO_EYE] <= 1'b1;
+                                state         <= FINISH;
+                            end else begin
+                                delay <= around_centre;
+                                if (steps[3])
+                                    state <= GAP;
+                                else
+                                    state <= FINISH;
+                            end
+                        end
+                    endcase
                 end
 
                 // Bursts are kept apart so the DRAM side ends its postamble

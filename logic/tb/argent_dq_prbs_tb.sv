@@ -14,9 +14,13 @@ module argent_dq_prbs_tb;
     logic [15:0] word7, word31;
     logic [15:0] fed7 = '0, fed31 = '0;
     logic        valid = 1'b0;
-    logic        checked7, checked31, error7, error31;
+    logic        checked7, checked31;
+    logic [1:0]  error7, error31;
     logic [15:0] count7, count31;
     logic        count_enable = 1'b0;
+    logic        counted = 1'b0;
+    int          failed7 [0:1];
+    int          failed31 [0:1];
 
     always #1000 clk = ~clk;
 
@@ -38,9 +42,24 @@ module argent_dq_prbs_tb;
         .clear (1'b0), .word (fed31), .checked (checked31), .error (error31), .count (count31)
     );
 
-    // The checkers see the generator words one cycle late, with one bit of
-    // word 20 flipped in each stream
+    // Failed words by sampler, from the words that were counted
+    always @(posedge clk) begin
+        counted <= valid && count_enable;
+        if (counted)
+            for (int s = 0; s < 2; s++) begin
+                failed7[s]  += error7[s];
+                failed31[s] += error31[s];
+            end
+    end
+
+    // The checkers see the generator words one cycle late. Word 20 of the
+    // PRBS7 stream has bit 8 flipped, a rising sampler's bit, and word 20 of
+    // the PRBS31 stream bit 3, a falling sampler's bit.
     initial begin
+        foreach (failed7[s]) begin
+            failed7[s]  = 0;
+            failed31[s] = 0;
+        end
         repeat (3) @(negedge clk);
         rst = 1'b0;
         for (int k = 0; k < WORDS; k++) begin
@@ -49,9 +68,9 @@ module argent_dq_prbs_tb;
             $display("prbs7 word %0d = %04h", k, word7);
             $display("prbs31 word %0d = %04h", k, word31);
             fed7         = (k == 20) ? word7 ^ 16'h0100 : word7;
-            fed31        = (k == 20) ? word31 ^ 16'h0100 : word31;
+            fed31        = (k == 20) ? word31 ^ 16'h0008 : word31;
             valid        = 1'b1;
-            count_enable = k >= 2;
+            count_enable = k >= 4;
         end
         @(posedge clk);
         #1;
@@ -60,6 +79,10 @@ module argent_dq_prbs_tb;
         #1;
         $display("prbs7_errors = %0d", count7);
         $display("prbs31_errors = %0d", count31);
+        $display("prbs7_rising_words = %0d", failed7[0]);
+        $display("prbs7_falling_words = %0d", failed7[1]);
+        $display("prbs31_rising_words = %0d", failed31[0]);
+        $display("prbs31_falling_words = %0d", failed31[1]);
         $display("prbs end");
         $finish;
     end

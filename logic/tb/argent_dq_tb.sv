@@ -23,6 +23,7 @@ module argent_dq_tb;
     localparam int ZQ_PU_ENDS   = 1;
     localparam int RX_TRIM_END  = 3;
     localparam int READ_TIMEOUT = 4;
+    localparam int DUTY_EDGE    = 7;
 
     // -------------------------------------------------------------------------
     // Model tables
@@ -36,6 +37,7 @@ module argent_dq_tb;
     integer sampler_shift [0:63];
     integer sample_time   [0:511];
     integer eye_window    [0:2895];
+    integer duty_shift    [0:255];
 
     string folder;
     string scenario;
@@ -103,6 +105,14 @@ module argent_dq_tb;
         load("eye_window_fs.mem", 2896, good);
         ok &= good;
         foreach (eye_window[i]) eye_window[i] = buffer[i];
+        load("duty_shift_fs.mem", 256, good);
+        ok &= good;
+        foreach (duty_shift[i]) duty_shift[i] = buffer[i];
+        if (ok && (duty_shift[64] != 0 || duty_shift[192] != 0)) begin
+            $display("table error: duty shift at code 0 is %0d and %0d fs, not 0",
+                     duty_shift[64], duty_shift[192]);
+            ok = 0;
+        end
         if (ok && meta[1] <= 0) begin
             $display("table error: unit interval %0d fs", meta[1]);
             ok = 0;
@@ -139,7 +149,7 @@ module argent_dq_tb;
     logic         rvalid;
     logic [31:0]  dq_tx;
     logic         oe, odt, cal, inv, gate, div_rst, zq_clk, zq_sel, zq_chop, rd_req, busy, done;
-    logic [6:0]   pu, delay;
+    logic [6:0]   pu, delay, duty;
     logic [5:0]   pd, zq_trim, vref;
     logic [53:0]  trim;
     logic [79:0]  sampler_trim;
@@ -158,6 +168,7 @@ module argent_dq_tb;
     integer raw_uv [0:9];          // DQ0..DQ7, DQS, ZQ; positive raises the threshold
     integer sampler_raw_uv [0:15]; // 2b rising, 2b + 1 falling, referred to the comparator input
     integer zq_left_uv   = 0;      // ZQ comparator offset that its trim in cal does not see
+    integer falling_skew_fs = 0;   // duty error, added to the falling sampler's instant
     int     rzq          = 0;      // 0: 240 ohm, 1: open, 2: shorted
     bit     no_strobe    = 1'b0;
     bit     div2_start   = 1'b0;
@@ -249,10 +260,17 @@ module argent_dq_tb;
         return q;
     endfunction
 
+    // Decision instant of a sampler, duty_code signed
+    function longint instant(input int sampler, input int inv_code, input int delay_code,
+                             input int duty_code);
+        return sample_time[inv_code * 256 + sampler * 128 + delay_code]
+               + duty_shift[sampler * 128 + duty_code + 64] + (sampler == 1 ? falling_skew_fs : 0);
+    endfunction
+
     // Pass and lag of one bit and sampler at a setting, as {pass, lag}
     function logic [32:0] timing(input int bit_index, input int sampler,
                                            input int vref_code, input int inv_code,
-                                           input int delay_code);
+                                           input int delay_code, input int duty_code = 0);
         integer level, lo, hi, lag;
         longint t, offset;
         real    pad;
@@ -264,7 +282,7 @@ module argent_dq_tb;
         hi = eye_window[(bit_index * 181 + level) * 2 + 1];
         if (lo > hi)
             return '0;
-        t      = sample_time[inv_code * 256 + sampler * 128 + delay_code];
+        t      = instant(sampler, inv_code, delay_code, duty_code);
         offset = t - lo;
         lag    = floor_div(offset, meta[1]);
         return {offset - longint'(lag) * meta[1] <= hi - lo, lag};
@@ -281,7 +299,7 @@ module argent_dq_tb;
     int          groups;
     bit          cache_dirty = 1'b1;
 
-    always @(vref or delay or inv or trim or sampler_trim)
+    always @(vref or delay or inv or duty or trim or sampler_trim)
         cache_dirty = 1'b1;
 
     task refresh_cache();
@@ -293,7 +311,7 @@ module argent_dq_tb;
         for (int s = 0; s < 2; s++) begin
             cache_fail[s] = '0;
             for (int b = 0; b < 8; b++) begin
-                result           = timing(b, s, vref, inv, delay);
+                result           = timing(b, s, vref, inv, delay, signed_of(duty, 7));
                 cache_fail[s][b] = !result[32];
                 cache_lag[b][s]  = result[31:0];
                 if (cache_lag[b][s] > cache_most)
@@ -316,11 +334,12 @@ module argent_dq_tb;
     endtask
 
     // Common pass of all eight bits at one setting
-    function bit common_pass(input int vref_code, input int inv_code, input int delay_code);
+    function bit common_pass(input int vref_code, input int inv_code, input int delay_code,
+                             input int duty_code = 0);
         logic [32:0] rise, fall;
         for (int b = 0; b < 8; b++) begin
-            rise = timing(b, 0, vref_code, inv_code, delay_code);
-            fall = timing(b, 1, vref_code, inv_code, delay_code);
+            rise = timing(b, 0, vref_code, inv_code, delay_code, duty_code);
+            fall = timing(b, 1, vref_code, inv_code, delay_code, duty_code);
             if (!rise[32] || !fall[32] || rise[31:0] != fall[31:0])
                 return 1'b0;
         end
@@ -682,7 +701,7 @@ module argent_dq_tb;
             $display("reset Vref window: codes %0d to %0d, %0d to %0d uV", vref_first, vref_last,
                      vref_uv[vref_first], vref_uv[vref_last]);
         write_register(9, {16'd256, 16'd1024});
-        write_register(10, {8'd0, 8'd64, 4'd2, 4'd8, 8'(GATE_DELAY)});
+        write_register(10, {8'd0, 8'd64, 4'd2, 4'd10, 8'(GATE_DELAY)});
         write_register(0, control);
     endtask
 
@@ -736,6 +755,7 @@ module argent_dq_tb;
             $display("code vref = %0d", read_word[5:0]);
             $display("code delay = %0d", read_word[14:8]);
             $display("code inv = %0d", read_word[16]);
+            $display("code duty = %0d", signed_of(read_word[30:24], 7));
             for (int b = 0; b < 8; b++)
                 $display("code lag%0d = %0d", b, (lag_word >> (4 * b)) & 4'hf);
             $display("code error = %0d", error_word[7:0]);
@@ -901,16 +921,155 @@ module argent_dq_tb;
             end
     endtask
 
-    task automatic check_eye(input int polarity);
+    // One sampler of all eight bits passes, lags aside, as its own checker sees it
+    function bit sampler_pass(input int sampler, input int vref_code, input int inv_code,
+                              input int delay_code, input int duty_code);
+        logic [32:0] result;
+        for (int b = 0; b < 8; b++) begin
+            result = timing(b, sampler, vref_code, inv_code, delay_code, duty_code);
+            if (!result[32])
+                return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    // Run of passing delay codes about a centre, clipped to the scan, as
+    // floor((first + last) / 2); -1 when the centre fails. kind 0 is the
+    // rising samplers, 1 both samplers with equal lags, at a signed duty code.
+    function automatic bit run_pass(input int kind, input int vref_code, input int inv_code,
+                                    input int delay_code, input int duty_code);
+        return kind == 0 ? sampler_pass(0, vref_code, inv_code, delay_code, duty_code)
+                         : common_pass(vref_code, inv_code, delay_code, duty_code);
+    endfunction
+
+    function automatic int run_centre(input int kind, input int vref_code, input int inv_code,
+                                      input int centre, input int duty_code);
+        int first, last;
+        if (!run_pass(kind, vref_code, inv_code, centre, duty_code))
+            return -1;
+        first = centre;
+        while (first > 0 && run_pass(kind, vref_code, inv_code, first - 1, duty_code))
+            first--;
+        last = centre;
+        while (last < 127 && run_pass(kind, vref_code, inv_code, last + 1, duty_code))
+            last++;
+        return (first + last) / 2;
+    endfunction
+
+    // Duty loop from the tables: the rising samplers' run about the eye's
+    // centre at duty code 0 sets the delay, the falling samplers' passing duty
+    // codes set the duty code, and the common run about the eye's centre at
+    // that code sets the final delay
+    task automatic expected_loop(input int vref_code, input int inv_code, input int eye_centre,
+                                 output int rising_centre, output int highest, output int lowest,
+                                 output int expect_duty, output int expect_delay, output bit flag);
+        flag          = 1'b0;
+        highest       = 0;
+        lowest        = 0;
+        expect_duty   = 0;
+        expect_delay  = -1;
+        rising_centre = run_centre(0, vref_code, inv_code, eye_centre, 0);
+        if (rising_centre < 0) begin
+            flag = 1'b1;
+            return;
+        end
+        if (!sampler_pass(1, vref_code, inv_code, rising_centre, 0)) begin
+            flag = 1'b1;
+            return;
+        end
+        highest = 0;
+        while (highest < 63 && sampler_pass(1, vref_code, inv_code, rising_centre, highest + 1))
+            highest++;
+        lowest = 0;
+        while (lowest > -64 && sampler_pass(1, vref_code, inv_code, rising_centre, lowest - 1))
+            lowest--;
+        if (highest == 63 || lowest == -64) begin
+            flag = 1'b1;
+            return;
+        end
+        expect_duty = (lowest + highest) >>> 1;
+        expect_delay = run_centre(1, vref_code, inv_code, eye_centre, expect_duty);
+    endtask
+
+    // Margins of one sampler over all eight bits at a setting, in fs; negative
+    // when a bit fails
+    task automatic sampler_margins(input int sampler, input int vref_code, input int inv_code,
+                                   input int delay_code, input int duty_code,
+                                   output longint early, output longint late);
+        logic [32:0] result;
+        integer      level, lo, hi;
+        longint      offset;
+        real         pad;
+        early = 1000000;
+        late  = 1000000;
+        for (int b = 0; b < 8; b++) begin
+            result = timing(b, sampler, vref_code, inv_code, delay_code, duty_code);
+            pad    = (vref_uv[vref_code] + sampler_residual(2 * b + sampler) - 100000) / 1000.0;
+            level  = $rtoi(pad + 0.5 + 1000.0) - 1000;
+            if (!result[32]) begin
+                early = -1;
+                late  = -1;
+                return;
+            end
+            lo     = eye_window[(b * 181 + level) * 2];
+            hi     = eye_window[(b * 181 + level) * 2 + 1];
+            offset = instant(sampler, inv_code, delay_code, duty_code) - lo
+                     - longint'($signed(result[31:0])) * meta[1];
+            if (offset < early)
+                early = offset;
+            if (hi - lo - offset < late)
+                late = hi - lo - offset;
+        end
+    endtask
+
+    // Spacing error: how far the falling sampler sits from its window centre
+    // less how far the rising one sits from its own, in fs
+    task automatic spacing_error(input int vref_code, input int inv_code, input int delay_code,
+                                 input int duty_code, output longint error_fs);
+        longint rise_early, rise_late, fall_early, fall_late;
+        sampler_margins(0, vref_code, inv_code, delay_code, duty_code, rise_early, rise_late);
+        sampler_margins(1, vref_code, inv_code, delay_code, duty_code, fall_early, fall_late);
+        if (rise_early < 0 || fall_early < 0)
+            error_fs = 1000000000;
+        else
+            error_fs = ((fall_early - fall_late) - (rise_early - rise_late)) / 2;
+    endtask
+
+    localparam int SPACING_LIMIT_FS = 3000;
+
+    // Eye search at duty code 0 from the tables, then the duty loop
+    task automatic check_eye(input int polarity, input bit check_spacing = 1'b0);
         int best_width, best_vref, best_delay, best_inv;
+        int rising_centre, highest, lowest, expect_duty, expect_delay;
+        bit flag;
+        longint untrimmed, trimmed;
         expected_eye(polarity, best_width, best_vref, best_inv, best_delay);
         $display("tables give eye width %0d codes at vref %0d inv %0d delay %0d",
                  best_width, best_vref, best_inv, best_delay);
         check("eye_width", eye_word[7:0] == best_width,
               $sformatf("logic %0d codes, tables %0d", eye_word[7:0], best_width));
-        check("eye_centre", vref == best_vref && inv == best_inv && delay == best_delay,
-              $sformatf("logic vref %0d inv %0d delay %0d, tables vref %0d inv %0d delay %0d",
-                        vref, inv, delay, best_vref, best_inv, best_delay));
+        check("eye_vref", vref == best_vref && inv == best_inv,
+              $sformatf("logic vref %0d inv %0d, tables vref %0d inv %0d",
+                        vref, inv, best_vref, best_inv));
+        expected_loop(best_vref, best_inv, best_delay, rising_centre, highest, lowest, expect_duty,
+                      expect_delay, flag);
+        $display("tables give rising centre %0d, falling passes from duty %0d to %0d, duty %0d, delay %0d",
+                 rising_centre, lowest, highest, expect_duty, expect_delay);
+        check("duty_loop", !flag && !error_word[DUTY_EDGE] && signed_of(duty, 7) == expect_duty
+                           && delay == expect_delay,
+              $sformatf("logic duty %0d delay %0d flag %0d, tables duty %0d delay %0d flag %0d",
+                        signed_of(duty, 7), delay, error_word[DUTY_EDGE], expect_duty,
+                        expect_delay, flag));
+        spacing_error(best_vref, best_inv, best_delay, 0, untrimmed);
+        spacing_error(vref, inv, delay, signed_of(duty, 7), trimmed);
+        $display("spacing error %0d fs at duty code 0 and delay %0d, %0d fs at duty code %0d and delay %0d",
+                 untrimmed, best_delay, trimmed, signed_of(duty, 7), delay);
+        if (check_spacing) begin
+            check("spacing_error_before", untrimmed > 2 * SPACING_LIMIT_FS || untrimmed < -2 * SPACING_LIMIT_FS,
+                  $sformatf("%0d fs at duty code 0, the scenario does not test the loop", untrimmed));
+            check("spacing_error", trimmed < SPACING_LIMIT_FS && trimmed > -SPACING_LIMIT_FS,
+                  $sformatf("%0d fs, limit %0d fs", trimmed, SPACING_LIMIT_FS));
+        end
     endtask
 
     // Vref search narrowed to five codes about the tables' best
@@ -1067,7 +1226,7 @@ module argent_dq_tb;
     // -------------------------------------------------------------------------
 
     localparam int OUTPUT_BITS = $bits({reg_read_data, rdata, rvalid, dq_tx, oe, odt, pu, pd, cal,
-                                        trim, sampler_trim, zq_trim, vref, delay, inv, gate,
+                                        trim, sampler_trim, zq_trim, vref, delay, inv, duty, gate,
                                         div_rst, zq_clk, zq_sel, zq_chop, rd_req, rd_pattern,
                                         busy, done});
 
@@ -1084,7 +1243,7 @@ module argent_dq_tb;
         wait_cycles(8);
         for (int pass = 0; pass < 2; pass++) begin
             outputs = {reg_read_data, rdata, rvalid, dq_tx, oe, odt, pu, pd, cal, trim, sampler_trim,
-                       zq_trim, vref, delay, inv, gate, div_rst, zq_clk, zq_sel, zq_chop, rd_req,
+                       zq_trim, vref, delay, inv, duty, gate, div_rst, zq_clk, zq_sel, zq_chop, rd_req,
                        rd_pattern, busy, done};
             for (int i = 0; i < OUTPUT_BITS; i++) begin
                 seen[i] = 1'b1;
@@ -1380,6 +1539,19 @@ module argent_dq_tb;
                 check_ordinary("ordinary_words_div2_phase_1");
                 check("gate_on_driven_preamble", gate_violations == 0 && gate_openings >= 4,
                       $sformatf("%0d gate openings, %0d outside a driven preamble", gate_openings, gate_violations));
+            end else if (scenario == "duty_late" || scenario == "duty_early") begin
+
+                // The falling sampler 16 ps off the rising one's spacing, with
+                // the Vref search narrowed to keep the run short
+                falling_skew_fs = scenario == "duty_late" ? 16000 : -16000;
+                narrow_vref(0);
+                run_sequence(4'hf, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("pass", status_word[2] && error_word[7:0] == 0,
+                      $sformatf("error flags %0h", error_word[7:0]));
+                check_eye(0, 1'b1);
+                check_ordinary("ordinary_words");
             end else begin
 
                 check("scenario_known", 1'b0, {"no scenario ", scenario});
@@ -1391,15 +1563,16 @@ module argent_dq_tb;
     // Eye search trace
     // -------------------------------------------------------------------------
 
-    // With +eye_trace=FILE, one line per point the sequencer judges: Vref code,
-    // inversion, delay code and the mask of failing bits, read in EYE_EVAL.
+    // With +eye_trace=FILE, one line per point the eye search judges: Vref
+    // code, inversion, delay code and the mask of bits with a failing sampler,
+    // read in EYE_EVAL.
     string  trace_name;
     integer trace = 0;
 
     always @(posedge clk_core)
-        if (trace != 0 && rst_n && dut.train.state == dut.train.EYE_EVAL)
+        if (trace != 0 && rst_n && dut.train.state == dut.train.EYE_EVAL && dut.train.loop == dut.train.EYE)
             $fdisplay(trace, "eye %0d %0d %0d %0d", dut.train.eye_vref, dut.train.eye_inv,
-                      dut.train.eye_delay, dut.train.failing);
+                      dut.train.eye_delay, dut.train.failing[7:0] | dut.train.failing[15:8]);
 
     // -------------------------------------------------------------------------
     // Main

@@ -48,6 +48,9 @@ def tables():
     sample = [400_000 + 1_200 * code + 3_000 * sampler - 2_000 * inv
               for inv in range(2) for sampler in range(2) for code in range(128)]
 
+    # Duty trim: the falling sampler 1.2 ps earlier a code, the rising one fixed
+    duty = [-1_200 * sampler * code for sampler in range(2) for code in range(-64, 64)]
+
     # Eye windows: 80 ps wide at 170 mV, closing over 60 mV either side
     skew = [4_000 * bit - 14_000 for bit in range(8)]
     window = []
@@ -70,6 +73,7 @@ def tables():
         "sampler_shift_uv": sampler,
         "sample_time_fs": sample,
         "eye_window_fs": window,
+        "duty_shift_fs": duty,
         "bit_skew_fs": skew,
     }
 
