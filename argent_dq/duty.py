@@ -15,9 +15,9 @@ class DutyError(ValueError):
 
 @dataclass(frozen=True)
 class DutyResult:
-    lowest: int | None      # lowest passing duty code, None when that edge was not found
-    highest: int | None     # highest passing duty code, None when that edge was not found
-    duty: int               # code the logic leaves, 0 after a failed search
+    early: int | None       # falling sampler's edge duty code at the rising run's first code
+    late: int | None        # the same at the rising run's last code
+    duty: int               # code the logic leaves, 0 after a flag
     flag: bool              # the logic's duty edge error flag
 
 
@@ -60,12 +60,11 @@ def window(passes):
     return width, centre
 
 
-def delay_centre(rising_passes, eye_centre):
-    """Delay code D of the rising samplers' run that holds the eye's centre.
+def rising_run(rising_passes, eye_centre):
+    """First and last code of the rising samplers' run that holds eye_centre.
 
-    The run is clipped to the scan, and D is floor((first + last) / 2). None
-    when the rising samplers fail at the eye's centre. The final rescan at
-    the trained duty code applies the same rule to both samplers' passes.
+    None when the rising samplers fail at eye_centre. The run may reach code
+    0 or 127, which the loop flags.
     """
     passes = _passes(rising_passes, DELAY_CODES, "delay scan")
     if not 0 <= eye_centre < DELAY_CODES:
@@ -77,44 +76,58 @@ def delay_centre(rising_passes, eye_centre):
         first -= 1
     while last < DELAY_CODES - 1 and passes[last + 1]:
         last += 1
-    return (first + last) // 2
+    return first, last
 
 
-def duty_search(falling_passes):
-    """Duty search at delay D on the falling sampler's passes, indexed by code + 64.
+def edge_search(falling_passes, towards):
+    """Duty code of the falling samplers' window edge, stepping one code at a time.
 
-    The code steps up from 0 while the sampler passes and then down from -1.
-    A fail at code 0, or a pass at +63 or at -64, sets the flag and leaves 0.
+    falling_passes is indexed by duty code + 64. towards is +1 for the early
+    edge (codes up move the falling instant earlier) and -1 for the late one.
+    A pass at code 0 steps towards the edge while the samplers pass and gives
+    the last passing code; a fail steps back until they pass and gives the
+    first passing code. None when the step reaches the end of the range with
+    no change, a pass at the far end or a fail at the near one.
     """
     passes = _passes(falling_passes, DUTY_HIGHEST - DUTY_LOWEST + 1, "duty scan")
-
-    def passing(code):
-        return passes[code - DUTY_LOWEST]
-
-    if not passing(0):
-        return DutyResult(None, None, 0, True)
-    highest = 0
-    while highest < DUTY_HIGHEST and passing(highest + 1):
-        highest += 1
-    if highest == DUTY_HIGHEST:
-        return DutyResult(None, None, 0, True)
-    lowest = 0
-    while lowest > DUTY_LOWEST and passing(lowest - 1):
-        lowest -= 1
-    if lowest == DUTY_LOWEST:
-        return DutyResult(None, highest, 0, True)
-    return DutyResult(lowest, highest, (lowest + highest) >> 1, False)
+    if towards not in (1, -1):
+        raise DutyError(f"edge direction {towards!r} is not +1 or -1")
+    start = passes[-DUTY_LOWEST]
+    step = towards if start else -towards
+    end = DUTY_HIGHEST if step > 0 else DUTY_LOWEST
+    code = 0
+    while True:
+        if code == end:
+            return None
+        following = passes[code + step - DUTY_LOWEST]
+        if start and not following:
+            return code
+        if not start and following:
+            return code + step
+        code += step
 
 
 def duty_loop(rising_passes, eye_centre, falling_passes_at):
-    """D from the rising scan at duty code 0, then the duty search at D.
+    """Delay and duty code of read training after the eye search at duty code 0.
 
-    eye_centre is the delay code the eye search chose, and
+    rising_passes holds the rising samplers' passes by delay code at duty
+    code 0, eye_centre is the delay code the eye search chose, and
     falling_passes_at(D) gives the falling samplers' passes by duty code at
-    delay D. Returns (D, DutyResult); D is None and the flag set when the
-    rising samplers fail at the eye's centre.
+    delay D. Returns (delay, DutyResult). On a flag the duty code is 0 and
+    the delay is the rising run's centre, or None when the rising samplers
+    fail at eye_centre.
     """
-    centre = delay_centre(rising_passes, eye_centre)
-    if centre is None:
+    run = rising_run(rising_passes, eye_centre)
+    if run is None:
         return None, DutyResult(None, None, 0, True)
-    return centre, duty_search(falling_passes_at(centre))
+    first, last = run
+    centre = (first + last) // 2
+    if first == 0 or last == DELAY_CODES - 1:
+        return centre, DutyResult(None, None, 0, True)
+    early = edge_search(falling_passes_at(first), 1)
+    if early is None:
+        return centre, DutyResult(None, None, 0, True)
+    late = edge_search(falling_passes_at(last), -1)
+    if late is None:
+        return centre, DutyResult(early, None, 0, True)
+    return centre, DutyResult(early, late, (early + late) >> 1, False)

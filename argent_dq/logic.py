@@ -21,12 +21,17 @@ TESTBENCHES = {
 SCENARIOS = ("normal", "short_line", "short_line_top", "polarity_normal", "polarity_inverted",
              "offsets_positive", "offsets_negative", "sampler_split", "sampler_beyond_range",
              "zq_chop", "rzq_open", "rzq_short", "trim_beyond_range", "no_strobe", "duty_late",
-             "duty_early")
+             "duty_early", "duty_beyond_range")
 
 ERROR_FLAGS = {"zq_trim_end": 0, "zq_pullup_ends": 1, "zq_pulldown_ends": 2,
                "rx_trim_end": 3, "read_timeout": 4, "no_eye": 5, "no_marker": 6, "duty_edge": 7}
 TIMEOUT_FLAGS = (1 << ERROR_FLAGS["read_timeout"]) | (1 << ERROR_FLAGS["no_marker"])
 TRIM_ERROR_SHIFT = 8        # trim error word above the 8-bit error word in code_error
+TRIM_ERROR_BITS = 29
+
+# Bits of the trim error word that name the duty loop's failed step, each set
+# with the duty edge flag of the error word
+DUTY_FLAGS = {"rising_run": 26, "early_edge": 27, "late_edge": 28}
 
 VALUE_LINE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*) = (?P<value>-?\d+)$")
 
@@ -113,7 +118,7 @@ def codes_from(text):
     if missing:
         raise LogicError(f"training printed no code {', '.join(missing)}")
     ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "vref": 64, "delay": 128, "inv": 2,
-              "error": 256, "trim_error": 1 << 32}
+              "error": 256, "trim_error": 1 << TRIM_ERROR_BITS}
     if not -64 <= values["duty"] < 64:
         raise LogicError(f"code duty = {values['duty']} out of range -64..63")
     ranges.update({f"trim{k}": 64 for k in range(9)})
@@ -143,6 +148,15 @@ def code_error(codes):
     if words["error"] >= 1 << TRIM_ERROR_SHIFT:
         raise LogicError(f"error word {words['error']} wider than {TRIM_ERROR_SHIFT} bits")
     return int(words["error"]) | int(words["trim_error"]) << TRIM_ERROR_SHIFT
+
+
+def duty_flags(codes):
+    """Names of the duty loop's failed steps in a run's codes; a mismatch with the error word raises."""
+    names = [name for name, bit in DUTY_FLAGS.items() if codes["trim_error"] >> bit & 1]
+    if bool(names) != bool(codes["error"] >> ERROR_FLAGS["duty_edge"] & 1):
+        raise LogicError(f"duty edge flag {codes['error'] >> ERROR_FLAGS['duty_edge'] & 1} "
+                         f"disagrees with the duty loop's steps {names or 'none'}")
+    return names
 
 
 def scenario_result(name, text):
@@ -219,7 +233,7 @@ def zq_flagged(text):
     A flagged run misses its pass check and may miss its table checks; misses
     with no flag raised, or a garbled run, still raise.
     """
-    ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256, "trim_error": 1 << 32}
+    ranges = {"zq_trim": 64, "pu": 128, "pd": 64, "error": 256, "trim_error": 1 << TRIM_ERROR_BITS}
     values = zq_values(text, ranges)
     result = scenario_result("zq", text)
     codes = {name: values[name] for name in ranges}

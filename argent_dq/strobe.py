@@ -302,9 +302,9 @@ def train_duty(line, centre, half, skew, table):
     skew: falling less rising instant, less half a period, at duty code 0
     table: duty shift of (rising, falling) sampler at every duty code, (2, 128)
 
-    After the loop the delay is centred on the codes where both samplers pass.
-    Returns the codes, the flags raised and the instants' offsets from their
-    window centres.
+    The loop leaves the delay at the centre of the rising sampler's run and
+    the duty code that brings the falling window onto it. Returns the codes,
+    the flags raised and the instants' offsets from their window centres.
     """
     line = np.asarray(line, dtype=float)
     table = np.asarray(table, dtype=float)
@@ -324,27 +324,23 @@ def train_duty(line, centre, half, skew, table):
     delay, result = loop.duty_loop(rising, eye, falling)
     if delay is None:
         return {"flags": ["rising sampler fails at the eye centre"]}
+    first, last = loop.rising_run(rising, eye)
     if result.flag:
-        if result.highest is None and result.lowest is None and not falling(delay)[64]:
-            flag = "falling sampler fails at duty 0"
-        elif result.highest is None:
-            flag = f"no falling window edge up to duty {DUTY_CODES.stop - 1:+d}"
+        if first == 0 or last == len(line) - 1:
+            flag = "rising window reaches an end of the delay scan"
         else:
-            flag = f"no falling window edge down to duty {DUTY_CODES.start:+d}"
+            flag = f"no falling window edge at delay code {first if result.early is None else last}"
         return {"flags": [flag], "delay": delay}
     duty = result.duty
 
-    rise = line + table[0, duty + 64] - centre
-    fall = line + skew + table[1, duty + 64] - centre
-    both = passing(rise, half) & passing(fall, half)
-    if not np.any(both):
-        return {"flags": ["no delay code where both samplers pass"], "delay": delay}
-    codes = np.flatnonzero(both)
-    final = (int(codes[0]) + int(codes[-1])) // 2
-    return {"flags": [], "delay": delay, "low": result.lowest, "high": result.highest,
-            "duty": duty, "final": final,
+    rise = line[delay] + table[0, duty + 64] - centre
+    fall = line[delay] + skew + table[1, duty + 64] - centre
+    if not (passing(rise, half) and passing(fall, half)):
+        return {"flags": ["a sampler fails at the trained codes"], "delay": delay}
+    return {"flags": [], "delay": delay, "early": result.early, "late": result.late,
+            "duty": duty, "final": delay,
             "dcd": float(skew + table[1, duty + 64] - table[0, duty + 64]),
-            "offsets": (float(rise[final]), float(fall[final]))}
+            "offsets": (float(rise), float(fall))}
 
 
 def worst_training(line, half, skew, table, anchor, steps):

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 from argent_dq import logic, spice  # noqa: E402
 
 # Four Icarus runs at once: the fault check runs this bench twice side by
-# side at its end, when the other cores are mostly idle.
-LOGIC_JOBS = 4
+# side at its end, when the other cores are mostly idle. LOGIC_JOBS in the
+# environment sets fewer on a shared machine.
+LOGIC_JOBS = int(os.environ.get("LOGIC_JOBS") or 4)
 
 
 def model_tables(folder):

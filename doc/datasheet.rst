@@ -125,8 +125,8 @@ Off            0, 0      none
 The logic (logic/rtl, top argent_dq_logic) serves eight DQ bits and one
 strobe. Core words of 16 bits at 500 MHz pass a 16:8 stage at 1 GHz and an 8:4
 stage at 2 GHz. Read data cross from rclk to the core clock through a FIFO
-of four core words with Gray pointers, each rclk word written to an entry of
-its own. Each bit has a PRBS7 and PRBS31 generator, and each of its two
+of four core words with Gray pointers. dq_rx is taken into one capture
+register on rclk, and each captured word is written to an entry of its own. Each bit has a PRBS7 and PRBS31 generator, and each of its two
 samplers has its own checker, since each sampler's half-rate stream obeys the
 same recurrence as the full-rate pattern. The ports are listed below.
 
@@ -190,10 +190,11 @@ Addr  Field                 Bits            Reset         Meaning
 1     state                 [7:4]           0             read only, sequencer state
 2     error                 [7:0]           0             flags of section 8.2; write 1
                                                           to clear
-3     trim_error            [25:0]          0             DQ0 to DQ7 [7:0], DQS [8], ZQ
+3     trim_error            [28:0]          0             DQ0 to DQ7 [7:0], DQS [8], ZQ
                                                           [9], rising and falling
                                                           sampler of DQ bit b [10+2b]
-                                                          and [11+2b]; write 1 to clear
+                                                          and [11+2b], duty loop steps
+                                                          [28:26]; write 1 to clear
 4     pu, pd, zq_trim       [6:0], [13:8],  0             ZQ codes
                             [21:16]
 5     trim                  [29:0]          0             DQ0 to DQ4, six bits each
@@ -223,9 +224,10 @@ Addr  Field                 Bits            Reset         Meaning
 19    sampler_trim          [19:0]          0             DQ6 and DQ7
 ====  ====================  ==============  ============  ================================
 
-Ten settle words cover the FIFO's four core words, the word being gathered,
-the checker's own stage and its four words of history, so a checked word never
-holds a bit from before a code change. A PRBS word count saturates at 65535.
+Ten settle words cover the FIFO's four core words, the word being gathered
+with its capture register, the checker's own stage and its four words of
+history, so a checked word never holds a bit from before a code change. A
+PRBS word count saturates at 65535.
 
 5  Electrical characteristics
 =============================
@@ -498,16 +500,16 @@ mismatch seeds of the offset bench. The steps run in the order below.
    one polarity's scan. The Vref code and polarity of the widest window are
    kept, and its width goes to register 12.
 7. At that Vref and polarity the delay is scanned again on the rising
-   samplers alone. Their run of passing codes that holds the eye search's
-   centre, clipped to the scan, spans lo to hi, and the delay is set to
-   D = floor((lo + hi) / 2).
-8. At delay D the duty code steps up from 0, one code at a time, while the
-   falling samplers of all eight bits pass, up to +63. The last passing code
-   is k_hi. It then steps down from -1 to -64 in the same way, giving k_lo.
-   The duty code is floor((k_lo + k_hi) / 2).
-9. At the final duty code the delay is scanned once more on both samplers.
-   The run of passing codes that holds the eye search's centre, clipped to
-   the scan, sets the final delay to the floor of its mean end code.
+   samplers alone, up to the end of their run of passing codes that holds
+   the eye search's centre. The run spans r0 to r1 and must not reach code 0
+   or 127.
+8. At delay r0 the duty code steps one code at a time from 0 on the falling
+   samplers of all eight bits. If they pass at 0, it steps up while they
+   pass and a_early is the last passing code. If they fail, it steps down
+   until they pass and a_early is the first passing code.
+9. At delay r1 the same search runs the other way, down while they pass or
+   up until they pass, and gives a_late. The duty code is set to
+   floor((a_early + a_late) / 2) and the delay to floor((r0 + r1) / 2).
 10. After a 64-cycle gap the marker word (0xB5C3) sets each bit's word
     boundary. The marker follows at least 64 idle zeros, and the first 1
     after them marks its place.
@@ -542,16 +544,17 @@ Bit  Flag                Cause and codes left                         Scenario
 4    Read time-out       No word arrives for timeout cycles in the    no_strobe
                          trim, the eye search or the marker search.
 5    No eye              No point of the eye search passes on all     none
-                         eight bits, or the eye search's centre
-                         fails at the final duty code. The delay is
-                         left at that centre.
+                         eight bits.
 6    No marker           The marker is not found in marker_limit      none
                          words.
 7    Duty edge           The rising samplers fail at the eye          none
-                         search's centre, the falling samplers fail
-                         at duty code 0, or they still pass at +63
-                         or at -64. duty is left at 0 and the delay
-                         at the eye search's centre.
+                         search's centre or their run reaches code
+                         0 or 127 (trim_error[26]), or a duty search
+                         at r0 (trim_error[27]) or at r1
+                         (trim_error[28]) reaches +63 or -64 with
+                         no change of decision. duty is left at 0 and
+                         the delay at floor((r0 + r1) / 2), or at the
+                         eye search's centre when it fails.
 ===  ==================  ===========================================  =================
 
 9  Wire-load study

@@ -101,6 +101,30 @@ def test_duty_edge_flag_in_code_error():
     assert logic.code_error(codes) == 1 << logic.ERROR_FLAGS["duty_edge"] == 128
 
 
+@pytest.mark.parametrize("trim_error, names", [
+    (1 << 26, ["rising_run"]), (1 << 27, ["early_edge"]), (1 << 28, ["late_edge"])])
+def test_duty_step_flags_parsed(trim_error, names):
+    text = (CODES.replace("code error = 0", "code error = 128")
+            .replace("code trim_error = 0", f"code trim_error = {trim_error}"))
+    codes = logic.codes_from(text)
+    assert logic.duty_flags(codes) == names
+    assert logic.code_error(codes) == 128 | trim_error << logic.TRIM_ERROR_SHIFT
+    assert logic.duty_flags(logic.codes_from(CODES)) == []
+
+
+@pytest.mark.parametrize("error, trim_error", [(128, 0), (0, 1 << 27)])
+def test_duty_flags_disagreeing_fail(error, trim_error):
+    codes = logic.codes_from(CODES.replace("code error = 0", f"code error = {error}")
+                             .replace("code trim_error = 0", f"code trim_error = {trim_error}"))
+    with pytest.raises(logic.LogicError, match="duty edge"):
+        logic.duty_flags(codes)
+
+
+def test_trim_error_wider_than_its_register_fails():
+    with pytest.raises(logic.LogicError, match="trim_error"):
+        logic.codes_from(CODES.replace("code trim_error = 0", f"code trim_error = {1 << 29}"))
+
+
 def test_missing_code_fails():
     text = CODES.replace("code pd = 17\n", "")
     with pytest.raises(logic.LogicError, match="pd"):

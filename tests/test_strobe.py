@@ -480,22 +480,25 @@ def test_train_duty_known_answer():
     line = 1.5e-12 * np.arange(128)
     run = strobe.train_duty(line, line[64], 45e-12, 10e-12, linear_duty())
     assert run["flags"] == []
-    assert (run["delay"], run["low"], run["high"], run["duty"]) == (64, -29, 45, 8)
+    assert (run["delay"], run["early"], run["late"], run["duty"]) == (64, 8, 9, 8)
     assert run["dcd"] == pytest.approx(0.4e-12)
-    assert run["final"] == 63
-    assert run["offsets"][0] == pytest.approx(-1.5e-12)
-    assert run["offsets"][1] == pytest.approx(-1.1e-12)
+    assert run["final"] == 64
+    assert run["offsets"][0] == pytest.approx(0.0, abs=1e-18)
+    assert run["offsets"][1] == pytest.approx(0.4e-12)
 
 
-def test_train_duty_settles_with_either_sign_of_skew_and_table():
+def test_train_duty_settles_with_either_sign_of_skew():
     line = 1.5e-12 * np.arange(128)
     for skew in (10e-12, -10e-12):
-        for table in (linear_duty(), -linear_duty()):
-            run = strobe.train_duty(line, line[64], 45e-12, skew, table)
-            assert abs(run["dcd"]) <= 1.2e-12
+        run = strobe.train_duty(line, line[64], 45e-12, skew, linear_duty())
+        assert abs(run["dcd"]) <= 1.2e-12
+        run = strobe.train_duty(line, line[64], 45e-12, skew, -linear_duty())
+        assert run["flags"] == ["no falling window edge at delay code 34"]
     run = strobe.train_duty(line, line[64], 45e-12, -10e-12, linear_duty())
-    assert (run["low"], run["high"], run["duty"]) == (-45, 29, -8)
-    assert run["dcd"] == pytest.approx(-0.4e-12)
+    assert (run["early"], run["late"], run["duty"]) == (-9, -8, -9)
+    assert run["dcd"] == pytest.approx(0.8e-12)
+    run = strobe.train_duty(line, line[64], 45e-12, 60e-12, linear_duty())
+    assert (run["early"], run["late"], run["duty"]) == (50, 50, 50)
 
 
 def test_train_duty_doubled_step_halves_the_code():
@@ -504,14 +507,12 @@ def test_train_duty_doubled_step_halves_the_code():
     assert run["duty"] == 4
 
 
-def test_train_duty_flags_a_missing_edge_or_a_failed_start():
+def test_train_duty_flags_an_edge_beyond_the_range():
     line = 1.5e-12 * np.arange(128)
-    run = strobe.train_duty(line, line[64], 60e-12, 0.0, linear_duty(0.5e-12))
-    assert run["flags"] == ["no falling window edge up to duty +63"]
-    run = strobe.train_duty(line, line[64], 45e-12, -30e-12, linear_duty(0.5e-12))
-    assert run["flags"] == ["no falling window edge down to duty -64"]
-    run = strobe.train_duty(line, line[64], 45e-12, 60e-12, linear_duty())
-    assert run["flags"] == ["falling sampler fails at duty 0"]
+    for skew in (40e-12, -50e-12):
+        run = strobe.train_duty(line, line[64], 45e-12, skew, linear_duty(0.5e-12))
+        assert run["flags"] == ["no falling window edge at delay code 34"]
+        assert run["delay"] == 64
     with pytest.raises(MeasureError):
         strobe.train_duty(line[:100], line[64], 45e-12, 0.0, linear_duty())
     with pytest.raises(MeasureError):
@@ -526,7 +527,7 @@ def test_worst_training_takes_the_largest_dcd_over_positions():
             for step in range(8)]
     assert abs(worst["dcd"]) == pytest.approx(max(abs(run["dcd"]) for run in runs))
     assert len({round(run["dcd"] * 1e15) for run in runs}) > 1
-    _, flags = strobe.worst_training(line, 60e-12, 0.0, linear_duty(0.5e-12), 64, 8)
+    _, flags = strobe.worst_training(line, 45e-12, 40e-12, linear_duty(0.5e-12), 64, 8)
     assert len(flags) == 8
 
 

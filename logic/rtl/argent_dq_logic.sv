@@ -79,7 +79,7 @@ module argent_dq_logic (
     logic [5:0]   vref_low, vref_high;
     logic         load_zq, load_trim_low, load_trim_high, load_read, load_lag;
     logic [2:0]   load_sampler;
-    logic [25:0]  trim_error, clear_trim_error;
+    logic [28:0]  trim_error, clear_trim_error;
     logic [31:0]  lag, found_lag;
     logic [127:0] counts;
     logic         zq_decision, dqs_decision;

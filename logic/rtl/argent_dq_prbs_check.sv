@@ -25,8 +25,8 @@ module argent_dq_prbs_check (
 
     for (genvar sampler = 0; sampler < 2; sampler++) begin : samplers
         logic [7:0]  own;
-        logic [31:0] previous;
-        logic [39:0] stream;
+        logic [30:0] previous;
+        logic [38:0] stream;
         logic [7:0]  wrong;
         logic        stuck;
 
@@ -34,12 +34,12 @@ module argent_dq_prbs_check (
             assign own[i] = word[2*i + sampler];
         end
 
-        // Four earlier words, bit 0 the oldest. A stuck stream satisfies both
-        // recurrences, but neither pattern holds a run of 40 equal bits, so
-        // such a run counts as a failed word.
+        // The last 31 bits of the sampler's own stream, bit 0 the oldest. A
+        // stuck stream satisfies both recurrences, but neither pattern holds
+        // a run of 39 equal bits, so such a run counts as a failed word.
         assign stream = {own, previous};
         assign stuck  = (stream == '0) || (stream == '1);
-        assign wrong  = own ^ (prbs31 ? stream[11:4] ^ stream[8:1] : stream[33:26] ^ stream[32:25]);
+        assign wrong  = own ^ (prbs31 ? stream[10:3] ^ stream[7:0] : stream[32:25] ^ stream[31:24]);
 
         assign failed[sampler] = (wrong != '0) || stuck;
 
@@ -47,7 +47,7 @@ module argent_dq_prbs_check (
             if (rst)
                 previous <= '0;
             else if (valid)
-                previous <= stream[39:8];
+                previous <= stream[38:8];
         end
     end
 

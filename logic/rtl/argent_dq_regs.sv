@@ -37,14 +37,14 @@ module argent_dq_regs (
     output logic         load_lag,
     output logic [2:0]   load_sampler,
     output logic [7:0]   clear_error,
-    output logic [25:0]  clear_trim_error,
+    output logic [28:0]  clear_trim_error,
 
     // Status and codes
     input  logic         busy,
     input  logic         done,
     input  logic [3:0]   state_code,
     input  logic [7:0]   error,
-    input  logic [25:0]  trim_error,
+    input  logic [28:0]  trim_error,
     input  logic [6:0]   pu,
     input  logic [5:0]   pd,
     input  logic [5:0]   zq_trim,
@@ -96,8 +96,9 @@ module argent_dq_regs (
     // -------------------------------------------------------------------------
 
     // Ten settle words cover the FIFO's four entries, the word being
-    // gathered, the checker's own stage and its four words of history, so a
-    // checked word never holds a bit from before a code change.
+    // gathered with its capture register, the checker's own stage and its
+    // four words of history, so a checked word never holds a bit from before
+    // a code change.
     always_ff @(posedge clk) begin
         if (rst) begin
             start        <= 1'b0;
@@ -155,7 +156,7 @@ module argent_dq_regs (
     assign load_sampler     = {write && address == SAMPLER_2, write && address == SAMPLER_1,
                                write && address == SAMPLER_0};
     assign clear_error      = (write && address == ERROR) ? write_data[7:0] : 8'd0;
-    assign clear_trim_error = (write && address == TRIM_ERROR) ? write_data[25:0] : 26'd0;
+    assign clear_trim_error = (write && address == TRIM_ERROR) ? write_data[28:0] : 29'd0;
 
     // -------------------------------------------------------------------------
     // Reads
@@ -170,7 +171,7 @@ module argent_dq_regs (
                                           polarity, steps, 1'b0};
                 STATUS:     read_data <= {24'd0, state_code, 1'b0, pass, done, busy};
                 ERROR:      read_data <= {24'd0, error};
-                TRIM_ERROR: read_data <= {6'd0, trim_error};
+                TRIM_ERROR: read_data <= {3'd0, trim_error};
                 ZQ:         read_data <= {10'd0, zq_trim, 2'd0, pd, 1'b0, pu};
                 TRIM_LOW:   read_data <= {2'd0, trim[29:0]};
                 TRIM_HIGH:  read_data <= {8'd0, trim[53:30]};

@@ -4,7 +4,7 @@
 
 // restart holds the rclk side in reset without a clock. It is released only
 // while div2 is still held, so the first rclk edge always comes after the
-// release, and the write slot and both pointers start from zero.
+// release, and the write slot and both pointers start from their reset state.
 
 module argent_dq_rx_fifo (
     input  logic         rclk,
@@ -18,6 +18,7 @@ module argent_dq_rx_fifo (
 
     logic         rclk_rst;
     logic         core_rst;
+    logic [31:0]  captured;
     logic [15:0]  write_slot;
     logic [31:0]  memory [16];
     logic [2:0]   write_pointer;
@@ -31,19 +32,21 @@ module argent_dq_rx_fifo (
     assign rclk_rst = rst_core | restart;
     assign core_rst = rst_core | restart;
 
-    // Each rclk word goes to its own entry, four entries to a core word. The
-    // slot is a one-hot ring, so every write enable comes straight from a
-    // flop, because decoding a counter into the enables misses 2 GHz at the
-    // slow corner.
+    // dq_rx lands in one capture register, so its input hold fixes load 32
+    // flops and not every entry. Each captured word goes to its own entry
+    // one rclk cycle later, four entries to a core word. The slot is a
+    // one-hot ring, empty until the first word is captured, so every write
+    // enable comes straight from a flop, because decoding a counter into
+    // the enables misses 2 GHz at the slow corner.
     assign last_quarter = write_slot[3] | write_slot[7] | write_slot[11] | write_slot[15];
 
     always_ff @(posedge rclk or posedge rclk_rst) begin
         if (rclk_rst) begin
-            write_slot    <= 16'd1;
+            write_slot    <= '0;
             write_pointer <= '0;
             write_gray    <= '0;
         end else begin
-            write_slot <= {write_slot[14:0], write_slot[15]};
+            write_slot <= {write_slot[14:0], write_slot[15] || write_slot == '0};
             if (last_quarter) begin
                 write_pointer <= write_pointer + 1'b1;
                 write_gray    <= (write_pointer + 1'b1) ^ ((write_pointer + 1'b1) >> 1);
@@ -52,9 +55,10 @@ module argent_dq_rx_fifo (
     end
 
     always_ff @(posedge rclk) begin
+        captured <= dq_rx;
         for (int slot = 0; slot < 16; slot++)
             if (write_slot[slot])
-                memory[slot] <= dq_rx;
+                memory[slot] <= captured;
     end
 
     // Core side

@@ -37,7 +37,7 @@ module argent_dq_train (
     input  logic [2:0]   load_sampler,
     input  logic [31:0]  load_data,
     input  logic [7:0]   clear_error,
-    input  logic [25:0]  clear_trim_error,
+    input  logic [28:0]  clear_trim_error,
 
     // Codes
     output logic [6:0]   pu,
@@ -62,7 +62,7 @@ module argent_dq_train (
     output logic         busy,
     output logic         done,
     output logic [7:0]   error,
-    output logic [25:0]  trim_error,
+    output logic [28:0]  trim_error,
     output logic [7:0]   eye_width,
     output logic [3:0]   state_code
 );
@@ -79,6 +79,10 @@ module argent_dq_train (
     localparam int NO_EYE        = 5;
     localparam int NO_MARKER     = 6;
     localparam int DUTY_EDGE     = 7;
+
+    localparam int RISING_RUN    = 26;
+    localparam int EARLY_EDGE    = 27;
+    localparam int LATE_EDGE     = 28;
 
     localparam logic [1:0] PATTERN_PRBS31 = 2'd0;
     localparam logic [1:0] PATTERN_MARKER = 2'd1;
@@ -206,11 +210,10 @@ module argent_dq_train (
     // -------------------------------------------------------------------------
 
     // Loops on the read burst: the eye search over Vref, polarity and delay,
-    // the rising samplers' run about its centre at duty code 0, the duty
-    // search, and the common run about that centre at the final duty code.
-    // Runs about the centre are clipped to the scan, because a duty code can
-    // move a window that the eye search saw whole onto code 127.
-    typedef enum logic [1:0] {EYE, RISING, DUTY, CENTRE} loop_t;
+    // the rising samplers' run about its centre at duty code 0, and the
+    // falling samplers' duty edges at the first and the last code of that
+    // run. The run may not reach code 0 or 127, where the scan would cut it.
+    typedef enum logic [1:0] {EYE, RISING, EARLY, LATE} loop_t;
 
     loop_t       loop;
     logic [5:0]  eye_vref;
@@ -225,9 +228,11 @@ module argent_dq_train (
     logic        best_inv;
     logic        last_inv;
     logic        last_point;
+    logic        edge_loop;
     logic        window_clear, window_evaluate, window_improved, window_around;
     logic [7:0]  window_width;
-    logic [6:0]  window_centre, around_centre;
+    logic [6:0]  window_centre, around_first, around_last, around_centre;
+    logic        run_cut;
     logic        duty_start, duty_sample, duty_busy, duty_fail;
     logic [6:0]  duty_code;
 
@@ -237,21 +242,26 @@ module argent_dq_train (
     assign point_pass   = rising_pass && falling_pass;
     assign last_inv     = (polarity != 2'd0) || eye_inv;
     assign last_point   = (eye_delay == 7'd127) && last_inv && (eye_vref >= vref_high);
+    assign edge_loop    = loop == EARLY || loop == LATE;
+    assign run_cut      = around_first == 7'd0 || around_last == 7'd127;
 
-    assign window_clear    = state == EYE_START || (state == EYE_END && (loop == EYE || loop == DUTY));
-    assign window_evaluate = state == EYE_EVAL && loop != DUTY;
-    assign duty_start      = state == EYE_END && loop == RISING;
-    assign duty_sample     = state == EYE_EVAL && loop == DUTY;
+    assign window_clear    = state == EYE_START || (state == EYE_END && loop == EYE);
+    assign window_evaluate = state == EYE_EVAL && !edge_loop;
+    assign duty_start      = state == EYE_END
+                             && (loop == RISING ? window_around && !run_cut
+                                                : loop == EARLY && !duty_busy && !duty_fail);
+    assign duty_sample     = state == EYE_EVAL && edge_loop;
 
     argent_dq_window window (
         .clk (clk), .rst (rst), .clear (window_clear), .evaluate (window_evaluate),
         .pass (loop == RISING ? rising_pass : point_pass), .code (eye_delay),
         .target (best_delay), .improved (window_improved), .width (window_width),
-        .centre (window_centre), .around (window_around), .around_centre (around_centre)
+        .centre (window_centre), .around (window_around), .around_first (around_first),
+        .around_last (around_last), .around_centre (around_centre)
     );
 
     argent_dq_duty duty_search (
-        .clk (clk), .rst (rst), .start (duty_start), .sample (duty_sample),
+        .clk (clk), .rst (rst), .start (duty_start), .late (loop == EARLY), .sample (duty_sample),
         .pass (falling_pass), .code (duty_code), .busy (duty_busy), .error (duty_fail)
     );
 
@@ -589,10 +599,11 @@ module argent_dq_train (
                                 state <= EYE_SETTLE;
                             end
                         end
-                        DUTY:
+                        EARLY, LATE:
                             state <= EYE_END;
+                        // The scan stops once the run about the centre has ended
                         default:
-                            if (eye_delay == 7'd127) begin
+                            if (eye_delay == 7'd127 || window_around) begin
                                 state <= EYE_END;
                             end else begin
                                 eye_delay <= eye_delay + 1'b1;
@@ -602,7 +613,7 @@ module argent_dq_train (
                     endcase
                 end
 
-                // A failed duty loop leaves the eye search's codes at duty code 0
+                // A failed duty loop leaves duty code 0 and the rising run's centre
                 EYE_END: begin
                     eye_delay <= '0;
                     case (loop)
@@ -620,39 +631,37 @@ module argent_dq_train (
                                 state      <= EYE_SETTLE;
                             end
                         RISING:
-                            if (!window_around) begin
-                                delay            <= best_delay;
-                                error[DUTY_EDGE] <= 1'b1;
-                                state            <= FINISH;
+                            if (!window_around || run_cut) begin
+                                delay                  <= window_around ? around_centre : best_delay;
+                                error[DUTY_EDGE]       <= 1'b1;
+                                trim_error[RISING_RUN] <= 1'b1;
+                                state                  <= FINISH;
                             end else begin
-                                delay <= around_centre;
-                                loop  <= DUTY;
+                                delay <= around_first;
+                                loop  <= EARLY;
                                 state <= EYE_SETTLE;
                             end
-                        DUTY: begin
+                        default: begin
                             duty <= duty_code;
                             if (duty_busy) begin
                                 state <= EYE_SETTLE;
                             end else if (duty_fail) begin
-                                delay            <= best_delay;
+                                delay            <= around_centre;
                                 error[DUTY_EDGE] <= 1'b1;
-                                state            <= FINISH;
-                            end else begin
-                                delay <= '0;
-                                loop  <= CENTRE;
+                                if (loop == EARLY)
+                                    trim_error[EARLY_EDGE] <= 1'b1;
+                                else
+                                    trim_error[LATE_EDGE] <= 1'b1;
+                                state <= FINISH;
+                            end else if (loop == EARLY) begin
+                                delay <= around_last;
+                                loop  <= LATE;
                                 state <= EYE_SETTLE;
-                            end
-                        end
-                        default: begin
-                            rd_req   <= 1'b0;
-                            training <= 1'b0;
-                            count    <= '0;
-                            if (!window_around) begin
-                                delay         <= best_delay;
-                                error[NO_EYE] <= 1'b1;
-                                state         <= FINISH;
                             end else begin
-                                delay <= around_centre;
+                                delay    <= around_centre;
+                                rd_req   <= 1'b0;
+                                training <= 1'b0;
+                                count    <= '0;
                                 if (steps[3])
                                     state <= GAP;
                                 else

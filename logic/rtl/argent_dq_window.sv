@@ -6,7 +6,7 @@
 // one scan, so a run from code 0 and a run through code 127 never count. The
 // widest window since the last clear is kept, the first of equal ones, with
 // its centre floor((first + last) / 2). The run that holds the target code is
-// kept as well, clipped to the scan, with its centre.
+// kept as well, clipped to the scan, with its first and last code.
 
 module argent_dq_window (
     input  logic       clk,
@@ -20,6 +20,8 @@ module argent_dq_window (
     output logic [7:0] width,
     output logic [6:0] centre,
     output logic       around,
+    output logic [6:0] around_first,
+    output logic [6:0] around_last,
     output logic [6:0] around_centre
 );
 
@@ -32,22 +34,24 @@ module argent_dq_window (
     logic       ending;
     logic [7:0] around_sum;
 
-    assign improved   = evaluate && !pass && previous && counts && run > width;
-    assign start      = previous ? first : code;
-    assign last       = pass ? code : code - 1'b1;
-    assign ending     = evaluate && (pass ? code == 7'd127 : previous);
-    assign around_sum = {1'b0, start} + {1'b0, last};
+    assign improved      = evaluate && !pass && previous && counts && run > width;
+    assign start         = previous ? first : code;
+    assign last          = pass ? code : code - 1'b1;
+    assign ending        = evaluate && (pass ? code == 7'd127 : previous);
+    assign around_sum    = {1'b0, around_first} + {1'b0, around_last};
+    assign around_centre = around_sum[7:1];
 
     always_ff @(posedge clk) begin
         if (rst || clear) begin
-            previous      <= 1'b0;
-            counts        <= 1'b0;
-            run           <= '0;
-            first         <= '0;
-            width         <= '0;
-            centre        <= '0;
-            around        <= 1'b0;
-            around_centre <= '0;
+            previous     <= 1'b0;
+            counts       <= 1'b0;
+            run          <= '0;
+            first        <= '0;
+            width        <= '0;
+            centre       <= '0;
+            around       <= 1'b0;
+            around_first <= '0;
+            around_last  <= '0;
         end else if (evaluate) begin
             if (pass) begin
                 if (code == 7'd0) begin
@@ -69,8 +73,9 @@ module argent_dq_window (
                 run    <= '0;
             end
             if (ending && start <= target && target <= last) begin
-                around        <= 1'b1;
-                around_centre <= around_sum[7:1];
+                around       <= 1'b1;
+                around_first <= start;
+                around_last  <= last;
             end
             previous <= pass && code != 7'd127;
         end

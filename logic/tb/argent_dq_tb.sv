@@ -24,6 +24,8 @@ module argent_dq_tb;
     localparam int RX_TRIM_END  = 3;
     localparam int READ_TIMEOUT = 4;
     localparam int DUTY_EDGE    = 7;
+    localparam int RISING_RUN   = 26;
+    localparam int EARLY_EDGE   = 27;
 
     // -------------------------------------------------------------------------
     // Model tables
@@ -759,7 +761,7 @@ module argent_dq_tb;
             for (int b = 0; b < 8; b++)
                 $display("code lag%0d = %0d", b, (lag_word >> (4 * b)) & 4'hf);
             $display("code error = %0d", error_word[7:0]);
-            $display("code trim_error = %0d", trim_error_word[25:0]);
+            $display("code trim_error = %0d", trim_error_word[28:0]);
             $display("code eye_width = %0d", eye_word[7:0]);
         end
     endtask
@@ -933,62 +935,70 @@ module argent_dq_tb;
         return 1'b1;
     endfunction
 
-    // Run of passing delay codes about a centre, clipped to the scan, as
-    // floor((first + last) / 2); -1 when the centre fails. kind 0 is the
-    // rising samplers, 1 both samplers with equal lags, at a signed duty code.
-    function automatic bit run_pass(input int kind, input int vref_code, input int inv_code,
-                                    input int delay_code, input int duty_code);
-        return kind == 0 ? sampler_pass(0, vref_code, inv_code, delay_code, duty_code)
-                         : common_pass(vref_code, inv_code, delay_code, duty_code);
-    endfunction
+    // Falling samplers' duty edge at a delay, stepping from duty code 0 as
+    // the logic does; towards is +1 for the early edge and -1 for the late
+    // one. found is 0 when the step reaches the end of the range with no
+    // change.
+    task automatic duty_edge(input int vref_code, input int inv_code, input int delay_code,
+                             input int towards, output bit found, output int edge_code);
+        bit first, following;
+        int step, code;
+        first     = sampler_pass(1, vref_code, inv_code, delay_code, 0);
+        step      = first ? towards : -towards;
+        code      = 0;
+        found     = 1'b0;
+        edge_code = 0;
+        while (!found && code != (step > 0 ? 63 : -64)) begin
+            following = sampler_pass(1, vref_code, inv_code, delay_code, code + step);
+            if (first != following) begin
+                found     = 1'b1;
+                edge_code = first ? code : code + step;
+            end
+            code += step;
+        end
+    endtask
 
-    function automatic int run_centre(input int kind, input int vref_code, input int inv_code,
-                                      input int centre, input int duty_code);
-        int first, last;
-        if (!run_pass(kind, vref_code, inv_code, centre, duty_code))
-            return -1;
-        first = centre;
-        while (first > 0 && run_pass(kind, vref_code, inv_code, first - 1, duty_code))
-            first--;
-        last = centre;
-        while (last < 127 && run_pass(kind, vref_code, inv_code, last + 1, duty_code))
-            last++;
-        return (first + last) / 2;
-    endfunction
-
-    // Duty loop from the tables: the rising samplers' run about the eye's
-    // centre at duty code 0 sets the delay, the falling samplers' passing duty
-    // codes set the duty code, and the common run about the eye's centre at
-    // that code sets the final delay
+    // Duty loop from the tables. The rising samplers' run about the eye's
+    // centre at duty code 0 spans first to last, the falling samplers' duty
+    // edges at those two delays give early and late, and the loop settles on
+    // their floor means. flags holds the rising run, early and late edge
+    // flags of trim_error[28:26].
     task automatic expected_loop(input int vref_code, input int inv_code, input int eye_centre,
-                                 output int rising_centre, output int highest, output int lowest,
-                                 output int expect_duty, output int expect_delay, output bit flag);
-        flag          = 1'b0;
-        highest       = 0;
-        lowest        = 0;
-        expect_duty   = 0;
-        expect_delay  = -1;
-        rising_centre = run_centre(0, vref_code, inv_code, eye_centre, 0);
-        if (rising_centre < 0) begin
-            flag = 1'b1;
+                                 output int first, output int last, output int early,
+                                 output int late, output int expect_duty, output int expect_delay,
+                                 output logic [2:0] flags);
+        bit found;
+        flags        = '0;
+        early        = 0;
+        late         = 0;
+        expect_duty  = 0;
+        expect_delay = eye_centre;
+        first        = eye_centre;
+        last         = eye_centre;
+        if (!sampler_pass(0, vref_code, inv_code, eye_centre, 0)) begin
+            flags[0] = 1'b1;
             return;
         end
-        if (!sampler_pass(1, vref_code, inv_code, rising_centre, 0)) begin
-            flag = 1'b1;
+        while (first > 0 && sampler_pass(0, vref_code, inv_code, first - 1, 0))
+            first--;
+        while (last < 127 && sampler_pass(0, vref_code, inv_code, last + 1, 0))
+            last++;
+        expect_delay = (first + last) / 2;
+        if (first == 0 || last == 127) begin
+            flags[0] = 1'b1;
             return;
         end
-        highest = 0;
-        while (highest < 63 && sampler_pass(1, vref_code, inv_code, rising_centre, highest + 1))
-            highest++;
-        lowest = 0;
-        while (lowest > -64 && sampler_pass(1, vref_code, inv_code, rising_centre, lowest - 1))
-            lowest--;
-        if (highest == 63 || lowest == -64) begin
-            flag = 1'b1;
+        duty_edge(vref_code, inv_code, first, 1, found, early);
+        if (!found) begin
+            flags[1] = 1'b1;
             return;
         end
-        expect_duty = (lowest + highest) >>> 1;
-        expect_delay = run_centre(1, vref_code, inv_code, eye_centre, expect_duty);
+        duty_edge(vref_code, inv_code, last, -1, found, late);
+        if (!found) begin
+            flags[2] = 1'b1;
+            return;
+        end
+        expect_duty = (early + late) >>> 1;
     endtask
 
     // Margins of one sampler over all eight bits at a setting, in fs; negative
@@ -1022,27 +1032,33 @@ module argent_dq_tb;
         end
     endtask
 
-    // Spacing error: how far the falling sampler sits from its window centre
-    // less how far the rising one sits from its own, in fs
-    task automatic spacing_error(input int vref_code, input int inv_code, input int delay_code,
-                                 input int duty_code, output longint error_fs);
+    // Offsets of the rising and the falling samplers from their own window
+    // centres, in fs, positive when late; a failing sampler gives a billion
+    task automatic centre_offsets(input int vref_code, input int inv_code, input int delay_code,
+                                  input int duty_code, output longint rise_fs, output longint fall_fs);
         longint rise_early, rise_late, fall_early, fall_late;
         sampler_margins(0, vref_code, inv_code, delay_code, duty_code, rise_early, rise_late);
         sampler_margins(1, vref_code, inv_code, delay_code, duty_code, fall_early, fall_late);
-        if (rise_early < 0 || fall_early < 0)
-            error_fs = 1000000000;
-        else
-            error_fs = ((fall_early - fall_late) - (rise_early - rise_late)) / 2;
+        rise_fs = rise_early < 0 ? 1000000000 : (rise_early - rise_late) / 2;
+        fall_fs = fall_early < 0 ? 1000000000 : (fall_early - fall_late) / 2;
     endtask
 
+    // The spacing error is the falling sampler's offset less the rising
+    // one's. Each sampler may sit up to one delay step and a half from its
+    // own centre after the loop.
     localparam int SPACING_LIMIT_FS = 3000;
+    localparam int CENTRE_LIMIT_FS  = 3000;
+
+    function automatic longint magnitude(input longint value);
+        return value < 0 ? -value : value;
+    endfunction
 
     // Eye search at duty code 0 from the tables, then the duty loop
     task automatic check_eye(input int polarity, input bit check_spacing = 1'b0);
         int best_width, best_vref, best_delay, best_inv;
-        int rising_centre, highest, lowest, expect_duty, expect_delay;
-        bit flag;
-        longint untrimmed, trimmed;
+        int first, last, early, late, expect_duty, expect_delay;
+        logic [2:0] flags;
+        longint rise_before, fall_before, rise_after, fall_after, untrimmed, trimmed;
         expected_eye(polarity, best_width, best_vref, best_inv, best_delay);
         $display("tables give eye width %0d codes at vref %0d inv %0d delay %0d",
                  best_width, best_vref, best_inv, best_delay);
@@ -1051,25 +1067,41 @@ module argent_dq_tb;
         check("eye_vref", vref == best_vref && inv == best_inv,
               $sformatf("logic vref %0d inv %0d, tables vref %0d inv %0d",
                         vref, inv, best_vref, best_inv));
-        expected_loop(best_vref, best_inv, best_delay, rising_centre, highest, lowest, expect_duty,
-                      expect_delay, flag);
-        $display("tables give rising centre %0d, falling passes from duty %0d to %0d, duty %0d, delay %0d",
-                 rising_centre, lowest, highest, expect_duty, expect_delay);
-        check("duty_loop", !flag && !error_word[DUTY_EDGE] && signed_of(duty, 7) == expect_duty
-                           && delay == expect_delay,
-              $sformatf("logic duty %0d delay %0d flag %0d, tables duty %0d delay %0d flag %0d",
-                        signed_of(duty, 7), delay, error_word[DUTY_EDGE], expect_duty,
-                        expect_delay, flag));
-        spacing_error(best_vref, best_inv, best_delay, 0, untrimmed);
-        spacing_error(vref, inv, delay, signed_of(duty, 7), trimmed);
+        expected_loop(best_vref, best_inv, best_delay, first, last, early, late, expect_duty,
+                      expect_delay, flags);
+        $display("tables give rising run %0d to %0d, falling edges at duty %0d and %0d, duty %0d, delay %0d, flags %b",
+                 first, last, early, late, expect_duty, expect_delay, flags);
+        check("duty_loop", trim_error_word[28:26] == flags && error_word[DUTY_EDGE] == (flags != 3'd0)
+                           && signed_of(duty, 7) == expect_duty && delay == expect_delay,
+              $sformatf("logic duty %0d delay %0d flags %0d %b, tables duty %0d delay %0d flags %b",
+                        signed_of(duty, 7), delay, error_word[DUTY_EDGE], trim_error_word[28:26],
+                        expect_duty, expect_delay, flags));
+        centre_offsets(best_vref, best_inv, best_delay, 0, rise_before, fall_before);
+        centre_offsets(vref, inv, delay, signed_of(duty, 7), rise_after, fall_after);
+        untrimmed = fall_before - rise_before;
+        trimmed   = fall_after - rise_after;
         $display("spacing error %0d fs at duty code 0 and delay %0d, %0d fs at duty code %0d and delay %0d",
                  untrimmed, best_delay, trimmed, signed_of(duty, 7), delay);
+        $display("offsets from the window centres: rising %0d fs, falling %0d fs", rise_after, fall_after);
         if (check_spacing) begin
-            check("spacing_error_before", untrimmed > 2 * SPACING_LIMIT_FS || untrimmed < -2 * SPACING_LIMIT_FS,
+            check("spacing_error_before", magnitude(untrimmed) > 2 * SPACING_LIMIT_FS,
                   $sformatf("%0d fs at duty code 0, the scenario does not test the loop", untrimmed));
-            check("spacing_error", trimmed < SPACING_LIMIT_FS && trimmed > -SPACING_LIMIT_FS,
+            check("spacing_error", magnitude(trimmed) < SPACING_LIMIT_FS,
                   $sformatf("%0d fs, limit %0d fs", trimmed, SPACING_LIMIT_FS));
+            check("samplers_centred", magnitude(rise_after) < CENTRE_LIMIT_FS
+                                      && magnitude(fall_after) < CENTRE_LIMIT_FS,
+                  $sformatf("rising %0d fs and falling %0d fs from their centres, limit %0d fs",
+                            rise_after, fall_after, CENTRE_LIMIT_FS));
         end
+    endtask
+
+    // Duty loop flags that the tables give after the eye search
+    task automatic expected_flags(input int polarity, output logic [2:0] flags);
+        int best_width, best_vref, best_delay, best_inv;
+        int first, last, early, late, expect_duty, expect_delay;
+        expected_eye(polarity, best_width, best_vref, best_inv, best_delay);
+        expected_loop(best_vref, best_inv, best_delay, first, last, early, late, expect_duty,
+                      expect_delay, flags);
     endtask
 
     // Vref search narrowed to five codes about the tables' best
@@ -1306,6 +1338,20 @@ module argent_dq_tb;
                      sample_time[127] - sample_time[0], width);
     endtask
 
+    // On a short line the rising samplers' run about the eye's centre can
+    // reach an end of the scan, and the duty loop must then flag it
+    task automatic check_short_line_pass();
+        logic [2:0] flags;
+        expected_flags(0, flags);
+        if (flags == 3'b001)
+            check("pass", error_word[7:0] == 8'(1 << DUTY_EDGE) && trim_error_word[28:0] == 29'(1 << RISING_RUN),
+                  $sformatf("error flags %0h trim errors %0h, tables give a rising run at a scan end",
+                            error_word[7:0], trim_error_word[28:0]));
+        else
+            check("pass", status_word[2], $sformatf("error flags %0h trim errors %0h",
+                                                    error_word[7:0], trim_error_word[28:0]));
+    endtask
+
     task automatic scenario_run();
         bit finished;
         integer most_down, most_up, sampler_down, sampler_up;
@@ -1332,8 +1378,8 @@ module argent_dq_tb;
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("pass", status_word[2] && error_word[7:0] == 0 && trim_error_word[25:0] == 0,
-                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check("pass", status_word[2] && error_word[7:0] == 0 && trim_error_word[28:0] == 0,
+                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[28:0]));
                 check_zq();
                 check_trims(0, 9, -1);
                 check_sampler_trims(-1);
@@ -1379,8 +1425,8 @@ module argent_dq_tb;
                 run_sequence(4'h3, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("pass", status_word[2] && trim_error_word[25:0] == 0,
-                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check("pass", status_word[2] && trim_error_word[28:0] == 0,
+                      $sformatf("error flags %0h trim errors %0h", error_word[7:0], trim_error_word[28:0]));
                 check_trims(0, 8, -1);
                 check_sampler_trims(-1);
                 for (int s = 0; s < 16; s++)
@@ -1417,8 +1463,8 @@ module argent_dq_tb;
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[25:0] == 26'h3 << 20,
-                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[28:0] == 29'h3 << 20,
+                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[28:0]));
                 check("no_success", !status_word[2], "status reports success");
                 check("end_codes", sampler_pattern(10) == 16 && sampler_pattern(11) == 15,
                       $sformatf("DQ5 rising pattern %0d, falling pattern %0d",
@@ -1477,8 +1523,8 @@ module argent_dq_tb;
                 run_sequence(4'hf, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[25:0] == 26'h108,
-                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[25:0]));
+                check("error_flag", error_word[RX_TRIM_END] && trim_error_word[28:0] == 29'h108,
+                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[28:0]));
                 check("no_success", !status_word[2], "status reports success");
                 check("end_codes", trim_pattern(3) == 32 && trim_pattern(8) == 31,
                       $sformatf("DQ3 pattern %0d, DQS pattern %0d", trim_pattern(3), trim_pattern(8)));
@@ -1487,6 +1533,7 @@ module argent_dq_tb;
             end else if (scenario == "short_line") begin
                 int width, best_vref, best_inv, best_delay, open_width, open_vref, open_inv, open_delay;
                 short_line();
+                narrow_vref(0);
                 expected_eye(0, width, best_vref, best_inv, best_delay);
                 expected_eye(0, open_width, open_vref, open_inv, open_delay, 1'b1);
                 $display("short line: whole windows give %0d codes, a run from code 0 would give %0d",
@@ -1496,11 +1543,12 @@ module argent_dq_tb;
                 run_sequence(4'h7, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("pass", status_word[2], $sformatf("error flags %0h", error_word[7:0]));
+                check_short_line_pass();
                 check_eye(0);
             end else if (scenario == "short_line_top") begin
                 int width, best_vref, best_inv, best_delay, open_width, open_vref, open_inv, open_delay;
                 short_line(1'b1);
+                narrow_vref(0);
                 expected_eye(0, width, best_vref, best_inv, best_delay);
                 expected_eye(0, open_width, open_vref, open_inv, open_delay, 1'b0, 1'b1);
                 $display("short line: whole windows give %0d codes, a run through code 127 would give %0d",
@@ -1510,7 +1558,7 @@ module argent_dq_tb;
                 run_sequence(4'h7, 2'd0, finished);
                 read_codes(1'b1);
                 check("finished", finished, "sequence did not finish");
-                check("pass", status_word[2], $sformatf("error flags %0h", error_word[7:0]));
+                check_short_line_pass();
                 check_eye(0);
             end else if (scenario == "no_strobe") begin
 
@@ -1552,6 +1600,25 @@ module argent_dq_tb;
                       $sformatf("error flags %0h", error_word[7:0]));
                 check_eye(0, 1'b1);
                 check_ordinary("ordinary_words");
+            end else if (scenario == "duty_beyond_range") begin
+                logic [2:0] flags;
+
+                // The falling sampler 37 ps early, beyond the trim's reach,
+                // so the search at the rising run's first code never passes
+                falling_skew_fs = -40000;
+                narrow_vref(0);
+                expected_flags(0, flags);
+                check("tables_flag_early_edge", flags == 3'b010,
+                      $sformatf("tables give duty loop flags %b", flags));
+                run_sequence(4'hf, 2'd0, finished);
+                read_codes(1'b1);
+                check("finished", finished, "sequence did not finish");
+                check("error_flag", error_word[7:0] == 8'(1 << DUTY_EDGE)
+                                    && trim_error_word[28:0] == 29'(1 << EARLY_EDGE),
+                      $sformatf("error %0h trim errors %0h", error_word[7:0], trim_error_word[28:0]));
+                check("no_success", !status_word[2], "status reports success");
+                check_eye(0);
+                check("duty_left_at_0", duty == 0, $sformatf("duty %0d", signed_of(duty, 7)));
             end else begin
 
                 check("scenario_known", 1'b0, {"no scenario ", scenario});

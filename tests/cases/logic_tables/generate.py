@@ -14,6 +14,7 @@ UI_FS = 125_000
 VCAL_UV = 175_000
 ZQ_REF_UV = 175_000
 RZQ = 240.0
+DUTY_REACH_FS = 30_000
 
 
 def pullup_ohm(code):
@@ -48,8 +49,11 @@ def tables():
     sample = [400_000 + 1_200 * code + 3_000 * sampler - 2_000 * inv
               for inv in range(2) for sampler in range(2) for code in range(128)]
 
-    # Duty trim: the falling sampler 1.2 ps earlier a code, the rising one fixed
-    duty = [-1_200 * sampler * code for sampler in range(2) for code in range(-64, 64)]
+    # Duty trim: the falling sampler 1.2 ps earlier a code about code 0,
+    # saturating towards 30 ps at the ends, and the rising one moved by 4 %
+    # of that through the keepers
+    falling = [-DUTY_REACH_FS * np.tanh(1_200 * code / DUTY_REACH_FS) for code in range(-64, 64)]
+    duty = [round(0.04 * shift) for shift in falling] + [round(shift) for shift in falling]
 
     # Eye windows: 80 ps wide at 170 mV, closing over 60 mV either side
     skew = [4_000 * bit - 14_000 for bit in range(8)]
