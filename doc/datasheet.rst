@@ -547,7 +547,7 @@ Bit  Flag                Cause and codes left                         Scenario
                          eight bits.
 6    No marker           The marker is not found in marker_limit      none
                          words.
-7    Duty edge           The rising samplers fail at the eye          none
+7    Duty edge           The rising samplers fail at the eye          duty_beyond_range
                          search's centre or their run reaches code
                          0 or 127 (trim_error[26]), or a duty search
                          at r0 (trim_error[27]) or at r1
