@@ -336,7 +336,7 @@ def test_sampler_search_bad_input(tmp_path, decisions):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["offsets_negative", "rzq_open", "sampler_split",
-                                  "sampler_beyond_range", "zq_chop"])
+                                  "sampler_beyond_range", "zq_chop", "duty_beyond_range"])
 def test_short_scenarios(tmp_path, name):
     needs_icarus()
     text = logic.run_scenario(name, TABLES, tmp_path)
