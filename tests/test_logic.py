@@ -2,6 +2,7 @@
 # test_logic.py : Icarus runner, parsing and PRBS words of the logic
 # =============================================================================
 
+import math
 import re
 import shutil
 import sys
@@ -299,6 +300,66 @@ def test_garbled_table_fails(tmp_path):
     (tables / "trim_shift_uv.mem").write_text("12\nabc\n" * 32)
     with pytest.raises(logic.LogicError, match="table error"):
         logic.run_scenario("rzq_open", tables, tmp_path / "run")
+
+
+# -----------------------------------------------------------------------------
+# ZQ chop on a finely stepped pull-down
+# -----------------------------------------------------------------------------
+
+# Fingers of the ODT pull-down over a base of 36 fins. Near code 31 a pull-up
+# code moves the pull-down's crossing by about 1.3 codes, as on the measured
+# tables at tt, and the pull-up node is steeper below its crossing than above.
+PULLDOWN_FINGERS = (1, 3, 5, 10, 20, 40)
+ZQ_REF_UV = 175_000
+
+
+def pulldown_fins(code):
+    return 36 + sum(fins for bit, fins in enumerate(PULLDOWN_FINGERS) if code >> bit & 1)
+
+
+def fine_pulldown_tables(folder):
+    shutil.copytree(TABLES, folder)
+    pullup = [round(ZQ_REF_UV + (700 if code < 44.6 else 440) * (code - 44.6)) for code in range(128)]
+    pullup += [350_000] * 128 + [0] * 128
+    pulldown = [round(ZQ_REF_UV + 32_700 * (0.017 * (pu - 45) + math.log(73.875 / pulldown_fins(pd))))
+                for pu in range(128) for pd in range(64)]
+    (folder / "zq_pu_node_uv.mem").write_text("".join(f"{value}\n" for value in pullup))
+    (folder / "zq_pd_node_uv.mem").write_text("".join(f"{value}\n" for value in pulldown))
+    return folder
+
+
+def chop_codes(text):
+    found = re.findall(r"^zq offset (-?\d+) uV: chopped pu (\d+) pd (\d+)", text, re.M)
+    return {int(offset): (int(pu), int(pd)) for offset, pu, pd in found}
+
+
+def test_zq_chop_follows_pullup(tmp_path):
+    needs_icarus()
+    tables = fine_pulldown_tables(tmp_path / "tables")
+    text = logic.run_scenario("zq_chop", tables, tmp_path / "run")
+    result = logic.scenario_result("zq_chop", text)
+    assert chop_codes(text) == {0: (45, 30), 3000: (46, 32), -3000: (46, 32)}
+    assert result["checks"] == 14
+    assert result["failures"] == 0, result["misses"]
+
+
+# Each slip drops the mean of one chopped search and keeps the chopped code
+@pytest.mark.parametrize("kept, slip", [("pu <= pu_sum[7:1];", "pu <= pu_code;"),
+                                        ("pd      <= pd_sum[6:1];", "pd      <= pd_code;")])
+def test_zq_chop_catches_lost_mean(tmp_path, monkeypatch, kept, slip):
+    needs_icarus()
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, rtl)
+    train = rtl / "argent_dq_train.sv"
+    source = train.read_text()
+    assert source.count(kept) == 1
+    train.write_text(source.replace(kept, slip))
+    monkeypatch.setattr(logic, "RTL", rtl)
+    tables = fine_pulldown_tables(tmp_path / "tables")
+    text = logic.run_scenario("zq_chop", tables, tmp_path / "run")
+    misses = [name for name, _ in logic.scenario_result("zq_chop", text)["misses"]]
+    assert "chopped_within_one_code_1" in misses
+    assert "chopped_within_one_code_2" in misses
 
 
 # -----------------------------------------------------------------------------

@@ -827,6 +827,13 @@ module argent_dq_tb;
         return -1;
     endfunction
 
+    function automatic int chopped_pulldown(input int pullup_code, input integer offset);
+        int plain, chopped;
+        plain   = pulldown_flip(pullup_code, offset, 1'b0);
+        chopped = pulldown_flip(pullup_code, offset, 1'b1);
+        return plain < 0 || chopped < 0 ? -1 : (plain + chopped) >> 1;
+    endfunction
+
     task automatic expected_zq(input integer offset, output int expect_pu, output int expect_pd);
         int plain, chopped;
         expect_pu = -1;
@@ -836,10 +843,7 @@ module argent_dq_tb;
         if (plain < 0 || chopped < 0)
             return;
         expect_pu = (plain + chopped) >> 1;
-        plain     = pulldown_flip(expect_pu, offset, 1'b0);
-        chopped   = pulldown_flip(expect_pu, offset, 1'b1);
-        if (plain >= 0 && chopped >= 0)
-            expect_pd = (plain + chopped) >> 1;
+        expect_pd = chopped_pulldown(expect_pu, offset);
     endtask
 
     task automatic check_zq();
@@ -1272,6 +1276,9 @@ module argent_dq_tb;
                 int plain_pd [0:2];
                 int found_pu [0:2];
                 int found_pd [0:2];
+                int reference_pd [0:2];
+                int plain_pd_here [0:2];
+                int plain_pd_reference [0:2];
                 integer offsets [0:2];
 
                 // Offsets left after the trim at VDDQ/4, seen only in the ZQ comparison
@@ -1287,20 +1294,35 @@ module argent_dq_tb;
                     found_pd[n] = pd;
                     plain_pu[n] = pullup_flip(residual(9) + zq_left_uv, 1'b0);
                     plain_pd[n] = plain_pu[n] < 0 ? -1 : pulldown_flip(plain_pu[n], residual(9) + zq_left_uv, 1'b0);
-                    $display("zq offset %0d uV: chopped pu %0d pd %0d, plain search alone pu %0d pd %0d",
-                             offsets[n], pu, pd, plain_pu[n], plain_pd[n]);
+
+                    // The pull-down is calibrated against the pull-up at the code
+                    // just found, so it is judged against the run with no offset
+                    // at that same pull-up code. One pull-up code can move the
+                    // pull-down by two codes where its steps are finer.
+                    reference_pd[n]       = chopped_pulldown(pu, residual(9) + offsets[0]);
+                    plain_pd_here[n]      = pulldown_flip(pu, residual(9) + zq_left_uv, 1'b0);
+                    plain_pd_reference[n] = pulldown_flip(pu, residual(9) + offsets[0], 1'b0);
+                    $display({"zq offset %0d uV: chopped pu %0d pd %0d, plain search alone pu %0d pd %0d, ",
+                              "no offset at this pu gives pd %0d"},
+                             offsets[n], pu, pd, plain_pu[n], plain_pd[n], reference_pd[n]);
                 end
                 for (int n = 1; n < 3; n++) begin
                     check($sformatf("chopped_within_one_code_%0d", n),
                           found_pu[n] - found_pu[0] <= 1 && found_pu[0] - found_pu[n] <= 1
-                          && found_pd[n] - found_pd[0] <= 1 && found_pd[0] - found_pd[n] <= 1,
-                          $sformatf("pu %0d pd %0d against %0d and %0d with no offset",
-                                    found_pu[n], found_pd[n], found_pu[0], found_pd[0]));
+                          && reference_pd[n] >= 0
+                          && found_pd[n] - reference_pd[n] <= 1 && reference_pd[n] - found_pd[n] <= 1,
+                          $sformatf("pu %0d against %0d with no offset, pd %0d against %0d with no offset at pu %0d",
+                                    found_pu[n], found_pu[0], found_pd[n], reference_pd[n], found_pu[n]));
                     check($sformatf("plain_moves_%0d", n),
                           plain_pu[n] - plain_pu[0] > 1 || plain_pu[0] - plain_pu[n] > 1,
                           $sformatf("plain pu %0d against %0d, the offset does not test the chop",
                                     plain_pu[n], plain_pu[0]));
                 end
+                check("plain_pulldown_moves",
+                      plain_pd_here[1] - plain_pd_reference[1] > 1 || plain_pd_reference[1] - plain_pd_here[1] > 1
+                      || plain_pd_here[2] - plain_pd_reference[2] > 1 || plain_pd_reference[2] - plain_pd_here[2] > 1,
+                      $sformatf("plain pd %0d and %0d against %0d and %0d, no offset tests the pull-down chop",
+                                plain_pd_here[1], plain_pd_here[2], plain_pd_reference[1], plain_pd_reference[2]));
             end else if (scenario == "rzq_open" || scenario == "rzq_short") begin
 
                 rzq = scenario == "rzq_open" ? 1 : 2;
