@@ -538,9 +538,10 @@ design, items V in the benches, logic and documents.
        read width then misses the lane's by 20.21 % against 20 %.
      - return_loss over the read swing at every corner; tests/test_pad.py.
        The model's read width at ss_cold is open as
-       argent_dq:spec:model_read_width, and the logic bench's zq_chop check,
-       which misses by one code on the new pull-down's tables, as
-       argent_dq:spec:logic_bench (CI run of commit 0b251a2).
+       argent_dq:spec:model_read_width. The logic bench's zq_chop check,
+       which compared pull-down codes found against different pull-up codes
+       on the new pull-down's tables, now judges them at the same pull-up
+       code (design failures, section 4.7).
    * - E5
      - The strobe's duty-cycle distortion is mismatch, 4.5 to 16.4 ps over
        four seeds, and no trim corrects it. Sizing alone would need about 26

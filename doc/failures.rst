@@ -257,12 +257,19 @@ centre against 10 ps. The cause is not found yet. The model takes the ODT's
 admittance at one bias, while the new legs put more of the read's swing
 across the resistors.
 
-In the CI run of commit 0b251a2 the logic bench, on tables measured with the
-new pull-down at tt, missed one check of the zq_chop scenario: the chopped ZQ
-run ended at pd code 33 against 31 with no offset, where the check allows one
-code. The new fingers make some single-code steps two fins, against one fin
-for binary weights, but the cause is not confirmed. logic_bench stands in
-signoff/pending.
+In the CI run of commit 0b251a2 the logic bench missed one check of the
+zq_chop scenario at tt. The chopped ZQ run with +3 mV left ended at pd 33
+against 31 with no offset, where the check allowed one code. The loop was
+right. The pull-up ended at 46 against 45, and the pull-down is calibrated
+against the pull-up at that code. On the new pull-down one pull-up code moves
+the pull-down node about 570 uV against 435 uV for a one-fin step, so the
+crossing moved from code 30.91 to 32.31, and at pu 46 the no-offset loop
+reaches pd 32. The check now judges the pull-down against the no-offset run at
+the same pull-up code, still within one code, and requires the offset to move
+the plain pull-down search by more than one code, so the chop is exercised.
+On the tables of that run (bench/logic.py with --tables) the scenario then
+passes with no miss, and the faults eye_top_end_guard and search_top_end_check
+each fail the bench again.
 
 4.8  Pull-up impedance follows the supply (open)
 ------------------------------------------------
