@@ -62,6 +62,8 @@ TRIM_STEP   = 1.5e-3
 STEP_VREF   = 0.175                  # V, Vref of the step response
 STEP_LEVELS = (-0.16, 0.15, -0.02, 0.02, -0.06, 0.06, -0.16, 0.15, -0.02)   # V about STEP_VREF
 STEP_FIT_FROM = 2          # first level of the fit
+KNEE_FRACTION = 0.8        # of the output's saturated level, where the held input starts
+HOLD_TAUS   = np.arange(0.0, 100.1e-12, 10e-12)   # s, release times tried, 0 for none
 STEP_HOLD   = 400e-12
 STEP_LEAD   = 6e-9                   # s, rx_comp's trim reference settles in about 5 ns at ss_cold
 DATA_LEVELS = (0.0, 0.30)            # V, the read's pad levels
@@ -540,6 +542,55 @@ def output_response(static, delay, tau, tail_gain, tail_tau, dt, skew=0.0):
     return fast + tail_gain * (fast - one_pole(early, tail_tau, dt))
 
 
+def knees(transfer, inputs, vref_grid, vref, fraction=KNEE_FRACTION):
+    """Inputs at which the static output first reaches `fraction` of its highest
+    and of its lowest value at a Vref; (high, low) in V."""
+    curve = comparator_output(transfer, inputs, vref_grid, inputs, vref)
+    top, bottom = float(np.max(curve)), float(np.min(curve))
+    if not top > 0 > bottom:
+        raise SpiceError(f"rx_comp transfer at Vref {vref:.3f} V does not cross zero")
+    high = float(inputs[np.argmax(curve >= fraction * top)])
+    low = float(inputs[inputs.size - 1 - np.argmax(curve[::-1] <= fraction * bottom)])
+    return high, low
+
+
+def held_input(volts, high, low, tau, dt):
+    """Input as rx_comp's summation nodes see it: beyond either knee the excess
+    is taken at once and, once the input turns back, released with tau.
+
+    Past the knees the input pair's summation node runs on towards a rail while
+    the output stays saturated, and it has to be recharged before the output
+    can turn, so a fall from a higher level comes later. tau 0 returns the
+    input unchanged.
+    """
+    volts = np.asarray(volts, dtype=float)
+    if tau <= 0:
+        return volts.copy()
+    # A peak hold that decays with tau, as a running maximum of log excess + t/tau
+    scaled = np.arange(volts.size) * dt / tau
+    result = volts.copy()
+    for sign, knee in ((1.0, high), (-1.0, low)):
+        excess = np.maximum(sign * (volts - knee), 0.0)
+        if not np.any(excess):
+            continue
+        with np.errstate(divide="ignore"):
+            peak = np.exp(np.maximum.accumulate(np.log(excess) + scaled) - scaled)
+        result += sign * (peak - excess)
+    return result
+
+
+def fit_held(time, volts_in, volts_out, static, high, low, dt=1e-12, taus=HOLD_TAUS):
+    """fit_pole for each release time of the held input; the best fit with its tau."""
+    best = None
+    for tau in taus:
+        def held(volts, tau=float(tau)):
+            return static(held_input(volts, high, low, tau, dt))
+        fitted = fit_pole(time, volts_in, volts_out, held, dt)
+        if best is None or fitted[-1] < best[0][-1]:
+            best = (fitted, float(tau))
+    return best
+
+
 def fit_pole(time, volts_in, volts_out, static, dt=1e-12):
     """Delay, fast pole and slow tail of out = response(static(in)), by grid
     search over each group in turn, twice, from no tail."""
@@ -645,8 +696,9 @@ def comparator_step(bench, dc):
     # The ramp-up can leave rx_comp in a latched state that a 20 mV step does
     # not release, so the fit starts after one full swing each way.
     keep = (time > STEP_LEAD + (STEP_FIT_FROM - 0.5) * STEP_HOLD) & (time < section)
-    delay, tau, tail_gain, tail_tau, error = fit_pole(time[keep], data[keep, 0],
-                                                      data[keep, 1] - data[keep, 2], static)
+    high, low = knees(dc["transfer"], dc["inputs"], dc["vref_grid"], STEP_VREF)
+    (delay, tau, tail_gain, tail_tau, error), hold_tau = fit_held(
+        time[keep], data[keep, 0], data[keep, 1] - data[keep, 2], static, high, low)
     skews, delays = [], []
     for first, last, vref in sections:
         keep = (time > first) & (time < last)
@@ -657,8 +709,8 @@ def comparator_step(bench, dc):
     if error > 0.1 * swing:
         raise SpiceError(f"rx_comp step: output fit off by {error * 1e3:.1f} mV rms")
     return {"delay": delay, "tau": tau, "tail_gain": tail_gain, "tail_tau": tail_tau,
-            "skew_vref": list(DATA_VREFS), "fall_skew": skews, "crossing_delay": delays,
-            "fit_rms": error}
+            "hold_tau": hold_tau, "skew_vref": list(DATA_VREFS), "fall_skew": skews,
+            "crossing_delay": delays, "fit_rms": error}
 
 
 # -----------------------------------------------------------------------------
@@ -1434,7 +1486,8 @@ def measure(header_text, netlist_text, folder, static=None, timing=True, rate=No
                        "transfer": dc["transfer"], "trim_threshold": dc["trim_threshold"],
                        "common_mode": dc["common_mode"], "delay": step["delay"],
                        "tau": step["tau"], "tail_gain": step["tail_gain"],
-                       "tail_tau": step["tail_tau"], "skew_vref": step["skew_vref"],
+                       "tail_tau": step["tail_tau"], "hold_tau": step["hold_tau"],
+                       "skew_vref": step["skew_vref"],
                        "fall_skew": step["fall_skew"],
                        "fit_rms": step["fit_rms"]},
         "pad": admittance,

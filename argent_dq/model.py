@@ -151,9 +151,14 @@ def static_output(state, volts, vref, shift=0.0):
 
 
 def comparator(state, pad, vref, shift=0.0):
-    """outp - outn: static transfer with saturation, then the measured delays, pole and tail."""
+    """outp - outn: the held input through the static transfer with saturation,
+    then the measured delays, pole and tail."""
     block = state["comparator"]
-    static = static_output(state, pad, vref, shift)
+    high, low = blocks.knees(block["transfer"], block["inputs"], block["vref_grid"], vref)
+    held = blocks.held_input(np.asarray(pad, dtype=float) - shift, high, low, block["hold_tau"],
+                             DT)
+    static = blocks.comparator_output(block["transfer"], block["inputs"], block["vref_grid"],
+                                      held, vref)
     skew = float(np.interp(vref, block["skew_vref"], block["fall_skew"]))
     return blocks.output_response(static, block["delay"], block["tau"], block["tail_gain"],
                                   block["tail_tau"], DT, skew)

@@ -372,7 +372,12 @@ The model (argent_dq/model.py) takes leg, ZQ node, Vref, comparator, sampler
 and strobe tables from block simulations at the same corner. It superposes
 pulse responses of the channel and its neighbours up to the comparator input,
 applies the comparator's large-signal transfer and pole, and samples at the
-sampler's decision instant. Its statistical eye at BER 1e-12 takes the
+sampler's decision instant. Beyond the input at which the comparator's output
+reaches 80 % of its saturated level, the input pair's summation node keeps
+moving while the output stays put, so a fall from a high level comes late. The
+model therefore holds the input's excess beyond these two knees and releases it
+with a time constant fitted, together with the pole, to the comparator's step
+response. Its statistical eye at BER 1e-12 takes the
 comparator's input-referred noise from a .noise run of rx_comp at the corner
 (noise_mv, 1.10 to 1.77 mV rms over the corners in the CI run of commit 95c1f4c), and assumes
 1 ps rms of jitter and 10 mV peak of supply noise on the strobe path, which are

@@ -100,6 +100,66 @@ def test_fit_pole_recovers_a_slow_tail():
     assert error < 3e-3
 
 
+def clipped_transfer(vref_grid, inputs, top=0.3, bottom=-0.2):
+    return np.array([np.clip(5.0 * (inputs - vref), bottom, top) for vref in vref_grid])
+
+
+def test_knees_where_the_output_nears_each_rail():
+    inputs = np.arange(0, 0.4501, 0.5e-3)
+    grid = np.array([0.1, 0.2, 0.3])
+    # 80 % of +0.3 V at 0.248 V, 80 % of -0.2 V at 0.168 V
+    high, low = blocks.knees(clipped_transfer(grid, inputs), inputs, grid, 0.2)
+    assert high == pytest.approx(0.248, abs=1e-3)
+    assert low == pytest.approx(0.168, abs=1e-3)
+    high, low = blocks.knees(clipped_transfer(grid, inputs, 0.2, -0.3), inputs, grid, 0.2)
+    assert high == pytest.approx(0.232, abs=1e-3)
+    assert low == pytest.approx(0.152, abs=1e-3)
+
+
+def test_knees_refuse_a_transfer_that_never_turns():
+    inputs = np.arange(0, 0.4501, 0.5e-3)
+    grid = np.array([0.1, 0.2, 0.3])
+    with pytest.raises(SpiceError):
+        blocks.knees(np.abs(clipped_transfer(grid, inputs)), inputs, grid, 0.2)
+
+
+def test_held_input_releases_each_excess_with_tau():
+    dt = 1e-12
+    high_then_mid = np.where(np.arange(800) < 200, 0.30, 0.10)
+    held = blocks.held_input(high_then_mid, 0.25, 0.05, 40e-12, dt)
+    assert held[199] == pytest.approx(0.30)
+    assert held[240] == pytest.approx(0.10 + 0.05 * np.exp(-41 / 40), rel=1e-6)
+    assert held[700] == pytest.approx(0.10, abs=1e-6)
+    low_then_mid = np.where(np.arange(800) < 200, 0.0, 0.20)
+    held = blocks.held_input(low_then_mid, 0.25, 0.05, 40e-12, dt)
+    assert held[240] == pytest.approx(0.20 - 0.05 * np.exp(-41 / 40), rel=1e-6)
+
+
+def test_held_input_leaves_the_band_and_tau_zero_alone():
+    volts = 0.15 + 0.05 * np.sin(np.arange(1000) / 30)
+    assert blocks.held_input(volts, 0.25, 0.05, 40e-12, 1e-12) == pytest.approx(volts)
+    swing = np.where(np.arange(400) < 200, 0.3, 0.0)
+    assert blocks.held_input(swing, 0.25, 0.05, 0.0, 1e-12) == pytest.approx(swing)
+
+
+def test_fit_held_recovers_the_release_time():
+    time = np.arange(0, 2.4e-9, 1e-12)
+    volts_in = np.select([time < 0.6e-9, time < 1.2e-9, time < 1.8e-9], [0.015, 0.33, 0.155],
+                         0.235)
+
+    def static(volts):
+        return np.clip(4.0 * (volts - 0.175), -0.2, 0.2)
+
+    high, low = 0.215, 0.135
+    target = blocks.output_response(static(blocks.held_input(volts_in, high, low, 40e-12, 1e-12)),
+                                    12e-12, 9e-12, 0.0, 1.0, 1e-12)
+    (delay, tau, _, _, error), hold_tau = blocks.fit_held(time, volts_in, target, static, high,
+                                                          low, taus=(0.0, 20e-12, 40e-12, 80e-12))
+    assert hold_tau == pytest.approx(40e-12)
+    assert delay == pytest.approx(12e-12, abs=0.6e-12)
+    assert error < 2e-3
+
+
 def test_tail_overshoots_then_settles():
     static = np.where(np.arange(2000) > 100, 0.2, -0.2)
     out = blocks.output_response(static, 0.0, 5e-12, 0.25, 200e-12, 1e-12)

@@ -25,13 +25,14 @@ def two_tap_step(main, post, rise=20e-12, length=2000):
     return main * ramp + post * late
 
 
-def linear_state(gain=5.0, delay=10e-12, tau=8e-12, span=0.3, skews=(0.0, 0.0)):
+def linear_state(gain=5.0, delay=10e-12, tau=8e-12, span=0.3, skews=(0.0, 0.0), hold_tau=0.0):
     inputs = np.linspace(0.0, 0.45, 181)
     grid = np.array([0.10, 0.20, 0.30])
     transfer = np.array([np.clip(gain * (inputs - vref), -span, span) for vref in grid])
     return {"comparator": {"inputs": inputs, "vref_grid": grid, "transfer": transfer,
                            "delay": delay, "tau": tau, "tail_gain": 0.0, "tail_tau": 1.0,
-                           "skew_vref": [0.1, 0.3], "fall_skew": list(skews)}}
+                           "hold_tau": hold_tau, "skew_vref": [0.1, 0.3],
+                           "fall_skew": list(skews)}}
 
 
 # -----------------------------------------------------------------------------
@@ -136,6 +137,28 @@ def test_comparator_falls_late_by_the_skew_at_its_vref():
     fall = np.interp(0.0, -out[300:400], np.arange(300, 400))
     # Skew 5 ps at 0.2 V, half way between the two measured Vrefs
     assert (fall - 300) - (rise - 100) == pytest.approx(5.0, abs=0.5)
+
+
+def fall_crossing(out, start):
+    return np.interp(0.0, -out[start:start + 200], np.arange(start, start + 200))
+
+
+def ramp_down(top, count=900, start=500, slope=2e-3):
+    """top until `start`, then down by `slope` a sample to 0.1 V"""
+    return np.maximum(np.where(np.arange(count) < start, top,
+                               top - slope * (np.arange(count) - start)), 0.1)
+
+
+def test_comparator_falls_later_after_a_level_past_its_knee():
+    # Knees at Vref +-48 mV for this transfer, so a fall from 0.30 V holds 52 mV.
+    plain = linear_state()
+    held = linear_state(hold_tau=40e-12)
+    lag = fall_crossing(model.comparator(held, ramp_down(0.30), 0.20), 500) - \
+        fall_crossing(model.comparator(plain, ramp_down(0.30), 0.20), 500)
+    # 0.30 - 2 mV/ps t + 52 mV exp(-t / 40 ps) reaches 0.2 V at 56.3 ps, 6.3 ps late
+    assert lag == pytest.approx(6.3, abs=0.6)
+    assert fall_crossing(model.comparator(held, ramp_down(0.24), 0.20), 500) == pytest.approx(
+        fall_crossing(model.comparator(plain, ramp_down(0.24), 0.20), 500), abs=1e-9)
 
 
 def test_comparator_saturates_and_follows_vref():
