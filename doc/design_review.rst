@@ -535,10 +535,11 @@ design, items V in the benches, logic and documents.
        into the ODT and judges return loss as the worst over 0.1 to 4 GHz
        and over bias points from 0 V to that level (design failures, section
        4.7). The lane's read eye at ss_cold narrowed with it, and the model's
-       read width then misses the lane's by 20.21 % against 20 %.
-     - return_loss over the read swing at every corner; tests/test_pad.py.
-       The model's read width at ss_cold is open as
-       argent_dq:spec:model_read_width. The logic bench's zq_chop check,
+       read width missed the lane's by 20.21 % against 20 % until the model
+       held rx_comp's input beyond its knees (section 7.6; 15.96 % in a lane
+       run at ss_cold).
+     - return_loss over the read swing at every corner; tests/test_pad.py;
+       model_read_width at every corner. The logic bench's zq_chop check,
        which compared pull-down codes found against different pull-up codes
        on the new pull-down's tables, now judges them at the same pull-up
        code (design failures, section 4.7).

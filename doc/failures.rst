@@ -253,9 +253,7 @@ The lane at ss_cold with the new pull-down (signoff sim on a copy of commit
 with no error, but its read eye narrowed from 0.789 to 0.734 UI while the
 model's stayed at 0.883 UI, so model_read_width reads 20.21 % against 20 %
 and stands in signoff/pending. The sampling instant lay 9.70 ps from the eye
-centre against 10 ps. The cause is not found yet. The model takes the ODT's
-admittance at one bias, while the new legs put more of the read's swing
-across the resistors.
+centre against 10 ps. The cause was found in rx_comp, not in the ODT (section 7.6).
 
 In the CI run of commit 0b251a2 the logic bench missed one check of the
 zq_chop scenario at tt. The chopped ZQ run with +3 mV left ended at pd 33
@@ -614,6 +612,33 @@ which latched rx_comp to a gain of 0.55. A 1 kohm filter and a check that the
 pad sits within 0.1 mV of Vref fixed it. On the cells of commit c7a1c94 at tt
 the noise was 1.263 mV and the model's read margin moved from 0.1995 to
 0.1915 UI. The 1 ps rms of jitter is still an assumption, printed as one.
+
+7.6  rx_comp falls late after a high level (fixed in the model)
+--------------------------------------------------------------
+
+Cause: at ss_cold the lane's read eye narrowed from 0.859 UI at the pad to
+0.734 UI at rx_comp's output, while the model's widened from 0.852 to
+0.883 UI, so model_read_width read 20.21 % against 20 %. The model's pad eye
+agreed with the lane's (crossing spread 17.3 against 16.2 ps, levels within
+5 mV), and rx_comp alone, replaying the lane's pad and Vref waveforms with both
+sampler loads in a scratch deck, gave 0.727 UI. Falls took 29.5 ps after a
+245 mV pad peak and 39.1 ps after 298 mV. Above about 0.21 V at the input the
+output is saturated while the summation node on the input side keeps falling,
+from 0.38 V to 0.09 V at 0.30 V, and it must be recharged before the output
+turns. The model's delay was the same for every edge to within 0.5 ps. Vref
+kickback accounts for about 2 ps.
+
+Fix in the model: the input's excess beyond two knees, where the static
+output reaches 80 % of its saturated level on either side, is held and
+released with a time constant that is fitted with the pole to the step
+response that blocks.py already runs (30 ps at ss_cold, fit error 16.2 against
+22.7 mV rms). The 80 % point is where the summation node leaves its plateau in
+the DC sweep, and was not fitted to the lane. A lane run at ss_cold with the
+change (signoff sim at ss_cold on the working tree of 2026-12-21) read
+model_read_width 15.96 %, with 0 read and 0 write errors. The model's
+read_margin_ui fell from 0.2245 to 0.2127 UI at tt. Falls after long high runs
+are still up to 10 ps early in the model, because the release is a single
+exponential and the fit weighs waveform error rather than crossing times.
 
 8  Lane on the logic's codes
 ============================
