@@ -96,11 +96,10 @@ SERVO_AVERAGE    = 2             # closing periods averaged for the flip
 # clock half alone, from a bench clock, gives the change with code and the
 # inverted branch (inverted_anchor). Spans are in UI at 8 Gb/s, and a faster
 # rate holds each at least as long, in whole strobe periods (Bench).
-STROBE_SEGMENT_UI = 16      # the clock half alone takes 8.8 UI at code 127 and ss_hot
-                            # with the duty trim, and the path beyond the pad more
+STROBE_SEGMENT_UI = 12      # the path beyond the pad takes about 5 UI at ss_cold
 STROBE_LEAD_UI    = 16      # at ss_cold the path loses two periods and its delay
                             # settles to 1 ps by launch 14 UI
-CLOCK_SEGMENT_UI  = 14
+CLOCK_SEGMENT_UI  = 10
 CLOCK_LEAD_UI     = 4
 CLOCK_ADVANCE_UI  = 1       # codes change this far ahead of a segment, so that
                             # its first edge never meets a load still switching
@@ -114,11 +113,15 @@ FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
 
-# Duty trim table: codes on both sides of every 16-code carry, interpolated between
-DUTY_TABLE_CODES = (-64, -49, -48, -33, -32, -17, -16, -1, 0, 15, 16, 31, 32, 47, 48, 63)
+# Duty trim table: both sides of the 16-code carries, and closer near code 0,
+# where the pull-up units on b2 give the largest steps; interpolated between
+DUTY_TABLE_CODES = (-64, -49, -48, -33, -32, -17, -16, -9, -8, -1, 0, 1, 2, 4, 8, 15, 16, 24,
+                    31, 32, 40, 47, 48, 63)
 DUTY_LEAD_UI     = 8        # after the clock lead, so the line at the anchor code has settled
-DUTY_HOLD_UI     = 8        # four strobe periods a code; clk_buf takes about two at ss_hot
-DUTY_SETTLE_UI   = 6        # three more when bit 6 changes
+DUTY_HOLD_UI     = 5        # two and a half strobe periods a code, so a rise always
+                            # falls between the read and the next change
+DUTY_READ_UI     = 2        # a rise is read a period or more after the change; the decode
+                            # in clk_buf is static and settles well within it
 DUTY_GUARD       = 30e-12   # s, a rise read this far ahead of the next change
 
 # dqs_rx ports beyond the data, strobe and code ports, high or low in a normal read
@@ -1142,16 +1145,12 @@ def clock_run(bench, inv, codes):
 
 def duty_run(bench, codes):
     """The clock half at the anchor delay code with the duty code stepping through
-    `codes`, each held DUTY_HOLD_UI; a change of bit 6 holds DUTY_SETTLE_UI more,
-    because its loads settle through the decode inverter in clk_buf."""
+    `codes`, each held DUTY_HOLD_UI."""
     period = 2 * bench.ui
     first = START + bench.clock_lead + DUTY_LEAD_UI * bench.ui
-    changes, when, previous = [], first, 0
-    for value in codes:
-        changes.append((when, value))
-        settle = DUTY_SETTLE_UI if (value < 0) != (previous < 0) else 0
-        when += (DUTY_HOLD_UI + settle) * bench.ui
-        previous = value
+    changes = [(first + index * DUTY_HOLD_UI * bench.ui, value)
+               for index, value in enumerate(codes)]
+    when = first + len(codes) * DUTY_HOLD_UI * bench.ui
     count = int(round((when - START) / bench.ui)) + 2
     clock = (np.arange(count) % 2 == 0).astype(int)
     body = bench.supplies(["vdd_dqs", "vdd_rx"])
@@ -1194,7 +1193,7 @@ def duty_run(bench, codes):
 def duty_shifts(time, data, vdd, changes, end, ui):
     """Each sampler clock's rise under every duty code, as its delay from the bench
     clock edge that made it less whole periods; the last rise that left clk_buf
-    two periods or more after the change and before the next one is read."""
+    DUTY_READ_UI or more after the change and before the next one is read."""
     period = 2 * ui
     ends = [moment for moment, _ in changes[1:]] + [end]
     measured = {}
@@ -1202,7 +1201,7 @@ def duty_shifts(time, data, vdd, changes, end, ui):
         pair = []
         for sampler in range(2):
             rises = crossings(time, data[:, sampler], vdd / 2, "rise")
-            chosen = rises[(rises >= begin + 2 * period) & (rises < stop - DUTY_GUARD)]
+            chosen = rises[(rises >= begin + DUTY_READ_UI * ui) & (rises < stop - DUTY_GUARD)]
             if chosen.size == 0:
                 raise SpiceError(f"duty code {value}: no {'clkb' if sampler else 'clk'} rise "
                                  "under the code alone")

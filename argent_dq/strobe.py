@@ -302,9 +302,11 @@ def train_duty(line, centre, half, skew, table):
     skew: falling less rising instant, less half a period, at duty code 0
     table: duty shift of (rising, falling) sampler at every duty code, (2, 128)
 
-    After the loop the delay is centred on the codes where both samplers pass.
-    Returns the codes, the flags raised and the instants' offsets from their
-    window centres.
+    The eye search at duty 0 picks the centre of the delay codes where both
+    samplers pass. Returns the codes, the flags raised, the duty codes on either
+    side of each edge the loop found and the instants' offsets from their
+    window centres. The loop's other decisions follow from these codes when the
+    table is monotonic.
     """
     line = np.asarray(line, dtype=float)
     table = np.asarray(table, dtype=float)
@@ -313,43 +315,49 @@ def train_duty(line, centre, half, skew, table):
     if not (np.all(np.isfinite(line)) and np.all(np.isfinite(table))
             and np.isfinite(centre) and np.isfinite(skew) and half > 0):
         raise MeasureError("training inputs must be finite and the eye open")
-    rising = passing(line - centre, half)
-    _, eye = loop.window(rising)
-    if eye is None:
-        return {"flags": ["no rising window"]}
+    zero = -DUTY_CODES.start
+    rising = passing(line + table[0, zero] - centre, half)
+    both = np.flatnonzero(rising & passing(line + skew + table[1, zero] - centre, half))
+    if both.size == 0:
+        return {"flags": ["no delay code where both samplers pass at duty 0"]}
+    eye = (int(both[0]) + int(both[-1])) // 2
+
+    read = set()
 
     def falling(delay):
-        return passing(line[delay] - centre + skew + table[1] - table[0], half)
+        return passing(line[delay] + skew + table[1] - centre, half)
 
     delay, result = loop.duty_loop(rising, eye, falling)
+    for edge in (result.early, result.late):
+        if edge is not None:
+            read.update((edge - 1, edge, edge + 1))
+    read = sorted(code for code in read if code in DUTY_CODES)
     if delay is None:
-        return {"flags": ["rising sampler fails at the eye centre"]}
+        return {"flags": ["rising sampler fails at the eye centre"], "read": read}
     if result.flag:
-        if result.highest is None and result.lowest is None and not falling(delay)[64]:
-            flag = "falling sampler fails at duty 0"
-        elif result.highest is None:
-            flag = f"no falling window edge up to duty {DUTY_CODES.stop - 1:+d}"
+        failing = np.flatnonzero(~rising)
+        first = int(failing[failing < eye].max()) + 1 if np.any(failing < eye) else 0
+        last = int(failing[failing > eye].min()) - 1 if np.any(failing > eye) else 127
+        if first == 0 or last == 127:
+            found = ["rising window reaches an end of the delay line"]
         else:
-            flag = f"no falling window edge down to duty {DUTY_CODES.start:+d}"
-        return {"flags": [flag], "delay": delay}
+            found = [f"no {name} falling edge within the duty range"
+                     for name, edge in (("early", result.early), ("late", result.late))
+                     if edge is None]
+        return {"flags": found, "delay": delay, "read": read}
     duty = result.duty
-
-    rise = line + table[0, duty + 64] - centre
-    fall = line + skew + table[1, duty + 64] - centre
-    both = passing(rise, half) & passing(fall, half)
-    if not np.any(both):
-        return {"flags": ["no delay code where both samplers pass"], "delay": delay}
-    codes = np.flatnonzero(both)
-    final = (int(codes[0]) + int(codes[-1])) // 2
-    return {"flags": [], "delay": delay, "low": result.lowest, "high": result.highest,
-            "duty": duty, "final": final,
-            "dcd": float(skew + table[1, duty + 64] - table[0, duty + 64]),
-            "offsets": (float(rise[final]), float(fall[final]))}
+    rise = float(line[delay] + table[0, duty + zero] - centre)
+    fall = float(line[delay] + skew + table[1, duty + zero] - centre)
+    return {"flags": [], "delay": delay, "early": result.early, "late": result.late,
+            "duty": duty, "read": read,
+            "dcd": float(skew + table[1, duty + zero] - table[0, duty + zero]),
+            "offsets": (rise, fall)}
 
 
 def worst_training(line, half, skew, table, anchor, steps):
     """train_duty with the rising window centre at `steps` positions across the
-    delay step above `anchor`; the position whose dcd is largest, and every flag."""
+    delay step above `anchor`: the position whose dcd is largest, every flag,
+    and the duty codes next to the edges found at any position."""
     if steps < 1 or not 0 <= anchor < 127:
         raise MeasureError("eye positions need at least one step inside the line")
     line = np.asarray(line, dtype=float)
@@ -362,7 +370,8 @@ def worst_training(line, half, skew, table, anchor, steps):
     flags = [f"position {run['position']}: {flag}" for run in runs for flag in run["flags"]]
     trained = [run for run in runs if not run["flags"]]
     worst = max(trained, key=lambda run: abs(run["dcd"])) if trained else runs[0]
-    return worst, flags
+    read = sorted({code for run in runs for code in run.get("read", ())})
+    return worst, flags, read
 
 
 def held_out_error(table, measured, fitted):
@@ -374,3 +383,16 @@ def held_out_error(table, measured, fitted):
     if not np.all(np.isfinite(values)):
         raise MeasureError("held-out delays that are not finite")
     return float(max(values)), held
+
+
+def adjacent_steps(relative):
+    """Steps of the falling sampler's instant between duty codes read next to each
+    other; relative maps a code to its (rising, falling) instants."""
+    steps = []
+    for code in sorted(relative):
+        if code + 1 in relative:
+            step = float(relative[code + 1][1] - relative[code][1])
+            if not np.isfinite(step):
+                raise MeasureError(f"duty step at code {code} is not finite")
+            steps.append(step)
+    return steps

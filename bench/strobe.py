@@ -51,8 +51,7 @@ SEEDS = {"mm_alder": 11, "mm_birch": 23, "mm_cedar": 37, "mm_larch": 59, "mm_map
          "mm_elder": 89, "mm_spruce": 97}
 SCREEN_CODES = (0, 127)
 SCREEN_RISES = 3            # rises read at each screened code, for the duty cycle
-LONGEST      = 1300e-12     # s, first guess at the clock half's delay at full code;
-                            # 1.1 ns at ss_hot with the duty trim
+LONGEST      = 1000e-12     # s, first guess at the clock half's delay at full code
 
 # Each code of a sweep holds for a segment of whole strobe periods. An edge is
 # read only when it entered the clock half a period or more after the code
@@ -66,18 +65,20 @@ WARM_PERIODS = 12           # strobe periods ahead of the first phase; from the 
 
 MISMATCH_CELLS = ("dly_stage", "clk_buf")
 
-# Duty trim. A duty code holds four periods and the last rise pair that left
-# clk_buf two periods or more after the change is read, since the trim chain
-# and output stages take about two periods at ss_hot; one period left clkb up
-# to 2.5 ps from its settled place. A change of bit 6 holds three periods more,
-# because its loads settle through the decode inverter, which moved clkb by up
-# to 9 ps in the two periods after the change at ss_hot.
-DUTY_HOLD     = 4           # strobe periods a duty code holds
-DUTY_SETTLE   = 3           # more periods when bit 6 changes, for its 1100 fins of loads
+# Duty trim. The decode in clk_buf is static and settles within a period, so
+# the first rise pair that left clk_buf a period or more after a change is read.
+# A code holds two and a half periods, so that pair always falls inside it
+# whatever the clock half's delay. The nominal run holds a period more and also
+# reads the pair two periods after the change, which gives the settling figure.
+DUTY_HOLD     = 2.5         # strobe periods a seed's duty code holds
+NOMINAL_HOLD  = 3.5         # strobe periods a nominal duty code holds
 DUTY_WARM     = 4           # periods after the delay segments, ahead of the first duty code
 DUTY_DELAY    = 127         # delay code of the duty tables
-DUTY_CODES    = (-64, -49, -48, -33, -32, -17, -16, -1, 0, 1, 2, 4, 8, 15, 16, 31, 32, 47, 48, 63)
-SEED_CODES    = (0, 31, 32, 63, -64, -33, -32, -1)    # both sides of the bit 5 and 6 carries
+DUTY_CODES    = (-64, -49, -48, -33, -32, -17, -16, -9, -8, -2, -1, 0, 1, 2, 7, 8, 15, 16, 31,
+                 32, 47, 48, 63)
+SEED_CODES    = (0, -64, 63)    # the ends, for the range; the loop's edges are read next
+SEED_ROUNDS   = 4           # runs of a seed that may add the codes at the loop's edges
+SEED_MARGIN   = 1           # codes read either side of a code the loop needs
 EYE_UI        = 0.72        # read eye of the model bench at the sampler, about 90 ps
 EYE_POSITIONS = 8           # eye centres across one delay step
 EYE_ANCHOR    = 64          # delay code next to the rising window centre
@@ -382,24 +383,25 @@ def phase(edges, reference):
     return offset + reference
 
 
-def duty_reads(clk, clkb, changes, end):
-    """The last clk rise that left clk_buf two periods or more after each duty
+def duty_reads(clk, clkb, changes, end, after):
+    """The first clk rise that left clk_buf `after` periods or more after each duty
     change, and the clkb rise after it, both before the next change."""
     reads = {}
     ends = [when for when, _ in changes[1:]] + [end]
     for (begin, duty), stop in zip(changes, ends):
         chosen = None
-        for rise in clk[(clk >= begin + 2 * PERIOD) & (clk < stop)]:
-            after = clkb[clkb > rise]
-            if after.size and after[0] < stop - EDGE_GUARD:
-                chosen = (rise, after[0])
+        for rise in clk[(clk >= begin + after * PERIOD) & (clk < stop)]:
+            following = clkb[clkb > rise]
+            if following.size and following[0] < stop - EDGE_GUARD:
+                chosen = (rise, following[0])
+                break
         if chosen is None:
             raise MeasureError(f"no clk and clkb rise under duty code {duty} alone")
         reads[duty] = chosen
     return reads
 
 
-def duty_schedule(screen, duties):
+def duty_schedule(screen, duties, hold):
     """Delay code changes of the screen, duty code changes after it, their end, and
     the strobe periods of the run."""
     each = segment_periods(LONGEST, SCREEN_RISES)
@@ -407,30 +409,29 @@ def duty_schedule(screen, duties):
     schedule = [(START + index * segment - UI - EDGE_GUARD - CODE_LEAD, code)
                 for index, code in enumerate(screen)]
     first = START + (len(screen) * each + DUTY_WARM) * PERIOD + PERIOD / 4
-    changes, when, previous = [], first, 0
-    for duty in duties:
-        changes.append((when, duty))
-        settle = DUTY_SETTLE if (duty < 0) != (previous < 0) else 0
-        when += (DUTY_HOLD + settle) * PERIOD
-        previous = duty
+    changes = [(first + index * hold * PERIOD, duty) for index, duty in enumerate(duties)]
+    when = first + len(duties) * hold * PERIOD
     return schedule, changes, when, int(np.ceil((when - START) / PERIOD)) + 1
 
 
-def duty_run(bench, name, screen, duties, extra="", subckt="dqs_clock"):
+def duty_run(bench, name, screen, duties, extra="", subckt="dqs_clock", hold=DUTY_HOLD,
+             reads=(1,)):
     """Duty-cycle distortion at the screened delay codes with duty 0, then both
     sampler clocks' edges at each duty code on the last delay code, one run.
 
-    Returns ({delay code: dcd}, {duty code: (clk, clkb)}) with each edge as its
-    delay from the bench clock edge that made it, less a whole number of periods.
+    Returns ({delay code: dcd}, {duty code: (clk, clkb)}, ...) with one edge
+    table for each entry of `reads`, the periods after a change from which a
+    rise pair is read. Each edge is its delay from the bench clock edge that
+    made it, less a whole number of periods.
     """
-    schedule, changes, end, periods = duty_schedule(screen, duties)
+    schedule, changes, end, periods = duty_schedule(screen, duties, hold)
     text = bench.clock_deck(f"* clock half and duty trim, {name}", schedule, periods, extra,
                             subckt, [(0.0, 0)] + changes)
-    time, data = bench.run(name, text, end + TAIL)
-    return duty_edges(time, data, bench.vdd, schedule, changes, end, name)
+    time, data = bench.run(name, text, end + PERIOD)
+    return duty_edges(time, data, bench.vdd, schedule, changes, end, name, reads)
 
 
-def duty_edges(time, data, vdd, schedule, changes, end, name):
+def duty_edges(time, data, vdd, schedule, changes, end, name, reads=(1,)):
     first = changes[0][0]
     source = measures.rising_edges(time, data[:, 0], vdd / 2)
     response = measures.rising_edges(time, data[:, 2], vdd / 2)
@@ -452,22 +453,56 @@ def duty_edges(time, data, vdd, schedule, changes, end, name):
         delay = np.mean([r - s for s, r in chosen])
     if np.any(response[:source.size] - source <= 0):
         raise MeasureError(f"{name}: a clk rise comes before the strobe edge that makes it")
-    reads = duty_reads(response, clkb, changes, end)
-    edges = {duty: (float(phase(rise - START, delay)), float(phase(fall - START - UI, delay)))
-             for duty, (rise, fall) in reads.items()}
-    return screens, edges
+    tables = []
+    for after in reads:
+        pairs = duty_reads(response, clkb, changes, end, after)
+        tables.append({duty: (float(phase(rise - START, delay)),
+                              float(phase(fall - START - UI, delay)))
+                       for duty, (rise, fall) in pairs.items()})
+    return (screens, *tables)
 
 
-def seed_duty(bench, tag, seed, nominal):
-    """Screen and duty table of one mismatch seed: its distortion at the screened
-    delay codes, and its deviation from the nominal table at SEED_CODES."""
+def seed_duty(bench, tag, seed, nominal, delays, half):
+    """Screen, duty table and training of one mismatch seed.
+
+    The first run screens the seed at duty 0 and reads the ends of the duty
+    range. The loop then runs on the nominal table moved by the seed's own
+    deviation, and every code next to an edge it finds is read on the seed's
+    transistors, until the loop's edges rest on codes read.
+    """
     extra = mismatch_hier(bench.hier, bench.cells, tag, seed)
-    screens, edges = duty_run(bench, tag, SCREEN_CODES, SEED_CODES, extra, f"dqs_clock_{tag}")
+    clock = f"dqs_clock_{tag}"
+    screens, edges = duty_run(bench, tag, SCREEN_CODES, SEED_CODES, extra, clock)
+    relative = relative_edges(edges)
+    for round_index in range(SEED_ROUNDS):
+        deviations = {code: pair - nominal[:, code + 64] for code, pair in relative.items()}
+        table = measures.seed_table(nominal, deviations)
+        trained, flags, decisive = {}, [], set()
+        for code, skew in screens.items():
+            worst, found, codes = measures.worst_training(delays, half, skew, table, EYE_ANCHOR,
+                                                          EYE_POSITIONS)
+            trained[code] = worst
+            flags += [f"{tag} at delay code {code}, {flag}" for flag in found]
+            decisive.update(codes)
+        missing = sorted(set(decisive) - set(relative))
+        if not missing:
+            break
+        if round_index == SEED_ROUNDS - 1:
+            raise MeasureError(f"{tag}: the loop's edges moved to unread codes {missing}")
+        wanted = {code + offset for code in missing
+                  for offset in range(-SEED_MARGIN, SEED_MARGIN + 1)}
+        wanted = sorted(code for code in wanted - set(relative) if code in measures.DUTY_CODES)
+        _, more = duty_run(bench, f"{tag}_{round_index + 1}", (DUTY_DELAY,), [0] + wanted,
+                           extra, clock)
+        relative.update(relative_edges(more))
+    return {"screens": screens, "table": table, "relative": relative, "trained": trained,
+            "flags": flags}
+
+
+def relative_edges(edges):
+    """Edges of one run less its own edges at duty 0."""
     base = np.array(edges[0])
-    deviations = {code: np.array(edges[code]) - base - nominal[:, code + 64]
-                  for code in SEED_CODES}
-    return {"screens": screens, "table": measures.seed_table(nominal, deviations),
-            "deviations": deviations}
+    return {code: np.array(edges[code]) - base for code in edges}
 
 
 # -----------------------------------------------------------------------------
@@ -575,32 +610,37 @@ def figures(folder, corner):
     middle = len(codes) // 2
     each = segment_periods(LONGEST + 20e-12, 1)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        nominal_job = pool.submit(duty_run, bench, "duty_nominal", (DUTY_DELAY,), DUTY_CODES)
+        nominal_job = pool.submit(duty_run, bench, "duty_nominal", (DUTY_DELAY,), DUTY_CODES,
+                                  hold=NOMINAL_HOLD, reads=(1, 2))
         low = pool.submit(clock_sweep, bench, codes[:middle + 1], "sweep_low", each)
         high = pool.submit(clock_sweep, bench, sorted(set(codes[middle:]) | {ANCHOR_CODE}),
                            "sweep_high", each)
-        _, nominal_edges = nominal_job.result()
+        _, early_edges, nominal_edges = nominal_job.result()
         sweep = {**low.result(), **high.result()}
     nominal_table = measures.duty_table(nominal_edges)
+    settle = max(abs(early_edges[code][sampler] - nominal_edges[code][sampler])
+                 for code in DUTY_CODES for sampler in range(2))
     line = measures.line_figures([code for code in sweep if code != ANCHOR_CODE],
                                  [row["delay"] for code, row in sweep.items()
                                   if code != ANCHOR_CODE], UI)
 
-    # every seed: screen at duty 0 and its duty table, then the training loop
+    # every seed: screen at duty 0, its duty table and the training loop
+    delays = line_table(sweep)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {tag: pool.submit(seed_duty, bench, tag, seed, nominal_table)
+        jobs = {tag: pool.submit(seed_duty, bench, tag, seed, nominal_table, delays, half)
                 for tag, seed in SEEDS.items()}
         seeds = {tag: job.result() for tag, job in jobs.items()}
-    delays = line_table(sweep)
-    trained, flags = {}, []
-    for tag, row in seeds.items():
-        for code, skew in row["screens"].items():
-            worst, found = measures.worst_training(delays, half, skew, row["table"], EYE_ANCHOR,
-                                                   EYE_POSITIONS)
-            trained[(tag, code)] = worst
-            flags += [f"{tag} at delay code {code}, {flag}" for flag in found]
-    reversals = {tag: measures.duty_reversals(row["table"]) for tag, row in seeds.items()}
-    reversals["nominal"] = measures.duty_reversals(nominal_table)
+    trained = {(tag, code): run for tag, row in seeds.items() for code, run in row["trained"].items()}
+    flags = [flag for row in seeds.values() for flag in row["flags"]]
+    relative = {"nominal": relative_edges(nominal_edges)}
+    relative.update({tag: row["relative"] for tag, row in seeds.items()})
+    steps = {tag: measures.adjacent_steps(values) for tag, values in relative.items()}
+    reversals = {tag: measures.duty_reversals(row["table"]) + sum(step >= 0 for step in steps[tag])
+                 for tag, row in seeds.items()}
+    reversals["nominal"] = (measures.duty_reversals(nominal_table)
+                            + sum(step >= 0 for step in steps["nominal"]))
+    clk_moves = max(abs(values[code][0]) for values in relative.values() for code in values
+                    if -32 <= code <= 31)
     if any(not run["flags"] for run in trained.values()):
         worst_key = max((key for key, run in trained.items() if not run["flags"]),
                         key=lambda key: abs(trained[key]["dcd"]))
@@ -641,7 +681,6 @@ def figures(folder, corner):
                                   nominal["droop"]["delay"] - nominal["droop"]["comparator"],
                                   VDD_STEP * 1e3)
     heat = measures.sensitivity(base["delay"], heated["zero"]["delay"], warm - bench.temp)
-    tables = [nominal_table] + [row["table"] for row in seeds.values()]
 
     rows = {
         "range_ui": line["range_ui"],
@@ -652,10 +691,12 @@ def figures(folder, corner):
         "dcd_screen_ps": abs(screen_dcd) * 1e12,
         "dcd_nominal_ps": max(abs(value) for value in nominal_dcd) * 1e12,
         "duty_flags": len(flags),
-        "duty_step_ps": max(measures.largest_duty_step(table) for table in tables) * 1e12,
+        "duty_step_ps": max(max(np.abs(values)) for values in steps.values() if values) * 1e12,
         "duty_reversals": sum(reversals.values()),
-        "duty_range_up_ps": min(-table[1, -1] for table in tables) * 1e12,
-        "duty_range_down_ps": min(table[1, 0] for table in tables) * 1e12,
+        "duty_range_up_ps": min(-values[63][1] for values in relative.values()) * 1e12,
+        "duty_range_down_ps": min(values[-64][1] for values in relative.values()) * 1e12,
+        "duty_clk_ps": clk_moves * 1e12,
+        "duty_settle_ps": settle * 1e12,
         "delay_ps": base["delay"] * 1e12,
         "delay_table_error_ps": table_error * 1e12,
         "line_code0_ps": sweep[0]["delay"] * 1e12,
@@ -668,7 +709,7 @@ def figures(folder, corner):
     notes.update(worst_seed=worst_tag, worst_code=worst_code, worst_duty=worst_duty, sweep=sweep,
                  seeds=seeds, trained=trained, flags=flags, nominal_table=nominal_table,
                  nominal=nominal, worst=worst, heated=heated, warm=warm, half=half, held=held,
-                 reversals=reversals)
+                 reversals=reversals, relative=relative)
     return rows, notes
 
 
@@ -696,10 +737,17 @@ def main():
           f"to {notes['warm']:g} C")
     for code, row in sorted(notes["sweep"].items()):
         print(f"  code {code:3d}: clock half {row['delay'] * 1e12:8.2f} ps")
-    table = notes["nominal_table"]
-    print(f"duty trim at delay code {DUTY_DELAY}, no mismatch: clkb moves "
-          f"{table[1, 0] * 1e12:+.2f} ps at -64 and {table[1, -1] * 1e12:+.2f} ps at +63, clk "
-          f"{np.max(np.abs(table[0])) * 1e12:.2f} ps at most")
+    print(f"duty trim at delay code {DUTY_DELAY}, clkb shift at -64 and +63, largest step "
+          f"between codes read next to each other, clk shift over -32..+31:")
+    for tag, values in notes["relative"].items():
+        steps = measures.adjacent_steps(values)
+        moves = [abs(values[code][0]) for code in values if -32 <= code <= 31]
+        print(f"  {tag}: {values[-64][1] * 1e12:+.2f} and {values[63][1] * 1e12:+.2f} ps, step "
+              f"{max(np.abs(steps)) * 1e12:.2f} ps over {len(steps)} pairs, clk "
+              f"{max(moves) * 1e12:.2f} ps; codes read " + " ".join(f"{code:+d}" for code in
+                                                                  sorted(values)))
+    print(f"settling: edges one and two periods after a duty change differ by "
+          f"{rows['duty_settle_ps']:.3f} ps at most (nominal)")
     print(f"read training with eyes of {EYE_UI:g} UI ({2 * notes['half'] * 1e12:.1f} ps), the "
           f"rising window centre at {EYE_POSITIONS} places from delay code {EYE_ANCHOR} to "
           f"{EYE_ANCHOR + 1}; worst place of each seed and screened code:")
@@ -709,10 +757,10 @@ def main():
             print(f"  {tag} delay code {code}: duty 0 dcd {skew * 1e12:+.2f} ps, training flagged")
             continue
         rise, fall = run["offsets"]
-        print(f"  {tag} delay code {code}: duty 0 dcd {skew * 1e12:+.2f} ps; window edges "
-              f"{run['low']:+d} and {run['high']:+d}, trained duty {run['duty']:+d}, dcd "
-              f"{run['dcd'] * 1e12:+.2f} ps; delay {run['delay']} then {run['final']}, sampling "
-              f"instants {rise * 1e12:+.2f} and {fall * 1e12:+.2f} ps from their window centres")
+        print(f"  {tag} delay code {code}: duty 0 dcd {skew * 1e12:+.2f} ps; falling edges at "
+              f"duty {run['early']:+d} and {run['late']:+d}, trained duty {run['duty']:+d} and "
+              f"delay {run['delay']}, dcd {run['dcd'] * 1e12:+.2f} ps; sampling instants "
+              f"{rise * 1e12:+.2f} and {fall * 1e12:+.2f} ps from their window centres")
     for flag in notes["flags"]:
         print(f"  training flag: {flag}")
     for label, row in notes["worst"].items():

@@ -30,7 +30,7 @@ FIRST     = 1.5e-9          # s, first toggle of the first burst
 BURST     = 8               # strobe periods a burst
 PREAMBLE  = 6 * UI          # s, driven static preamble ahead of the second burst
 GAP       = 3e-9            # s, strobe undriven, both pads pulled to ground by ODT
-TAIL      = 2.5e-9          # s, past the clock half at code 127 and ss_cold with the duty trim
+TAIL      = 1.5e-9          # s
 CODE      = 127             # longest line, so a held edge would still be in flight
 
 # A seeded differential step pattern on the undriven true pad stands for

@@ -444,33 +444,43 @@ def clock_wave(time, rises, high, vdd=0.7, edge=10e-12):
 
 def duty_waves(shifts, ui=125e-12, delay=610e-12):
     """clk and clkb of a clock half whose clkb moves by shifts[code] under each
-    code of a schedule that holds every code four periods."""
+    code of a schedule that holds every code DUTY_HOLD_UI; the first clkb edge
+    after a change has moved only half way."""
     period = 2 * ui
+    hold = blocks.DUTY_HOLD_UI * ui
     first = blocks.START + 10 * period + period / 4
-    changes = [(first + index * 4 * period, code) for index, code in enumerate(shifts)]
-    end = first + len(shifts) * 4 * period
+    changes = [(first + index * hold, code) for index, code in enumerate(shifts)]
+    end = first + len(shifts) * hold
     launches = blocks.START + period * np.arange(int((end - blocks.START) / period) + 4)
     clk = launches + delay
     clkb = []
     for launch in launches:
         edge = launch + ui + delay
-        active = [code for when, code in changes if when <= edge]
-        clkb.append(edge + (shifts[active[-1]] if active else 0.0))
+        active = [index for index, (when, code) in enumerate(changes) if when <= edge]
+        if not active:
+            clkb.append(edge)
+            continue
+        index = active[-1]
+        shift = shifts[changes[index][1]]
+        if edge - changes[index][0] < period:
+            previous = shifts[changes[index - 1][1]] if index else 0.0
+            shift = (shift + previous) / 2
+        clkb.append(edge + shift)
     time = np.arange(0.0, end + 2e-9, 0.5e-12)
     data = np.stack([clock_wave(time, clk, ui), clock_wave(time, np.array(clkb), ui)], axis=1)
     return time, data, changes, end
 
 
 def test_duty_shifts_known_answer():
-    shifts = {-64: 70e-12, -1: 1.3e-12, 0: 0.0, 1: -1.2e-12, 63: -75e-12}
+    shifts = {-64: 27e-12, -1: 0.6e-12, 0: 0.0, 1: -0.9e-12, 63: -22e-12}
     time, data, changes, end = duty_waves(shifts)
     measured = blocks.duty_shifts(time, data, 0.7, changes, end, 125e-12)
     for code, shift in shifts.items():
         assert measured[code][1] - measured[0][1] == pytest.approx(shift, abs=0.05e-12)
         assert measured[code][0] == pytest.approx(measured[0][0], abs=0.05e-12)
     table = blocks.duty_table(measured)
-    assert table[1, 0] == pytest.approx(70e-12, abs=0.05e-12)
-    assert table[1, 127] == pytest.approx(-75e-12, abs=0.05e-12)
+    assert table[1, 0] == pytest.approx(27e-12, abs=0.05e-12)
+    assert table[1, 127] == pytest.approx(-22e-12, abs=0.05e-12)
 
 
 def test_duty_shifts_keep_the_clocks_apart():

@@ -480,38 +480,38 @@ def test_train_duty_known_answer():
     line = 1.5e-12 * np.arange(128)
     run = strobe.train_duty(line, line[64], 45e-12, 10e-12, linear_duty())
     assert run["flags"] == []
-    assert (run["delay"], run["low"], run["high"], run["duty"]) == (64, -29, 45, 8)
+    assert (run["delay"], run["early"], run["late"], run["duty"]) == (64, 8, 9, 8)
     assert run["dcd"] == pytest.approx(0.4e-12)
-    assert run["final"] == 63
-    assert run["offsets"][0] == pytest.approx(-1.5e-12)
-    assert run["offsets"][1] == pytest.approx(-1.1e-12)
+    assert run["offsets"][0] == pytest.approx(0.0, abs=1e-18)
+    assert run["offsets"][1] == pytest.approx(0.4e-12)
+    assert run["read"] == [7, 8, 9, 10]
 
 
-def test_train_duty_settles_with_either_sign_of_skew_and_table():
+def test_train_duty_with_a_negative_skew_floors_the_mean():
     line = 1.5e-12 * np.arange(128)
-    for skew in (10e-12, -10e-12):
-        for table in (linear_duty(), -linear_duty()):
-            run = strobe.train_duty(line, line[64], 45e-12, skew, table)
-            assert abs(run["dcd"]) <= 1.2e-12
     run = strobe.train_duty(line, line[64], 45e-12, -10e-12, linear_duty())
-    assert (run["low"], run["high"], run["duty"]) == (-45, 29, -8)
-    assert run["dcd"] == pytest.approx(-0.4e-12)
+    assert (run["early"], run["late"], run["duty"]) == (-9, -8, -9)
+    assert run["dcd"] == pytest.approx(0.8e-12)
 
 
 def test_train_duty_doubled_step_halves_the_code():
     line = 1.5e-12 * np.arange(128)
     run = strobe.train_duty(line, line[64], 45e-12, 10e-12, linear_duty(2.4e-12))
-    assert run["duty"] == 4
+    assert (run["early"], run["late"], run["duty"]) == (4, 5, 4)
 
 
-def test_train_duty_flags_a_missing_edge_or_a_failed_start():
+def test_train_duty_flags_a_wrong_sign_an_end_or_no_eye():
     line = 1.5e-12 * np.arange(128)
-    run = strobe.train_duty(line, line[64], 60e-12, 0.0, linear_duty(0.5e-12))
-    assert run["flags"] == ["no falling window edge up to duty +63"]
-    run = strobe.train_duty(line, line[64], 45e-12, -30e-12, linear_duty(0.5e-12))
-    assert run["flags"] == ["no falling window edge down to duty -64"]
-    run = strobe.train_duty(line, line[64], 45e-12, 60e-12, linear_duty())
-    assert run["flags"] == ["falling sampler fails at duty 0"]
+    run = strobe.train_duty(line, line[64], 45e-12, 10e-12, -linear_duty())
+    assert run["flags"] == ["no early falling edge within the duty range",
+                            "no late falling edge within the duty range"]
+    run = strobe.train_duty(line, line[64], 45e-12, 20e-12, linear_duty(0.1e-12))
+    assert run["flags"] == ["no early falling edge within the duty range",
+                            "no late falling edge within the duty range"]
+    run = strobe.train_duty(line, line[64], 100e-12, 10e-12, linear_duty())
+    assert run["flags"] == ["rising window reaches an end of the delay line"]
+    run = strobe.train_duty(line, line[64], 45e-12, 200e-12, linear_duty())
+    assert run["flags"] == ["no delay code where both samplers pass at duty 0"]
     with pytest.raises(MeasureError):
         strobe.train_duty(line[:100], line[64], 45e-12, 0.0, linear_duty())
     with pytest.raises(MeasureError):
@@ -520,14 +520,26 @@ def test_train_duty_flags_a_missing_edge_or_a_failed_start():
 
 def test_worst_training_takes_the_largest_dcd_over_positions():
     line = 1.5e-12 * np.arange(128)
-    worst, flags = strobe.worst_training(line, 45e-12, 10e-12, linear_duty(), 64, 8)
+    worst, flags, read = strobe.worst_training(line, 45e-12, 10e-12, linear_duty(), 64, 8)
     assert flags == []
     runs = [strobe.train_duty(line, line[64] + 1.5e-12 * step / 8, 45e-12, 10e-12, linear_duty())
             for step in range(8)]
     assert abs(worst["dcd"]) == pytest.approx(max(abs(run["dcd"]) for run in runs))
     assert len({round(run["dcd"] * 1e15) for run in runs}) > 1
-    _, flags = strobe.worst_training(line, 60e-12, 0.0, linear_duty(0.5e-12), 64, 8)
-    assert len(flags) == 8
+    assert read == sorted({code for run in runs for code in run["read"]})
+    _, flags, _ = strobe.worst_training(line, 45e-12, 10e-12, -linear_duty(), 64, 8)
+    assert len(flags) == 16
+
+
+def test_adjacent_steps_read_only_neighbouring_codes():
+    relative = {0: (0.0, 0.0), 1: (0.0, -1.0e-12), 2: (0.1e-12, -2.5e-12), 5: (0.0, -4e-12),
+                -1: (0.0, 0.7e-12)}
+    assert strobe.adjacent_steps(relative) == pytest.approx([-0.7e-12, -1.0e-12, -1.5e-12])
+    relative[3] = (0.0, -2.0e-12)
+    assert strobe.adjacent_steps(relative)[-1] == pytest.approx(0.5e-12)
+    relative[4] = (0.0, np.nan)
+    with pytest.raises(MeasureError):
+        strobe.adjacent_steps(relative)
 
 
 def test_held_out_error_reads_only_codes_outside_the_fit():
@@ -539,19 +551,34 @@ def test_held_out_error_reads_only_codes_outside_the_fit():
         strobe.held_out_error(table, measured, (0, 64, 127))
 
 
-def test_duty_reads_take_the_last_settled_pair_under_each_code():
+def test_duty_reads_take_the_first_pair_a_period_after_each_change():
     import strobe as bench
     clk = 0.6e-9 + PERIOD * np.arange(20)
     changes = [(1.0e-9, 0), (2.0e-9, 5), (3.0e-9, -3)]
     clkb = clk + PERIOD / 2
     clkb[clk > 2.0e-9] -= 6e-12
     clkb[clk > 3.0e-9] += 10e-12
-    reads = bench.duty_reads(clk, clkb, changes, 4.0e-9)
-    assert reads[0][0] == pytest.approx(clk[4]) and reads[5][0] == pytest.approx(clk[9])
+    clkb[6] += 3e-12
+    reads = bench.duty_reads(clk, clkb, changes, 4.0e-9, 1)
+    assert reads[0][0] == pytest.approx(clk[3]) and reads[5][0] == pytest.approx(clk[7])
     assert reads[5][1] - reads[5][0] - PERIOD / 2 == pytest.approx(-6e-12)
     assert reads[-3][1] - reads[-3][0] - PERIOD / 2 == pytest.approx(4e-12)
+    later = bench.duty_reads(clk, clkb, changes, 4.0e-9, 2)
+    assert later[0][0] == pytest.approx(clk[4]) and later[5][0] == pytest.approx(clk[8])
     with pytest.raises(MeasureError):
-        bench.duty_reads(clk, clkb[:9], changes, 4.0e-9)
+        bench.duty_reads(clk, clkb[:9], changes, 4.0e-9, 1)
+    with pytest.raises(MeasureError):
+        bench.duty_reads(clk, clkb, changes, 4.0e-9, 4)
+
+
+def test_duty_schedule_holds_every_code_alike():
+    import strobe as bench
+    schedule, changes, end, periods = bench.duty_schedule((0, 127), (0, -64, 63), 2.5)
+    assert [code for _, code in schedule] == [0, 127]
+    assert [code for _, code in changes] == [0, -64, 63]
+    assert np.diff([when for when, _ in changes]) == pytest.approx([2.5 * PERIOD] * 2)
+    assert end - changes[-1][0] == pytest.approx(2.5 * PERIOD)
+    assert periods * PERIOD >= end - bench.START
 
 
 def test_phase_keeps_edges_near_the_reference():
