@@ -113,10 +113,10 @@ FIT_CODES = (0, 112, 127)
 CHECK_CODE = 71
 STROBE_SPREAD = 6e-12      # s, widest allowed spread of edges under one code
 
-# Duty trim table: both sides of the 16-code carries, and closer near code 0,
-# where the pull-up units on b2 give the largest steps; interpolated between
-DUTY_TABLE_CODES = (-64, -49, -48, -33, -32, -17, -16, -9, -8, -1, 0, 1, 2, 4, 8, 15, 16, 24,
-                    31, 32, 40, 47, 48, 63)
+# Duty trim table, interpolated between these codes. The steps are closer near
+# code 0, where the pull-up units on b2 give the largest steps. Against a table
+# read at 24 codes at tt, interpolation from these is off by 0.5 ps at most.
+DUTY_TABLE_CODES = (-64, -48, -32, -16, -1, 0, 1, 2, 4, 8, 16, 32, 63)
 DUTY_LEAD_UI     = 8        # after the clock lead, so the line at the anchor code has settled
 DUTY_HOLD_UI     = 5        # two and a half strobe periods a code, so a rise always
                             # falls between the read and the next change

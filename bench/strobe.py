@@ -51,7 +51,7 @@ SEEDS = {"mm_alder": 11, "mm_birch": 23, "mm_cedar": 37, "mm_larch": 59, "mm_map
          "mm_elder": 89, "mm_spruce": 97}
 SCREEN_CODES = (0, 127)
 SCREEN_RISES = 3            # rises read at each screened code, for the duty cycle
-LONGEST      = 1000e-12     # s, first guess at the clock half's delay at full code
+LONGEST      = 900e-12      # s, first guess at the clock half's delay at full code
 
 # Each code of a sweep holds for a segment of whole strobe periods. An edge is
 # read only when it entered the clock half a period or more after the code
