@@ -66,10 +66,11 @@ WARM_PERIODS = 12           # strobe periods ahead of the first phase; from the 
 MISMATCH_CELLS = ("dly_stage", "clk_buf")
 
 # Duty trim. The decode in clk_buf is static and settles within a period, so
-# the first rise pair that left clk_buf a period or more after a change is read.
-# A code holds two and a half periods, so that pair always falls inside it
-# whatever the clock half's delay. The nominal run holds a period more and also
-# reads the pair two periods after the change, which gives the settling figure.
+# the first rise of each clock that left clk_buf a period or more after a change
+# is read. A code holds two and a half periods, so each clock rises inside that
+# window whatever the clock half's delay; a clk rise and the clkb rise after it
+# do not always both fit (ss_cold, nominal run). The nominal run holds a period
+# more and also reads two periods after the change, for the settling figure.
 DUTY_HOLD     = 2.5         # strobe periods a seed's duty code holds
 NOMINAL_HOLD  = 3.5         # strobe periods a nominal duty code holds
 DUTY_WARM     = 4           # periods after the delay segments, ahead of the first duty code
@@ -384,20 +385,24 @@ def phase(edges, reference):
 
 
 def duty_reads(clk, clkb, changes, end, after):
-    """The first clk rise that left clk_buf `after` periods or more after each duty
-    change, and the clkb rise after it, both before the next change."""
+    """The first clk rise and the first clkb rise that left clk_buf `after` periods
+    or more after each duty change and EDGE_GUARD or more before the next one.
+
+    Each clock is read on its own, since its edge is later taken modulo a period.
+    A code held two and a half periods gives a window of one and a half periods
+    less the guard, so each clock rises in it whatever its phase against the
+    changes; a rise and the clkb rise after it need not both fit.
+    """
     reads = {}
     ends = [when for when, _ in changes[1:]] + [end]
     for (begin, duty), stop in zip(changes, ends):
-        chosen = None
-        for rise in clk[(clk >= begin + after * PERIOD) & (clk < stop)]:
-            following = clkb[clkb > rise]
-            if following.size and following[0] < stop - EDGE_GUARD:
-                chosen = (rise, following[0])
-                break
-        if chosen is None:
-            raise MeasureError(f"no clk and clkb rise under duty code {duty} alone")
-        reads[duty] = chosen
+        pair = []
+        for name, edges in (("clk", clk), ("clkb", clkb)):
+            inside = edges[(edges >= begin + after * PERIOD) & (edges < stop - EDGE_GUARD)]
+            if inside.size == 0:
+                raise MeasureError(f"no {name} rise under duty code {duty} alone")
+            pair.append(inside[0])
+        reads[duty] = tuple(pair)
     return reads
 
 

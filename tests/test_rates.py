@@ -148,9 +148,9 @@ def test_bench_spans_at_ten_gigabit(tmp_path):
         pytest.skip("channel netlist not built")
     bench = blocks.Bench(spice.header("tt"), "", tmp_path, rates.rate(10))
     assert bench.ui == pytest.approx(100e-12)
-    assert bench.strobe_segment == pytest.approx(2.0e-9)
+    assert bench.strobe_segment == pytest.approx(1.6e-9)
     assert bench.strobe_lead == pytest.approx(2.0e-9)
-    assert bench.clock_segment == pytest.approx(1.8e-9)
+    assert bench.clock_segment == pytest.approx(1.4e-9)
     assert bench.lost_edges
     default = blocks.Bench(spice.header("tt"), "", tmp_path / "eight")
     assert (default.strobe_segment, default.strobe_lead) == (blocks.STROBE_SEGMENT,

@@ -551,7 +551,7 @@ def test_held_out_error_reads_only_codes_outside_the_fit():
         strobe.held_out_error(table, measured, (0, 64, 127))
 
 
-def test_duty_reads_take_the_first_pair_a_period_after_each_change():
+def test_duty_reads_take_each_clock_a_period_after_each_change():
     import strobe as bench
     clk = 0.6e-9 + PERIOD * np.arange(20)
     changes = [(1.0e-9, 0), (2.0e-9, 5), (3.0e-9, -3)]
@@ -569,6 +569,13 @@ def test_duty_reads_take_the_first_pair_a_period_after_each_change():
         bench.duty_reads(clk, clkb[:9], changes, 4.0e-9, 1)
     with pytest.raises(MeasureError):
         bench.duty_reads(clk, clkb, changes, 4.0e-9, 4)
+
+    # a clkb rise that would follow the read clk rise past the guard is not needed
+    late = clk + 0.14e-9
+    close = [(1.0e-9, 0), (1.625e-9, 1)]
+    reads = bench.duty_reads(late, late + PERIOD / 2, close, 2.25e-9, 1)
+    assert reads[0][0] == pytest.approx(late[3]) and reads[0][1] == pytest.approx(late[2] + PERIOD / 2)
+    assert reads[1][0] == pytest.approx(late[5]) and reads[1][1] == pytest.approx(late[5] + PERIOD / 2)
 
 
 def test_duty_schedule_holds_every_code_alike():
