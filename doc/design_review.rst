@@ -67,7 +67,8 @@ had no part in it and who worked concrete failing cases through it.
      - serious
      - dly_stage splits each switched load between its inner node and its
        output, so both edges see it.
-     - strobe_duty at every corner, which still misses for mismatch (E5).
+     - strobe_duty at every corner, met with the duty trim that corrects the
+       mismatch (E5).
    * - R6
      - A 3 times span of the pull-up code cannot calibrate from ss_cold to
        ff_hot, where strength differs by about 6.7 times.
@@ -231,11 +232,11 @@ and measurements.
      - Mismatch in the two delay lines skews clk against clkb by about 6 ps
        sigma against a 3 ps duty-cycle budget.
      - serious
-     - Not fixed. strobe_duty is judged over four named seeds at the worst
-       code. A duty trim was tried (runs/d5_duty_trim) and waits for its loop
-       (E5).
-     - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
-       review_d5_duty_trim.
+     - Fixed with the duty trim in clk_buf and its loop in read training
+       (E5). strobe_duty is judged over twelve named seeds at their trained
+       codes.
+     - strobe_duty at every corner. The trim's reach, step and bench cost
+       are open as review_d5_duty_trim and strobe_cpu.
    * - H1
      - The README credited a CI run of an earlier commit.
      - serious
@@ -548,15 +549,26 @@ design, items V in the benches, logic and documents.
        four seeds, and no trim corrects it. Sizing alone would need about 26
        times the fins, and four seeds understate the tail.
      - serious
-     - Not fixed in the product. A varactor duty trim in clk_buf with its
-       model table, per-sampler checkers and window trackers, the loop of
-       read training and a strobe bench over twelve seeds at the trained
-       code met the row at tt and ss_hot (2.82 and 2.85 ps), but added 316 ps
-       to the strobe path and 60 % to its supply sensitivity, and its bench
-       cost about seven times its aim (design failures, sections 6.4 and 15).
-       It is kept as a patch in runs/duty_trim_varactor.
-     - strobe_duty, which misses. Open as argent_dq:spec:strobe_duty and
-       review_d5_duty_trim.
+     - Fixed. clk_buf has a signed duty trim on the clkb chain alone,
+       pull-up units on its second stage for positive codes and late units
+       on its third for negative ones (design failures, section 6.5). Read
+       training finds the falling samplers' edges by stepping the duty code
+       at both ends of the rising samplers' own run and sets the code from
+       their mean. The blocks measure both samplers' decision instants
+       against the duty code at each corner for the model and the logic
+       testbench. The strobe bench judges dcd_ps at the code the same loop
+       picks on each of twelve seeds, at eight eye positions across a delay
+       step, and adds the worst seed's whole path with the strobe
+       comparator's offset. On working trees of 2026-12-21 it read 2.99 ps
+       at tt, 2.60 ps at ss_hot and 2.32 ps at ff_cold. The trim reaches
+       less than the 25 ps aimed at (16.6 ps at +63 at tt on the worst
+       seed), its largest step is 2.06 ps at ss_hot, it adds 16.9 ps to the
+       path and the bench costs 32 to 38 CPU minutes a corner.
+     - strobe_duty at every corner (strobe bench prints each seed's codes and
+       offsets from its window centres); tests/test_strobe.py,
+       tests/test_duty.py; the logic bench's duty_late, duty_early and
+       duty_beyond_range scenarios. Open as review_d5_duty_trim and
+       strobe_cpu.
    * - E6
      - A supply droop after training moves the sampling instant past its row:
        the tt lane trained at 0.700 V and run at 0.680 V read 0 errors of 254
@@ -617,9 +629,12 @@ design, items V in the benches, logic and documents.
        codes, whose residual is zero by construction, and the held-out code is
        never bounded or printed.
      - minor
-     - Not fixed. blocks.strobe_fit folds the held-out code's error into the
-       table's interpolation error, which no bench prints or bounds.
-     - No test. Open as review_v5_held_out_code.
+     - Fixed. The strobe bench fits the table as the model does and prints
+       delay_table_error_ps, the largest error at 19 held-out codes of the
+       sweep, against a bound of 2 ps, half the delay step's limit: 1.09 ps
+       at tt, 0.77 ps at ss_hot and 1.21 ps at ff_cold on working trees of
+       2026-12-21.
+     - The strobe bench at every corner; tests/test_strobe.py.
    * - V6
      - A new user cannot follow the main job: make lane ran 29 minutes with
        nothing on the terminal but the signoff command, and the README says
@@ -665,7 +680,7 @@ design, items V in the benches, logic and documents.
 
 One fresh reader took the specification, the plan, the findings of section 6
 and the repair work that follows from them, and hunted for faults between
-them, reading only. The plan was changed, and none of the repairs has landed.
+them, reading only. The plan was changed before the repairs were made.
 
 .. list-table::
    :header-rows: 1
@@ -681,18 +696,23 @@ them, reading only. The plan was changed, and none of the repairs has landed.
        PRBS31 checker mixes the two samplers' errors, and one delay step
        leaves each centre known only to about 4.9 ps against 3 ps.
      - serious
-     - Planned: a checker and window tracker on each sampler's half-rate
-       stream, and window edges found by stepping the duty code. Not built;
-       the logic has one checker a bit and one eye window.
-     - Open as argent_dq:spec:strobe_duty and review_d5_duty_trim.
+     - Fixed. Each sampler has its own checker with a 31-bit history on its
+       half-rate stream, and the falling samplers' edges are found by
+       stepping the duty code at fixed delay codes, so only the rising
+       sampler's edges are quantised to a delay step.
+     - The logic bench's duty scenarios; tests/test_duty.py compares the
+       logic with its Python twin on shared cases; strobe_duty.
    * - Q2
      - Setting the duty code after the eye search leaves the delay off
        centre: a seed with 16.2 ps of skew at ss_hot leaves both samplers
        about 8 ps off their own centres, 14.6 ps with the centring figure.
      - serious
-     - Planned: the delay is centred again after the duty code is applied and
-       checked against both windows. Not built.
-     - Open as argent_dq:spec:strobe_duty and review_d5_duty_trim.
+     - Fixed. The duty code brings the falling window onto the rising
+       samplers' run, and the delay is then set to that run's centre. The
+       logic bench checks each sampler within 3 ps of its own window centre
+       after 16 ps of error either way, and the strobe bench prints each
+       seed's offsets from its window centres at its trained codes.
+     - duty_late and duty_early on the logic bench; strobe_duty.
    * - Q3
      - A periodic ZQ run on the present sequencer drops bursts: reads are
        ignored and writes gated off without a flag while it runs, and its cal

@@ -389,8 +389,8 @@ breaks the step and monotonic rows, so that change was not kept. The rest is
 carried by the model as supply-noise jitter, and a load device with less
 off-state capacitance is left for the next revision of the line.
 
-6.3  Duty-cycle distortion over mismatch (D5, open)
----------------------------------------------------
+6.3  Duty-cycle distortion over mismatch (D5, fixed)
+----------------------------------------------------
 
 Cause: threshold mismatch in the two delay lines and in clk_buf skews clk
 against clkb. At code 127 the worst of four named seeds (mm_birch) gives
@@ -425,9 +425,9 @@ loop of read training tried with section 6.4 needs. That loop steps the duty
 code at a fixed delay code D, where the rising sampler is centred, while the
 falling sampler passes, and takes the floor of the mean of the two last
 passing codes. The delay is then centred again on the codes where both
-samplers pass. strobe_duty stands in signoff/pending. In the CI run of commit
-51fd719 (runs/ci), with no trim, the row read 4.9 to 15.2 ps over the five
-corners.
+samplers pass. In the CI run of commit 51fd719 (runs/ci), with no trim, the
+row read 4.9 to 15.2 ps over the five corners. A trim like attempt 4 landed
+with a loop that needs less reach (section 6.5).
 
 6.4  Duty trim range and step
 -----------------------------
@@ -543,6 +543,77 @@ as a patch in runs/duty_trim_varactor with the figures above. A trim with
 the reach of attempt 3 and the path of attempt 4 needs a loop that finds the
 falling window's edges near them, at delay codes close to each edge, rather
 than from the window centre.
+
+6.5  Short duty trim with the two-edge loop (landed)
+---------------------------------------------------
+
+The trim of section 6.4 needed half an eye of reach because its loop searched
+the falling window from its centre. The loop of read training now finds the
+falling samplers' edges by stepping the duty code at the two ends of the
+rising samplers' own run, r0 and r1, so the trim needs to reach only the
+largest distortion plus one delay step (datasheet, section 8.1).
+
+Attempt 4 of section 6.3 was rebuilt on the clkb chain alone. A positive code
+n switches n one-fin pull-up units onto b2, each a PMOS switch at vdd in series
+with a PMOS driven by a copy of b1 made from inb. A negative code -n switches
+n late units onto b3, tristate inverters of 2/1 fins driven from b2 delayed by
+two inverters. The clk chain carries the same devices, off. Each seed's code
+is found by the loop on a table read on the seed's own transistors, at the
+codes next to the edges the loop finds, with twelve seeds and eight eye
+positions across one delay step.
+
+The figures below come from the strobe bench (`signoff sim
+signoff/argent_dq.toml strobe --corner C`) on working trees of 2026-12-21 that
+held the trim and loop as landed. The tt run read the delay line with segments
+for a 1000 ps clock half, the others with the 900 ps of the landed bench.
+
+==============================  ======  ======  =======
+Figure                          tt      ss_hot  ff_cold
+==============================  ======  ======  =======
+dcd_ps at the trained code      2.99    2.60    2.32
+Worst dcd at duty 0 (ps)        11.71   19.62   8.44
+Range at -64 / +63, worst seed  +22.4   +29.9   +17.6
+(ps)                            -16.6   -19.9   -13.9
+Largest duty step (ps)          1.55    2.06    1.39
+clk moved over -32..+31 (ps)    0.23    0.32    0.15
+delay_ps at code 64             526.9   689.8   414.3
+vdd_ps_per_mv                   -0.758  -1.115  -0.484
+delay_table_error_ps (bound 2)  1.09    0.77    1.21
+Bench CPU (s)                   1922    2255    2034
+==============================  ======  ======  =======
+
+The worst figure at tt is mm_maple's whole path with +3 mV of strobe
+comparator offset, which the clock half that the loop trained on does not
+include. No duty step goes backwards on the nominal devices or any seed.
+
+Cause of what still misses: moving clkb earlier needs delay in the clkb path
+at code 0 that the code can take out. The pull-up units take out part of the
+second stage's delay, which the keepers hold back, and reach about -20 ps at
+tt for about 12 ps of path. Late units on at code 0 and taken off by a
+positive code gave -13.4 and -20.0 ps at ff_cold for 23.9 and 32.0 ps of path
+at tt, and varactors on two added trim inverters gave 12 ps either way for
+41 ps of path (scratch runs of clk_buf behind two dly_stages). The largest
+step, 2.06 ps on mm_birch at ss_hot, is the one-fin first unit's threshold
+mismatch. With the switch at b2 rather than at vdd an on unit moved the rise
+of clk by 2.4 ps at +63 through the keepers, so the switch sits at vdd.
+
+The trim adds 16.9 ps to the path at tt (526.9 against 510 ps) and moves the
+supply sensitivity from -1.03 to -1.115 ps/mV at ss_hot. The bench takes 32
+to 38 CPU minutes a corner against an aim of 5. About two thirds of it goes
+to the seeds' clock-half duty runs, each of which screens the line again when
+the loop asks for more codes.
+
+The first runs at ss_cold and ff_hot stopped in the nominal duty table
+("no clk and clkb rise under duty code -49 alone"). A code held two and a
+half periods leaves a window of one and a half periods less the guard, but a
+clk rise and the clkb rise after it must then both fit, which fails when the
+clk rise lands in the window's last half period. Each clock is now read on
+its own, since its edge is taken modulo a period.
+
+Fix: landed in the product. strobe_duty is met at the three corners above.
+The reach of 25 ps either way, the step of 1.7 ps at ss_hot and the bench's
+CPU are missed and stand in signoff/pending as review_d5_duty_trim and
+strobe_cpu.
 
 7  Block measurements and model
 ===============================
