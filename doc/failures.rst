@@ -545,7 +545,7 @@ falling window's edges near them, at delay codes close to each edge, rather
 than from the window centre.
 
 6.5  Short duty trim with the two-edge loop (landed)
----------------------------------------------------
+----------------------------------------------------
 
 The trim of section 6.4 needed half an eye of reach because its loop searched
 the falling window from its centre. The loop of read training now finds the
@@ -572,8 +572,8 @@ Figure                          tt      ss_hot  ff_cold
 ==============================  ======  ======  =======
 dcd_ps at the trained code      2.99    2.60    2.32
 Worst dcd at duty 0 (ps)        11.71   19.62   8.44
-Range at -64 / +63, worst seed  +22.4   +29.9   +17.6
-(ps)                            -16.6   -19.9   -13.9
+Worst seed at -64 (ps)          +22.4   +29.9   +17.6
+Worst seed at +63 (ps)          -16.6   -19.9   -13.9
 Largest duty step (ps)          1.55    2.06    1.39
 clk moved over -32..+31 (ps)    0.23    0.32    0.15
 delay_ps at code 64             526.9   689.8   414.3
