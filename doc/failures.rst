@@ -685,7 +685,7 @@ the noise was 1.263 mV and the model's read margin moved from 0.1995 to
 0.1915 UI. The 1 ps rms of jitter is still an assumption, printed as one.
 
 7.6  rx_comp falls late after a high level (fixed in the model)
---------------------------------------------------------------
+---------------------------------------------------------------
 
 Cause: at ss_cold the lane's read eye narrowed from 0.859 UI at the pad to
 0.734 UI at rx_comp's output, while the model's widened from 0.852 to
