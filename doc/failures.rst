@@ -1374,7 +1374,7 @@ seconds. duty_late ended 1.23 ps from equal spacing (duty +18, delay 76) and
 duty_early 1.09 ps (duty -11, delay 77), with each sampler within 1.6 ps of
 its own window centre.
 
-15.3  Duty flag scenario on transistor tables
+15.2  Duty flag scenario on transistor tables
 ---------------------------------------------
 
 Cause: on the tables of a logic bench run at tt (`signoff sim
@@ -1392,7 +1392,7 @@ A rising run that reaches an end of the scan also flags a read with real
 distortion when the eye search's window lies within the distortion of code 0
 or 127.
 
-15.2  Stock flow synthesis (open)
+15.3  Stock flow synthesis (open)
 ---------------------------------
 
 Cause: the stock flow's synthesis stage (make synth of the flow on
