@@ -329,9 +329,9 @@ section 6.3). clk_buf now has a signed duty trim duty[6:0] on the clkb chain,
 which read training sets (section 8.1). A higher code moves the rise of clkb,
 and with it the falling sampler, earlier. The strobe bench judges the row at
 the code that the loop picks on each of twelve named seeds. On working trees
-of 2026-12-21 it read 2.99 ps at tt, 2.60 ps at ss_hot and 2.32 ps at ff_cold
-against 11.71, 19.62 and 8.44 ps at duty code 0 (design failures, section
-6.5). The trim adds 16.9 ps to the strobe path at tt.
+of 2026-12-21 it read 1.44 ps (ff_hot) to 2.99 ps (tt) over the five corners,
+against 8.44 to 19.62 ps at duty code 0 (design failures, section 6.5). The
+trim adds 16.9 ps to the strobe path at tt.
 
 5.4  Channel, logic and strobe gate
 -----------------------------------
@@ -453,7 +453,7 @@ Channel ISI, reflections and crosstalk at the pad    36 ps   printed by the lane
 Comparator bandwidth and output skew                 14 ps   printed by the comparator deck
                                                              (added_closure_ps), not kept in the record
 Vref step and model error in the trained Vref        2 ps    not measured on its own
-Strobe duty-cycle distortion                         3 ps    2.32 to 2.99 ps at the trained code
+Strobe duty-cycle distortion                         3 ps    1.44 to 2.99 ps at the trained code
 Delay-line half step                                 2 ps    1.1 to 1.4 ps
 Trained sampling error at the decision instant       10 ps   1.2 to 8.5 ps
 Strobe against data path for a 10 mV supply step     3 ps    missed, open as review_d4_strobe_supply

@@ -559,8 +559,8 @@ design, items V in the benches, logic and documents.
        testbench. The strobe bench judges dcd_ps at the code the same loop
        picks on each of twelve seeds, at eight eye positions across a delay
        step, and adds the worst seed's whole path with the strobe
-       comparator's offset. On working trees of 2026-12-21 it read 2.99 ps
-       at tt, 2.60 ps at ss_hot and 2.32 ps at ff_cold. The trim reaches
+       comparator's offset. On working trees of 2026-12-21 it read 1.44
+       (ff_hot) to 2.99 ps (tt) over the five corners. The trim reaches
        less than the 25 ps aimed at (16.6 ps at +63 at tt on the worst
        seed), its largest step is 2.06 ps at ss_hot, it adds 16.9 ps to the
        path and the bench costs 32 to 38 CPU minutes a corner.
@@ -631,9 +631,8 @@ design, items V in the benches, logic and documents.
      - minor
      - Fixed. The strobe bench fits the table as the model does and prints
        delay_table_error_ps, the largest error at 19 held-out codes of the
-       sweep, against a bound of 2 ps, half the delay step's limit: 1.09 ps
-       at tt, 0.77 ps at ss_hot and 1.21 ps at ff_cold on working trees of
-       2026-12-21.
+       sweep, against a bound of 2 ps, half the delay step's limit: 0.77 to
+       1.21 ps over the five corners on working trees of 2026-12-21.
      - The strobe bench at every corner; tests/test_strobe.py.
    * - V6
      - A new user cannot follow the main job: make lane ran 29 minutes with

@@ -565,22 +565,24 @@ positions across one delay step.
 The figures below come from the strobe bench (`signoff sim
 signoff/argent_dq.toml strobe --corner C`) on working trees of 2026-12-21 that
 held the trim and loop as landed. The tt run read the delay line with segments
-for a 1000 ps clock half, the others with the 900 ps of the landed bench.
+for a 1000 ps clock half, the others with the 900 ps of the landed bench, and
+the ss_cold and ff_hot runs read each clock on its own under a duty code (see
+below).
 
-==============================  ======  ======  =======
-Figure                          tt      ss_hot  ff_cold
-==============================  ======  ======  =======
-dcd_ps at the trained code      2.99    2.60    2.32
-Worst dcd at duty 0 (ps)        11.71   19.62   8.44
-Worst seed at -64 (ps)          +22.4   +29.9   +17.6
-Worst seed at +63 (ps)          -16.6   -19.9   -13.9
-Largest duty step (ps)          1.55    2.06    1.39
-clk moved over -32..+31 (ps)    0.23    0.32    0.15
-delay_ps at code 64             526.9   689.8   414.3
-vdd_ps_per_mv                   -0.758  -1.115  -0.484
-delay_table_error_ps (bound 2)  1.09    0.77    1.21
-Bench CPU (s)                   1922    2255    2034
-==============================  ======  ======  =======
+==============================  ======  ======  =======  ======  =======
+Figure                          tt      ss_hot  ss_cold  ff_hot  ff_cold
+==============================  ======  ======  =======  ======  =======
+dcd_ps at the trained code      2.99    2.60    2.10     1.44    2.32
+Worst dcd at duty 0 (ps)        11.71   19.62   14.67    9.79    8.44
+Worst seed at -64 (ps)          +22.4   +29.9   +23.6    +21.8   +17.6
+Worst seed at +63 (ps)          -16.6   -19.9   -17.1    -16.9   -13.9
+Largest duty step (ps)          1.55    2.06    1.59     1.28    1.39
+clk moved over -32..+31 (ps)    0.23    0.32    0.22     0.20    0.15
+delay_ps at code 64             526.9   689.8   607.3    470.9   414.3
+vdd_ps_per_mv                   -0.758  -1.115  -1.144   -0.513  -0.484
+delay_table_error_ps (bound 2)  1.09    0.77    0.92     1.03    1.21
+Bench CPU (s)                   1922    2255    2152     2022    2034
+==============================  ======  ======  =======  ======  =======
 
 The worst figure at tt is mm_maple's whole path with +3 mV of strobe
 comparator offset, which the clock half that the loop trained on does not
@@ -610,7 +612,7 @@ clk rise and the clkb rise after it must then both fit, which fails when the
 clk rise lands in the window's last half period. Each clock is now read on
 its own, since its edge is taken modulo a period.
 
-Fix: landed in the product. strobe_duty is met at the three corners above.
+Fix: landed in the product. strobe_duty is met at the five corners.
 The reach of 25 ps either way, the step of 1.7 ps at ss_hot and the bench's
 CPU are missed and stand in signoff/pending as review_d5_duty_trim and
 strobe_cpu.

@@ -90,9 +90,9 @@ The offset bench met its rows at tt, ss_hot, ff_hot and ff_cold in that run
 (worst residual 1.28 to 2.51 mV, strobe 0.56 to 1.07 mV, ZQ 4.49 to 7.92 %
 over 30 seeds) and ran out of time at ss_cold. The strobe's duty-cycle
 distortion missed at every corner in that run. A duty trim in clk_buf, set by
-read training from each sampler's own window, now brings it to 2.32 to
-2.99 ps at tt, ss_hot and ff_cold (strobe bench on working trees of
-2026-12-21; design failures, section 6.5). The pad
+read training from each sampler's own window, now brings it to 1.44 to
+2.99 ps over the five corners (strobe bench on working trees of 2026-12-21;
+design failures, section 6.5). The pad
 bench judges return loss over the whole read swing and prints the legs'
 drift for 10 mV less supply. The IBIS file (ibis/argent_dq.ibs, make ibis)
 agrees with the transistors within 2 % in eye height and width at tt, ss_hot
