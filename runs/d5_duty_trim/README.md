@@ -28,3 +28,5 @@ loop that finds the code in read training by equalising the even and odd sampler
 window centres, the model's table of the falling sampler's shift against duty
 code, and a strobe bench within its CPU budget (about 12 CPU minutes a corner
 here, against 3). ss_cold, ff_hot and ff_cold were not run.
+
+A trim of this kind landed later, on the clkb chain alone and with a loop that needs less reach (design failures, section 6.5).
