@@ -1163,6 +1163,20 @@ def strobe_run(bench, inv, segments, code):
     return bench.wave(name, len(vectors))
 
 
+def clock_half(bench, inv, duty_nets):
+    """dqs_clock on the bench's in and inb with its code lines, and the clock loads."""
+    nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss",
+            "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
+            "vdd": "vdd_dqs", "vss": "vss"}
+    nets.update(deck.bus_nets("code", bench.code_width, "dc"))
+    nets.update(duty_nets)
+    nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
+    unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
+    if unknown:
+        raise SpiceError(f"dqs_clock has ports with no stated level: {unknown}")
+    return [bench.x("clock", "dqs_clock", nets)] + bench.clock_loads("vdd_rx")
+
+
 def clock_run(bench, inv, codes):
     """The clock half alone (clk_sel, delay lines, clk_buf) from a bench clock,
     parked as the strobe path is, with its code stepping every clock segment."""
@@ -1175,17 +1189,7 @@ def clock_run(bench, inv, codes):
         body += [deck.pwl(f"clk_{name}", f"src_{name}", clock, ui, START, low, high, CLOCK_EDGE),
                  f"R{name} src_{name} {name} {BENCH_OHM}", f"Cw_{name} {name} vss {{cwire}}"]
     body += code_sources(bench, segments, lead, segment, bench.clock_advance)
-    nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss",
-            "inv": "vdd_dqs" if inv else "vss", "clk": "clk", "clkb": "clkb",
-            "vdd": "vdd_dqs", "vss": "vss"}
-    nets.update(deck.bus_nets("code", bench.code_width, "dc"))
-    nets.update(deck.bus("duty", DUTY_BITS, 0))
-    nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
-    unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
-    if unknown:
-        raise SpiceError(f"dqs_clock has ports with no stated level: {unknown}")
-    body.append(bench.x("clock", "dqs_clock", nets))
-    body += bench.clock_loads("vdd_rx")
+    body += clock_half(bench, inv, deck.bus("duty", DUTY_BITS, 0))
 
     end = START + lead + len(segments) * segment + ui
     name = f"clock_{inv}"
@@ -1222,16 +1226,7 @@ def duty_run(bench, codes):
         points.append((when + period, level))
         body += [pwl_points(f"duty{bit}", f"src_duty{bit}", points),
                  f"Rduty{bit} src_duty{bit} duty{bit} {BENCH_OHM}"]
-    nets = {"in": "in", "inb": "inb", "ck_cal": "vss", "cal": "vss", "inv": "vss",
-            "clk": "clk", "clkb": "clkb", "vdd": "vdd_dqs", "vss": "vss"}
-    nets.update(deck.bus_nets("code", bench.code_width, "dc"))
-    nets.update(deck.bus_nets("duty", DUTY_BITS, "duty"))
-    nets.update({port: "vdd_dqs" if high else "vss" for port, high in STROBE_TIES.items()})
-    unknown = [port for port in bench.ports["dqs_clock"] if port not in nets]
-    if unknown:
-        raise SpiceError(f"dqs_clock has ports with no stated level: {unknown}")
-    body.append(bench.x("clock", "dqs_clock", nets))
-    body += bench.clock_loads("vdd_rx")
+    body += clock_half(bench, False, deck.bus_nets("duty", DUTY_BITS, "duty"))
 
     name = "duty"
     vectors = ["v(clk)", "v(clkb)"]
