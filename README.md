@@ -28,17 +28,19 @@ statistical-eye model whose tables come from block simulations at each corner.
 
 ## Results
 
-The tables give the figures at each corner from the clean-clone CI run of
-commit 0b251a2 (`bash .ci/run`, recorded in runs/ci), on transistor
-simulation of the schematic netlists with wire loads. That run ended with
-SIGNOFF FAIL: the offset bench at ss_cold passed its 30-minute time-out, now
-60 minutes, and the logic bench missed one check of its zq_chop scenario,
-which then left the two logic faults nothing to catch. Both now stand in
-signoff/pending with strobe_duty and model_read_width, the other rows it
-missed. The model rows are the model's figures. CI took 92 minutes of wall
-time and 660.4 CPU minutes, over its aim of 60 minutes, its bound of 90 and
-its CPU budget of 180 (signoff/pending). Most of it is the lanes' transistor
-reads and writes and the flow's detailed routing.
+The latest clean-clone CI run, of commit 4db0254 (`bash .ci/run`, recorded
+in runs/ci), passed all 54 spec items and ended with SIGNOFF OPEN, the open
+item being the listed fault vref_top_decimal. It took 97 minutes of wall time
+and 706.7 CPU minutes, over its aim of 60 minutes, its bound of 90 and its CPU
+budget of 180 (signoff/pending).
+
+The tables below still give the figures of the earlier CI run of commit
+0b251a2, whose record is in the history of runs/ci, on transistor simulation
+of the schematic netlists with wire loads. That run ended with SIGNOFF FAIL on
+the offset bench's time-out at ss_cold and a zq_chop check of the logic bench,
+both since repaired, and it missed strobe_duty and model_read_width, which the
+run of 4db0254 met (2.988 ps and 15.96 % at worst). The model rows are the
+model's figures.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
