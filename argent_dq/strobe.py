@@ -335,10 +335,8 @@ def train_duty(line, centre, half, skew, table):
     if delay is None:
         return {"flags": ["rising sampler fails at the eye centre"], "read": read}
     if result.flag:
-        failing = np.flatnonzero(~rising)
-        first = int(failing[failing < eye].max()) + 1 if np.any(failing < eye) else 0
-        last = int(failing[failing > eye].min()) - 1 if np.any(failing > eye) else 127
-        if first == 0 or last == 127:
+        first, last = loop.rising_run(rising, eye)
+        if first == 0 or last == len(line) - 1:
             found = ["rising window reaches an end of the delay line"]
         else:
             found = [f"no {name} falling edge within the duty range"
@@ -348,6 +346,8 @@ def train_duty(line, centre, half, skew, table):
     duty = result.duty
     rise = float(line[delay] + table[0, duty + zero] - centre)
     fall = float(line[delay] + skew + table[1, duty + zero] - centre)
+    if not (passing(rise, half) and passing(fall, half)):
+        return {"flags": ["a sampler fails at the trained codes"], "delay": delay, "read": read}
     return {"flags": [], "delay": delay, "early": result.early, "late": result.late,
             "duty": duty, "read": read,
             "dcd": float(skew + table[1, duty + zero] - table[0, duty + zero]),
