@@ -425,8 +425,8 @@ def duty_run(bench, name, screen, duties, extra="", subckt="dqs_clock", hold=DUT
     sampler clocks' edges at each duty code on the last delay code, one run.
 
     Returns ({delay code: dcd}, {duty code: (clk, clkb)}, ...) with one edge
-    table for each entry of `reads`, the periods after a change from which a
-    rise pair is read. Each edge is its delay from the bench clock edge that
+    table for each entry of `reads`, the periods after a change from which
+    each clock's rise is read. Each edge is its delay from the bench clock edge that
     made it, less a whole number of periods.
     """
     schedule, changes, end, periods = duty_schedule(screen, duties, hold)
