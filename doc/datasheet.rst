@@ -244,9 +244,11 @@ list.
 At each corner the lane bench measures the blocks, builds the model, trains
 the logic on the model in Icarus with PRBS31, and runs the transistor read and
 write with the codes found. The read carries 254 bits of PRBS7 from a 40 ohm
-DRAM driver with 40 ps edges, is aligned on the marker word, and is read at
-rclk less the setup and plus the hold time of the kit's DFFHQNx1 flip-flop
-(55.7 and 69.2 ps), where both readings must agree. Isolated transitions
+DRAM driver with 40 ps edges. The strobe toggles through 16 UI of idle zeros
+(DQ low) ahead of the marker word and the compared bits. The data are aligned
+on the marker word and read at rclk less the setup and plus the hold time of
+the kit's DFFHQNx1 flip-flop (55.7 and 69.2 ps), where both readings must
+agree. Isolated transitions
 stepped by 4 ps against the strobe give the real sampling instant.
 
 ===========================================  =======  ======  ======  =======  ======  =======
@@ -531,7 +533,10 @@ search checks both end codes first, bisects only when they differ, and settles
 on the first code past the crossing. The strobe gate opens gate_delay cycles
 after a read request, inside the driven static preamble, and shuts as soon as
 the request falls. div2 and the FIFO stay in reset while it is shut, so an
-undriven strobe makes no clock edge past the gate.
+undriven strobe makes no clock edge past the gate. Read data must follow at
+least 16 UI of toggling strobe, because the strobe path is several UI longer
+than the data path and its first edges settle. With a static preamble alone,
+the first bits of a burst are not captured at ss_hot.
 
 8.2  Error cases
 ----------------

@@ -673,6 +673,12 @@ design, items V in the benches, logic and documents.
      - tests/test_lane.py (pad crossing, neighbour phase in both orders,
        neighbour start, serialiser streams); the control lane run at ss_hot
        and the run with a droop (runs/lane_droop).
+   * - V9
+     - A static read preamble alone loses a burst's first bits at ss_hot: the
+       strobe path is several UI longer than the data path.
+     - minor
+     - Fixed in the datasheet, sections 5.1 and 8.1: 16 UI of toggling strobe.
+     - No run.
 
 7  Review of the plan for the repairs
 =====================================
