@@ -28,11 +28,12 @@ statistical-eye model whose tables come from block simulations at each corner.
 
 ## Results
 
-The latest clean-clone CI run, of commit 4db0254 (`bash .ci/run`, recorded
+The latest clean-clone CI run, of commit ee790a1 (`bash .ci/run`, recorded
 in runs/ci), passed all 54 spec items and ended with SIGNOFF OPEN, the open
-item being the listed fault vref_top_decimal. It took 97 minutes of wall time
-and 706.7 CPU minutes, over its aim of 60 minutes, its bound of 90 and its CPU
-budget of 180 (signoff/pending).
+item being the listed fault vref_top_decimal. It took 108 minutes of wall time
+and 778.5 CPU minutes, over its aim of 60 minutes, its bound of 90 and its CPU
+budget of 180 (signoff/pending). Its figures are those of the run of commit
+4db0254, which took 97 minutes.
 
 The tables below still give the figures of the earlier CI run of commit
 0b251a2, whose record is in the history of runs/ci, on transistor simulation
