@@ -248,8 +248,8 @@ DRAM driver with 40 ps edges. The strobe toggles through 16 UI of idle zeros
 (DQ low) ahead of the marker word and the compared bits. The data are aligned
 on the marker word and read at rclk less the setup and plus the hold time of
 the kit's DFFHQNx1 flip-flop (55.7 and 69.2 ps), where both readings must
-agree. Isolated transitions
-stepped by 4 ps against the strobe give the real sampling instant.
+agree. Isolated transitions stepped by 4 ps against the strobe give the real
+sampling instant.
 
 ===========================================  =======  ======  ======  =======  ======  =======
 Figure                                       Limit    tt      ss_hot  ss_cold  ff_hot  ff_cold

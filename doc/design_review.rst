@@ -677,7 +677,8 @@ design, items V in the benches, logic and documents.
      - A static read preamble alone loses a burst's first bits at ss_hot: the
        strobe path is several UI longer than the data path.
      - minor
-     - Fixed in the datasheet, sections 5.1 and 8.1: 16 UI of toggling strobe.
+     - Documented in the datasheet, sections 5.1 and 8.1: 16 UI of toggling
+       strobe.
      - No run.
 
 7  Review of the plan for the repairs

@@ -17,7 +17,8 @@ a corner.
 
 Every one of the 54 spec items passed. values.csv and table.md are the same,
 byte for byte, as those of the CI run of commit 4db0254, and so are the 59
-worst figures of report.json, which figures_4db0254.txt lists: strobe_duty
+worst figures of report.json to the four significant figures that
+figures_4db0254.txt keeps: strobe_duty
 2.988 ps at tt, model_read_width 15.96 % at ss_cold, model_write_height
 19.74 %, read_sample_centring 9.61 ps, return_loss 12.84 dB, and the logic
 bench with no miss. The stretch row model_read_margin read 0.204 UI at ss_hot
